@@ -1,0 +1,104 @@
+# ------------------------------------------------------------------------------
+# loop.py    transistor loop deck, preset and phase-step figures
+# ------------------------------------------------------------------------------
+from pathlib import Path
+
+import numpy as np
+
+from . import spice, vco, waveform
+from .waveform import MeasurementError
+
+ROOT = Path(__file__).resolve().parent.parent
+
+FREF = 50e6
+NRATIO = 20
+STEP = 2e-9
+CYCLES = 50
+MAX_STEP = 20e-12
+RESET_RELEASE = 3e-9
+
+# Trim constant: ICP code times Kvco (MHz/V) at N = 16. It sets a crossover near 2.3 MHz with
+# R1 = 18 kohm and a 5 uA pump unit, the same rule that the trim logic applies.
+K0 = 2570.0
+
+
+def pump_code(kvco_hz_per_volt, nratio=NRATIO, k0=K0):
+    """ICP = round(K0 * N / 16 / Kvco), clamped to 1..15, with the clamp reported."""
+    if not kvco_hz_per_volt > 0:
+        raise MeasurementError(f"the oscillator gain must be positive, not {kvco_hz_per_volt:g} Hz/V")
+    ideal = k0 * nratio / 16 / (kvco_hz_per_volt / 1e6)
+    code = int(np.floor(ideal + 0.5))
+    return min(max(code, 1), 15), not 1 <= code <= 15
+
+
+def bits(value, width):
+    return [(value >> bit) & 1 for bit in range(width)]
+
+
+def deck(header, netlist, vdd, band, code, preset, ref_delay, stop, pump_from, ref_on):
+    """The whole caylock deck at one corner, preset to `preset` volts in `band`.
+
+    The pump is enabled at pump_from (never when None), just before the first REF edge, because
+    the detector may come out of the operating point with UP or DN asserted.
+    """
+    levels = {"en": 1, "force": 0}
+    levels |= {f"fsel{bit}": 0 for bit in range(3)}
+    levels |= {f"band{bit}": level for bit, level in enumerate(bits(band, 3))}
+    levels |= {f"icp{bit}": level for bit, level in enumerate(bits(code, 4))}
+    levels |= {f"s{bit}": level for bit, level in enumerate(bits(NRATIO - 16, 3))}
+    sources = [f"v{name} {name}_src 0 {level * vdd}\nr{name} {name}_src {name} 1k" for name, level in levels.items()]
+    period = 1 / FREF
+    pump = "0" if pump_from is None else f"pwl(0 0 {pump_from:.6e} 0 {pump_from + 1e-10:.6e} {vdd})"
+    ref = (f"pulse(0 {vdd} {ref_delay:.6e} 50p 50p {period / 2 - 50e-12:.6e} {period:.6e})"
+           if ref_on else "0")
+    return "\n".join([
+        "* caylock transistor loop",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT / 'circuits' / 'caylock.spice'}",
+        f"vdd vdd 0 {vdd}",
+        *sources,
+        f"vvco_en vco_en_src 0 pwl(0 0 1n 0 1.1n {vdd})",
+        "rvco_en vco_en_src vco_en 1k",
+        f"vrstb rstb_src 0 pwl(0 0 {RESET_RELEASE:.3e} 0 {RESET_RELEASE + 1e-10:.3e} {vdd})",
+        "rrstb rstb_src rstb 1k",
+        f"vcp_en cp_en_src 0 {pump}",
+        "rcp_en cp_en_src cp_en 1k",
+        f"vref ref_src 0 {ref}",
+        "rref ref_src ref 1k",
+        "xpll vdd 0 en vco_en cp_en ref rstb force fsel0 fsel1 fsel2 band0 band1 band2",
+        "+ icp0 icp1 icp2 icp3 s0 s1 s2 vctrl vc1 ck fb pad caylock",
+        "cpad pad 0 0.5p",
+        f".ic v(vctrl) = {preset:.6f} v(vc1) = {preset:.6f}",
+        ".options method=trap",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran {MAX_STEP / 2:g} {stop:.6e} 0 {MAX_STEP:g}",
+        "wrdata loop.txt v(ref) v(fb) v(ck) v(vctrl) i(vdd)",
+        ".endc",
+        ".end",
+        ""])
+
+
+def first_feedback_edge(data, vdd, after=RESET_RELEASE):
+    """First FB rising edge after the divider's reset is released."""
+    edges = waveform.crossings(data["time"], data["v(fb)"], vdd / 2, "rise")
+    edges = edges[edges > after]
+    if edges.size == 0:
+        raise MeasurementError("FB never rose after the reset was released")
+    return float(edges[0])
+
+
+def step_figures(data, vdd, cycles):
+    """Phase error per REF cycle, the lock count and the power over the last ten REF cycles."""
+    time = data["time"]
+    ref = waveform.crossings(time, data["v(ref)"], vdd / 2, "rise")
+    fb = waveform.crossings(time, data["v(fb)"], vdd / 2, "rise")
+    errors = waveform.phase_errors(ref, fb, 1 / FREF)
+    lock = waveform.lock_cycles(errors, cycles)
+    if ref.size < 11:
+        raise MeasurementError(f"only {ref.size} REF edges in the run")
+    power = waveform.average_power(time, -data["i(vdd)"], vdd, ref[-11], ref[-1])
+    return errors, lock, power

@@ -1,0 +1,154 @@
+# ------------------------------------------------------------------------------
+# vco.py    tuning sweeps and tuning-curve figures of the ring
+# ------------------------------------------------------------------------------
+import numpy as np
+
+from . import spice, waveform
+from .waveform import MeasurementError
+
+BANDS = range(8)
+VCTRL_LOW, VCTRL_MID, VCTRL_HIGH = 0.5, 0.9, 1.3
+
+# point timing
+SETTLE = 8e-9
+STOP = 28e-9
+MAX_STEP = 20e-12
+
+
+# ------------------------------------------------------------------------------
+# tuning-curve figures
+# ------------------------------------------------------------------------------
+def at_voltage(curve, volts):
+    """Frequency of one band's curve {vctrl: hz} at volts, linearly interpolated, never extrapolated."""
+    points = sorted(curve.items())
+    vctrl = np.array([v for v, _ in points])
+    hz = np.array([f for _, f in points])
+    if not vctrl[0] - 1e-9 <= volts <= vctrl[-1] + 1e-9:
+        raise MeasurementError(f"{volts} V lies outside the sweep {vctrl[0]} to {vctrl[-1]} V")
+    return float(np.interp(volts, vctrl, hz))
+
+
+def band_range(curve, low=VCTRL_LOW, high=VCTRL_HIGH):
+    """Lowest and highest frequency of a band over [low, high] V."""
+    inside = [f for v, f in curve.items() if low <= v <= high]
+    ends = [at_voltage(curve, low), at_voltage(curve, high)]
+    values = inside + ends
+    return min(values), max(values)
+
+
+def covered_span(table, hold=900e6, low=VCTRL_LOW, high=VCTRL_HIGH):
+    """Ends of the union of band ranges that holds `hold`; (hold, hold) where no band reaches it."""
+    if not table:
+        raise MeasurementError("the tuning table is empty")
+    ranges = sorted(band_range(curve, low, high) for curve in table.values())
+    merged = [list(ranges[0])]
+    for start, stop in ranges[1:]:
+        if start <= merged[-1][1]:
+            merged[-1][1] = max(merged[-1][1], stop)
+        else:
+            merged.append([start, stop])
+    for start, stop in merged:
+        if start <= hold <= stop:
+            return start, stop
+    return hold, hold
+
+
+def overlaps(table, low=VCTRL_LOW, mid=VCTRL_MID, high=VCTRL_HIGH):
+    """For each pair of adjacent bands, their shared span over the difference of their mid frequencies, in %."""
+    bands = sorted(table)
+    if len(bands) < 2:
+        raise MeasurementError("overlap needs at least two bands")
+    result = {}
+    for slow, fast in zip(bands[1:], bands[:-1]):
+        lo_a, hi_a = band_range(table[fast], low, high)
+        lo_b, hi_b = band_range(table[slow], low, high)
+        shared = max(0.0, min(hi_a, hi_b) - max(lo_a, lo_b))
+        step = abs(at_voltage(table[fast], mid) - at_voltage(table[slow], mid))
+        if step == 0:
+            raise MeasurementError(f"bands {fast} and {slow} have the same frequency at {mid} V")
+        result[(fast, slow)] = 100.0 * shared / step
+    return result
+
+
+def voltage_for(curve, target):
+    """VCTRL at which a band reaches target, by interpolation on its monotonic curve; None if out of range."""
+    points = sorted(curve.items())
+    vctrl = np.array([v for v, _ in points])
+    hz = np.array([f for _, f in points])
+    if np.any(np.diff(hz) <= 0):
+        raise MeasurementError("the band's frequency does not rise with VCTRL")
+    if not hz[0] <= target <= hz[-1]:
+        return None
+    return float(np.interp(target, hz, vctrl))
+
+
+def pick_band(table, target, low=VCTRL_LOW, mid=VCTRL_MID, high=VCTRL_HIGH):
+    """The band search's choice: of the bands that reach target within [low, high] V, the one
+    whose frequency at mid is nearest target."""
+    reached = [(abs(at_voltage(curve, mid) - target), band) for band, curve in table.items()
+               if band_range(curve, low, high)[0] <= target <= band_range(curve, low, high)[1]]
+    if not reached:
+        raise MeasurementError(f"no band reaches {target / 1e6:.1f} MHz")
+    return min(reached)[1]
+
+
+def trim_gain(curve, low=0.7, high=1.1):
+    """Oscillator gain as the trim measures it: the secant between its two forced voltages."""
+    return (at_voltage(curve, high) - at_voltage(curve, low)) / (high - low)
+
+
+# ------------------------------------------------------------------------------
+# sweep deck
+# ------------------------------------------------------------------------------
+def band_bits(band):
+    return [(band >> bit) & 1 for bit in range(3)]
+
+
+def fixture(header, netlist):
+    """Bias, ring and the ring's real loads, with VCTRL and BAND from sources."""
+    return f"""* caylock ring with bias and loads
+.include {header}
+.include {netlist}
+vdd vdd 0 {{vdd}}
+ven_bias en 0 {{vdd}}
+ven en_src 0 pwl(0 0 1n 0 1.1n {{vdd}})
+ren en_src vco_en 1k
+vctrl vctrl_src 0 0.9
+rctrl vctrl_src vctrl 100
+vband0 band0_src 0 0
+vband1 band1_src 0 0
+vband2 band2_src 0 0
+rband0 band0_src band0 1k
+rband1 band1_src band1 1k
+rband2 band2_src band2 1k
+xbias vdd 0 en nbias pbias npump bias
+xvco vdd 0 vco_en vctrl band0 band1 band2 nbias pbias ck vco
+xpresc vdd 0 ck 0 po presc45
+xbuf vdd 0 ck pad buf
+cpo po 0 10f
+cpad pad 0 0.5p
+"""
+
+
+def sweep_deck(header, netlist, points, vdd):
+    """One deck that runs every (band, vctrl) point in turn and writes each CK waveform."""
+    lines = [fixture(header, netlist), ".options method=trap", ".control", "set num_threads=1",
+             "set wr_singlescale", "set wr_vecnames"]
+    for index, (band, volts) in enumerate(points):
+        for bit, level in enumerate(band_bits(band)):
+            lines.append(f"alter vband{bit} dc = {level * vdd}")
+        lines += [f"alter vctrl dc = {volts}", f"tran {MAX_STEP / 2:g} {STOP:g} 0 {MAX_STEP:g}",
+                  f"wrdata point{index}.txt v(ck)", "destroy all"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def sweep(folder, header, netlist, points, vdd, name="sweep"):
+    """Frequency at each (band, vctrl) point, as a table {band: {vctrl: hz}}."""
+    spice.run(sweep_deck(header, netlist, points, vdd), folder, name)
+    table = {}
+    for index, (band, volts) in enumerate(points):
+        data = spice.read_table(folder / f"point{index}.txt")
+        hz = waveform.frequency(data["time"], data["v(ck)"], vdd / 2, start=SETTLE)
+        table.setdefault(band, {})[volts] = hz
+    return table
