@@ -59,7 +59,7 @@ def main():
     spice.run(loop.deck(header, netlist, supply, band, code, preset, ref_delay, stop, ref_delay - 1e-9, True),
               folder, "closed")
     closed = spice.read_table(folder / "loop.txt")
-    errors, lock, power = loop.step_figures(closed, supply, loop.CYCLES)
+    errors, lock, power = loop.step_figures(closed, supply)
     if abs(errors[0] - loop.STEP) > STEP_TOLERANCE:
         sys.exit(f"the first REF-to-FB interval is {errors[0] * 1e12:.1f} ps, not the 2 ns step")
     np.savetxt(folder / "phase_error.txt", errors, header="phase error per REF cycle, s (FB lagging is positive)")

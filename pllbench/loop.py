@@ -15,7 +15,7 @@ NRATIO = 20
 STEP = 2e-9
 CYCLES = 50
 MAX_STEP = 20e-12
-RESET_RELEASE = 3e-9
+RESET_RELEASE = 60e-9
 
 # Trim constant: ICP code times Kvco (MHz/V) at N = 16. It sets a crossover near 2.3 MHz with
 # R1 = 18 kohm and a 5 uA pump unit, the same rule that the trim logic applies.
@@ -91,14 +91,14 @@ def first_feedback_edge(data, vdd, after=RESET_RELEASE):
     return float(edges[0])
 
 
-def step_figures(data, vdd, cycles):
+def step_figures(data, vdd):
     """Phase error per REF cycle, the lock count and the power over the last ten REF cycles."""
     time = data["time"]
     ref = waveform.crossings(time, data["v(ref)"], vdd / 2, "rise")
     fb = waveform.crossings(time, data["v(fb)"], vdd / 2, "rise")
-    errors = waveform.phase_errors(ref, fb, 1 / FREF)
-    lock = waveform.lock_cycles(errors, cycles)
     if ref.size < 11:
         raise MeasurementError(f"only {ref.size} REF edges in the run")
+    errors = waveform.phase_errors(ref, fb, 1 / FREF)
+    lock = waveform.lock_cycles(errors, ref.size)
     power = waveform.average_power(time, -data["i(vdd)"], vdd, ref[-11], ref[-1])
     return errors, lock, power

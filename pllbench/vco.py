@@ -9,9 +9,11 @@ from .waveform import MeasurementError
 BANDS = range(8)
 VCTRL_LOW, VCTRL_MID, VCTRL_HIGH = 0.5, 0.9, 1.3
 
-# point timing
-SETTLE = 8e-9
-STOP = 28e-9
+# sweep timing: the ring starts once, then steps through the points in one transient
+START = 60e-9
+DWELL = 14e-9
+SETTLE = 5e-9
+EDGE = 0.2e-9
 MAX_STEP = 20e-12
 
 
@@ -104,51 +106,57 @@ def band_bits(band):
     return [(band >> bit) & 1 for bit in range(3)]
 
 
-def fixture(header, netlist):
-    """Bias, ring and the ring's real loads, with VCTRL and BAND from sources."""
-    return f"""* caylock ring with bias and loads
-.include {header}
-.include {netlist}
-vdd vdd 0 {{vdd}}
-ven_bias en 0 {{vdd}}
-ven en_src 0 pwl(0 0 1n 0 1.1n {{vdd}})
-ren en_src vco_en 1k
-vctrl vctrl_src 0 0.9
-rctrl vctrl_src vctrl 100
-vband0 band0_src 0 0
-vband1 band1_src 0 0
-vband2 band2_src 0 0
-rband0 band0_src band0 1k
-rband1 band1_src band1 1k
-rband2 band2_src band2 1k
-xbias vdd 0 en nbias pbias npump bias
-xvco vdd 0 vco_en vctrl band0 band1 band2 nbias pbias ck vco
-xpresc vdd 0 ck 0 po presc45
-xbuf vdd 0 ck pad buf
-cpo po 0 10f
-cpad pad 0 0.5p
-"""
+def staircase(levels, start=START, dwell=DWELL, edge=EDGE):
+    """PWL text that holds levels[i] over slot i, each slot `dwell` long from `start`."""
+    points = [(0.0, levels[0])]
+    for index, level in enumerate(levels):
+        slot = start + index * dwell
+        if index and level != levels[index - 1]:
+            points += [(slot, levels[index - 1]), (slot + edge, level)]
+    return "pwl(" + " ".join(f"{time:.4e} {level:g}" for time, level in points) + ")"
 
 
 def sweep_deck(header, netlist, points, vdd):
-    """One deck that runs every (band, vctrl) point in turn and writes each CK waveform."""
-    lines = [fixture(header, netlist), ".options method=trap", ".control", "set num_threads=1",
-             "set wr_singlescale", "set wr_vecnames"]
-    for index, (band, volts) in enumerate(points):
-        for bit, level in enumerate(band_bits(band)):
-            lines.append(f"alter vband{bit} dc = {level * vdd}")
-        lines += [f"alter vctrl dc = {volts}", f"tran {MAX_STEP / 2:g} {STOP:g} 0 {MAX_STEP:g}",
-                  f"wrdata point{index}.txt v(ck)", "destroy all"]
-    lines += [".endc", ".end", ""]
+    """Bias, ring and the ring's real loads, stepping VCTRL and BAND through the points."""
+    bands = [band_bits(band) for band, _ in points]
+    lines = [
+        "* caylock ring with bias and loads",
+        f".include {header}",
+        f".include {netlist}",
+        f"vdd vdd 0 {vdd}",
+        f"ven_bias en 0 {vdd}",
+        f"ven en_src 0 pwl(0 0 1n 0 1.1n {vdd})",
+        "ren en_src vco_en 1k",
+        f"vctrl vctrl_src 0 {staircase([volts for _, volts in points])}",
+        "rctrl vctrl_src vctrl 100",
+        *[f"vband{bit} band{bit}_src 0 {staircase([vdd * code[bit] for code in bands])}\n"
+          f"rband{bit} band{bit}_src band{bit} 1k" for bit in range(3)],
+        "xbias vdd 0 en nbias pbias npump bias",
+        "xvco vdd 0 vco_en vctrl band0 band1 band2 nbias pbias ck vco",
+        "xpresc vdd 0 ck 0 po presc45",
+        "xbuf vdd 0 ck pad buf",
+        "cpo po 0 10f",
+        "cpad pad 0 0.5p",
+        ".options method=trap",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran {MAX_STEP / 2:g} {START + len(points) * DWELL:.4e} 0 {MAX_STEP:g}",
+        "wrdata sweep.txt v(ck)",
+        ".endc",
+        ".end",
+        ""]
     return "\n".join(lines)
 
 
 def sweep(folder, header, netlist, points, vdd, name="sweep"):
     """Frequency at each (band, vctrl) point, as a table {band: {vctrl: hz}}."""
     spice.run(sweep_deck(header, netlist, points, vdd), folder, name)
+    data = spice.read_table(folder / "sweep.txt")
     table = {}
     for index, (band, volts) in enumerate(points):
-        data = spice.read_table(folder / f"point{index}.txt")
-        hz = waveform.frequency(data["time"], data["v(ck)"], vdd / 2, start=SETTLE)
+        slot = START + index * DWELL
+        hz = waveform.frequency(data["time"], data["v(ck)"], vdd / 2, start=slot + SETTLE, stop=slot + DWELL)
         table.setdefault(band, {})[volts] = hz
     return table

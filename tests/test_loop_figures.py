@@ -44,7 +44,7 @@ def synthetic_run(lags, vdd=1.8, current=5e-3):
 
 def test_step_figures_of_a_known_run():
     lags = [2e-9, 1e-9, 0.5e-9] + [0.1e-9] * 11
-    errors, lock, power = loop.step_figures(synthetic_run(lags), 1.8, len(lags))
+    errors, lock, power = loop.step_figures(synthetic_run(lags), 1.8)
     assert np.allclose(errors, lags, atol=2e-12)
     assert lock == 13
     assert power == pytest.approx(9e-3, rel=1e-6)
@@ -52,7 +52,7 @@ def test_step_figures_of_a_known_run():
 
 def test_leading_feedback_has_negative_error():
     lags = [-1.5e-9] + [-0.1e-9] * 11
-    errors, lock, _ = loop.step_figures(synthetic_run(lags), 1.8, len(lags))
+    errors, lock, _ = loop.step_figures(synthetic_run(lags), 1.8)
     assert errors[0] == pytest.approx(-1.5e-9, abs=2e-12)
     assert lock == 11
 
@@ -66,4 +66,4 @@ def test_missing_feedback_fails():
     run = synthetic_run([1e-9] * 3)
     run["v(fb)"] = np.zeros_like(run["time"])
     with pytest.raises(MeasurementError):
-        loop.step_figures(run, 1.8, 3)
+        loop.step_figures(run, 1.8)

@@ -102,3 +102,8 @@ def test_a_sweep_that_misses_the_range_fails():
 def test_empty_table_fails():
     with pytest.raises(MeasurementError):
         vco.covered_span({})
+
+
+def test_staircase_holds_each_level_over_its_slot():
+    text = vco.staircase([0.5, 0.5, 0.9], start=10e-9, dwell=5e-9, edge=1e-10)
+    assert text == "pwl(0.0000e+00 0.5 2.0000e-08 0.5 2.0100e-08 0.9)"
