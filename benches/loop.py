@@ -18,7 +18,7 @@ STEP_TOLERANCE = 50e-12
 
 def find_preset(folder, header, netlist, supply):
     """The band that the search picks, the trim's gain in it, and the VCTRL that gives N*fref."""
-    coarse = [(band, volts) for band in vco.BANDS for volts in (0.5, 0.7, 0.9, 1.1, 1.3)]
+    coarse = vco.serpentine(vco.BANDS, [0.5, 0.7, 0.9, 1.1, 1.3])
     table = vco.sweep(folder, header, netlist, coarse, supply, "coarse")
     band = vco.pick_band(table, TARGET)
     curve = dict(table[band])

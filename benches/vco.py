@@ -14,8 +14,7 @@ def main():
     header, netlist = spice.header_and_netlist()
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     supply = float(os.environ["SIGNOFF_VDD"])
-    voltages = [round(0.4 + 0.1 * step, 2) for step in range(11)]
-    points = [(band, volts) for band in vco.BANDS for volts in voltages]
+    points = vco.serpentine(vco.BANDS, [0.5, 0.7, 0.9, 1.1, 1.3])
     table = vco.sweep(folder, header, netlist, points, supply)
 
     with open(folder / "tuning.csv", "w") as out:
@@ -31,8 +30,7 @@ def main():
         print(f"overlap_pct = {share:.1f}")
         print(f"# bands {fast} and {slow}: {share:.1f} % of their step", file=sys.stderr)
     for band, curve in sorted(table.items()):
-        gain = (vco.at_voltage(curve, 1.0) - vco.at_voltage(curve, 0.8)) / 0.2
-        print(f"kvco_band{band}_mhz_per_v = {gain / 1e6:.1f}")
+        print(f"kvco_band{band}_mhz_per_v = {vco.trim_gain(curve) / 1e6:.1f}")
         print(f"f_band{band}_mid_mhz = {vco.at_voltage(curve, vco.VCTRL_MID) / 1e6:.1f}")
 
 

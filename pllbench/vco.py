@@ -11,10 +11,10 @@ VCTRL_LOW, VCTRL_MID, VCTRL_HIGH = 0.5, 0.9, 1.3
 
 # sweep timing: the ring starts once, then steps through the points in one transient
 START = 60e-9
-DWELL = 14e-9
-SETTLE = 5e-9
+DWELL = 35e-9
+SETTLE = 25e-9
 EDGE = 0.2e-9
-MAX_STEP = 20e-12
+MAX_STEP = 10e-12
 
 
 # ------------------------------------------------------------------------------
@@ -102,6 +102,12 @@ def trim_gain(curve, low=0.7, high=1.1):
 # ------------------------------------------------------------------------------
 # sweep deck
 # ------------------------------------------------------------------------------
+def serpentine(bands, voltages):
+    """Every (band, vctrl) point, each band's voltages in alternate order to keep the steps small."""
+    return [(band, volts) for index, band in enumerate(bands)
+            for volts in (voltages if index % 2 == 0 else voltages[::-1])]
+
+
 def band_bits(band):
     return [(band >> bit) & 1 for bit in range(3)]
 

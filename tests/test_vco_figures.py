@@ -107,3 +107,7 @@ def test_empty_table_fails():
 def test_staircase_holds_each_level_over_its_slot():
     text = vco.staircase([0.5, 0.5, 0.9], start=10e-9, dwell=5e-9, edge=1e-10)
     assert text == "pwl(0.0000e+00 0.5 2.0000e-08 0.5 2.0100e-08 0.9)"
+
+
+def test_serpentine_alternates_the_voltage_order():
+    assert vco.serpentine([0, 1], [0.5, 0.9]) == [(0, 0.5), (0, 0.9), (1, 0.9), (1, 0.5)]

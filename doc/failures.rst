@@ -1,0 +1,84 @@
+======================
+caylock design failures
+======================
+
+Each failure met while the first loop was built is kept here with its cause and its fix.
+
+1. Oscillator
+=============
+
+1.1 Standard pfet diode without headroom
+   The starving pfet diode sat at 0.4 to 0.7 V, because pfet_01v8 has a threshold near 1 V at
+   lengths of 0.3 µm and more, so the V-to-I device ran in triode. The diode, its copy and the
+   starving pfets are now pfet_01v8_lvt at l = 0.5 µm, which puts the gate at 1.07 V at tt.
+
+1.2 Low and flat tuning gain
+   The first ring gave 0.27 of its frequency per volt and no tuning below 0.65 V. The ring was
+   barely starved and the standard-threshold V-to-I device was off at low VCTRL. An lvt V-to-I
+   device with 75 kΩ of source degeneration, a fixed part cut to 10 µA and a mirror ratio of 22
+   fixed both.
+
+1.3 800 MHz out of reach at ff
+   BAND 7 ran at 813 to 825 MHz at 0.5 V because the band bank spanned only 1.7:1. A larger unit
+   capacitor and a lower ring current widened the bank.
+
+1.4 Slow bias precharge at ss
+   A minimum standard-threshold gate across the 440 kΩ filter resistor left the filtered gate
+   1.6 mV short after 1 µs, and the ring started 0.62 % slow. An lvt transmission gate now shorts
+   the resistor, and the start-up error is −0.20 %.
+
+1.5 Output duty cycle of 47 %
+   The first output stage's threshold was off centre. Its nfet was widened from 0.5 to 0.58 µm.
+
+1.6 Sweep measured the ring before it settled
+   The first vco bench measured each point from 8 to 28 ns after the ring was enabled, but the ring
+   takes about 40 ns to reach its frequency, so the loop's preset came out 9 % fast. The bench now
+   starts the ring once and steps VCTRL and BAND through all points in one transient, measuring
+   each point after a 5 ns settling time.
+
+2. Divider
+==========
+
+2.1 Miscount after reset
+   At ss and 3.0 GHz the first FB period after reset counted 19 instead of 18, because the reset
+   release reached the counters after a PO edge. The release is retimed by two flip-flops on the
+   falling edge of PO.
+
+2.2 Dip on an n-latch output
+   An n-latch output that stays high dips at each rising CK edge, by 0.6 V on QB at ss. PO is taken
+   from QB_N through an inverter and the n-dynamic stages are wider, so the dip never reaches PO.
+
+2.3 MOD setup depends on its direction
+   A falling MOD needs about 140 ps of setup, because flip-flop C pulls up through series pfets; a
+   rising MOD needs about 30 ps. MOD leaves pscnt about 470 ps after the CK edge at ss and 1.3 GHz,
+   which leaves 1070 ps of slack.
+
+2.4 Late MOD in a development testbench
+   A behavioural flip-flop that drove MOD in a development testbench added the simulator's default
+   1 ns bridge delay, so MOD landed after the sampling edge. The bridge delays were set to 1 ps.
+
+3. Force path and pad driver
+============================
+
+3.1 Net name clash
+   An internal net named nbias was the same net as the port NBIAS, because ngspice ignores case,
+   so the local bias would have been shorted to the bias line. The internal nets were renamed.
+
+3.2 Two-stage amplifier in vforce
+   A Miller amplifier with a class-A output slewed too slowly into 20 pF: VC1 undershot by 0.3 V
+   and settled in 1.57 µs at ss. Its output gate pulled VC1 to ground when FORCE rose, and the
+   Miller capacitor would have coupled 125 mV onto VC1 at release. A single-stage OTA compensated
+   by the loop filter's capacitance replaced it.
+
+3.3 Mirror ratio changed by fingers
+   Output mirrors drawn with nf = 2 or 4 against single-finger diodes gave ratios of 4.3 to 4.5
+   instead of 4, and an offset of 13 to 28 mV. Repeated single-finger devices with cascodes bring
+   the offset to about 0.3 mV.
+
+3.4 Cascode headroom in vforce
+   Too little bias drop put the output sources in triode at ff and 125 °C (2.2 mV error), and too
+   much starved the nfet cascode at ss on the lowest tap (0.9 mV). The bias resistors were resized.
+
+3.5 Release order in vforce
+   The pull-up side stopped 0.6 ns after the pull-down side and left 1.4 to 1.65 mV on VC1. The pfet
+   side is now released one gate earlier, and the step is 0.35 to 0.8 mV.
