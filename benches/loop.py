@@ -14,6 +14,7 @@ from pllbench import loop, spice, vco, waveform  # noqa: E402
 TARGET = loop.NRATIO * loop.FREF
 REFINE_STEPS = 3
 STEP_TOLERANCE = 50e-12
+SETTLED_TOLERANCE = 100e-12
 
 
 def find_preset(folder, header, netlist, supply):
@@ -47,22 +48,24 @@ def main():
     # open loop: first FB edge and preset error
     period = 1 / loop.FREF
     probe_stop = loop.RESET_RELEASE + 3.2 * period
-    spice.run(loop.deck(header, netlist, supply, band, code, preset, 0, probe_stop, None, False), folder, "open")
+    spice.run(loop.deck(header, netlist, supply, band, code, preset, [], probe_stop, None), folder, "open")
     opened = spice.read_table(folder / "loop.txt")
     first_fb = loop.first_feedback_edge(opened, supply)
     hz = waveform.frequency(opened["time"], opened["v(ck)"], supply / 2, start=first_fb)
     preset_error = 100 * (hz / TARGET - 1)
 
-    # closed loop from a 2 ns phase error, REF leading
-    ref_delay = first_fb - loop.STEP - 25e-12
-    stop = ref_delay + (loop.CYCLES + 0.5) * period
-    spice.run(loop.deck(header, netlist, supply, band, code, preset, ref_delay, stop, ref_delay - 1e-9, True),
-              folder, "closed")
+    # closed loop in phase, then a 2 ns step with REF leading
+    edges = loop.reference_edges(first_fb - loop.EDGE / 2)
+    stop = edges[-1] + 0.5 * period
+    spice.run(loop.deck(header, netlist, supply, band, code, preset, edges, stop, edges[0] - 1e-9), folder, "closed")
     closed = spice.read_table(folder / "loop.txt")
-    errors, lock, power = loop.step_figures(closed, supply)
-    if abs(errors[0] - loop.STEP) > STEP_TOLERANCE:
-        sys.exit(f"the first REF-to-FB interval is {errors[0] * 1e12:.1f} ps, not the 2 ns step")
-    np.savetxt(folder / "phase_error.txt", errors, header="phase error per REF cycle, s (FB lagging is positive)")
+    before, errors, lock, power = loop.step_figures(closed, supply)
+    np.savetxt(folder / "phase_error.txt", np.concatenate([before, errors]),
+               header=f"phase error per REF cycle, s (FB lagging is positive); step after {before.size} cycles")
+    if np.max(np.abs(before)) > SETTLED_TOLERANCE:
+        sys.exit(f"the loop was {np.max(np.abs(before)) * 1e12:.1f} ps out of phase before the step")
+    if abs(errors[0] - before[-1] - loop.STEP) > STEP_TOLERANCE:
+        sys.exit(f"the step moved the phase error by {(errors[0] - before[-1]) * 1e12:.1f} ps, not 2 ns")
 
     print(f"lock_cycles = {lock}")
     print(f"power_mw = {power * 1e3:.3f}")

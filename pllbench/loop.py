@@ -13,13 +13,15 @@ ROOT = Path(__file__).resolve().parent.parent
 FREF = 50e6
 NRATIO = 20
 STEP = 2e-9
+SETTLED_CYCLES = 16
 CYCLES = 50
+EDGE = 50e-12
 MAX_STEP = 20e-12
 RESET_RELEASE = 60e-9
 
-# Trim constant: ICP code times Kvco (MHz/V) at N = 16. It sets a crossover near 2.3 MHz with
-# R1 = 18 kohm and a 5 uA pump unit, the same rule that the trim logic applies.
-K0 = 2570.0
+# Trim constant: ICP code times Kvco (MHz/V) at N = 16, the rule that the trim logic applies.
+# With 75 mV of ICP*R1 per code it sets ICP*R1*Kvco/N = 2*pi*2.3 MHz.
+K0 = 3072.0
 
 
 def pump_code(kvco_hz_per_volt, nratio=NRATIO, k0=K0):
@@ -35,7 +37,21 @@ def bits(value, width):
     return [(value >> bit) & 1 for bit in range(width)]
 
 
-def deck(header, netlist, vdd, band, code, preset, ref_delay, stop, pump_from, ref_on):
+def reference_edges(first, settled=SETTLED_CYCLES, cycles=CYCLES, step=STEP):
+    """Start times of the REF rising ramps: settled cycles in phase, then `cycles` advanced by step."""
+    index = np.arange(settled + cycles)
+    return first + index / FREF - np.where(index >= settled, step, 0.0)
+
+
+def reference_source(edges, vdd):
+    """PWL text of a REF clock with EDGE ramps that rises at each of edges, half a period high."""
+    points = [(0.0, 0.0)]
+    for edge in edges:
+        points += [(edge, 0.0), (edge + EDGE, vdd), (edge + 0.5 / FREF, vdd), (edge + 0.5 / FREF + EDGE, 0.0)]
+    return "pwl(" + " ".join(f"{time:.6e} {level:g}" for time, level in points) + ")"
+
+
+def deck(header, netlist, vdd, band, code, preset, ref_edges, stop, pump_from):
     """The whole caylock deck at one corner, preset to `preset` volts in `band`.
 
     The pump is enabled at pump_from (never when None), just before the first REF edge, because
@@ -47,10 +63,8 @@ def deck(header, netlist, vdd, band, code, preset, ref_delay, stop, pump_from, r
     levels |= {f"icp{bit}": level for bit, level in enumerate(bits(code, 4))}
     levels |= {f"s{bit}": level for bit, level in enumerate(bits(NRATIO - 16, 3))}
     sources = [f"v{name} {name}_src 0 {level * vdd}\nr{name} {name}_src {name} 1k" for name, level in levels.items()]
-    period = 1 / FREF
     pump = "0" if pump_from is None else f"pwl(0 0 {pump_from:.6e} 0 {pump_from + 1e-10:.6e} {vdd})"
-    ref = (f"pulse(0 {vdd} {ref_delay:.6e} 50p 50p {period / 2 - 50e-12:.6e} {period:.6e})"
-           if ref_on else "0")
+    ref = reference_source(ref_edges, vdd) if len(ref_edges) else "0"
     return "\n".join([
         "* caylock transistor loop",
         f".include {header}",
@@ -91,14 +105,18 @@ def first_feedback_edge(data, vdd, after=RESET_RELEASE):
     return float(edges[0])
 
 
-def step_figures(data, vdd):
-    """Phase error per REF cycle, the lock count and the power over the last ten REF cycles."""
+def step_figures(data, vdd, settled=SETTLED_CYCLES):
+    """Phase errors before and after the step, the lock count from the step, and the power over
+    the last ten REF cycles."""
     time = data["time"]
     ref = waveform.crossings(time, data["v(ref)"], vdd / 2, "rise")
     fb = waveform.crossings(time, data["v(fb)"], vdd / 2, "rise")
-    if ref.size < 11:
+    if ref.size < settled + 11:
         raise MeasurementError(f"only {ref.size} REF edges in the run")
     errors = waveform.phase_errors(ref, fb, 1 / FREF)
-    lock = waveform.lock_cycles(errors, ref.size)
+    if errors.size <= settled:
+        raise MeasurementError(f"the loop slipped before the step, after {errors.size} cycles")
+    before, errors = errors[:settled], errors[settled:]
+    lock = waveform.lock_cycles(errors, ref.size - settled)
     power = waveform.average_power(time, -data["i(vdd)"], vdd, ref[-11], ref[-1])
-    return errors, lock, power
+    return before, errors, lock, power

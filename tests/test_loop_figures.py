@@ -9,13 +9,13 @@ from pllbench.waveform import MeasurementError
 
 
 def test_pump_code_follows_the_trim_rule():
-    assert loop.pump_code(400e6, nratio=20, k0=2570) == (8, False)
-    assert loop.pump_code(200e6, nratio=16, k0=2570) == (13, False)
+    assert loop.pump_code(400e6, nratio=20, k0=3072) == (10, False)
+    assert loop.pump_code(200e6, nratio=16, k0=3072) == (15, False)
 
 
 def test_pump_code_is_clamped_and_flagged():
-    assert loop.pump_code(50e6, nratio=20, k0=2570) == (15, True)
-    assert loop.pump_code(10e9, nratio=16, k0=2570) == (1, True)
+    assert loop.pump_code(50e6, nratio=20, k0=3072) == (15, True)
+    assert loop.pump_code(10e9, nratio=16, k0=3072) == (1, True)
 
 
 def test_pump_code_needs_a_positive_gain():
@@ -27,7 +27,7 @@ def synthetic_run(lags, vdd=1.8, current=5e-3):
     """REF and FB square waves whose FB edges lag REF by the given times, and a constant supply current."""
     period = 1 / loop.FREF
     stop = (len(lags) + 1) * period
-    time = np.linspace(0, stop, 200 * (len(lags) + 1) + 1)
+    time = np.linspace(0, stop, 4000 * (len(lags) + 1) + 1)
     ref_edges = 5e-9 + period * np.arange(len(lags))
     fb_edges = ref_edges + np.array(lags)
 
@@ -43,8 +43,10 @@ def synthetic_run(lags, vdd=1.8, current=5e-3):
 
 
 def test_step_figures_of_a_known_run():
+    settled = [0.01e-9] * 3
     lags = [2e-9, 1e-9, 0.5e-9] + [0.1e-9] * 11
-    errors, lock, power = loop.step_figures(synthetic_run(lags), 1.8)
+    before, errors, lock, power = loop.step_figures(synthetic_run(settled + lags), 1.8, settled=3)
+    assert np.allclose(before, settled, atol=2e-12)
     assert np.allclose(errors, lags, atol=2e-12)
     assert lock == 13
     assert power == pytest.approx(9e-3, rel=1e-6)
@@ -52,9 +54,19 @@ def test_step_figures_of_a_known_run():
 
 def test_leading_feedback_has_negative_error():
     lags = [-1.5e-9] + [-0.1e-9] * 11
-    errors, lock, _ = loop.step_figures(synthetic_run(lags), 1.8)
+    _, errors, lock, _ = loop.step_figures(synthetic_run([0.0] * 2 + lags), 1.8, settled=2)
     assert errors[0] == pytest.approx(-1.5e-9, abs=2e-12)
     assert lock == 11
+
+
+def test_reference_steps_ahead_after_the_settled_cycles():
+    edges = loop.reference_edges(10e-9, settled=2, cycles=3, step=2e-9)
+    assert np.allclose(np.diff(edges), [20e-9, 18e-9, 20e-9, 20e-9])
+
+
+def test_reference_source_rises_at_each_edge():
+    text = loop.reference_source([1e-9], 1.8)
+    assert text == "pwl(0.000000e+00 0 1.000000e-09 0 1.050000e-09 1.8 1.100000e-08 1.8 1.105000e-08 0)"
 
 
 def test_first_feedback_edge_after_reset():
@@ -66,4 +78,4 @@ def test_missing_feedback_fails():
     run = synthetic_run([1e-9] * 3)
     run["v(fb)"] = np.zeros_like(run["time"])
     with pytest.raises(MeasurementError):
-        loop.step_figures(run, 1.8)
+        loop.step_figures(run, 1.8, settled=1)
