@@ -48,7 +48,7 @@ def main():
     # open loop: first FB edge and preset error
     period = 1 / loop.FREF
     probe_stop = loop.RESET_RELEASE + 3.2 * period
-    spice.run(loop.deck(header, netlist, supply, band, code, preset, [], probe_stop, None), folder, "open")
+    spice.run(loop.deck(header, netlist, supply, band, code, preset, [], probe_stop, False), folder, "open")
     opened = spice.read_table(folder / "loop.txt")
     first_fb = loop.first_feedback_edge(opened, supply)
     hz = waveform.frequency(opened["time"], opened["v(ck)"], supply / 2, start=first_fb)
@@ -57,7 +57,7 @@ def main():
     # closed loop in phase, then a 2 ns step with REF leading
     edges = loop.reference_edges(first_fb - loop.EDGE / 2)
     stop = edges[-1] + 0.5 * period
-    spice.run(loop.deck(header, netlist, supply, band, code, preset, edges, stop, edges[0] - 1e-9), folder, "closed")
+    spice.run(loop.deck(header, netlist, supply, band, code, preset, edges, stop, True), folder, "closed")
     closed = spice.read_table(folder / "loop.txt")
     before, errors, lock, power = loop.step_figures(closed, supply)
     np.savetxt(folder / "phase_error.txt", np.concatenate([before, errors]),

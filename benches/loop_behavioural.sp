@@ -7,7 +7,7 @@
 
 * loop parameters
 .param fref = 50e6    nratio = 20     kvco = 400e6   fpreset = 1e9
-.param vpreset = 0.9  icp = 46e-6     r1 = 15k       c1 = 20p      c2 = 1p
+.param vpreset = 0.9  icp = 50e-6     r1 = 15k       c1 = 36p      c2 = 1p
 .param tstep = 2n
 
 * reference, leading the divided oscillator by tstep

@@ -82,3 +82,64 @@ Each failure met while the first loop was built is kept here with its cause and 
 3.5 Release order in vforce
    The pull-up side stopped 0.6 ns after the pull-down side and left 1.4 to 1.65 mV on VC1. The pfet
    side is now released one gate earlier, and the step is 0.35 to 0.8 mV.
+
+4. Bias, detector and pump
+==========================
+
+4.1 Bias current with EN low
+   With EN low the bias cell drew 20 µA, because the OTA's input pair had its bodies tied to its
+   tail and the clamped gate node forward-biased a drain junction. The bodies now go to VDD.
+
+4.2 Model fault in a long start-up device
+   A start-up pull-up pfet of w = 0.42 µm and l = 20 µm stopped the ss run with a BSIM4 fatal error
+   (negative Pclm). It is now 10 µm long.
+
+4.3 Start-up kick left on at ss, −40 °C
+   At ss, −40 °C and 1.85 to 1.89 V the start-up kick stayed partly on and raised the bias current
+   by 7 %, because the sense pull-down was too weak. It was widened from 1 to 4 µm.
+
+4.4 Pump up/down mismatch
+   With 1 µm current sources the up/down mismatch ran from −2 to −9 % over 0.4 to 1.4 V. The
+   arrays are now 2 µm long, and the sink diode was resized to centre the match.
+
+4.5 Drop across the steering switches
+   Standard pfet switches dropped 0.22 V at 40 µA. They are now lvt devices.
+
+4.6 Static phase error from the dummy node
+   The static phase error was 55 to 90 ps, because the dummy node sat 5 to 25 mV off VCTRL and the
+   source and sink nodes shared that offset into VCTRL at every edge. A symmetric folded buffer with
+   20 µA tails brought it to 15 to 38 ps.
+
+4.7 Dummy buffer ringing
+   With 1 pF on the dummy node the buffer overshot 20 to 34 % on a step. The node now carries 2 pF.
+
+4.8 Lost frequency detection
+   The detector's second stage precharged while REF was low, so UP ended on REF's falling edge, and
+   an FB at 40 MHz produced DN pulses. The precharge was removed and a weak keeper added.
+
+4.9 Reset pulse too long
+   With wire loads the reset pulse grew to 355 to 485 ps. Two delay inverters were removed and the
+   reset path was upsized, which gives 160 to 280 ps over the corners.
+
+4.10 UP/UPB skew
+   Asymmetric final drivers gave 25 to 53 ps of skew between UP and UPB. Symmetric drivers with a
+   cross-coupled pair bring it under 15 ps at tt, ss and ff.
+
+5. Loop
+=======
+
+5.1 Detector asserted at the operating point
+   The detector has three stable DC states, and the loop deck's operating point came up with UP
+   asserted. The loop bench enables the pump 1 ns before the first REF edge, starts REF in phase
+   with FB, and fails unless the phase error before the step is within 100 ps.
+
+5.2 Pump slow to respond after enable
+   The pump did nothing for about 8 REF cycles after CP_EN rose, because enabling it connects the
+   large array gates to the reference diodes, which recharge with a time constant near 80 ns. The
+   loop bench therefore runs 16 REF cycles in phase before the 2 ns step. The sequencer must allow
+   the same time between enabling the pump and releasing the force.
+
+5.3 Lock count at the limit
+   With C1 = 20 pF and code 8 the first transistor loop locked in 39 REF cycles at tt, because the
+   zero at 530 kHz let the step undershoot past −250 ps for many cycles. C1 is now 36 pF and the trim
+   constant sets ICP·R1·Kvco/N to 2π·2.3 MHz.

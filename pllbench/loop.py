@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 FREF = 50e6
 NRATIO = 20
 STEP = 2e-9
-SETTLED_CYCLES = 16
+SETTLED_CYCLES = 4
 CYCLES = 50
 EDGE = 50e-12
 MAX_STEP = 20e-12
@@ -51,19 +51,18 @@ def reference_source(edges, vdd):
     return "pwl(" + " ".join(f"{time:.6e} {level:g}" for time, level in points) + ")"
 
 
-def deck(header, netlist, vdd, band, code, preset, ref_edges, stop, pump_from):
+def deck(header, netlist, vdd, band, code, preset, ref_edges, stop, pump_on):
     """The whole caylock deck at one corner, preset to `preset` volts in `band`.
 
-    The pump is enabled at pump_from (never when None), just before the first REF edge, because
-    the detector may come out of the operating point with UP or DN asserted.
+    The detector has three stable DC states, so its two state nodes are set idle for the operating
+    point. The pump is enabled from the start, because it takes about 150 ns to wake.
     """
-    levels = {"en": 1, "force": 0}
+    levels = {"en": 1, "cp_en": int(pump_on), "force": 0}
     levels |= {f"fsel{bit}": 0 for bit in range(3)}
     levels |= {f"band{bit}": level for bit, level in enumerate(bits(band, 3))}
     levels |= {f"icp{bit}": level for bit, level in enumerate(bits(code, 4))}
     levels |= {f"s{bit}": level for bit, level in enumerate(bits(NRATIO - 16, 3))}
     sources = [f"v{name} {name}_src 0 {level * vdd}\nr{name} {name}_src {name} 1k" for name, level in levels.items()]
-    pump = "0" if pump_from is None else f"pwl(0 0 {pump_from:.6e} 0 {pump_from + 1e-10:.6e} {vdd})"
     ref = reference_source(ref_edges, vdd) if len(ref_edges) else "0"
     return "\n".join([
         "* caylock transistor loop",
@@ -76,14 +75,13 @@ def deck(header, netlist, vdd, band, code, preset, ref_edges, stop, pump_from):
         "rvco_en vco_en_src vco_en 1k",
         f"vrstb rstb_src 0 pwl(0 0 {RESET_RELEASE:.3e} 0 {RESET_RELEASE + 1e-10:.3e} {vdd})",
         "rrstb rstb_src rstb 1k",
-        f"vcp_en cp_en_src 0 {pump}",
-        "rcp_en cp_en_src cp_en 1k",
         f"vref ref_src 0 {ref}",
         "rref ref_src ref 1k",
         "xpll vdd 0 en vco_en cp_en ref rstb force fsel0 fsel1 fsel2 band0 band1 band2",
         "+ icp0 icp1 icp2 icp3 s0 s1 s2 vctrl vc1 ck fb pad caylock",
         "cpad pad 0 0.5p",
-        f".ic v(vctrl) = {preset:.6f} v(vc1) = {preset:.6f}",
+        f".ic v(vctrl) = {preset:.6f} v(vc1) = {preset:.6f} v(xpll.xcp.dum) = {preset:.6f}",
+        f".ic v(xpll.xpfd.rb) = {vdd} v(xpll.xpfd.fbb) = {vdd}",
         ".options method=trap",
         ".control",
         "set num_threads=1",

@@ -1,0 +1,86 @@
+# caylock
+
+caylock is an 800 to 1000 MHz integer-N charge-pump PLL in SKY130 at 1.8 V. It makes the forwarded
+clock of a die-to-die link from a 50 MHz reference with N = 16 + S (S = 0 to 4), and reports lock and
+band health to the host through a frequency monitor. The prescaler is an E-TSPC synchronous 4/5
+counter clocked directly by a three-stage current-starved ring.
+
+## 1. Block diagram
+
+```
+ REF ──► pfd ──UP/DN──► cp ──┬──► VCTRL ──► vco ──CK──┬──► buf ──► PAD (0.5 pF)
+          ▲              ▲   │ lpf (VCTRL, VC1)  ▲ BAND │
+          │ FB           │ICP│    ▲              │      ▼
+          └──── pscnt ◄──┴───┼──PO── presc45 (E-TSPC 4/5) ◄── CK
+                 (÷4, S)  MOD┘   vforce (buffered tap onto VCTRL and VC1)
+ bias ──► NBIAS, PBIAS to vco, vforce and cp ──► NPUMP (k·VDD over a replica of R1) to cp
+```
+
+Each block is one hand-written SPICE subcircuit in circuits/, and circuits/caylock.spice joins them.
+
+| Cell | Ports | Function |
+|---|---|---|
+| bias | VDD VSS EN NBIAS PBIAS NPUMP | Beta multiplier with start-up (10 µA), pump reference (VDD/3)/Rrep with Rrep a replica of R1 |
+| pfd | VDD VSS REF FB UP UPB DN DNB | Tristate detector, reset pulse 160 to 280 ps |
+| cp | VDD VSS EN UP UPB DN DNB ICP0 ICP1 ICP2 ICP3 NBIAS PBIAS NPUMP VCTRL | Current steering with a buffered dummy node, ICP = code × 5 µA at tt |
+| lpf | VCTRL VC1 VSS | R1 = 15 kΩ, C1 = 36 pF, C2 = 1 pF at tt |
+| vforce | VDD VSS FORCE FSEL0 FSEL1 FSEL2 NBIAS VCTRL VC1 | Ratiometric taps at 0.5 to 1.3 V, buffered onto VCTRL and VC1 |
+| vco | VDD VSS EN VCTRL BAND0 BAND1 BAND2 NBIAS PBIAS CK | Three-stage current-starved ring, 3-bit MIM band bank, bias filter bypassed while EN is low |
+| presc45 | VDD VSS CK MOD PO | E-TSPC 4/5 counter, divides by 5 while MOD is high |
+| pscnt | VDD VSS PO RSTB S0 S1 S2 MOD FB | TSPC program (÷4) and swallow counters |
+| buf | VDD VSS IN OUT | Four tapered inverters into the 0.5 pF pad |
+
+## 2. Results
+
+RESULTS_TABLE
+
+## 3. Getting started
+
+On a fresh machine with the tools below on PATH, two commands serve a new user:
+
+| Command | What it does |
+|---|---|
+| `make loop` | Runs the transistor loop at tt (preset, 2 ns phase step, lock count and power) and draws doc/lock_transient.png |
+| `bash .ci/run` | Installs the Python packages (requirements.txt), runs the unit tests, then `signoff run` on each configuration in signoff/ |
+
+`make test` is the test command that CI calls. `make vco` draws the tuning curves, and `make corners`
+runs the loop at every corner into runs/.
+
+The project needs ngspice 45, Python 3.11 with the packages of requirements.txt, the SKY130 PDK under
+`$PDK_ROOT`, and `signoff`, the sign-off tool installed on the machine. Only a `signoff run` whose
+last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails is listed in
+signoff/pending, which CI prints.
+
+## 4. Benches
+
+The benches are command benches of signoff/caylock.toml. They measure through the corner header and
+cells netlist that signoff hands them, and share no results.
+
+| Bench | Cells | Figures |
+|---|---|---|
+| vco | bias, vco, presc45, buf | span_lo_mhz, span_hi_mhz, overlap_pct (BAND 0 to 7 at VCTRL 0.5 to 1.3 V) |
+| presc | presc45, pscnt | miscounts, periods (1.3 GHz through a driver, S = 0 to 4) |
+| loop | all nine | lock_cycles, power_mw, preset_error_pct |
+
+The loop bench repeats the vco sweep at its corner and picks the band as the band search does (the
+frequency at 0.9 V nearest N·fref). It sets the pump code by the trim rule ICP = round(K0·N/16/Kvco)
+with Kvco taken between 0.7 and 1.1 V, and presets VCTRL and VC1 where its sweep gives N·fref. An
+open-loop run finds the first FB edge and the preset's frequency error. The closed run starts REF in
+phase with FB for four cycles and then advances it by 2 ns. lock_cycles counts REF cycles from the
+step to the tenth consecutive cycle within 250 ps, and power_mw is the supply power over the last ten
+REF cycles with the buffer and the pad load.
+
+benches/loop_behavioural.sp is the development loop on behavioural blocks that set the filter and the
+trim constant.
+
+## 5. Repository
+
+| Path | Contents |
+|---|---|
+| circuits/ | one subcircuit per block and the top level |
+| benches/ | bench scripts and the behavioural development deck |
+| pllbench/ | measurements (edges, phase error, lock count, power, tuning figures, divider counts) |
+| tests/ | unit tests of the measurements, cases in tests/cases/ |
+| signoff/ | configuration, the locked limits and the pending list |
+| doc/ | design review findings, design failures and plots |
+| tools/ | plot scripts |
