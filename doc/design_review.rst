@@ -81,8 +81,9 @@ failing case. The table gives the case, its severity, the fix, and the test or r
        S + 1 periods still divides by 20, so every row passes with four of five outputs wrong.
      - high
      - The presc bench runs presc45 with pscnt at each S from 0 to 4 and counts every FB period
-       that does not hold exactly 16 + S CK periods as a miscount.
-     - Presc bench, pending.
+       that does not hold exactly 16 + S CK periods as a miscount, beside every prescaler period
+       that does not hold 4 or 5.
+     - Presc bench (miscounts at ss, 1.3 GHz).
    * - R11
      - A 50 kHz bias filter is 13 to 19 % short when the first search count starts, so the ring
        runs slow and a good chip ends in CAL_FAIL.
@@ -120,8 +121,9 @@ failing case. The table gives the case, its severity, the fix, and the test or r
      - The tristate detector has three stable DC states, so the operating point can leave UP or DN
        asserted and a 48 µA pump turns the 2 ns step into 6.5 to 9.7 ns.
      - medium
-     - The loop bench enables the pump 1 ns before the first REF edge and fails when the first
-       REF-to-FB interval is outside 2 ns ± 50 ps.
+     - The loop bench sets the detector's two state nodes idle for the operating point, runs four
+       REF cycles in phase, and fails when the phase error before the step exceeds 100 ps or the
+       step moves it by other than 2 ns ± 50 ps.
      - Loop bench.
    * - R17
      - The bench's pump code taken from the local gain at the lock voltage differs from the trim's

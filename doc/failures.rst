@@ -130,16 +130,16 @@ Each failure met while the first loop was built is kept here with its cause and 
 
 5.1 Detector asserted at the operating point
    The detector has three stable DC states, and the loop deck's operating point came up with UP
-   asserted. The loop bench enables the pump 1 ns before the first REF edge, starts REF in phase
-   with FB, and fails unless the phase error before the step is within 100 ps.
+   asserted. The loop bench sets the detector's two state nodes idle for the operating point, starts
+   REF in phase with FB, and fails unless the phase error before the step is within 100 ps.
 
 5.2 Pump slow to respond after enable
    The pump did nothing for about 8 REF cycles after CP_EN rose, because enabling it connects the
    large array gates to the reference diodes, which recharge with a time constant near 80 ns. The
-   loop bench therefore runs 16 REF cycles in phase before the 2 ns step. The sequencer must allow
-   the same time between enabling the pump and releasing the force.
+   loop bench enables the pump from the start. The sequencer must allow at least 200 ns between
+   enabling the pump and releasing the force.
 
 5.3 Lock count at the limit
    With C1 = 20 pF and code 8 the first transistor loop locked in 39 REF cycles at tt, because the
    zero at 530 kHz let the step undershoot past −250 ps for many cycles. C1 is now 36 pF and the trim
-   constant sets ICP·R1·Kvco/N to 2π·2.3 MHz.
+   constant sets ICP·R1·Kvco/N to 2π·2.3 MHz, and the loop locks in 15 to 16 cycles at tt, ss and ff.
