@@ -14,6 +14,7 @@ unit:
 	$(PYTHON) -m pytest -q
 
 signoff:
+	@echo "Open items (signoff/pending):"; grep -v '^#' signoff/pending | grep -v '^$$'
 	@status=0; for config in $(CONFIGS); do \
 	    signoff run $$config || status=1; \
 	done; exit $$status

@@ -32,7 +32,31 @@ Each block is one hand-written SPICE subcircuit in circuits/, and circuits/caylo
 
 ## 2. Results
 
-RESULTS_TABLE
+The figures below come from one `signoff run signoff/caylock.toml` (the vco, presc and loop benches)
+on the schematics, with junction areas and estimated wire loads. No block is drawn yet, so no figure
+comes from an extracted layout, and none comes from the model, which is not built yet. The corners are
+tt (1.8 V, 27 °C), ss (1.71 V, 125 °C) and ff (1.89 V, −40 °C).
+
+| Row | Limit | tt | ss | ff | Run, source |
+|---|---|---|---|---|---|
+| Covered span holding 900 MHz, low end (MHz) | ≤ 800 | 574 | 482 | 683 | vco bench, schematic |
+| Covered span holding 900 MHz, high end (MHz) | ≥ 1000 | 1405 | 1128 | 1694 | vco bench, schematic |
+| Adjacent band overlap, worst pair (% of step) | ≥ 20 | 176 | 51 | 323 | vco bench, schematic |
+| Prescaler miscounts at 1.3 GHz, S = 0 to 4 | 0 | | 0 | | presc bench, schematic |
+| Prescaler periods judged | ≥ 32 | | 195 | | presc bench, schematic |
+| Lock after a 2 ns step, N = 20 (REF cycles) | ≤ 40 | 15 | 16 | 16 | loop bench, schematic |
+| Power at 1.0 GHz in lock, pad included (mW) | ≤ 20 | 3.71 | 3.34 | 4.12 | loop bench, schematic (row at tt) |
+| Preset frequency error (%) | | −0.076 | −0.118 | −0.113 | loop bench, schematic |
+| Band picked, pump code, trim gain (MHz/V) | | 2, 10, 399 | 0, 15, 233 | 4, 7, 550 | loop bench, schematic |
+
+At ss the trim rule asks for a code above 15, so the code is clamped at 15 and the loop runs about
+9 % below its nominal crossover. It still locks in 16 cycles.
+
+These rows are not met yet, because their benches are not built: model bandwidth and phase margin,
+model agreement, random jitter, reference spur, static phase error with mismatch, the logic bench and
+the logic's flow. They stand in signoff/pending with the other open parts (the control logic, the
+model, the noise script, the presc45 layout and the four planted faults), so the verdict is SIGNOFF
+OPEN.
 
 ## 3. Getting started
 
