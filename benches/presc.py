@@ -18,7 +18,6 @@ JUDGED = 10
 def deck(header, netlist, vdd, swallow):
     period = 1 / CLOCK
     stop = RESET_RELEASE + (SKIPPED + JUDGED + 1.5) * (16 + swallow) * period
-    bits = [(swallow >> bit) & 1 for bit in range(3)]
     return "\n".join([
         f"* caylock divider at S = {swallow}",
         f".include {header}",
@@ -32,9 +31,8 @@ def deck(header, netlist, vdd, swallow):
         "xd2p ck d1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58",
         "xd2n ck d1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
         "cck ck 0 6f",
-        f"vrstb rstb_src 0 pwl(0 0 {RESET_RELEASE:.3e} 0 {RESET_RELEASE + 1e-10:.3e} {vdd})",
-        "rrstb rstb_src rstb 1k",
-        *[f"vs{bit} s{bit}_src 0 {level * vdd}\nrs{bit} s{bit}_src s{bit} 1k" for bit, level in enumerate(bits)],
+        spice.driven("rstb", f"pwl(0 0 {RESET_RELEASE:.3e} 0 {RESET_RELEASE + 1e-10:.3e} {vdd})"),
+        *[spice.driven(f"s{bit}", level * vdd) for bit, level in enumerate(spice.bits(swallow, 3))],
         "xpresc vdd 0 ck mod po presc45",
         "xcount vdd 0 po rstb s0 s1 s2 mod fb pscnt",
         "* detector input",

@@ -33,10 +33,6 @@ def pump_code(kvco_hz_per_volt, nratio=NRATIO, k0=K0):
     return min(max(code, 1), 15), not 1 <= code <= 15
 
 
-def bits(value, width):
-    return [(value >> bit) & 1 for bit in range(width)]
-
-
 def reference_edges(first, settled=SETTLED_CYCLES, cycles=CYCLES, step=STEP):
     """Start times of the REF rising ramps: settled cycles in phase, then `cycles` advanced by step."""
     index = np.arange(settled + cycles)
@@ -59,10 +55,10 @@ def deck(header, netlist, vdd, band, code, preset, ref_edges, stop, pump_on):
     """
     levels = {"en": 1, "cp_en": int(pump_on), "force": 0}
     levels |= {f"fsel{bit}": 0 for bit in range(3)}
-    levels |= {f"band{bit}": level for bit, level in enumerate(bits(band, 3))}
-    levels |= {f"icp{bit}": level for bit, level in enumerate(bits(code, 4))}
-    levels |= {f"s{bit}": level for bit, level in enumerate(bits(NRATIO - 16, 3))}
-    sources = [f"v{name} {name}_src 0 {level * vdd}\nr{name} {name}_src {name} 1k" for name, level in levels.items()]
+    levels |= {f"band{bit}": level for bit, level in enumerate(spice.bits(band, 3))}
+    levels |= {f"icp{bit}": level for bit, level in enumerate(spice.bits(code, 4))}
+    levels |= {f"s{bit}": level for bit, level in enumerate(spice.bits(NRATIO - 16, 3))}
+    sources = [spice.driven(name, level * vdd) for name, level in levels.items()]
     ref = reference_source(ref_edges, vdd) if len(ref_edges) else "0"
     return "\n".join([
         "* caylock transistor loop",
@@ -71,12 +67,9 @@ def deck(header, netlist, vdd, band, code, preset, ref_edges, stop, pump_on):
         f".include {ROOT / 'circuits' / 'caylock.spice'}",
         f"vdd vdd 0 {vdd}",
         *sources,
-        f"vvco_en vco_en_src 0 pwl(0 0 1n 0 1.1n {vdd})",
-        "rvco_en vco_en_src vco_en 1k",
-        f"vrstb rstb_src 0 pwl(0 0 {RESET_RELEASE:.3e} 0 {RESET_RELEASE + 1e-10:.3e} {vdd})",
-        "rrstb rstb_src rstb 1k",
-        f"vref ref_src 0 {ref}",
-        "rref ref_src ref 1k",
+        spice.driven("vco_en", f"pwl(0 0 1n 0 1.1n {vdd})"),
+        spice.driven("rstb", f"pwl(0 0 {RESET_RELEASE:.3e} 0 {RESET_RELEASE + 1e-10:.3e} {vdd})"),
+        spice.driven("ref", ref),
         "xpll vdd 0 en vco_en cp_en ref rstb force fsel0 fsel1 fsel2 band0 band1 band2",
         "+ icp0 icp1 icp2 icp3 s0 s1 s2 vctrl vc1 ck fb pad caylock",
         "cpad pad 0 0.5p",

@@ -51,6 +51,16 @@ def figures(text):
     return [(name.lower(), float(value)) for name, value in FIGURE.findall(text)]
 
 
+def bits(value, width):
+    """Binary digits of a control code, least significant first."""
+    return [(value >> bit) & 1 for bit in range(width)]
+
+
+def driven(name, value):
+    """A control input held at value behind a 1 kohm source resistance."""
+    return f"v{name} {name}_src 0 {value}\nr{name} {name}_src {name} 1k"
+
+
 def read_table(path):
     """A wrdata file written with wr_singlescale and wr_vecnames, as a dict of columns."""
     path = Path(path)

@@ -108,10 +108,6 @@ def serpentine(bands, voltages):
             for volts in (voltages if index % 2 == 0 else voltages[::-1])]
 
 
-def band_bits(band):
-    return [(band >> bit) & 1 for bit in range(3)]
-
-
 def staircase(levels, start=START, dwell=DWELL, edge=EDGE):
     """PWL text that holds levels[i] over slot i, each slot `dwell` long from `start`."""
     points = [(0.0, levels[0])]
@@ -124,7 +120,7 @@ def staircase(levels, start=START, dwell=DWELL, edge=EDGE):
 
 def sweep_deck(header, netlist, points, vdd):
     """Bias, ring and the ring's real loads, stepping VCTRL and BAND through the points."""
-    bands = [band_bits(band) for band, _ in points]
+    bands = [spice.bits(band, 3) for band, _ in points]
     lines = [
         "* caylock ring with bias and loads",
         f".include {header}",
@@ -135,8 +131,7 @@ def sweep_deck(header, netlist, points, vdd):
         "ren en_src vco_en 1k",
         f"vctrl vctrl_src 0 {staircase([volts for _, volts in points])}",
         "rctrl vctrl_src vctrl 100",
-        *[f"vband{bit} band{bit}_src 0 {staircase([vdd * code[bit] for code in bands])}\n"
-          f"rband{bit} band{bit}_src band{bit} 1k" for bit in range(3)],
+        *[spice.driven(f"band{bit}", staircase([vdd * code[bit] for code in bands])) for bit in range(3)],
         "xbias vdd 0 en nbias pbias npump bias",
         "xvco vdd 0 vco_en vctrl band0 band1 band2 nbias pbias ck vco",
         "xpresc vdd 0 ck 0 po presc45",

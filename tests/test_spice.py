@@ -57,3 +57,12 @@ def test_the_header_must_come_from_signoff(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(spice.SimulationError):
         spice.header_and_netlist()
+
+
+def test_code_bits_are_least_significant_first():
+    assert spice.bits(6, 3) == [0, 1, 1]
+    assert spice.bits(11, 4) == [1, 1, 0, 1]
+
+
+def test_driven_input_has_a_source_resistance():
+    assert spice.driven("s0", 1.8) == "vs0 s0_src 0 1.8\nrs0 s0_src s0 1k"
