@@ -5,9 +5,9 @@ caylock design review findings
 1. Findings
 ===========
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan,
-and again after each change to the architecture. Every finding below was shown with a concrete
-failing case. The table gives the case, its severity, the fix, and the test or run that covers it.
+The architecture was reviewed before design work by reviewers who had only the requirements and
+the architecture, and again after each change to it. Every finding below was shown with a concrete
+failing case, worked by hand calculation and short scripts, with no circuit simulation. The table gives the case, its severity, the fix, and the test or run that covers it.
 "Pending" means the covering bench is not built yet and the row stands in signoff/pending.
 
 .. list-table::
