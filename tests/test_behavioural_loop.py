@@ -1,7 +1,6 @@
 # ------------------------------------------------------------------------------
 # test_behavioural_loop.py    development loop read by the loop measurements
 # ------------------------------------------------------------------------------
-import shutil
 from pathlib import Path
 
 import numpy as np
@@ -15,7 +14,6 @@ DECK = Path(__file__).resolve().parent.parent / "benches" / "loop_behavioural.sp
 @pytest.fixture(scope="module")
 def run(tmp_path_factory):
     folder = tmp_path_factory.mktemp("behavioural")
-    shutil.copy(DECK, folder)
     spice.run(DECK.read_text(), folder, "loop_behavioural")
     data = spice.read_table(folder / "loop_behavioural.txt")
     time = data["time"]
