@@ -42,7 +42,7 @@ XC1s  VC1 VSS sky130_fd_pr__cap_mim_m3_1 w={c1_side} l={c1_side}
 XC1t  VC1 VSS sky130_fd_pr__cap_mim_m3_1 w={c1_side} l={c1_side}
 
 * C2, 1 pF
-XC2   VCTRL VSS sky130_fd_pr__cap_mim_m3_1 w={c2_side} l={c2_side}  $ C1/C2 = 20
+XC2   VCTRL VSS sky130_fd_pr__cap_mim_m3_1 w={c2_side} l={c2_side}  $ C1/C2 = 36
 
 * ------------------------------------------------------------------------------
 * Wire load
