@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------------
 # Makefile    caylock benches, tests and sign-off
 # ------------------------------------------------------------------------------
+SHELL   := /bin/bash
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM     := build/signoff/caylock.sim
@@ -20,9 +21,18 @@ signoff:
 	done; exit $$status
 
 # main job: the transistor loop at tt and its lock transient
+# The plot is drawn and the rows listed even when a row is missed, and make
+# then exits with the simulation's status.
 loop:
-	signoff sim signoff/caylock.toml loop --corner tt
-	$(PYTHON) tools/plot_lock.py $(SIM).loop/spec/loop/tt doc/lock_transient.png
+	@mkdir -p build; \
+	signoff sim signoff/caylock.toml loop --corner tt 2>&1 | tee build/loop_tt.log; \
+	status=$${PIPESTATUS[0]}; \
+	if $(PYTHON) tools/plot_lock.py $(SIM).loop/spec/loop/tt doc/lock_transient.png; then \
+	    echo "lock transient: doc/lock_transient.png"; \
+	else status=1; fi; \
+	echo "Rows at tt (met, missed or not measured):"; \
+	grep -E '^row ' build/loop_tt.log | sed -E 's/^row ([A-Za-z0-9_]+), ([^:]*):.*/  \1: \2/' || echo "  no row was judged"; \
+	exit $$status
 
 vco:
 	signoff sim signoff/caylock.toml vco --corner tt
