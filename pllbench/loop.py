@@ -18,6 +18,9 @@ CYCLES = 50
 EDGE = 50e-12
 MAX_STEP = 20e-12
 RESET_RELEASE = 60e-9
+REFINE_STEPS = 3
+STEP_TOLERANCE = 50e-12
+SETTLED_TOLERANCE = 100e-12
 
 # Trim constant: ICP code times Kvco (MHz/V) at N = 16, the rule that the trim logic applies.
 # With 75 mV of ICP*R1 per code it sets ICP*R1*Kvco/N = 2*pi*2.3 MHz.
@@ -85,6 +88,27 @@ def deck(header, netlist, vdd, band, code, preset, ref_edges, stop, pump_on):
         ".endc",
         ".end",
         ""])
+
+
+def find_preset(folder, header, netlist, vdd, target=NRATIO * FREF, refine_steps=REFINE_STEPS):
+    """The band that the search picks, the trim's gain in it, the VCTRL that gives target, and the
+    coarse table."""
+    coarse = vco.serpentine(vco.BANDS, [0.5, 0.7, 0.9, 1.1, 1.3])
+    table = vco.sweep(folder, header, netlist, coarse, vdd, "coarse")
+    band = vco.pick_band(table, target)
+    curve = dict(table[band])
+    kvco = vco.trim_gain(curve)
+
+    # secant refinement of the preset, a fixed number of points
+    volts = vco.voltage_for(curve, target)
+    for step in range(refine_steps):
+        curve |= vco.sweep(folder, header, netlist, [(band, volts)], vdd, f"refine{step}")[band]
+        below = max((v for v in curve if curve[v] <= target), default=min(curve))
+        above = min((v for v in curve if curve[v] > target), default=max(curve))
+        if above == below:
+            break
+        volts = below + (target - curve[below]) * (above - below) / (curve[above] - curve[below])
+    return band, volts, kvco, table
 
 
 def first_feedback_edge(data, vdd, after=RESET_RELEASE):

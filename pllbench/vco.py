@@ -118,7 +118,7 @@ def staircase(levels, start=START, dwell=DWELL, edge=EDGE):
     return "pwl(" + " ".join(f"{time:.4e} {level:g}" for time, level in points) + ")"
 
 
-def sweep_deck(header, netlist, points, vdd):
+def sweep_deck(header, netlist, points, vdd, dwell=DWELL, max_step=MAX_STEP):
     """Bias, ring and the ring's real loads, stepping VCTRL and BAND through the points."""
     bands = [spice.bits(band, 3) for band, _ in points]
     lines = [
@@ -129,9 +129,9 @@ def sweep_deck(header, netlist, points, vdd):
         f"ven_bias en 0 {vdd}",
         f"ven en_src 0 pwl(0 0 1n 0 1.1n {vdd})",
         "ren en_src vco_en 1k",
-        f"vctrl vctrl_src 0 {staircase([volts for _, volts in points])}",
+        f"vctrl vctrl_src 0 {staircase([volts for _, volts in points], dwell=dwell)}",
         "rctrl vctrl_src vctrl 100",
-        *[spice.driven(f"band{bit}", staircase([vdd * code[bit] for code in bands])) for bit in range(3)],
+        *[spice.driven(f"band{bit}", staircase([vdd * code[bit] for code in bands], dwell=dwell)) for bit in range(3)],
         "xbias vdd 0 en nbias pbias npump bias",
         "xvco vdd 0 vco_en vctrl band0 band1 band2 nbias pbias ck vco",
         "xpresc vdd 0 ck 0 po presc45",
@@ -143,7 +143,7 @@ def sweep_deck(header, netlist, points, vdd):
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"tran {MAX_STEP / 2:g} {START + len(points) * DWELL:.4e} 0 {MAX_STEP:g}",
+        f"tran {max_step / 2:g} {START + len(points) * dwell:.4e} 0 {max_step:g}",
         "wrdata sweep.txt v(ck)",
         ".endc",
         ".end",
@@ -151,13 +151,13 @@ def sweep_deck(header, netlist, points, vdd):
     return "\n".join(lines)
 
 
-def sweep(folder, header, netlist, points, vdd, name="sweep"):
+def sweep(folder, header, netlist, points, vdd, name="sweep", dwell=DWELL, settle=SETTLE, max_step=MAX_STEP):
     """Frequency at each (band, vctrl) point, as a table {band: {vctrl: hz}}."""
-    spice.run(sweep_deck(header, netlist, points, vdd), folder, name)
+    spice.run(sweep_deck(header, netlist, points, vdd, dwell, max_step), folder, name)
     data = spice.read_table(folder / "sweep.txt")
     table = {}
     for index, (band, volts) in enumerate(points):
-        slot = START + index * DWELL
-        hz = waveform.frequency(data["time"], data["v(ck)"], vdd / 2, start=slot + SETTLE, stop=slot + DWELL)
+        slot = START + index * dwell
+        hz = waveform.frequency(data["time"], data["v(ck)"], vdd / 2, start=slot + settle, stop=slot + dwell)
         table.setdefault(band, {})[volts] = hz
     return table
