@@ -73,39 +73,40 @@ Xreset_copy3 RING3   VSS     VSS     VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0
 * ------------------------------------------------------------------------------
 * Band bank
 * ------------------------------------------------------------------------------
-* 5.1 fF unit repeated for matching, switch width scaled with the weight
-Xcap1_1      RING1   SW1_1   sky130_fd_pr__cap_mim_m3_1      w=1.45 l=1.45
-Xsw1_1       SW1_1   BAND0   VSS     VSS  sky130_fd_pr__nfet_01v8     w=0.6  l=0.15 nf=1 ad=0.174  as=0.174  pd=1.78  ps=1.78   $ Ron*C about 5 ps
-Xcap1_2a     RING1   SW1_2   sky130_fd_pr__cap_mim_m3_1      w=1.45 l=1.45
-Xcap1_2b     RING1   SW1_2   sky130_fd_pr__cap_mim_m3_1      w=1.45 l=1.45
-Xsw1_2       SW1_2   BAND1   VSS     VSS  sky130_fd_pr__nfet_01v8     w=1.2  l=0.15 nf=1 ad=0.348  as=0.348  pd=2.98  ps=2.98
-Xcap1_4a     RING1   SW1_4   sky130_fd_pr__cap_mim_m3_1      w=1.45 l=1.45
-Xcap1_4b     RING1   SW1_4   sky130_fd_pr__cap_mim_m3_1      w=1.45 l=1.45
-Xcap1_4c     RING1   SW1_4   sky130_fd_pr__cap_mim_m3_1      w=1.45 l=1.45
-Xcap1_4d     RING1   SW1_4   sky130_fd_pr__cap_mim_m3_1      w=1.45 l=1.45
-Xsw1_4       SW1_4   BAND2   VSS     VSS  sky130_fd_pr__nfet_01v8     w=2.4  l=0.15 nf=1 ad=0.696  as=0.696  pd=5.38  ps=5.38
+* 5.9 fF unit repeated for matching, switch width scaled with the weight.
+* The unit is sized so that BAND 7 reaches below 765 MHz at 0.5 V at ff and 125 C.
+Xcap1_1      RING1   SW1_1   sky130_fd_pr__cap_mim_m3_1      w=1.54 l=1.54
+Xsw1_1       SW1_1   BAND0   VSS     VSS  sky130_fd_pr__nfet_01v8     w=0.68 l=0.15 nf=1 ad=0.1972 as=0.1972 pd=1.94  ps=1.94   $ Ron*C about 5 ps
+Xcap1_2a     RING1   SW1_2   sky130_fd_pr__cap_mim_m3_1      w=1.54 l=1.54
+Xcap1_2b     RING1   SW1_2   sky130_fd_pr__cap_mim_m3_1      w=1.54 l=1.54
+Xsw1_2       SW1_2   BAND1   VSS     VSS  sky130_fd_pr__nfet_01v8     w=1.36 l=0.15 nf=1 ad=0.3944 as=0.3944 pd=3.3   ps=3.3
+Xcap1_4a     RING1   SW1_4   sky130_fd_pr__cap_mim_m3_1      w=1.54 l=1.54
+Xcap1_4b     RING1   SW1_4   sky130_fd_pr__cap_mim_m3_1      w=1.54 l=1.54
+Xcap1_4c     RING1   SW1_4   sky130_fd_pr__cap_mim_m3_1      w=1.54 l=1.54
+Xcap1_4d     RING1   SW1_4   sky130_fd_pr__cap_mim_m3_1      w=1.54 l=1.54
+Xsw1_4       SW1_4   BAND2   VSS     VSS  sky130_fd_pr__nfet_01v8     w=2.72 l=0.15 nf=1 ad=0.7888 as=0.7888 pd=6.02  ps=6.02
 
-Xcap2_1      RING2   SW2_1   sky130_fd_pr__cap_mim_m3_1      w=1.45 l=1.45
-Xsw2_1       SW2_1   BAND0   VSS     VSS  sky130_fd_pr__nfet_01v8     w=0.6  l=0.15 nf=1 ad=0.174  as=0.174  pd=1.78  ps=1.78
-Xcap2_2a     RING2   SW2_2   sky130_fd_pr__cap_mim_m3_1      w=1.45 l=1.45
-Xcap2_2b     RING2   SW2_2   sky130_fd_pr__cap_mim_m3_1      w=1.45 l=1.45
-Xsw2_2       SW2_2   BAND1   VSS     VSS  sky130_fd_pr__nfet_01v8     w=1.2  l=0.15 nf=1 ad=0.348  as=0.348  pd=2.98  ps=2.98
-Xcap2_4a     RING2   SW2_4   sky130_fd_pr__cap_mim_m3_1      w=1.45 l=1.45
-Xcap2_4b     RING2   SW2_4   sky130_fd_pr__cap_mim_m3_1      w=1.45 l=1.45
-Xcap2_4c     RING2   SW2_4   sky130_fd_pr__cap_mim_m3_1      w=1.45 l=1.45
-Xcap2_4d     RING2   SW2_4   sky130_fd_pr__cap_mim_m3_1      w=1.45 l=1.45
-Xsw2_4       SW2_4   BAND2   VSS     VSS  sky130_fd_pr__nfet_01v8     w=2.4  l=0.15 nf=1 ad=0.696  as=0.696  pd=5.38  ps=5.38
+Xcap2_1      RING2   SW2_1   sky130_fd_pr__cap_mim_m3_1      w=1.54 l=1.54
+Xsw2_1       SW2_1   BAND0   VSS     VSS  sky130_fd_pr__nfet_01v8     w=0.68 l=0.15 nf=1 ad=0.1972 as=0.1972 pd=1.94  ps=1.94
+Xcap2_2a     RING2   SW2_2   sky130_fd_pr__cap_mim_m3_1      w=1.54 l=1.54
+Xcap2_2b     RING2   SW2_2   sky130_fd_pr__cap_mim_m3_1      w=1.54 l=1.54
+Xsw2_2       SW2_2   BAND1   VSS     VSS  sky130_fd_pr__nfet_01v8     w=1.36 l=0.15 nf=1 ad=0.3944 as=0.3944 pd=3.3   ps=3.3
+Xcap2_4a     RING2   SW2_4   sky130_fd_pr__cap_mim_m3_1      w=1.54 l=1.54
+Xcap2_4b     RING2   SW2_4   sky130_fd_pr__cap_mim_m3_1      w=1.54 l=1.54
+Xcap2_4c     RING2   SW2_4   sky130_fd_pr__cap_mim_m3_1      w=1.54 l=1.54
+Xcap2_4d     RING2   SW2_4   sky130_fd_pr__cap_mim_m3_1      w=1.54 l=1.54
+Xsw2_4       SW2_4   BAND2   VSS     VSS  sky130_fd_pr__nfet_01v8     w=2.72 l=0.15 nf=1 ad=0.7888 as=0.7888 pd=6.02  ps=6.02
 
-Xcap3_1      RING3   SW3_1   sky130_fd_pr__cap_mim_m3_1      w=1.45 l=1.45
-Xsw3_1       SW3_1   BAND0   VSS     VSS  sky130_fd_pr__nfet_01v8     w=0.6  l=0.15 nf=1 ad=0.174  as=0.174  pd=1.78  ps=1.78
-Xcap3_2a     RING3   SW3_2   sky130_fd_pr__cap_mim_m3_1      w=1.45 l=1.45
-Xcap3_2b     RING3   SW3_2   sky130_fd_pr__cap_mim_m3_1      w=1.45 l=1.45
-Xsw3_2       SW3_2   BAND1   VSS     VSS  sky130_fd_pr__nfet_01v8     w=1.2  l=0.15 nf=1 ad=0.348  as=0.348  pd=2.98  ps=2.98
-Xcap3_4a     RING3   SW3_4   sky130_fd_pr__cap_mim_m3_1      w=1.45 l=1.45
-Xcap3_4b     RING3   SW3_4   sky130_fd_pr__cap_mim_m3_1      w=1.45 l=1.45
-Xcap3_4c     RING3   SW3_4   sky130_fd_pr__cap_mim_m3_1      w=1.45 l=1.45
-Xcap3_4d     RING3   SW3_4   sky130_fd_pr__cap_mim_m3_1      w=1.45 l=1.45
-Xsw3_4       SW3_4   BAND2   VSS     VSS  sky130_fd_pr__nfet_01v8     w=2.4  l=0.15 nf=1 ad=0.696  as=0.696  pd=5.38  ps=5.38
+Xcap3_1      RING3   SW3_1   sky130_fd_pr__cap_mim_m3_1      w=1.54 l=1.54
+Xsw3_1       SW3_1   BAND0   VSS     VSS  sky130_fd_pr__nfet_01v8     w=0.68 l=0.15 nf=1 ad=0.1972 as=0.1972 pd=1.94  ps=1.94
+Xcap3_2a     RING3   SW3_2   sky130_fd_pr__cap_mim_m3_1      w=1.54 l=1.54
+Xcap3_2b     RING3   SW3_2   sky130_fd_pr__cap_mim_m3_1      w=1.54 l=1.54
+Xsw3_2       SW3_2   BAND1   VSS     VSS  sky130_fd_pr__nfet_01v8     w=1.36 l=0.15 nf=1 ad=0.3944 as=0.3944 pd=3.3   ps=3.3
+Xcap3_4a     RING3   SW3_4   sky130_fd_pr__cap_mim_m3_1      w=1.54 l=1.54
+Xcap3_4b     RING3   SW3_4   sky130_fd_pr__cap_mim_m3_1      w=1.54 l=1.54
+Xcap3_4c     RING3   SW3_4   sky130_fd_pr__cap_mim_m3_1      w=1.54 l=1.54
+Xcap3_4d     RING3   SW3_4   sky130_fd_pr__cap_mim_m3_1      w=1.54 l=1.54
+Xsw3_4       SW3_4   BAND2   VSS     VSS  sky130_fd_pr__nfet_01v8     w=2.72 l=0.15 nf=1 ad=0.7888 as=0.7888 pd=6.02  ps=6.02
 
 * ------------------------------------------------------------------------------
 * Output
