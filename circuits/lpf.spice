@@ -18,37 +18,48 @@ XR1b R1A   R1B VSS sky130_fd_pr__res_high_po w=1 l={seg_l}
 XR1c R1B   R1C VSS sky130_fd_pr__res_high_po w=1 l={seg_l}
 XR1d R1C   VC1 VSS sky130_fd_pr__res_high_po w=1 l={seg_l}
 
-* C1, 36 pF in twenty plates of the largest allowed size
-* R1*C1 puts the zero near 300 kHz, so the step overshoot stays inside 250 ps.
-XC1a  VC1 VSS sky130_fd_pr__cap_mim_m3_1 w={c1_side} l={c1_side}
-XC1b  VC1 VSS sky130_fd_pr__cap_mim_m3_1 w={c1_side} l={c1_side}
-XC1c  VC1 VSS sky130_fd_pr__cap_mim_m3_1 w={c1_side} l={c1_side}
-XC1d  VC1 VSS sky130_fd_pr__cap_mim_m3_1 w={c1_side} l={c1_side}
-XC1e  VC1 VSS sky130_fd_pr__cap_mim_m3_1 w={c1_side} l={c1_side}
-XC1f  VC1 VSS sky130_fd_pr__cap_mim_m3_1 w={c1_side} l={c1_side}
-XC1g  VC1 VSS sky130_fd_pr__cap_mim_m3_1 w={c1_side} l={c1_side}
-XC1h  VC1 VSS sky130_fd_pr__cap_mim_m3_1 w={c1_side} l={c1_side}
-XC1i  VC1 VSS sky130_fd_pr__cap_mim_m3_1 w={c1_side} l={c1_side}
-XC1j  VC1 VSS sky130_fd_pr__cap_mim_m3_1 w={c1_side} l={c1_side}
-XC1k  VC1 VSS sky130_fd_pr__cap_mim_m3_1 w={c1_side} l={c1_side}
-XC1l  VC1 VSS sky130_fd_pr__cap_mim_m3_1 w={c1_side} l={c1_side}
-XC1m  VC1 VSS sky130_fd_pr__cap_mim_m3_1 w={c1_side} l={c1_side}
-XC1n  VC1 VSS sky130_fd_pr__cap_mim_m3_1 w={c1_side} l={c1_side}
-XC1o  VC1 VSS sky130_fd_pr__cap_mim_m3_1 w={c1_side} l={c1_side}
-XC1p  VC1 VSS sky130_fd_pr__cap_mim_m3_1 w={c1_side} l={c1_side}
-XC1q  VC1 VSS sky130_fd_pr__cap_mim_m3_1 w={c1_side} l={c1_side}
-XC1r  VC1 VSS sky130_fd_pr__cap_mim_m3_1 w={c1_side} l={c1_side}
-XC1s  VC1 VSS sky130_fd_pr__cap_mim_m3_1 w={c1_side} l={c1_side}
-XC1t  VC1 VSS sky130_fd_pr__cap_mim_m3_1 w={c1_side} l={c1_side}
+* C1, 54 pF in thirty plates of the largest allowed size
+* R1*C1 puts the zero near 200 kHz, which keeps the undershoot after the 2 ns step
+* near 150 ps and leaves room for the pump's static phase error inside 250 ps.
+XC1_1  VC1 VSS sky130_fd_pr__cap_mim_m3_1 w={c1_side} l={c1_side}
+XC1_2  VC1 VSS sky130_fd_pr__cap_mim_m3_1 w={c1_side} l={c1_side}
+XC1_3  VC1 VSS sky130_fd_pr__cap_mim_m3_1 w={c1_side} l={c1_side}
+XC1_4  VC1 VSS sky130_fd_pr__cap_mim_m3_1 w={c1_side} l={c1_side}
+XC1_5  VC1 VSS sky130_fd_pr__cap_mim_m3_1 w={c1_side} l={c1_side}
+XC1_6  VC1 VSS sky130_fd_pr__cap_mim_m3_1 w={c1_side} l={c1_side}
+XC1_7  VC1 VSS sky130_fd_pr__cap_mim_m3_1 w={c1_side} l={c1_side}
+XC1_8  VC1 VSS sky130_fd_pr__cap_mim_m3_1 w={c1_side} l={c1_side}
+XC1_9  VC1 VSS sky130_fd_pr__cap_mim_m3_1 w={c1_side} l={c1_side}
+XC1_10 VC1 VSS sky130_fd_pr__cap_mim_m3_1 w={c1_side} l={c1_side}
+XC1_11 VC1 VSS sky130_fd_pr__cap_mim_m3_1 w={c1_side} l={c1_side}
+XC1_12 VC1 VSS sky130_fd_pr__cap_mim_m3_1 w={c1_side} l={c1_side}
+XC1_13 VC1 VSS sky130_fd_pr__cap_mim_m3_1 w={c1_side} l={c1_side}
+XC1_14 VC1 VSS sky130_fd_pr__cap_mim_m3_1 w={c1_side} l={c1_side}
+XC1_15 VC1 VSS sky130_fd_pr__cap_mim_m3_1 w={c1_side} l={c1_side}
+XC1_16 VC1 VSS sky130_fd_pr__cap_mim_m3_1 w={c1_side} l={c1_side}
+XC1_17 VC1 VSS sky130_fd_pr__cap_mim_m3_1 w={c1_side} l={c1_side}
+XC1_18 VC1 VSS sky130_fd_pr__cap_mim_m3_1 w={c1_side} l={c1_side}
+XC1_19 VC1 VSS sky130_fd_pr__cap_mim_m3_1 w={c1_side} l={c1_side}
+XC1_20 VC1 VSS sky130_fd_pr__cap_mim_m3_1 w={c1_side} l={c1_side}
+XC1_21 VC1 VSS sky130_fd_pr__cap_mim_m3_1 w={c1_side} l={c1_side}
+XC1_22 VC1 VSS sky130_fd_pr__cap_mim_m3_1 w={c1_side} l={c1_side}
+XC1_23 VC1 VSS sky130_fd_pr__cap_mim_m3_1 w={c1_side} l={c1_side}
+XC1_24 VC1 VSS sky130_fd_pr__cap_mim_m3_1 w={c1_side} l={c1_side}
+XC1_25 VC1 VSS sky130_fd_pr__cap_mim_m3_1 w={c1_side} l={c1_side}
+XC1_26 VC1 VSS sky130_fd_pr__cap_mim_m3_1 w={c1_side} l={c1_side}
+XC1_27 VC1 VSS sky130_fd_pr__cap_mim_m3_1 w={c1_side} l={c1_side}
+XC1_28 VC1 VSS sky130_fd_pr__cap_mim_m3_1 w={c1_side} l={c1_side}
+XC1_29 VC1 VSS sky130_fd_pr__cap_mim_m3_1 w={c1_side} l={c1_side}
+XC1_30 VC1 VSS sky130_fd_pr__cap_mim_m3_1 w={c1_side} l={c1_side}
 
 * C2, 1 pF
-XC2   VCTRL VSS sky130_fd_pr__cap_mim_m3_1 w={c2_side} l={c2_side}  $ C1/C2 = 36
+XC2   VCTRL VSS sky130_fd_pr__cap_mim_m3_1 w={c2_side} l={c2_side}  $ C1/C2 = 54
 
 * ------------------------------------------------------------------------------
 * Wire load
 * ------------------------------------------------------------------------------
 Cw_VCTRL VCTRL VSS 5f
-Cw_VC1   VC1   VSS 5f
+Cw_VC1   VC1   VSS 7f
 Cw_R1A   R1A   VSS 1f
 Cw_R1B   R1B   VSS 1f
 Cw_R1C   R1C   VSS 1f
