@@ -263,6 +263,13 @@ module caylock_seq (
             guarding_next = 1'b0;
         end
 
+        // A window that ends as the sequence restarts is dropped, so no stale count reaches the trim.
+        if (enter_search || start) begin
+            search_step  = 1'b0;
+            capture_low  = 1'b0;
+            capture_high = 1'b0;
+        end
+
         if (enter_search) begin
             state_next    = SEARCH;
             step_next     = SETTLE;
