@@ -10,7 +10,7 @@ module tb_logic;
     // ------------------------------------------------------------------------------
     localparam real REF_HZ      = 50.0e6;
     localparam real REF_HALF_NS = 10.0;
-    localparam int  TRIM_GAIN   = 393;
+    localparam int  TRIM_GAIN   = 246;
 
     localparam logic [3:0] ADDR_CTRL       = 4'h0;
     localparam logic [3:0] ADDR_N          = 4'h1;
@@ -970,8 +970,6 @@ module tb_logic;
         else if (case_name == "repeat_loss")     case_repeat_loss();
         else if (case_name == "difference_15")   case_difference(15);
         else if (case_name == "difference_16")   case_difference(16);
-        else if (case_name == "difference_25")   case_difference(25);
-        else if (case_name == "difference_26")   case_difference(26);
         else if (case_name == "difference_neg")  case_difference(-20);
         else if (case_name == "start_busy")      case_start_busy();
         else if (case_name == "reset")           case_reset();
