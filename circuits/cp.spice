@@ -92,7 +92,7 @@ XMn3   CSN  NG3   VSS VSS sky130_fd_pr__nfet_01v8 w=102.4  l=2 nf=8 ad=14.85  as
 * past 30 ps on the side of the loop's undershoot at codes 4 to 6.
 XMsu   VCTRL UPB CSP VDD sky130_fd_pr__pfet_01v8_lvt w=6.4 l=0.35 ad=1.856 as=1.856 pd=13.38 ps=13.38  $ low Vt: 100 mV at 120 uA
 XMsud  DUM   UP  CSP VDD sky130_fd_pr__pfet_01v8_lvt w=6.4 l=0.35 ad=1.856 as=1.856 pd=13.38 ps=13.38
-XMsd   VCTRL DN  CSN VSS sky130_fd_pr__nfet_01v8     w=4.8 l=0.3  ad=1.392 as=1.392 pd=10.18 ps=10.18  $ 60 mV at 120 uA and 0.4 V
+XMsd   VCTRL DN  CSN VSS sky130_fd_pr__nfet_01v8     w=4.8 l=0.3  ad=1.392 as=1.392 pd=10.18 ps=10.18  $ 46 mV at 120 uA and 0.4 V
 XMsdd  DUM   DNB CSN VSS sky130_fd_pr__nfet_01v8     w=4.8 l=0.3  ad=1.392 as=1.392 pd=10.18 ps=10.18
 
 * ------------------------------------------------------------------------------
