@@ -31,27 +31,32 @@ def fine_sweep(folder, header, netlist, supply, bands, volts, name):
                      settle=TUNING_SETTLE, max_step=TUNING_STEP)
 
 
-def block_parameters(folder, header, netlist, supply, tuning, title, release_delay=None):
-    """Measure the blocks at this corner and write the model's parameter file.
+def block_parameters(folder, header, netlist, supply, tuning, title, preset, release_delay=None):
+    """Measure the blocks at this corner and write the model's parameter file. The ring's lag and
+    the loaded filter nodes are measured at preset, a (band, code, VCTRL) triple.
 
     Returns the file's path and a dict of the measured figures.
     """
     pump = blocks.pump_table(folder, header, netlist, supply)
     r1, c1, c2 = blocks.filter_values(folder, header, netlist, supply)
+    band, code, volts = preset
+    loop_c1, loop_c2 = blocks.loaded_filter(folder, header, netlist, supply, r1, band, code, volts)
     reset = blocks.detector_reset(folder, header, netlist, supply)
     taps = blocks.force_taps(folder, header, netlist, supply)
     force_tau, limit_up, limit_dn, release_vctrl, release_vc1 = blocks.force_path(
         folder, header, netlist, supply, c1 + c2 + FORCE_WIRES)
     wake = blocks.pump_wake(folder, header, netlist, supply)
     bias_tau = blocks.bias_filter_tau(folder, header, netlist, supply)
+    lag = blocks.ring_lag(folder, header, netlist, supply, band, volts)
 
     out = params.ParameterFile(title)
     out.comment(f"corner {os.environ.get('SIGNOFF_CORNER', '?')}, process {os.environ.get('SIGNOFF_PROCESS', '?')}, "
                 f"{supply} V, {os.environ.get('SIGNOFF_TEMP', '?')} C")
     out.value("vdd_v", supply)
+    out.comment(f"lpf alone: C1 {c1:.4e} F, C2 {c2:.4e} F; below, each node with every block and wire on it")
     out.value("lpf_r1_ohm", r1)
-    out.value("lpf_c1_f", c1)
-    out.value("lpf_c2_f", c2)
+    out.value("loop_c1_f", loop_c1)
+    out.value("loop_c2_f", loop_c2)
     out.value("pfd_reset_delay_s", reset)
     out.value("force_tau_s", force_tau)
     out.value("force_limit_up_a", limit_up)
@@ -59,10 +64,12 @@ def block_parameters(folder, header, netlist, supply, tuning, title, release_del
     out.value("force_release_vctrl_v", release_vctrl)
     out.value("force_release_vc1_v", release_vc1)
     out.value("bias_filter_tau_s", bias_tau)
-    figures = {"r1_kohm": r1 / 1e3, "c1_pf": c1 * 1e12, "c2_pf": c2 * 1e12, "reset_delay_ps": reset * 1e12,
+    out.value("vco_lag_s", lag)
+    figures = {"r1_kohm": r1 / 1e3, "c1_pf": c1 * 1e12, "c2_pf": c2 * 1e12, "loop_c1_pf": loop_c1 * 1e12,
+               "loop_c2_pf": loop_c2 * 1e12, "reset_delay_ps": reset * 1e12,
                "force_tau_ns": force_tau * 1e9, "force_limit_up_ua": limit_up * 1e6,
                "force_limit_dn_ua": limit_dn * 1e6, "force_release_mv": release_vc1 * 1e3,
-               "bias_filter_tau_us": bias_tau * 1e6}
+               "bias_filter_tau_us": bias_tau * 1e6, "ring_lag_ns": lag * 1e9}
     if release_delay is None:
         out.comment("no bias_release_step: the ring starts with its bias settled in this bench")
     else:
@@ -134,8 +141,12 @@ def model_bench(folder, header, netlist, supply):
     logic = model.logic_sources()
     release_delay = model.sequencer_delay(folder, logic)
     tuning = fine_sweep(folder, header, netlist, supply, vco.BANDS, TUNING_VOLTS, "tuning")
+    target = loop.NRATIO * loop.FREF
+    band = vco.pick_band(tuning, target)
+    kvco = vco.trim_gain(tuning[band])
+    code, clamped = loop.pump_code(kvco)
     parameter_file, figures = block_parameters(folder, header, netlist, supply, tuning, title("model"),
-                                               release_delay)
+                                               (band, code, vco.voltage_for(tuning[band], target)), release_delay)
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
 
@@ -158,6 +169,7 @@ def model_bench(folder, header, netlist, supply):
         print(f"pm_continuous_deg = {result['pm_continuous_deg']:.3f}")
         print(f"f3db_mhz = {result['f3db_hz'] / 1e6:.4f}")
         print(f"peaking_db = {result['peaking_db']:.3f}")
+        print(f"pm_ring_{tag}_deg = {result['pm_ring_deg']:.3f}")
         print(f"cold_start_us = {result['cold_start_s'] * 1e6:.3f}")
         print(f"vlock_{tag}_v = {result['vlock_v']:.4f}")
         print(f"icp_{tag}_ua = {result['icp_a'] * 1e6:.3f}")
@@ -166,10 +178,6 @@ def model_bench(folder, header, netlist, supply):
               f"C11 {int(result['c11'])}, lock at {result['vlock_v']:.3f} V", file=sys.stderr)
 
     # 2 ns step at N = 20 from the preset, both signs
-    target = loop.NRATIO * loop.FREF
-    band = vco.pick_band(tuning, target)
-    kvco = vco.trim_gain(tuning[band])
-    code, clamped = loop.pump_code(kvco)
     step_image = model.compile_bench(folder, "phase_step", [*model.model_sources(), model.MODEL / "tb_phase_step.sv"],
                                      "tb_phase_step")
     preset = {"preset_hz": target}
@@ -234,7 +242,7 @@ def loop_bench(folder, header, netlist, supply):
     # model at this corner's parameters: the picked band finely, the others from the coarse sweep
     tuning = {b: dict(curve) for b, curve in coarse.items()}
     tuning[band] = fine_sweep(folder, header, netlist, supply, [band], TUNING_VOLTS, "tuning")[band]
-    parameter_file, figures = block_parameters(folder, header, netlist, supply, tuning, title("loop"))
+    parameter_file, figures = block_parameters(folder, header, netlist, supply, tuning, title("loop"), (band, code, preset))
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
 

@@ -15,7 +15,7 @@ module caylock_filter (
 
   localparam int TAPS = 5;
 
-  // lpf
+  // lpf's R1, and the capacitance on VC1 and VCTRL with every load
   real r1, c1, c2;
 
   // vforce
@@ -40,8 +40,8 @@ module caylock_filter (
     real fsel_code, ratio, unused;
 
     r1            = value("lpf_r1_ohm");
-    c1            = value("lpf_c1_f");
-    c2            = value("lpf_c2_f");
+    c1            = value("loop_c1_f");
+    c2            = value("loop_c2_f");
     vdd           = value("vdd_v");
     force_tau     = value("force_tau_s");
     limit_up      = value("force_limit_up_a");

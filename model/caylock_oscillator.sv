@@ -25,6 +25,10 @@ module caylock_oscillator (
   real slope [BANDS][POINTS];
   int  count [BANDS];
 
+  // control lag: the ring follows VCTRL through its bias mirrors
+  real lag;
+  real v_ring, v_last;
+
   // bias filter after VCO_EN
   real bias_tau, bias_step;
   bit  bias_step_known;
@@ -69,6 +73,10 @@ module caylock_oscillator (
       slopes(k);
     end
 
+    lag = value("vco_lag_s");
+    if (lag < 0.0)
+      $fatal(1, "caylock_model: the ring's control lag must not be negative");
+
     // The release step is needed only when VCO_EN follows a rising EN.
     bias_tau = value("bias_filter_tau_s");
     bias_step_known = has("bias_release_step");
@@ -82,6 +90,8 @@ module caylock_oscillator (
     phase = 0.0;
     t_last = 0.0;
     f_last = 0.0;
+    v_ring = 0.0;
+    v_last = 0.0;
     half_cycles = 0;
     settling = 1'b0;
     ready = 1'b1;
@@ -181,6 +191,18 @@ module caylock_oscillator (
   endfunction
 
   // ---------------------------------------------------------------------------
+  // Control lag: first-order response to VCTRL taken as linear over a step
+  // ---------------------------------------------------------------------------
+  function automatic real lagged(input real v_start, input real v_end, input real y, input real span);
+    real slope, decay;
+    if (lag <= 0.0 || span <= 0.0)
+      return lag <= 0.0 ? v_end : y;
+    slope = (v_end - v_start) / span;
+    decay = $exp(-span / lag);
+    return v_end - slope * lag + (y - v_start + slope * lag) * decay;
+  endfunction
+
+  // ---------------------------------------------------------------------------
   // Frequency now
   // ---------------------------------------------------------------------------
   function automatic real frequency(input int b, input real v, input real t);
@@ -212,8 +234,12 @@ module caylock_oscillator (
   // Phase up to t by the trapezoid rule, then the new band and enables
   task automatic advance(input real t, input real v);
     bit start;
+    real y;
+    y = running ? lagged(v_last, v, v_ring, t - t_last) : v;
     if (running && t > t_last)
-      phase += 0.5 * (t - t_last) * (f_last + frequency(band_in_use, v, t));
+      phase += 0.5 * (t - t_last) * (f_last + frequency(band_in_use, y, t));
+    v_ring = y;
+    v_last = v;
     edge_generation++;
 
     // edges that the plan placed late
@@ -238,7 +264,7 @@ module caylock_oscillator (
       ck = 1'b0;
     band_in_use = band;
     t_last = t;
-    f_last = running ? frequency(band_in_use, v, t) : 0.0;
+    f_last = running ? frequency(band_in_use, v_ring, t) : 0.0;
     freq_hz = f_last;
   endtask
 
@@ -254,7 +280,7 @@ module caylock_oscillator (
     if (!running || f_last <= 0.0)
       return;
     span = t_end - t_last;
-    f_end = frequency(band_in_use, v_end, t_end);
+    f_end = frequency(band_in_use, lagged(v_last, v_end, v_ring, span), t_end);
     p_end = phase + 0.5 * span * (f_last + f_end);
     need = 0.5 * (half_cycles + 1) - phase;
     if (phase + need > p_end)

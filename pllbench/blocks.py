@@ -4,13 +4,17 @@
 import numpy as np
 
 from . import spice, vco, waveform
+from .loop import ROOT
 from .waveform import MeasurementError
+
+TOP = ROOT / "circuits" / "caylock.spice"
 
 CODES = range(16)
 PUMP_VOLTS = np.round(np.arange(0.4, 1.401, 0.1), 3)
 FILTER_BIAS = 0.9
 FILTER_FREQS = (1e5, 1e6)
 FIT_TOLERANCE = 0.02
+LOADED_TOLERANCE = 0.05
 
 RESET_CASES = ((10e-9, 10e-9), (30e-9, 31e-9), (51e-9, 50e-9))
 RESET_STOP = 70e-9
@@ -33,6 +37,12 @@ BIAS_EN = 10e-9
 BIAS_WINDOW = (40e-9, 100e-9)
 BIAS_BAND = 3
 BIAS_STEP = 1e-9
+
+LAG_STEP = 0.1
+LAG_TIMES = (1e-9, 100e-9, 220e-9)
+LAG_SPAN = 110e-9
+LAG_BEFORE = 40e-9
+LAG_MAX_STEP = 10e-12
 
 
 def _sources(levels, vdd):
@@ -167,6 +177,56 @@ def fit_filter(rows, tolerance=FIT_TOLERANCE):
 def filter_values(folder, header, netlist, vdd):
     spice.run(filter_deck(header, netlist, vdd), folder, "filter")
     return fit_filter(read_admittances(folder, FILTER_FREQS))
+
+
+def loaded_deck(header, netlist, vdd, band, code, volts, freqs=FILTER_FREQS):
+    """Two copies of the whole PLL at rest: A driven at VCTRL with VC1 held, B driven at VC1 with
+    VCTRL held, so that every block and wire on the two nodes is counted."""
+    levels = {"en": 1, "cp_en": 1, "force": 0, "vco_en": 1, "rstb": 1, "ref": 0}
+    levels |= _code_levels("fsel", 0, 3) | _code_levels("band", band, 3) | _code_levels("icp", code, 4)
+    levels |= _code_levels("s", 4, 3)
+    lines = _header("caylock filter nodes as loaded in the loop", header, netlist, vdd)
+    lines.append(f".include {TOP}")
+    lines += _sources(levels, vdd)
+    for copy, (drive, hold) in {"a": ("vctrl", "vc1"), "b": ("vc1", "vctrl")}.items():
+        lines += [f"vs{copy} {drive}_{copy} 0 dc {volts} ac 1", f"vh{copy} {hold}_{copy} 0 dc {volts}",
+                  f"xpll_{copy} vdd 0 en vco_en cp_en ref rstb force fsel0 fsel1 fsel2 band0 band1 band2",
+                  f"+ icp0 icp1 icp2 icp3 s0 s1 s2 vctrl_{copy} vc1_{copy} ck_{copy} fb_{copy} pad_{copy} caylock",
+                  f"cpad_{copy} pad_{copy} 0 0.5p",
+                  f".ic v(xpll_{copy}.xpfd.rb) = {vdd} v(xpll_{copy}.xpfd.fbb) = {vdd}"]
+    commands = []
+    for index, f in enumerate(freqs):
+        commands += [f"ac lin 1 {f:g} {f:g}",
+                     "let yr_a = -real(i(vsa))", "let yi_a = -imag(i(vsa))",
+                     "let yr_b = -real(i(vsb))", "let yi_b = -imag(i(vsb))",
+                     f"print yr_a yi_a yr_b yi_b > filter_{index}.txt"]
+    return "\n".join(lines + _control(*commands))
+
+
+def loaded_capacitances(rows, r1, tolerance=LOADED_TOLERANCE):
+    """Capacitance at VC1 and at VCTRL in the loop, from the last frequency, checked at the others.
+
+    The loads on VCTRL are partly active (the pump's dummy buffer), so its capacitance may move
+    a little with frequency; R1 seen from VC1 must be lpf's own.
+    """
+    fits = []
+    for f, at_vctrl, at_vc1 in rows:
+        w = 2 * np.pi * f
+        if min(at_vctrl.imag, at_vc1.imag, at_vc1.real) <= 0:
+            raise MeasurementError(f"the loaded filter admittances at {f:g} Hz are not those of an RC network")
+        if abs(1 / at_vc1.real / r1 - 1) > FIT_TOLERANCE:
+            raise MeasurementError(f"R1 reads {1 / at_vc1.real:.1f} ohm from VC1 in the loop, not {r1:.1f} ohm")
+        fits.append((at_vc1.imag / w, at_vctrl.imag / w))
+    for f, (c1, c2) in zip([row[0] for row in rows], fits):
+        for name, value, final in (("C1", c1, fits[-1][0]), ("C2", c2, fits[-1][1])):
+            if abs(value / final - 1) > tolerance:
+                raise MeasurementError(f"{name} in the loop reads {value:.4g} F at {f:g} Hz, {final:.4g} F at {rows[-1][0]:g} Hz")
+    return fits[-1]
+
+
+def loaded_filter(folder, header, netlist, vdd, r1, band, code, volts):
+    spice.run(loaded_deck(header, netlist, vdd, band, code, volts), folder, "loaded")
+    return loaded_capacitances(read_admittances(folder, FILTER_FREQS), r1)
 
 
 # ------------------------------------------------------------------------------
@@ -495,6 +555,63 @@ def bias_release(folder, header, netlist, vdd, tau, delay):
                              start=released + BIAS_WINDOW[0], stop=released + BIAS_WINDOW[1])
           for copy in ("cold", "warm")]
     return release_step(hz[0], hz[1], BIAS_WINDOW, tau), hz[0], hz[1]
+
+
+# ------------------------------------------------------------------------------
+# Ring control lag
+# ------------------------------------------------------------------------------
+def lag_deck(header, netlist, vdd, band, volts):
+    """The ring with its bias and loads, VCTRL stepped up by LAG_STEP and back."""
+    start, up, down = LAG_TIMES
+    lines = _header("caylock ring control lag", header, netlist, vdd)
+    lines += _sources(_code_levels("band", band, 3) | {"en": 1}, vdd)
+    level = staircase([(0.0, volts - LAG_STEP / 2), (up, volts + LAG_STEP / 2), (down, volts - LAG_STEP / 2)],
+                      edge=10e-12)
+    lines += [spice.driven("vco_en", staircase([(0.0, 0.0), (start, vdd)])),
+              f"vctrl vctrl_src 0 {level}", "rctrl vctrl_src vctrl 100",
+              "xbias vdd 0 en nbias pbias npump bias",
+              "xvco vdd 0 vco_en vctrl band0 band1 band2 nbias pbias ck vco",
+              "xpresc vdd 0 ck 0 po presc45",
+              "xbuf vdd 0 ck pad buf",
+              "cpo po 0 10f",
+              "cpad pad 0 0.5p"]
+    stop = down + LAG_SPAN
+    return "\n".join(lines + _control(f"tran 5p {stop:.6e} 0 {LAG_MAX_STEP:g}", "wrdata lag.txt v(ck)"))
+
+
+def step_lag(edges, step, span, before=LAG_BEFORE):
+    """Equal-area delay of the ring's frequency after a VCTRL step at time step.
+
+    The frequency before is the mean over `before` ahead of the step, the one after the mean over
+    the last third of `span`; each period counts at its middle.
+    """
+    periods = np.diff(edges)
+    middles = 0.5 * (edges[1:] + edges[:-1])
+    old = periods[(middles > step - before) & (middles < step)]
+    new = periods[(middles > step + span * 2 / 3) & (middles < step + span)]
+    if old.size < 5 or new.size < 5:
+        raise MeasurementError(f"too few ring periods around the step at {step:g} s")
+    f_old, f_new = 1 / old.mean(), 1 / new.mean()
+    if abs(f_new / f_old - 1) < 0.005:
+        raise MeasurementError("the VCTRL step barely moved the ring's frequency")
+    after = (edges[:-1] >= step) & (edges[1:] <= step + span)
+    if np.count_nonzero(after) < 10:
+        raise MeasurementError(f"too few ring periods after the step at {step:g} s")
+    share = (1 / periods[after] - f_old) / (f_new - f_old)
+    return float(np.sum((1 - share) * periods[after]))
+
+
+def ring_lag(folder, header, netlist, vdd, band, volts, tolerance=0.3):
+    """Lag of the ring's frequency behind VCTRL: the mean equal-area delay of a rising and a
+    falling step, which must agree within tolerance."""
+    spice.run(lag_deck(header, netlist, vdd, band, volts), folder, "lag")
+    data = spice.read_table(folder / "lag.txt")
+    edges = waveform.crossings(data["time"], data["v(ck)"], vdd / 2, "rise")
+    _, up, down = LAG_TIMES
+    lags = [step_lag(edges, up, LAG_SPAN), step_lag(edges, down, LAG_SPAN)]
+    if not min(lags) > 0 or max(lags) / min(lags) - 1 > tolerance:
+        raise MeasurementError(f"the ring's lag reads {lags[0] * 1e9:.2f} ns rising and {lags[1] * 1e9:.2f} ns falling")
+    return float(np.mean(lags))
 
 
 # ------------------------------------------------------------------------------

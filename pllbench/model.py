@@ -32,7 +32,7 @@ def logic_sources(folder=RTL):
 
 def compile_bench(folder, name, sources, top):
     """Compile with iverilog -g2012 into folder/name.vvp, and return its path."""
-    image = Path(folder) / f"{name}.vvp"
+    image = (Path(folder) / f"{name}.vvp").resolve()
     command = ["iverilog", "-g2012", "-s", top, "-o", str(image), *map(str, sources)]
     done = subprocess.run(command, capture_output=True, text=True)
     (Path(folder) / f"{name}.compile.log").write_text(done.stdout + done.stderr)
@@ -93,7 +93,8 @@ def sequencer_delay(folder, logic):
 # ------------------------------------------------------------------------------
 def cold_start(folder, image, params, ratio, limit):
     """The logic's cold start at N = ratio on the model: its result line as a dict."""
-    text = simulate(image, [f"+params={params}", f"+n={ratio}", f"+limit={limit}"], folder, f"cold_n{ratio}.log")
+    text = simulate(image, [f"+params={Path(params).resolve()}", f"+n={ratio}", f"+limit={limit}"], folder,
+                    f"cold_n{ratio}.log")
     result = result_line(text, "result")
     if result.get("n") != ratio:
         raise MeasurementError(f"the cold start ran N = {result.get('n')}, not {ratio}")
@@ -133,7 +134,7 @@ def phase_step(folder, image, params, name, band, code, ratio, stop, edges=(), p
                preset_hz=None, pump=True, freq_scale=1.0, clock=False):
     """Run the model from a preset band, code and VCTRL on the given REF rising edges."""
     folder = Path(folder)
-    plusargs = [f"+params={params}", f"+band={band}", f"+icp={code}", f"+n={ratio}", f"+stop={stop:.9e}",
+    plusargs = [f"+params={Path(params).resolve()}", f"+band={band}", f"+icp={code}", f"+n={ratio}", f"+stop={stop:.9e}",
                 f"+out={name}.edges", f"+cp_en={int(pump)}", f"+freq_scale={freq_scale:.12f}"]
     if preset is not None:
         plusargs.append(f"+vctrl0={preset:.9f}")

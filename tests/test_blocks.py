@@ -171,3 +171,44 @@ def test_printed_values_are_read_by_name(tmp_path):
         blocks.read_printed(path, ("tap_vc1", "tap_other"))
     with pytest.raises(MeasurementError):
         blocks.read_printed(tmp_path / "missing.txt", ("tap_vc1",))
+
+
+def ring_edges(tau, step=100e-9, f_old=1.0e9, f_new=1.04e9, stop=220e-9):
+    """Rising edges of a ring whose frequency moves from f_old to f_new with a first-order lag."""
+    time = np.linspace(0, stop, 2200001)
+    rise = np.clip(time - step, 0, None)
+    hz = np.where(time < step, f_old, f_new + (f_old - f_new) * np.exp(-rise / tau))
+    phase = np.concatenate(([0.0], np.cumsum(0.5 * (hz[1:] + hz[:-1]) * np.diff(time))))
+    cycles = np.arange(1, int(phase[-1]))
+    return np.interp(cycles, phase, time)
+
+
+@pytest.mark.parametrize("f_new", [1.04e9, 0.96e9])
+def test_step_lag_of_a_first_order_ring(f_new):
+    edges = ring_edges(6e-9, f_new=f_new)
+    assert blocks.step_lag(edges, 100e-9, 110e-9) == pytest.approx(6e-9, rel=0.05)
+
+
+def test_step_lag_fails_without_a_step():
+    edges = ring_edges(6e-9, f_new=1.0e9)
+    with pytest.raises(MeasurementError):
+        blocks.step_lag(edges, 100e-9, 110e-9)
+
+
+def test_loaded_capacitances_of_a_known_network():
+    rows = admittances(15e3, 36.5e-12, 1.25e-12, freqs=(1e5, 1e6))
+    c1, c2 = blocks.loaded_capacitances(rows, 15e3)
+    assert c1 == pytest.approx(36.5e-12, rel=1e-9)
+    assert c2 == pytest.approx(1.25e-12, rel=1e-9)
+
+
+def test_loaded_capacitances_need_lpf_r1_from_vc1():
+    with pytest.raises(MeasurementError):
+        blocks.loaded_capacitances(admittances(15e3, 36.5e-12, 1.25e-12), 7.5e3)
+
+
+def test_loaded_capacitances_fail_when_the_frequencies_disagree():
+    rows = admittances(15e3, 36.5e-12, 1.25e-12)
+    rows[0] = admittances(15e3, 36.5e-12, 1.5e-12, freqs=(1e5,))[0]
+    with pytest.raises(MeasurementError):
+        blocks.loaded_capacitances(rows, 15e3)

@@ -12,6 +12,7 @@ from pllbench.spice import SimulationError
 R1, C1, C2 = 15e3, 36e-12, 1e-12
 RESET = 200e-12
 WAKE = 100e-9
+LAG = 6e-9
 TAPS = [5 / 18, 7 / 18, 9 / 18, 11 / 18, 13 / 18]
 CURVE_VOLTS = [0.5, 0.7, 0.9, 1.1, 1.3]
 CURVE_HZ = [850e6, 925e6, 1000e6, 1065e6, 1120e6]
@@ -19,10 +20,10 @@ CURVE_HZ = [850e6, 925e6, 1000e6, 1065e6, 1120e6]
 
 def write_params(path, drop=(), curve=CURVE_HZ):
     out = params.ParameterFile("test parameters")
-    values = {"vdd_v": 1.8, "lpf_r1_ohm": R1, "lpf_c1_f": C1, "lpf_c2_f": C2, "pfd_reset_delay_s": RESET,
+    values = {"vdd_v": 1.8, "lpf_r1_ohm": R1, "loop_c1_f": C1, "loop_c2_f": C2, "pfd_reset_delay_s": RESET,
               "force_tau_s": 80e-9, "force_limit_up_a": 70e-6, "force_limit_dn_a": 70e-6,
               "force_release_vctrl_v": 0.0, "force_release_vc1_v": 0.0, "bias_filter_tau_s": 2e-6,
-              "bias_release_step": 0.0}
+              "bias_release_step": 0.0, "vco_lag_s": LAG}
     for name, value in values.items():
         if name not in drop:
             out.value(name, value)
@@ -66,7 +67,7 @@ def test_a_missing_parameter_file_stops_the_model(tmp_path):
         run_bench(tmp_path, bench, ["+params=nowhere.params"])
 
 
-@pytest.mark.parametrize("name", ["lpf_c2_f", "pfd_reset_delay_s", "force_limit_dn_a"])
+@pytest.mark.parametrize("name", ["loop_c2_f", "pfd_reset_delay_s", "force_limit_dn_a", "vco_lag_s"])
 def test_a_missing_value_stops_the_model(tmp_path, name):
     path = write_params(tmp_path / "p.params", drop=(name,))
     bench = f"`timescale 1ns/1fs\nmodule tb;{PORTS}initial #10 $finish;\nendmodule\n"
@@ -94,6 +95,28 @@ def test_tuning_curve_is_the_monotone_cubic(tmp_path):
     curve = PchipInterpolator(CURVE_VOLTS, np.array(CURVE_HZ) * 0.85)
     assert np.allclose(printed(text, "hz"), curve(probes), rtol=1e-9)
     assert np.allclose(printed(text, "gain"), curve.derivative()(probes), rtol=1e-6)
+
+
+def test_ring_follows_vctrl_with_its_lag(tmp_path):
+    path = write_params(tmp_path / "p.params")
+    bench = f"""`timescale 1ns/1fs
+module tb;{PORTS}
+  initial begin
+    wait (dut.filter.ready && dut.oscillator.ready);
+    dut.filter.preset(0.9);
+    #1 vco_en = 1;
+    #49 $display("hz %.3f", dut.freq_hz);
+    dut.filter.preset(1.1);
+    #{LAG * 1e9} $display("hz %.3f", dut.freq_hz);
+    #100 $display("hz %.3f", dut.freq_hz);
+    $finish;
+  end
+endmodule
+"""
+    before, lagged, after = printed(run_bench(tmp_path, bench, [f"+params={path}"]), "hz")
+    assert before == pytest.approx(CURVE_HZ[2], rel=1e-6)
+    assert after == pytest.approx(CURVE_HZ[3], rel=1e-4)
+    assert (lagged - before) / (after - before) == pytest.approx(1 - np.exp(-1), abs=0.03)
 
 
 def test_filter_follows_the_exact_solution(tmp_path):
