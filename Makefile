@@ -47,3 +47,15 @@ corners:
 
 clean:
 	rm -rf build
+
+# crossings outside the sign-off corners, run by hand and never by CI
+# The table is written even when a run fails, and make then exits with 1.
+CROSSING_BENCHES ?= vco presc model
+CROSSING_JOBS    ?= 4
+
+.PHONY: crossings
+crossings:
+	@$(PYTHON) tools/crossings.py run $(CROSSING_BENCHES) --jobs $(CROSSING_JOBS) --target crossings; \
+	status=$$?; \
+	$(PYTHON) tools/crossings.py table $(CROSSING_BENCHES) || status=1; \
+	exit $$status
