@@ -11,14 +11,18 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from pllbench import blocks, loop, model, params, spice, vco, waveform  # noqa: E402
 
-RATIOS = range(16, 21)
-TUNING_VOLTS = np.round(np.arange(0.5, 1.301, 0.1), 3)
-TUNING_DWELL = 35e-9
-TUNING_SETTLE = 25e-9
-TUNING_STEP = 14e-12
-COLD_LIMIT = 4000
+RATIOS          = range(16, 21)
+
+# The ring's frequency trails VCTRL by about 6 ns and then creeps for tens of
+# ns, so each tuning point settles 25 ns before it is measured.
+TUNING_VOLTS    = np.round(np.arange(0.5, 1.301, 0.1), 3)
+TUNING_DWELL    = 35e-9
+TUNING_SETTLE   = 25e-9
+TUNING_STEP     = 14e-12
+
+COLD_LIMIT      = 4000
 COMPARED_CYCLES = 40
-FORCE_WIRES = 40e-15
+FORCE_WIRES     = 40e-15
 
 
 # ------------------------------------------------------------------------------

@@ -9,39 +9,45 @@ from .waveform import MeasurementError
 
 TOP = ROOT / "circuits" / "caylock.spice"
 
-CODES = range(16)
-PUMP_VOLTS = np.round(np.arange(0.4, 1.401, 0.1), 3)
-FILTER_BIAS = 0.9
-FILTER_FREQS = (1e5, 1e6)
-FIT_TOLERANCE = 0.02
+# pump and filter
+CODES            = range(16)
+PUMP_VOLTS       = np.round(np.arange(0.4, 1.401, 0.1), 3)
+FILTER_BIAS      = 0.9
+FILTER_FREQS     = (1e5, 1e6)
+FIT_TOLERANCE    = 0.02
 LOADED_TOLERANCE = 0.05
 
+# detector: both at once, REF first, FB first
 RESET_CASES = ((10e-9, 10e-9), (30e-9, 31e-9), (51e-9, 50e-9))
-RESET_STOP = 70e-9
-EDGE = 50e-12
+RESET_STOP  = 70e-9
+EDGE        = 50e-12
 
-FORCE_START = 0.3
-FORCE_PHASES = ((4, 20e-9), (0, 1.52e-6), (2, 3.02e-6))
-FORCE_RELEASE = 3.82e-6
-FORCE_STOP = 3.92e-6
+# force: from 0.3 V to the 1.3 V tap, the 0.5 V tap, the 0.9 V tap, then release
+FORCE_START       = 0.3
+FORCE_PHASES      = ((4, 20e-9), (0, 1.52e-6), (2, 3.02e-6))
+FORCE_RELEASE     = 3.82e-6
+FORCE_STOP        = 3.92e-6
 FORCE_SETTLE_FROM = 30e-3
-FORCE_SETTLE_TO = 2e-3
+FORCE_SETTLE_TO   = 2e-3
 
-WAKE_RISE = 20e-9
-WAKE_STOP = 1.5e-6
+# pump wake
+WAKE_RISE  = 20e-9
+WAKE_STOP  = 1.5e-6
 WAKE_CODES = range(1, 16)
 WAKE_VCTRL = 0.9
 
-BIAS_FREQS = (2e4, 7e4, 2e5)
-BIAS_EN = 10e-9
+# bias filter and release
+BIAS_FREQS  = (2e4, 7e4, 2e5)
+BIAS_EN     = 10e-9
 BIAS_WINDOW = (40e-9, 100e-9)
-BIAS_BAND = 3
-BIAS_STEP = 1e-9
+BIAS_BAND   = 3
+BIAS_STEP   = 1e-9
 
-LAG_STEP = 0.1
-LAG_TIMES = (1e-9, 100e-9, 220e-9)
-LAG_SPAN = 110e-9
-LAG_BEFORE = 40e-9
+# ring control lag
+LAG_STEP     = 0.1
+LAG_TIMES    = (1e-9, 100e-9, 220e-9)
+LAG_SPAN     = 110e-9
+LAG_BEFORE   = 40e-9
 LAG_MAX_STEP = 10e-12
 
 
