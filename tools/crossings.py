@@ -8,6 +8,7 @@ import re
 import shutil
 import subprocess
 import sys
+import textwrap
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -343,6 +344,21 @@ def conditions_table():
     return "\n".join(lines)
 
 
+def sources(benches):
+    lines = []
+    plain = [bench for bench in benches if bench in ("vco", "presc")]
+    if plain:
+        lines.append(f"The {' and '.join(plain)} figures come from the schematics, with junction areas and"
+                     " estimated wire loads.")
+    if "model" in benches:
+        lines.append("The model figures come from the loop model, whose block parameters are measured on the"
+                     " same schematics at each crossing.")
+    if "loop" in benches:
+        lines.append("The loop figures come from the whole loop on the schematics, with the loop model run"
+                     " beside it for model_agreement.")
+    return lines
+
+
 def benches_table(benches, root=ROOT):
     rows = spec_rows(CROSSINGS[0].config, root)
     lines = [".. list-table::", "   :header-rows: 1", "   :widths: 12 28 60", "",
@@ -352,6 +368,10 @@ def benches_table(benches, root=ROOT):
                   if entry.get("figure", "").split(".")[0] == bench]
         lines += [f"   * - {bench}", f"     - {COVERS.get(bench, '')}", f"     - {', '.join(judged)}"]
     return "\n".join(lines)
+
+
+def paragraph(*sentences):
+    return textwrap.fill(" ".join(sentences), width=100) + "\n"
 
 
 def document(runs, root=ROOT):
@@ -366,34 +386,28 @@ def document(runs, root=ROOT):
         "1. Crossings",
         "============",
         "",
-        "caylock is signed off at the tt, ss, ff and ff_hot corners, each of which ties a process to one",
-        "supply, one temperature and one passive corner. The specification allows 1.71 to 1.89 V and −40",
-        "to 125 °C at every process, with resistors and capacitors at either corner. The crossings below",
-        "are the combinations that the corners miss, apart from fast devices hot at low supply, which is",
-        "the ff_hot corner. Each is run once outside CI before the corners count as closed. The crossings",
-        "are listed in the table below.",
-        "",
+        paragraph("caylock is signed off at the tt, ss, ff and ff_hot corners, each of which ties a process",
+                  "to one supply, one temperature and one passive corner. The specification allows 1.71 to",
+                  "1.89 V and −40 to 125 °C at every process, with resistors and capacitors at either corner.",
+                  "The crossings below are the combinations that the corners miss, apart from fast devices",
+                  "hot at low supply, which is the ff_hot corner. Each is run once outside CI before the",
+                  "corners count as closed. The crossings are listed in the table below."),
         conditions_table(),
         "",
-        "The two passive crossings are corners of crossings/passives.toml, which holds the benches of",
-        "signoff/caylock.toml and includes its locked limits, and every row is judged against its sign-off",
-        "limit. A row that names fewer corners at sign-off (the presc rows name ss alone) is judged at",
-        "each crossing, because `--corner` replaces the row's own corners.",
-        "",
-        "Every block is run on the shortest bench that covers it. The benches are given in the table",
-        "below.",
-        "",
+        paragraph("The two passive crossings are corners of crossings/passives.toml, which holds the benches",
+                  "of signoff/caylock.toml and includes its locked limits, and every row is judged against",
+                  "its sign-off limit. A row that names fewer corners at sign-off (the presc rows name ss",
+                  "alone) is judged at each crossing, because `--corner` replaces the row's own corners."),
+        paragraph("Every block is run on the shortest bench that covers it, and the loop bench is added by",
+                  "`make crossings CROSSING_BENCHES=loop`. The benches are given in the table below."),
         benches_table(benches, root),
         "",
         "2. Results",
         "==========",
         "",
-        "The vco and presc figures come from the schematics, with junction areas and estimated wire",
-        "loads. The model figures come from the loop model, whose block parameters were measured on the",
-        "same schematics at each crossing. No figure comes from an extracted layout. Each row is judged",
-        "by `signoff sim`, and a run that crashed or left a row unmeasured is listed as failed. The",
-        "results of the last `make crossings` are given in the table below.",
-        "",
+        paragraph(*sources(benches), "No figure comes from an extracted layout. Each row is judged by",
+                  "`signoff sim`, and a run that crashed or left a row unmeasured is listed as failed. The",
+                  "results of the last `make crossings` are given in the table below."),
         results_table(runs),
         ""])
 
