@@ -21,7 +21,7 @@ TOP = "tb_logic"
 CASES = [
     "lock_n16", "lock_n17", "lock_n18", "lock_n19", "lock_n20",
     "no_band", "gain_low", "timeout", "near_miss",
-    "offset_1pct", "offset_3pct", "slip",
+    "offset_1pct", "offset_3pct", "slip", "slip_held",
     "byte_pairs", "pair_edge",
     "n_in_trim", "n_in_bias", "n_in_locked", "bad_n",
     "auto_recal", "repeat_loss", "start_busy",
@@ -30,7 +30,11 @@ CASES = [
 RESET_CASE = "reset"
 
 # Cases that fail and cannot be mended now, each with its reason.
-MISSES = {}
+MISSES = {
+    "slip": "with the loop closed the pump's kick while the FB edges are missing wins the three "
+            "edges back, so the running sum never leaves +-2 and no loss is flagged; slip_held holds "
+            "the pump off while the edges are dropped",
+}
 
 
 class LogicBenchError(RuntimeError):

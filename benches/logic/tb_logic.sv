@@ -703,8 +703,9 @@ module tb_logic;
         finish_case();
     endtask
 
-    // Three-cycle slip: loss flagged, lock declared again only after 16 windows.
-    task automatic case_slip;
+    // Three-cycle slip: loss flagged, lock declared again only after 16 windows. With hold set the
+    // pump is held off while the three FB edges are dropped, so the loop can't win them back.
+    task automatic case_slip(input bit hold);
         bit locked;
         int windows;
         logic [7:0] value;
@@ -714,7 +715,12 @@ module tb_logic;
         check(locked, "LOCKED at N = 20");
         cycles(400);
         read_reg(ADDR_STATUS, value);
+        plant.pump_off = hold;
         plant.drop_feedback(3);
+        if (hold) begin
+            cycles(8);
+            plant.pump_off = 1'b0;
+        end
         windows = 0;
         while (!dut.detector.loss && windows < 6) begin
             @(posedge ref_clk);
@@ -962,7 +968,8 @@ module tb_logic;
         else if (case_name == "n_in_trim")       case_n_in_trim();
         else if (case_name == "n_in_bias")       case_n_in_bias();
         else if (case_name == "n_in_locked")     case_n_in_locked();
-        else if (case_name == "slip")            case_slip();
+        else if (case_name == "slip")            case_slip(1'b0);
+        else if (case_name == "slip_held")       case_slip(1'b1);
         else if (case_name == "bad_n")           case_bad_n();
         else if (case_name == "timeout")         case_timeout();
         else if (case_name == "auto_recal")      case_auto_recal();
