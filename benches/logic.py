@@ -25,7 +25,7 @@ CASES = [
     "byte_pairs", "pair_edge",
     "n_in_trim", "n_in_bias", "n_in_locked", "bad_n",
     "auto_recal", "repeat_loss", "start_busy",
-    "difference_15", "difference_16", "difference_neg",
+    "clamp_edge_low", "clamp_edge_high", "difference_neg",
 ]
 RESET_CASE = "reset"
 

@@ -8,11 +8,11 @@
 * ------------------------------------------------------------------------------
 * Pump ratio: Iunit = Iref * w/4 less about 2 % lost to Vds in the mirrors.
 * This one device sets the unit current of the whole pump.
-XMu    PREF NPUMP VSS VSS sky130_fd_pr__nfet_01v8 w=3.25   l=1      ad=0.9425 as=0.9425 pd=7.08  ps=7.08    $ 8.0 uA at tt
+XMu    PREF NPUMP VSS VSS sky130_fd_pr__nfet_01v8 w=4.08   l=1      ad=1.183  as=1.183  pd=8.74  ps=8.74    $ 10.0 uA at tt
 
-XMpd   PREF PREF  VDD VDD sky130_fd_pr__pfet_01v8 w=25.6   l=2      ad=7.424  as=7.424  pd=51.78 ps=51.78   $ source unit, as the array
-XMpc   NREF PREF  VDD VDD sky130_fd_pr__pfet_01v8 w=25.6   l=2      ad=7.424  as=7.424  pd=51.78 ps=51.78
-XMnd   NREF NREF  VSS VSS sky130_fd_pr__nfet_01v8 w=12.88  l=2      ad=3.735  as=3.735  pd=26.34 ps=26.34   $ trimmed, centres up/down match
+XMpd   PREF PREF  VDD VDD sky130_fd_pr__pfet_01v8 w=32     l=2      ad=9.28   as=9.28   pd=64.58 ps=64.58   $ source unit, as the array
+XMpc   NREF PREF  VDD VDD sky130_fd_pr__pfet_01v8 w=32     l=2      ad=9.28   as=9.28   pd=64.58 ps=64.58
+XMnd   NREF NREF  VSS VSS sky130_fd_pr__nfet_01v8 w=16.1   l=2      ad=4.669  as=4.669  pd=32.78 ps=32.78   $ trimmed, centres up/down match
 
 * ------------------------------------------------------------------------------
 * Code select, SELn = ICPn and EN
@@ -70,18 +70,18 @@ XMh3n  NG3 SELB3 VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 * ------------------------------------------------------------------------------
 * Binary source and sink arrays
 * ------------------------------------------------------------------------------
-* Units of 8 uA. Long channels hold up/down within 5 % over 0.4 to 1.4 V, and the
+* Units of 10 uA. Long channels hold up/down within 5 % over 0.4 to 1.4 V, and the
 * low current density (0.31 uA/um in the pMOS) keeps the pMOS in saturation at
 * 1.4 V on a 1.71 V supply.
-XMp0   CSP  PG0   VDD VDD sky130_fd_pr__pfet_01v8 w=25.6   l=2      ad=7.424  as=7.424  pd=51.78 ps=51.78   $ 1 unit, the 5 uA unit's density
-XMp1   CSP  PG1   VDD VDD sky130_fd_pr__pfet_01v8 w=51.2   l=2 nf=2 ad=7.424  as=14.85  pd=0.58  ps=103.6   $ 2 units
-XMp2   CSP  PG2   VDD VDD sky130_fd_pr__pfet_01v8 w=102.4  l=2 nf=4 ad=14.85  as=22.27  pd=1.16  ps=104.2   $ 4 units
-XMp3   CSP  PG3   VDD VDD sky130_fd_pr__pfet_01v8 w=204.8  l=2 nf=8 ad=29.7   as=37.12  pd=2.32  ps=105.4   $ 8 units
+XMp0   CSP  PG0   VDD VDD sky130_fd_pr__pfet_01v8 w=32     l=2      ad=9.28   as=9.28   pd=64.58 ps=64.58   $ 1 unit, the 5 uA unit's density
+XMp1   CSP  PG1   VDD VDD sky130_fd_pr__pfet_01v8 w=64     l=2 nf=2 ad=9.28   as=18.56  pd=0.58  ps=129.2   $ 2 units
+XMp2   CSP  PG2   VDD VDD sky130_fd_pr__pfet_01v8 w=128    l=2 nf=4 ad=18.56  as=27.84  pd=1.16  ps=129.7   $ 4 units
+XMp3   CSP  PG3   VDD VDD sky130_fd_pr__pfet_01v8 w=256    l=2 nf=8 ad=37.12  as=46.4   pd=2.32  ps=130.9   $ 8 units
 
-XMn0   CSN  NG0   VSS VSS sky130_fd_pr__nfet_01v8 w=12.8   l=2      ad=3.712  as=3.712  pd=26.18 ps=26.18   $ 1 unit, the 5 uA unit's density
-XMn1   CSN  NG1   VSS VSS sky130_fd_pr__nfet_01v8 w=25.6   l=2 nf=2 ad=3.712  as=7.424  pd=0.58  ps=52.36
-XMn2   CSN  NG2   VSS VSS sky130_fd_pr__nfet_01v8 w=51.2   l=2 nf=4 ad=7.424  as=11.14  pd=1.16  ps=52.94
-XMn3   CSN  NG3   VSS VSS sky130_fd_pr__nfet_01v8 w=102.4  l=2 nf=8 ad=14.85  as=18.56  pd=2.32  ps=54.1
+XMn0   CSN  NG0   VSS VSS sky130_fd_pr__nfet_01v8 w=16     l=2      ad=4.64   as=4.64   pd=32.58 ps=32.58   $ 1 unit, the 5 uA unit's density
+XMn1   CSN  NG1   VSS VSS sky130_fd_pr__nfet_01v8 w=32     l=2 nf=2 ad=4.64   as=9.28   pd=0.58  ps=65.16
+XMn2   CSN  NG2   VSS VSS sky130_fd_pr__nfet_01v8 w=64     l=2 nf=4 ad=9.28   as=13.92  pd=1.16  ps=65.74
+XMn3   CSN  NG3   VSS VSS sky130_fd_pr__nfet_01v8 w=128    l=2 nf=8 ad=18.56  as=23.2   pd=2.32  ps=66.9
 
 * ------------------------------------------------------------------------------
 * Steering switches
@@ -90,49 +90,50 @@ XMn3   CSN  NG3   VSS VSS sky130_fd_pr__nfet_01v8 w=102.4  l=2 nf=8 ad=14.85  as
 * its gate pulse. The sink switches are 0.3 um long, which raises their threshold
 * and shortens the sink pulse to match. Longer ones move the static phase error
 * past 30 ps on the side of the loop's undershoot at codes 4 to 6.
-XMsu   VCTRL UPB CSP VDD sky130_fd_pr__pfet_01v8_lvt w=6.4 l=0.35 ad=1.856 as=1.856 pd=13.38 ps=13.38  $ low Vt: 100 mV at 120 uA
-XMsud  DUM   UP  CSP VDD sky130_fd_pr__pfet_01v8_lvt w=6.4 l=0.35 ad=1.856 as=1.856 pd=13.38 ps=13.38
-XMsd   VCTRL DN  CSN VSS sky130_fd_pr__nfet_01v8     w=4.8 l=0.3  ad=1.392 as=1.392 pd=10.18 ps=10.18  $ 46 mV at 120 uA and 0.4 V
-XMsdd  DUM   DNB CSN VSS sky130_fd_pr__nfet_01v8     w=4.8 l=0.3  ad=1.392 as=1.392 pd=10.18 ps=10.18
+XMsu   VCTRL UPB CSP VDD sky130_fd_pr__pfet_01v8_lvt w=8   l=0.35 ad=2.32  as=2.32  pd=16.58 ps=16.58  $ low Vt: 100 mV at 150 uA
+XMsud  DUM   UP  CSP VDD sky130_fd_pr__pfet_01v8_lvt w=8   l=0.35 ad=2.32  as=2.32  pd=16.58 ps=16.58
+XMsd   VCTRL DN  CSN VSS sky130_fd_pr__nfet_01v8     w=6   l=0.3  ad=1.74  as=1.74  pd=12.58 ps=12.58  $ 46 mV at 150 uA and 0.4 V
+XMsdd  DUM   DNB CSN VSS sky130_fd_pr__nfet_01v8     w=6   l=0.3  ad=1.74  as=1.74  pd=12.58 ps=12.58
 
 * ------------------------------------------------------------------------------
 * Dummy buffer
 * ------------------------------------------------------------------------------
 * Any offset of DUM from VCTRL is charge-shared from CSP and CSN into VCTRL at
-* every switch edge. The idle up/down difference, up to 6 uA at code 15, flows
-* into DUM, so the tails are twice those of the 5 uA pump to hold the offset.
-XMtn   TN  NBIAS VSS VSS sky130_fd_pr__nfet_01v8     w=16  l=1    ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 40 uA tails
-XMtp   TP  PBIAS VDD VDD sky130_fd_pr__pfet_01v8     w=32  l=1    ad=9.28 as=9.28 pd=64.58 ps=64.58
+* every switch edge. The idle up/down difference, up to 8 uA at code 15, flows
+* into DUM, so the buffer is scaled with the unit current to hold the offset.
+XMtn   TN  NBIAS VSS VSS sky130_fd_pr__nfet_01v8     w=20  l=1    ad=5.8  as=5.8  pd=40.58 ps=40.58  $ 50 uA tails
+XMtp   TP  PBIAS VDD VDD sky130_fd_pr__pfet_01v8     w=40  l=1    ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * complementary input pairs
-XMn1i  A1  VCTRL TN  VSS sky130_fd_pr__nfet_01v8_lvt w=32  l=0.5  ad=9.28 as=9.28 pd=64.58 ps=64.58  $ weak inversion, low Vt
-XMn2i  A2  DUM   TN  VSS sky130_fd_pr__nfet_01v8_lvt w=32  l=0.5  ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMp1i  B1   VCTRL TP  VDD sky130_fd_pr__pfet_01v8_lvt w=64     l=0.5      ad=18.56  as=18.56  pd=128.58 ps=128.58
-XMp2i  B2   DUM   TP  VDD sky130_fd_pr__pfet_01v8_lvt w=64     l=0.5      ad=18.56  as=18.56  pd=128.58 ps=128.58
+XMn1i  A1  VCTRL TN  VSS sky130_fd_pr__nfet_01v8_lvt w=40  l=0.5  ad=11.6 as=11.6 pd=80.58 ps=80.58  $ weak inversion, low Vt
+XMn2i  A2  DUM   TN  VSS sky130_fd_pr__nfet_01v8_lvt w=40  l=0.5  ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMp1i  B1  VCTRL TP  VDD sky130_fd_pr__pfet_01v8_lvt w=80  l=0.5  ad=23.2 as=23.2 pd=160.6 ps=160.6
+XMp2i  B2  DUM   TP  VDD sky130_fd_pr__pfet_01v8_lvt w=80  l=0.5  ad=23.2 as=23.2 pd=160.6 ps=160.6
 
 * loads
-XMa1   A1  A1    VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32  l=2    ad=9.28 as=9.28 pd=64.58 ps=64.58  $ long L for gain
-XMa2   A2  A2    VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32  l=2    ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMb1   B1  B1    VSS VSS sky130_fd_pr__nfet_01v8     w=16  l=2    ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMb2   B2  B2    VSS VSS sky130_fd_pr__nfet_01v8     w=16  l=2    ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMa1   A1  A1    VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40  l=2    ad=11.6 as=11.6 pd=80.58 ps=80.58  $ long L for gain
+XMa2   A2  A2    VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40  l=2    ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMb1   B1  B1    VSS VSS sky130_fd_pr__nfet_01v8     w=20  l=2    ad=5.8  as=5.8  pd=40.58 ps=40.58
+XMb2   B2  B2    VSS VSS sky130_fd_pr__nfet_01v8     w=20  l=2    ad=5.8  as=5.8  pd=40.58 ps=40.58
 
 * folds of A2 and B2 to the opposite rail
 * Every pair drain carries its own current only, so the pairs see equal Vds.
-XMx1   C2  A2    VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32  l=2    ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMc2   C2  C2    VSS VSS sky130_fd_pr__nfet_01v8     w=16  l=2    ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMx2   C1  B2    VSS VSS sky130_fd_pr__nfet_01v8     w=16  l=2    ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMc1   C1  C1    VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32  l=2    ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMx1   C2  A2    VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40  l=2    ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMc2   C2  C2    VSS VSS sky130_fd_pr__nfet_01v8     w=20  l=2    ad=5.8  as=5.8  pd=40.58 ps=40.58
+XMx2   C1  B2    VSS VSS sky130_fd_pr__nfet_01v8     w=20  l=2    ad=5.8  as=5.8  pd=40.58 ps=40.58
+XMc1   C1  C1    VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40  l=2    ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * outputs
-XMo1   DUM A1    VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32  l=2    ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMo3   DUM C1    VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32  l=2    ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMo2   DUM B1    VSS VSS sky130_fd_pr__nfet_01v8     w=16  l=2    ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMo4   DUM C2    VSS VSS sky130_fd_pr__nfet_01v8     w=16  l=2    ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMo1   DUM A1    VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40  l=2    ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMo3   DUM C1    VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40  l=2    ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMo2   DUM B1    VSS VSS sky130_fd_pr__nfet_01v8     w=20  l=2    ad=5.8  as=5.8  pd=40.58 ps=40.58
+XMo4   DUM C2    VSS VSS sky130_fd_pr__nfet_01v8     w=20  l=2    ad=5.8  as=5.8  pd=40.58 ps=40.58
 
-XCd1   DUM VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 4 pF in four plates, dominant pole
+XCd1   DUM VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 5 pF in five plates, dominant pole
 XCd2   DUM VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XCd3   DUM VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XCd4   DUM VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCd5   DUM VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * ------------------------------------------------------------------------------
 * Wire load
@@ -151,8 +152,8 @@ Cw_NBIAS NBIAS VSS 2f
 Cw_PBIAS PBIAS VSS 2f
 Cw_NPUMP NPUMP VSS 2f
 Cw_VCTRL VCTRL VSS 5f
-Cw_PREF  PREF  VSS 4.8f
-Cw_NREF  NREF  VSS 4f
+Cw_PREF  PREF  VSS 6f
+Cw_NREF  NREF  VSS 5f
 Cw_SELB0 SELB0 VSS 1.7f
 Cw_SELB1 SELB1 VSS 1.7f
 Cw_SELB2 SELB2 VSS 1.7f
@@ -165,24 +166,24 @@ Cw_SEL0  SEL0  VSS 2f
 Cw_SEL1  SEL1  VSS 2f
 Cw_SEL2  SEL2  VSS 2f
 Cw_SEL3  SEL3  VSS 2f
-Cw_PG0   PG0   VSS 2.4f
-Cw_PG1   PG1   VSS 3.2f
-Cw_PG2   PG2   VSS 4.8f
-Cw_PG3   PG3   VSS 6.4f
-Cw_NG0   NG0   VSS 2.4f
-Cw_NG1   NG1   VSS 3.2f
-Cw_NG2   NG2   VSS 4.8f
-Cw_NG3   NG3   VSS 6.4f
-Cw_CSP   CSP   VSS 8f
-Cw_CSN   CSN   VSS 8f
-Cw_DUM   DUM   VSS 3f
-Cw_TN    TN    VSS 1.4f
-Cw_TP    TP    VSS 1.4f
-Cw_A1    A1    VSS 2f
-Cw_A2    A2    VSS 1.7f
-Cw_B1    B1    VSS 2f
-Cw_B2    B2    VSS 1.7f
-Cw_C1    C1    VSS 1.7f
-Cw_C2    C2    VSS 1.7f
+Cw_PG0   PG0   VSS 3f
+Cw_PG1   PG1   VSS 4f
+Cw_PG2   PG2   VSS 6f
+Cw_PG3   PG3   VSS 8f
+Cw_NG0   NG0   VSS 3f
+Cw_NG1   NG1   VSS 4f
+Cw_NG2   NG2   VSS 6f
+Cw_NG3   NG3   VSS 8f
+Cw_CSP   CSP   VSS 10f
+Cw_CSN   CSN   VSS 10f
+Cw_DUM   DUM   VSS 4f
+Cw_TN    TN    VSS 1.8f
+Cw_TP    TP    VSS 1.8f
+Cw_A1    A1    VSS 2.5f
+Cw_A2    A2    VSS 2.1f
+Cw_B1    B1    VSS 2.5f
+Cw_B2    B2    VSS 2.1f
+Cw_C1    C1    VSS 2.1f
+Cw_C2    C2    VSS 2.1f
 
 .ends cp

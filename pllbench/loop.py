@@ -23,8 +23,8 @@ STEP_TOLERANCE = 50e-12
 SETTLED_TOLERANCE = 100e-12
 
 # Trim constant: ICP code times Kvco (MHz/V) at N = 16, the rule that the trim logic applies.
-# With 120 mV of ICP*R1 per code it sets ICP*R1*Kvco/N = 2*pi*2.3 MHz.
-K0 = 1920.0
+# With 150 mV of ICP*R1 per code it sets ICP*R1*Kvco/N = 2*pi*2.3 MHz.
+K0 = 1536.0
 
 
 def pump_code(kvco_hz_per_volt, nratio=NRATIO, k0=K0):

@@ -2,8 +2,8 @@
 // caylock_trim.sv    pump-current trim from the 0.7 V and 1.1 V counts
 // ------------------------------------------------------------------------------
 module caylock_trim #(
-    // round(K0 * W * 0.4 V / (16 * fref)) with K0 = 1920 MHz/V, W = 256 and fref = 50 MHz
-    parameter int unsigned GAIN_COUNTS = 246
+    // round(K0 * W * 0.4 V / (16 * fref)) with K0 = 1536 MHz/V, W = 256 and fref = 50 MHz
+    parameter int unsigned GAIN_COUNTS = 197
 ) (
     input  logic       clk,
     input  logic       rst_n,

@@ -9,21 +9,21 @@ from pllbench.waveform import MeasurementError
 
 
 def test_pump_code_follows_the_trim_rule():
-    assert loop.pump_code(400e6, nratio=20) == (6, False)
-    assert loop.pump_code(165e6, nratio=16) == (12, False)
-    assert loop.pump_code(550e6, nratio=20) == (4, False)
+    assert loop.pump_code(400e6, nratio=20) == (5, False)
+    assert loop.pump_code(165e6, nratio=16) == (9, False)
+    assert loop.pump_code(480e6, nratio=20) == (4, False)
 
 
 def test_pump_code_rounds_to_nearest():
-    assert loop.pump_code(1920e6 / 5.4, nratio=16) == (5, False)
-    assert loop.pump_code(1920e6 / 5.6, nratio=16) == (6, False)
+    assert loop.pump_code(1536e6 / 5.4, nratio=16) == (5, False)
+    assert loop.pump_code(1536e6 / 5.6, nratio=16) == (6, False)
 
 
 def test_pump_code_is_clamped_and_flagged():
-    assert loop.pump_code(1920e6 / 15.4, nratio=16) == (15, False)
-    assert loop.pump_code(1920e6 / 15.6, nratio=16) == (15, True)
-    assert loop.pump_code(1920e6 / 0.6, nratio=16) == (1, False)
-    assert loop.pump_code(1920e6 / 0.4, nratio=16) == (1, True)
+    assert loop.pump_code(1536e6 / 15.4, nratio=16) == (15, False)
+    assert loop.pump_code(1536e6 / 15.6, nratio=16) == (15, True)
+    assert loop.pump_code(1536e6 / 0.6, nratio=16) == (1, False)
+    assert loop.pump_code(1536e6 / 0.4, nratio=16) == (1, True)
     assert loop.pump_code(50e6, nratio=20) == (15, True)
 
 

@@ -10,7 +10,7 @@ module tb_logic;
     // ------------------------------------------------------------------------------
     localparam real REF_HZ      = 50.0e6;
     localparam real REF_HALF_NS = 10.0;
-    localparam int  TRIM_GAIN   = 246;
+    localparam int  TRIM_GAIN   = 197;
 
     localparam logic [3:0] ADDR_CTRL       = 4'h0;
     localparam logic [3:0] ADDR_N          = 4'h1;
@@ -307,6 +307,15 @@ module tb_logic;
         int code;
         code = (2 * TRIM_GAIN + difference) / (2 * difference);
         return code < 1 ? 1 : code > 15 ? 15 : code;
+    endfunction
+
+    // smallest difference whose code is not clamped
+    function automatic int clamp_edge();
+        int difference;
+        difference = 1;
+        while ((2 * TRIM_GAIN + difference) / (2 * difference) > 15)
+            difference++;
+        return difference;
     endfunction
 
     function automatic real expected_difference(input int band_index, input int ratio);
@@ -975,8 +984,8 @@ module tb_logic;
         else if (case_name == "auto_recal")      case_auto_recal();
         else if (case_name == "near_miss")       case_near_miss();
         else if (case_name == "repeat_loss")     case_repeat_loss();
-        else if (case_name == "difference_15")   case_difference(15);
-        else if (case_name == "difference_16")   case_difference(16);
+        else if (case_name == "clamp_edge_low")  case_difference(clamp_edge() - 1);
+        else if (case_name == "clamp_edge_high") case_difference(clamp_edge());
         else if (case_name == "difference_neg")  case_difference(-20);
         else if (case_name == "start_busy")      case_start_busy();
         else if (case_name == "reset")           case_reset();
