@@ -2,7 +2,8 @@
 caylock design failures
 ======================
 
-Each failure met while the first loop was built is kept here with its cause and its fix.
+Each failure met while the loop, its logic and its model were built is kept here with its cause and its
+fix.
 
 1. Oscillator
 =============
@@ -35,6 +36,19 @@ Each failure met while the first loop was built is kept here with its cause and 
    takes about 40 ns to reach its frequency, so the loop's preset came out 9 % fast. The bench now
    starts the ring once and steps VCTRL and BAND through all points in one transient, measuring
    each point after a 5 ns settling time.
+
+1.7 Slowest band too fast when hot at low supply
+   At ff_hot the slowest band ran at 785 MHz at 0.5 V, 15 MHz inside the range limit. The band
+   bank's unit capacitor grew from 1.45 to 1.54 µm square, with its switches scaled, which brings
+   it to 743 MHz while ss keeps 1115 MHz at the top and a worst band overlap of 41 %.
+
+1.8 Ring frequency still creeping when the loop deck starts
+   The loop deck starts the bias and the ring together to keep the run short, so at ss the
+   off band switches' floating nodes and the bias filter are still settling during the step. A
+   standalone ring at ss, 0.9 V, with VCO_EN 1 µs after EN, rose 0.16 % over 3.6 µs in band 0 and
+   fell 0.11 % in band 7. The transistor loop tracks the ramp, so its tail at ss sits about 65 ps
+   below the model's. The sequencer's 4 µs BIAS wait removes the bias part on the chip. The
+   switch nodes are not held, and this stays a known difference between deck and model.
 
 2. Divider
 ==========
@@ -125,6 +139,27 @@ Each failure met while the first loop was built is kept here with its cause and 
    Asymmetric final drivers gave 25 to 53 ps of skew between UP and UPB. Symmetric drivers with a
    cross-coupled pair bring it under 15 ps at tt, ss and ff.
 
+4.11 Pump code out of the trim's range
+   With 5 µA units and K0 = 3072 the trim asked for codes up to 20.5 at ff_hot, and ss clamped at
+   15 for N = 17 to 20. Kvco tracks frequency within a corner but falls about three times from cold
+   to hot. A unit of 8 µA with K0 = 1920 held the four corners, but ss devices with low res and cap
+   still asked for 16.5, because a lower resistance raises the ring's fixed current more than its
+   control current. The unit is now 10 µA (arrays, references, switches and dummy buffer scaled at
+   equal current density) with K0 = 1536, and every code asked at every corner and crossing lies
+   within 3 to 13. A ring whose gain depends less on temperature was the other way, and was not
+   taken because the code map needed no change of topology.
+
+4.12 Static phase error after widening the switches
+   Switches widened for the larger current raised the static phase error at ss to −53 to −58 ps at
+   0.5 to 0.7 V, because the source switch runs near saturation at low VCTRL and conducts for less
+   than its gate pulse. Sink switches 0.3 µm long shorten the sink pulse to match. At 0.4 µm the
+   error on the undershoot side reached +47 ps. Every lock point now lies within 23 ps.
+
+4.13 Dummy offset with the larger pump
+   The idle up/down difference that flows into the dummy node grows with the unit, and with only the
+   arrays scaled DUM sat up to 25.6 mV off VCTRL at code 15 and 0.4 V. The buffer was scaled with
+   the arrays (50 µA tails, 5 pF), which brings it back to 16.8 mV at tt.
+
 5. Loop
 =======
 
@@ -136,10 +171,63 @@ Each failure met while the first loop was built is kept here with its cause and 
 5.2 Pump slow to respond after enable
    The pump did nothing for about 8 REF cycles after CP_EN rose, because enabling it connects the
    large array gates to the reference diodes, which recharge with a time constant near 80 ns. The
-   loop bench enables the pump from the start. The sequencer must allow at least 200 ns between
-   enabling the pump and releasing the force.
+   loop bench enables the pump from the start. The sequencer allows 16 REF cycles (320 ns)
+   between enabling the pump and releasing the force. The pump of 10 µA units wakes to 90 % in 40
+   to 77 ns at code 1 but 400 to 710 ns at code 15, because the larger arrays' gates slew from the
+   rail on the reference current, so at the higher codes the loop starts to acquire with a pump
+   that is still waking. The model carries the measured wake of each code, and its cold start
+   includes it.
 
 5.3 Lock count at the limit
    With C1 = 20 pF and code 8 the first transistor loop locked in 39 REF cycles at tt, because the
    zero at 530 kHz let the step undershoot past −250 ps for many cycles. C1 is now 36 pF and the trim
    constant sets ICP·R1·Kvco/N to 2π·2.3 MHz, and the loop locks in 15 to 16 cycles at tt, ss and ff.
+
+5.4 Undershoot leaves no room for static phase error
+   After the 2 ns step the loop undershot by 200 to 240 ps at ss and ff_hot, so a static phase
+   error of 30 to 50 ps on that side would have pushed lock past 40 cycles. C1 is now 54 pF, which
+   brings the undershoot to about 140 to 170 ps, and the pump's systematic static phase error has a
+   target of 30 ps at every lock point.
+
+6. Logic
+========
+
+6.1 Trim constant left at the old map
+   The logic's trim constant first held 393 counts (K0 = 3072), which the model bench showed as a
+   loop at 3.3 to 3.5 MHz with 50 to 53° of margin. It follows the pump's map, now 197 counts.
+
+6.2 Difference of 15 measured as 14
+   A logic-bench case that set the plant's gain for a trim difference of 15 counts got 14, because
+   every count carries ±1. The trim cases retrim with a corrected gain until they get exactly the
+   difference asked, four trims at most.
+
+6.3 Closed-loop slip won back
+   A slip made by dropping three FB edges with the loop closed was never flagged, because the pump's
+   kick while the edges are missing wins them back, so the running sum never leaves ±2. The case is
+   kept as a listed miss, and a second case drops the edges with the pump held off.
+
+6.4 Icarus limits
+   Icarus 13 returned 1 from $isunknown on a concatenation of known values, stopped on a case
+   statement over strings, crashed on dynamic arrays as task outputs, and has no unpacked structs.
+   The testbenches gather the outputs on one net, use if chains and plain arrays.
+
+7. Model
+========
+
+7.1 Tuning points read too early
+   A sweep that measured each tuning point 12 ns after the step read up to 0.7 % off, because the
+   ring's frequency trails VCTRL. The model's sweep settles 25 ns at a 14 ps step.
+
+7.2 Model faster than the ring
+   The first model led the transistor loop by up to 170 ps in the first cycles after the step,
+   because the ring's frequency trails VCTRL by 5 to 8 ns. The model applies the measured lag.
+
+7.3 Filter capacitance of lpf alone
+   With lpf's own C2 the model's undershoot was too shallow at every corner, most at ss and ff_hot,
+   because the pump's dummy-buffer inputs, its switches, the ring's input and wires add 11 to 86 %
+   to it. C1 and C2 are measured on the loaded nodes.
+
+7.4 Coarse step in the bias release run
+   A 1 ns step in the run that measures the bias filter's release put the ring 0.6 % off. The run
+   holds two rings in one deck and takes their ratio, which cancels the step's error.
+
