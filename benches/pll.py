@@ -19,6 +19,7 @@ TUNING_VOLTS    = np.round(np.arange(0.5, 1.301, 0.1), 3)
 TUNING_DWELL    = 35e-9
 TUNING_SETTLE   = 25e-9
 TUNING_STEP     = 14e-12
+TUNING_WARM     = 24
 
 COLD_LIMIT      = 4000
 COMPARED_CYCLES = 40
@@ -29,10 +30,14 @@ FORCE_WIRES     = 40e-15
 # Block parameters
 # ------------------------------------------------------------------------------
 def fine_sweep(folder, header, netlist, supply, bands, volts, name):
-    """Tuning points of the given bands, with the sweep timing of the model's table."""
+    """Tuning points of the given bands, with the sweep timing of the model's table.
+
+    The ring creeps up by 0.25 % over its first microsecond at ss, so the first point is held
+    for TUNING_WARM more slots. The sweep keeps the last reading of a point.
+    """
     points = vco.serpentine(bands, sorted(volts))
-    return vco.sweep(folder, header, netlist, points, supply, name, dwell=TUNING_DWELL,
-                     settle=TUNING_SETTLE, max_step=TUNING_STEP)
+    return vco.sweep(folder, header, netlist, [points[0]] * TUNING_WARM + points, supply, name,
+                     dwell=TUNING_DWELL, settle=TUNING_SETTLE, max_step=TUNING_STEP)
 
 
 def block_parameters(folder, header, netlist, supply, tuning, title, preset, release_delay=None):
@@ -47,9 +52,8 @@ def block_parameters(folder, header, netlist, supply, tuning, title, preset, rel
     loop_c1, loop_c2 = blocks.loaded_filter(folder, header, netlist, supply, r1, band, code, volts)
     reset = blocks.detector_reset(folder, header, netlist, supply)
     taps = blocks.force_taps(folder, header, netlist, supply)
-    force_tau, limit_up, limit_dn, release_vctrl, release_vc1 = blocks.force_path(
-        folder, header, netlist, supply, c1 + c2 + FORCE_WIRES)
-    wake = blocks.pump_wake(folder, header, netlist, supply)
+    force = blocks.force_path(folder, header, netlist, supply, c1 + c2 + FORCE_WIRES, taps)
+    wake = blocks.pump_wake(folder, header, netlist, supply, pump)
     bias_tau = blocks.bias_filter_tau(folder, header, netlist, supply)
     lag = blocks.ring_lag(folder, header, netlist, supply, band, volts)
 
@@ -62,17 +66,18 @@ def block_parameters(folder, header, netlist, supply, tuning, title, preset, rel
     out.value("loop_c1_f", loop_c1)
     out.value("loop_c2_f", loop_c2)
     out.value("pfd_reset_delay_s", reset)
-    out.value("force_tau_s", force_tau)
-    out.value("force_limit_up_a", limit_up)
-    out.value("force_limit_dn_a", limit_dn)
-    out.value("force_release_vctrl_v", release_vctrl)
-    out.value("force_release_vc1_v", release_vc1)
+    out.value("force_tau_s", force["tau"])
+    out.value("force_limit_up_a", force["limit_up"])
+    out.value("force_limit_dn_a", force["limit_dn"])
+    out.value("force_release_vctrl_v", force["release_vctrl"])
+    out.value("force_release_vc1_v", force["release_vc1"])
     out.value("bias_filter_tau_s", bias_tau)
     out.value("vco_lag_s", lag)
     figures = {"r1_kohm": r1 / 1e3, "c1_pf": c1 * 1e12, "c2_pf": c2 * 1e12, "loop_c1_pf": loop_c1 * 1e12,
                "loop_c2_pf": loop_c2 * 1e12, "reset_delay_ps": reset * 1e12,
-               "force_tau_ns": force_tau * 1e9, "force_limit_up_ua": limit_up * 1e6,
-               "force_limit_dn_ua": limit_dn * 1e6, "force_release_mv": release_vc1 * 1e3,
+               "force_tau_ns": force["tau"] * 1e9, "force_limit_up_ua": force["limit_up"] * 1e6,
+               "force_limit_dn_ua": force["limit_dn"] * 1e6, "force_release_mv": force["release_vc1"] * 1e3,
+               "force_sequencer_error_mv": force["sequencer_error"] * 1e3, "force_overshoot_mv": force["overshoot"] * 1e3,
                "bias_filter_tau_us": bias_tau * 1e6, "ring_lag_ns": lag * 1e9}
     if release_delay is None:
         out.comment("no bias_release_step: the ring starts with its bias settled in this bench")

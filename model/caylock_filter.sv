@@ -75,6 +75,8 @@ module caylock_filter (
 
   // VCTRL and VC1 set at time zero, as an initial condition of a deck
   task automatic preset(input real volts);
+    if (!(volts >= 0.0 && volts <= vdd))
+      $fatal(1, "caylock_model: a preset of %g V lies outside the rails", volts);
     v2 = volts;
     v1 = volts;
     vctrl = v2;
@@ -170,12 +172,18 @@ module caylock_filter (
     return forcing ? forced_response(t - t0, v2) : free_vc1(t - t0, v2, v1);
   endfunction
 
+  // Nothing on the filter drives it past a rail, since the pump's current falls
+  // to nothing there, so what a step's constant current carries past is dropped.
+  function automatic real within_rails(input real v);
+    return v > vdd ? vdd : (v < 0.0 ? 0.0 : v);
+  endfunction
+
   task automatic settle(input real t);
     real vc2_v;
     if (t > t0) begin
       vc2_v = vctrl_at(t);
-      v1 = vc1_at(t);
-      v2 = vc2_v;
+      v1 = within_rails(vc1_at(t));
+      v2 = within_rails(vc2_v);
       t0 = t;
     end
     vctrl = v2;
@@ -199,8 +207,8 @@ module caylock_filter (
       v2 = (c1 * v1 + c2 * v2) / (c1 + c2);
       v1 = v2;
     end else if (!now_forcing && forcing) begin
-      v2 += release_vctrl;
-      v1 += release_vc1;
+      v2 = within_rails(v2 + release_vctrl);
+      v1 = within_rails(v1 + release_vc1);
     end
     forcing = now_forcing;
     if (!$isunknown(fsel))

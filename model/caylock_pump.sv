@@ -15,9 +15,11 @@ module caylock_pump (
 );
   import caylock_params::*;
 
-  localparam int CODES  = 16;
-  localparam int POINTS = 32;
+  localparam int  CODES          = 16;
+  localparam int  POINTS         = 32;
+  localparam real RAIL_TOLERANCE = 1.0e-6;
 
+  real vdd;
   real volts [POINTS];
   real up_a  [CODES][POINTS];
   real dn_a  [CODES][POINTS];
@@ -55,6 +57,12 @@ module caylock_pump (
     if (count < 3)
       $fatal(1, "caylock_model: the pump table needs three voltages or more, not %0d", count);
 
+    // The table must reach both rails, where the pump's current falls to nothing.
+    vdd = value("vdd_v");
+    if (volts[0] > RAIL_TOLERANCE || volts[count - 1] < vdd - RAIL_TOLERANCE || volts[count - 1] > vdd + RAIL_TOLERANCE)
+      $fatal(1, "caylock_model: the pump table runs from %g to %g V, not from 0 V to the %g V rail",
+             volts[0], volts[count - 1], vdd);
+
     for (int n = 0; n < rows_found; n++) begin
       row("pump_code_vctrl_v_up_a_dn_a", n, 4, c, v, i_up, i_dn);
       code = $rtoi(c);
@@ -91,7 +99,7 @@ module caylock_pump (
   end
 
   // ---------------------------------------------------------------------------
-  // Interpolation in VCTRL, ends held
+  // Interpolation in VCTRL, rail to rail
   // ---------------------------------------------------------------------------
   function automatic real lookup(input bit sink, input int code, input real v);
     real weight;
@@ -143,7 +151,9 @@ module caylock_pump (
   // ---------------------------------------------------------------------------
   // Current into VCTRL, fixed at each event
   // ---------------------------------------------------------------------------
-  always @(up or dn or icp or en or cp_en or off or wake_generation) begin
+  // VCTRL is among the events, so a held UP or DN follows the table's fall
+  // towards the rails at each step of the model.
+  always @(up or dn or icp or en or cp_en or off or wake_generation or vctrl) begin
     real total;
     total = 0.0;
     if (en === 1'b1 && cp_en === 1'b1 && !off && !$isunknown(icp)) begin

@@ -4,14 +4,16 @@
 import numpy as np
 
 from . import spice, vco, waveform
-from .loop import ROOT
+from .loop import FREF, ROOT
 from .waveform import MeasurementError
 
 TOP = ROOT / "circuits" / "caylock.spice"
+REF_PERIOD = 1 / FREF
 
 # pump and filter
 CODES            = range(16)
-PUMP_VOLTS       = np.round(np.arange(0.4, 1.401, 0.1), 3)
+PUMP_STEP        = 0.1
+PUMP_LEAK        = 3e-6
 FILTER_BIAS      = 0.9
 FILTER_FREQS     = (1e5, 1e6)
 FIT_TOLERANCE    = 0.02
@@ -22,19 +24,29 @@ RESET_CASES = ((10e-9, 10e-9), (30e-9, 31e-9), (51e-9, 50e-9))
 RESET_STOP  = 70e-9
 EDGE        = 50e-12
 
-# force: from 0.3 V to the 1.3 V tap, the 0.5 V tap, the 0.9 V tap, then release
+# force: from 0.3 V slewing to the 1.3 V tap and to the 0.5 V tap, settled at the 0.9 V tap,
+# then the sequencer's steps to 0.7, 1.1 and 0.9 V and the release
 FORCE_START       = 0.3
-FORCE_PHASES      = ((4, 20e-9), (0, 1.52e-6), (2, 3.02e-6))
-FORCE_RELEASE     = 3.82e-6
-FORCE_STOP        = 3.92e-6
+FORCE_ON          = 20e-9
+FORCE_SLEWS       = (4, 0)
+FORCE_HOME        = 2
+FORCE_STEPS       = (1, 3, 2)
+FORCE_FITTED      = (1, 3)
+FORCE_CYCLES      = 160
+FORCE_AFTER       = 5
 FORCE_SETTLE_FROM = 30e-3
 FORCE_SETTLE_TO   = 2e-3
+FORCE_SETTLED     = 0.2e-3
+FORCE_SEQUENCER   = 64
+FORCE_TAU_SPREAD  = 1.5
+SLEW_FLATNESS     = 0.15
 
 # pump wake
-WAKE_RISE  = 20e-9
-WAKE_STOP  = 1.5e-6
-WAKE_CODES = range(1, 16)
-WAKE_VCTRL = 0.9
+WAKE_RISE    = 20e-9
+WAKE_CYCLES  = 150
+WAKE_CODES   = range(1, 16)
+WAKE_VCTRL   = 0.9
+WAKE_SETTLED = 2e-3
 
 # bias filter and release
 BIAS_FREQS  = (2e4, 7e4, 2e5)
@@ -43,12 +55,17 @@ BIAS_WINDOW = (40e-9, 100e-9)
 BIAS_BAND   = 3
 BIAS_STEP   = 1e-9
 
-# ring control lag
-LAG_STEP     = 0.1
-LAG_TIMES    = (1e-9, 100e-9, 220e-9)
-LAG_SPAN     = 110e-9
-LAG_BEFORE   = 40e-9
-LAG_MAX_STEP = 10e-12
+# ring control lag: the ring runs LAG_WARM_CYCLES before the first step
+LAG_STEP        = 0.1
+LAG_START       = 1e-9
+LAG_WARM_CYCLES = 40
+LAG_APART       = 120e-9
+LAG_SPAN        = 110e-9
+LAG_AFTER       = 5e-9
+LAG_BEFORE      = 40e-9
+LAG_FLATNESS    = 0.01
+LAG_GROUP       = 4
+LAG_MAX_STEP    = 10e-12
 
 
 def _sources(levels, vdd):
@@ -82,44 +99,69 @@ def read_printed(path, names):
 # ------------------------------------------------------------------------------
 # Pump currents, UP or DN held, at each code and VCTRL
 # ------------------------------------------------------------------------------
-def pump_deck(header, netlist, vdd, volts=PUMP_VOLTS):
-    """Bias and pump at operating points, VCTRL swept from a source behind 100 ohm."""
+def pump_volts(vdd, step=PUMP_STEP):
+    """VCTRL from 0 V in steps of `step`, and the rail, at least half a step above the last."""
+    inside = np.round(np.arange(0.0, vdd - step / 2, step), 6)
+    return np.append(inside, vdd)
+
+
+def pump_deck(header, netlist, vdd, volts):
+    """Bias and pump at operating points, VCTRL swept from a source behind 100 ohm.
+
+    The sweep runs on an even grid from volts[0] to volts[-2], then takes volts[-1] alone.
+    """
+    step = volts[1] - volts[0]
+    if len(volts) < 4 or not np.allclose(np.diff(volts[:-1]), step) or not volts[-1] > volts[-2]:
+        raise MeasurementError("the pump voltages must be an even grid of three or more and one point above it")
     steer = {"up": 0, "upb": 1, "dn": 0, "dnb": 1}
     lines = _header("caylock pump currents", header, netlist, vdd)
     lines += _sources({"en": 1} | steer | _code_levels("icp", 0, 4), vdd)
     lines += ["vctrl vctrl_src 0 0.9", "rctrl vctrl_src vctrl 100",
               "xbias vdd 0 en nbias pbias npump bias",
               "xcp vdd 0 en up upb dn dnb icp0 icp1 icp2 icp3 nbias pbias npump vctrl cp"]
-    sweep = f"dc vctrl {volts[0]:g} {volts[-1]:g} {volts[1] - volts[0]:g}"
+    sweeps = (f"dc vctrl {volts[0]:g} {volts[-2] + step / 2:g} {step:g}", f"dc vctrl {volts[-1]:g} {volts[-1]:g} {step:g}")
     commands = []
     for side, held in (("up", {"up": 1, "upb": 0, "dn": 0, "dnb": 1}),
                        ("dn", {"up": 0, "upb": 1, "dn": 1, "dnb": 0})):
         commands += [f"alter v{name} dc={level * vdd}" for name, level in held.items()]
         for code in CODES:
             commands += [f"alter v{name} dc={level * vdd}" for name, level in _code_levels("icp", code, 4).items()]
-            commands += [sweep, f"wrdata pump_{side}_{code:02d}.txt i(vctrl)"]
+            for part, sweep in enumerate(sweeps):
+                commands += [sweep, f"wrdata pump_{side}_{code:02d}_{part}.txt i(vctrl)"]
     return "\n".join(lines + _control(*commands))
 
 
-def pump_table(folder, header, netlist, vdd, volts=PUMP_VOLTS):
-    """{code: (volts, up_a, dn_a)}, each current drawn from VCTRL counted positive."""
+def pump_table(folder, header, netlist, vdd, volts=None):
+    """{code: (volts, up_a, dn_a)} from 0 V to the rail, each current drawn from VCTRL counted positive."""
+    volts = pump_volts(vdd) if volts is None else np.asarray(volts, float)
     spice.run(pump_deck(header, netlist, vdd, volts), folder, "pump")
     table = {}
     for code in CODES:
         sides = []
         for side, sign in (("up", 1.0), ("dn", -1.0)):
-            data = spice.read_table(folder / f"pump_{side}_{code:02d}.txt")
-            sides.append((data["v-sweep"], sign * data["i(vctrl)"]))
+            parts = [spice.read_table(folder / f"pump_{side}_{code:02d}_{part}.txt") for part in (0, 1)]
+            swept = np.concatenate([part["v-sweep"] for part in parts])
+            if swept.size != volts.size or not np.allclose(swept, volts, atol=1e-6):
+                raise MeasurementError(f"the pump sweep ran {np.round(swept, 3)} V, not {np.round(volts, 3)} V")
+            sides.append((swept, sign * np.concatenate([part["i(vctrl)"] for part in parts])))
         table[code] = pump_rows(sides[0], sides[1])
     return table
 
 
-def pump_rows(up, dn):
-    """Checked (volts, up_a, dn_a) from the swept up and down runs."""
+def pump_rows(up, dn, leak=PUMP_LEAK):
+    """Checked (volts, up_a, dn_a) from the swept up and down runs.
+
+    At the rail the held side gives nothing and leakage flows the other way: 1.7 uA at ff_hot
+    and code 15, because the dummy buffer can't follow VCTRL there, DUM falls to 0.36 V and the
+    off lvt dummy switch leaks from CSP. Up to `leak` is taken as zero, because the model's idle
+    pump gives none. A swapped UP or DN sends a whole unit the wrong way.
+    """
     (volts_up, up_a), (volts_dn, dn_a) = up, dn
-    if len(volts_up) < 3 or not np.allclose(volts_up, volts_dn):
+    if len(volts_up) < 3 or len(volts_up) != len(volts_dn) or not np.allclose(volts_up, volts_dn):
         raise MeasurementError("the up and down sweeps need the same three or more voltages")
-    if np.any(up_a < -1e-9) or np.any(dn_a < -1e-9):
+    if np.any(np.diff(volts_up) <= 0):
+        raise MeasurementError("the pump voltages must rise")
+    if np.any(up_a < -leak) or np.any(dn_a < -leak):
         raise MeasurementError("a pump current flows the wrong way: check the UP and DN levels")
     return np.asarray(volts_up, float), np.clip(up_a, 0.0, None), np.clip(dn_a, 0.0, None)
 
@@ -185,21 +227,47 @@ def filter_values(folder, header, netlist, vdd):
     return fit_filter(read_admittances(folder, FILTER_FREQS))
 
 
-def loaded_deck(header, netlist, vdd, band, code, volts, freqs=FILTER_FREQS):
+def without_detector(text, name="caylock_open"):
+    """The top-level subcircuit renamed to `name`, its pfd instance removed and the pfd's outputs
+    UP, UPB, DN and DNB made ports."""
+    lines = text.splitlines()
+    heads = [index for index, line in enumerate(lines) if line.lower().startswith(".subckt caylock ")]
+    detectors = [index for index, line in enumerate(lines) if line.split()[:1] and line.split()[0].lower() == "xpfd"]
+    if len(heads) != 1 or len(detectors) != 1:
+        raise MeasurementError(f"the top level holds {len(heads)} caylock subcircuits and {len(detectors)} pfd instances, not one each")
+    outputs = [word.lower() for word in lines[detectors[0]].split()[1:-1]]
+    if outputs[-4:] != ["up", "upb", "dn", "dnb"] or lines[detectors[0]].split()[-1].lower() != "pfd":
+        raise MeasurementError(f"the pfd instance does not end in UP UPB DN DNB pfd: {lines[detectors[0]]!r}")
+    last = heads[0]
+    while last + 1 < len(lines) and lines[last + 1].startswith("+"):
+        last += 1
+    lines[heads[0]] = lines[heads[0]].replace(lines[heads[0]].split()[1], name, 1)
+    lines[last] += " UP UPB DN DNB"
+    del lines[detectors[0]]
+    lines = [line for line in lines if not line.lower().startswith(".ends")] + [f".ends {name}"]
+    return "\n".join(lines)
+
+
+def loaded_deck(header, netlist, vdd, band, code, volts, freqs=FILTER_FREQS, top=TOP):
     """Two copies of the whole PLL at rest: A driven at VCTRL with VC1 held, B driven at VC1 with
-    VCTRL held, so that every block and wire on the two nodes is counted."""
-    levels = {"en": 1, "cp_en": 1, "force": 0, "vco_en": 1, "rstb": 1, "ref": 0}
+    VCTRL held, so that every block and wire on the two nodes is counted.
+
+    The detector has three stable DC states, and in one the pump runs at full current into
+    VCTRL. It is left out and the pump's UP, UPB, DN and DNB are driven at their idle levels, so
+    the operating point is unique. Its only load on VCTRL is through the pump's switches.
+    """
+    levels = {"en": 1, "cp_en": 1, "force": 0, "vco_en": 1, "rstb": 1, "ref": 0, "up": 0, "upb": 1, "dn": 0, "dnb": 1}
     levels |= _code_levels("fsel", 0, 3) | _code_levels("band", band, 3) | _code_levels("icp", code, 4)
     levels |= _code_levels("s", 4, 3)
     lines = _header("caylock filter nodes as loaded in the loop", header, netlist, vdd)
-    lines.append(f".include {TOP}")
+    lines.append(without_detector(top.read_text()))
     lines += _sources(levels, vdd)
     for copy, (drive, hold) in {"a": ("vctrl", "vc1"), "b": ("vc1", "vctrl")}.items():
         lines += [f"vs{copy} {drive}_{copy} 0 dc {volts} ac 1", f"vh{copy} {hold}_{copy} 0 dc {volts}",
                   f"xpll_{copy} vdd 0 en vco_en cp_en ref rstb force fsel0 fsel1 fsel2 band0 band1 band2",
-                  f"+ icp0 icp1 icp2 icp3 s0 s1 s2 vctrl_{copy} vc1_{copy} ck_{copy} fb_{copy} pad_{copy} caylock",
-                  f"cpad_{copy} pad_{copy} 0 0.5p",
-                  f".ic v(xpll_{copy}.xpfd.rb) = {vdd} v(xpll_{copy}.xpfd.fbb) = {vdd}"]
+                  f"+ icp0 icp1 icp2 icp3 s0 s1 s2 vctrl_{copy} vc1_{copy} ck_{copy} fb_{copy} pad_{copy}",
+                  "+ up upb dn dnb caylock_open",
+                  f"cpad_{copy} pad_{copy} 0 0.5p"]
     commands = []
     for index, f in enumerate(freqs):
         commands += [f"ac lin 1 {f:g} {f:g}",
@@ -347,49 +415,87 @@ def staircase(changes, edge=0.2e-9):
     return "pwl(" + " ".join(f"{time:.6e} {level:g}" for time, level in points) + ")"
 
 
+def force_schedule(window=FORCE_CYCLES * REF_PERIOD):
+    """[(FSEL, start)] of each forced step, the release and the end of the run."""
+    selects = [*FORCE_SLEWS, FORCE_HOME, *FORCE_STEPS]
+    phases = [(select, FORCE_ON + index * window) for index, select in enumerate(selects)]
+    release = FORCE_ON + len(selects) * window
+    return phases, release, release + FORCE_AFTER * REF_PERIOD
+
+
 def force_deck(header, netlist, vdd):
-    """From VCTRL and VC1 at 0.3 V: force to the 1.3 V tap, then 0.5 V, then 0.9 V, then release."""
+    """From VCTRL and VC1 at FORCE_START, the forced steps of force_schedule, then the release."""
+    phases, release, stop = force_schedule()
     lines = _force_lines(header, netlist, vdd, "caylock force settling")
     lines += _sources({"en": 1}, vdd)
-    lines.append(spice.driven("force", staircase([(0.0, 0.0), (FORCE_PHASES[0][1], vdd), (FORCE_RELEASE, 0.0)])))
+    lines.append(spice.driven("force", staircase([(0.0, 0.0), (FORCE_ON, vdd), (release, 0.0)])))
     for bit in range(3):
-        changes = [(0.0, 0.0)] + [(start, vdd * spice.bits(select, 3)[bit]) for select, start in FORCE_PHASES]
+        changes = [(0.0, 0.0)] + [(start, vdd * spice.bits(select, 3)[bit]) for select, start in phases]
         lines.append(spice.driven(f"fsel{bit}", staircase(changes)))
     lines.append(f".ic v(vctrl) = {FORCE_START} v(vc1) = {FORCE_START}")
-    return "\n".join(lines + _control(f"tran 1n {FORCE_STOP:g} 0 2n", "wrdata force.txt v(vctrl) v(vc1)"))
+    return "\n".join(lines + _control(f"tran 1n {stop:.6e} 0 2n", "wrdata force.txt v(vctrl) v(vc1)"))
 
 
-def slew_current(time, volts, capacitance, start, stop, settle=0.1):
-    """Largest steady current into capacitance over [start, stop]: the slope of the straight part.
-
-    The slope is taken between 10 and 60 % of the step, where the amplifier is at its limit.
-    """
+def _window(time, volts, start, stop):
     inside = (time >= start) & (time <= stop)
-    t, v = time[inside], volts[inside]
-    if t.size < 10:
+    if np.count_nonzero(inside) < 10:
         raise MeasurementError(f"too few points between {start:g} and {stop:g} s")
-    first, last = v[0], v[-1]
-    if abs(last - first) < 0.1:
-        raise MeasurementError(f"the forced step of {abs(last - first) * 1e3:.0f} mV is too small to slew")
-    share = (v - first) / (last - first)
-    low = t[np.argmax(share >= settle)]
-    high = t[np.argmax(share >= 0.6)]
-    if not high > low:
+    return time[inside], volts[inside]
+
+
+def settled_error(time, volts, start, stop, final, settled=FORCE_SETTLED):
+    """Error from final at the end of the window, which must lie within `settled`."""
+    t, v = _window(time, volts, start, stop)
+    error = v[-1] - final
+    if abs(error) > settled:
+        raise MeasurementError(f"the forced node ends {error * 1e3:+.2f} mV from its tap at {final:.4f} V "
+                               f"after {(stop - start) * 1e6:.2f} us: the window is too short or the tap is wrong")
+    return error
+
+
+def slew_current(time, volts, capacitance, start, stop, final, settle=0.1, flatness=SLEW_FLATNESS):
+    """Steady current into capacitance while the node slews from its start towards final.
+
+    The slope is taken between 10 and 60 % of the step, where the amplifier is at its limit, and
+    its two halves must agree within flatness.
+    """
+    t, v = _window(time, volts, start, stop)
+    first = v[0]
+    if abs(final - first) < 0.1:
+        raise MeasurementError(f"the forced step of {abs(final - first) * 1e3:.0f} mV is too small to slew")
+    share = (v - first) / (final - first)
+    marks = []
+    for level in (settle, 0.5 * (settle + 0.6), 0.6):
+        if not np.any(share >= level):
+            raise MeasurementError(f"the forced step never reaches {100 * level:.0f} % of the way to {final:.4f} V")
+        marks.append(t[np.argmax(share >= level)])
+    if not marks[0] < marks[1] < marks[2]:
         raise MeasurementError("the forced step has no straight part")
-    rate = (np.interp(high, t, v) - np.interp(low, t, v)) / (high - low)
+    rates = [(np.interp(later, t, v) - np.interp(early, t, v)) / (later - early)
+             for early, later in zip(marks[:-1], marks[1:])]
+    if abs(rates[0] / rates[1] - 1) > flatness:
+        raise MeasurementError(f"the forced step does not slew: {rates[0] * 1e-6:.3f} V/us, then {rates[1] * 1e-6:.3f} V/us")
+    rate = (np.interp(marks[2], t, v) - np.interp(marks[0], t, v)) / (marks[2] - marks[0])
     return abs(rate) * capacitance
 
 
-def settling_tau(time, volts, start, stop, high=FORCE_SETTLE_FROM, low=FORCE_SETTLE_TO):
-    """Time constant of the exponential tail, fitted where the error runs from high to low."""
-    inside = (time >= start) & (time <= stop)
-    t, v = time[inside], volts[inside]
-    error = np.abs(v - v[-1])
-    tail = np.nonzero(error > high)[0]
-    begin = tail[-1] + 1 if tail.size else 0
-    window = (np.arange(t.size) >= begin) & (error >= low) & (error <= high)
-    if np.count_nonzero(window) < 5:
-        raise MeasurementError(f"the force settling between {start:g} and {stop:g} s does not reach {low * 1e3:g} mV")
+def settling_tau(time, volts, start, stop, final, high=FORCE_SETTLE_FROM, low=FORCE_SETTLE_TO,
+                 settled=FORCE_SETTLED):
+    """Time constant of the exponential tail towards the tap's own final value.
+
+    The fit runs over the first approach, where the error falls from high to low.
+    """
+    settled_error(time, volts, start, stop, final, settled)
+    t, v = _window(time, volts, start, stop)
+    error = (v - final) * np.sign(v[0] - final)
+    if not error[0] > high:
+        raise MeasurementError(f"the forced step of {error[0] * 1e3:.1f} mV starts inside the fit's {high * 1e3:g} mV")
+    begin = np.argmax(error < high)
+    end = np.argmax(error < low)
+    window = slice(begin, end)
+    if end - begin < 5:
+        raise MeasurementError(f"the force settling between {start:g} and {stop:g} s has too few points "
+                               f"from {high * 1e3:g} to {low * 1e3:g} mV")
     slope, offset = np.polyfit(t[window], np.log(error[window]), 1)
     if not slope < 0:
         raise MeasurementError("the forced error does not decay")
@@ -399,22 +505,54 @@ def settling_tau(time, volts, start, stop, high=FORCE_SETTLE_FROM, low=FORCE_SET
     return -1.0 / slope
 
 
-def force_figures(data, capacitance):
-    """Settling time constant, up and down current limits, and release steps of VCTRL and VC1."""
+def overshoot(time, volts, start, stop, final):
+    """Largest excursion past final after a step towards it, zero if there is none."""
+    t, v = _window(time, volts, start, stop)
+    return max(0.0, float(np.max((final - v) * np.sign(v[0] - final))))
+
+
+def force_figures(data, capacitance, finals):
+    """Settling time constant, up and down current limits, release steps of VCTRL and VC1, and
+    the settling of the sequencer's steps. finals holds each tap's own forced voltage.
+
+    Steps into the 0.9 V tap overshoot by 2 to 8 mV at ss, -40 C and 1.71 V, which one time
+    constant can't follow, so the time constant comes from the trim's steps to 0.7 and 1.1 V.
+    Every step must still settle within FORCE_SETTLED by the end of its window.
+    """
     time, vctrl, vc1 = data["time"], data["v(vctrl)"], data["v(vc1)"]
-    (_, up_start), (_, down_start), (_, last_start) = FORCE_PHASES
-    limit_up = slew_current(time, vc1, capacitance, up_start, down_start)
-    limit_dn = slew_current(time, vc1, capacitance, down_start, last_start)
-    taus = [settling_tau(time, vc1, up_start, down_start), settling_tau(time, vc1, down_start, last_start)]
-    before = FORCE_RELEASE - 5e-9
-    after = FORCE_STOP - 5e-9
-    steps = [np.interp(after, time, node) - np.interp(before, time, node) for node in (vctrl, vc1)]
-    return float(np.mean(taus)), limit_up, limit_dn, steps[0], steps[1]
+    phases, release, stop = force_schedule()
+    ends = [start for _, start in phases[1:]] + [release]
+    windows = [(select, start, end) for (select, start), end in zip(phases, ends)]
+    for select, start, end in windows:
+        settled_error(time, vc1, start, end, finals[select])
+
+    # current limits
+    slews = [slew_current(time, vc1, capacitance, start, end, finals[select])
+             for select, start, end in windows[:len(FORCE_SLEWS)]]
+
+    # the sequencer's steps
+    steps = windows[len(FORCE_SLEWS) + 1:]
+    taus = [settling_tau(time, vc1, start, end, finals[select]) for select, start, end in steps if select in FORCE_FITTED]
+    if len(taus) < 2 or max(taus) / min(taus) > FORCE_TAU_SPREAD:
+        raise MeasurementError(f"the trim's steps settle with time constants of {', '.join(f'{tau * 1e9:.1f}' for tau in taus)} ns, "
+                               f"more than {FORCE_TAU_SPREAD:g} times apart")
+    sequencer = [abs(np.interp(start + FORCE_SEQUENCER * REF_PERIOD, time, vc1) - finals[select])
+                 for select, start, _ in steps]
+    overshoots = [overshoot(time, vc1, start, end, finals[select]) for select, start, end in steps]
+
+    # release
+    before = release - 5e-9
+    after = stop - 5e-9
+    release_steps = [np.interp(after, time, node) - np.interp(before, time, node) for node in (vctrl, vc1)]
+    return {"tau": float(np.mean(taus)), "limit_up": slews[0], "limit_dn": slews[1],
+            "release_vctrl": release_steps[0], "release_vc1": release_steps[1],
+            "sequencer_error": max(sequencer), "overshoot": max(overshoots)}
 
 
-def force_path(folder, header, netlist, vdd, capacitance):
+def force_path(folder, header, netlist, vdd, capacitance, ratios):
+    """Force figures, each step judged against its tap's forced VC1 (ratios of VDD, by FSEL)."""
     spice.run(force_deck(header, netlist, vdd), folder, "force")
-    return force_figures(spice.read_table(folder / "force.txt"), capacitance)
+    return force_figures(spice.read_table(folder / "force.txt"), capacitance, [ratio * vdd for ratio in ratios])
 
 
 # ------------------------------------------------------------------------------
@@ -429,41 +567,43 @@ def wake_deck(header, netlist, vdd, side, codes=WAKE_CODES):
               f"vctrl vctrl_src 0 {WAKE_VCTRL}", "rctrl vctrl_src vctrl 100",
               "xbias vdd 0 en nbias pbias npump bias",
               "xcp vdd 0 cp_en up upb dn dnb icp0 icp1 icp2 icp3 nbias pbias npump vctrl cp"]
+    stop = WAKE_RISE + WAKE_CYCLES * REF_PERIOD
     commands = []
     for code in codes:
         commands += [f"alter v{name} dc={level * vdd}" for name, level in _code_levels("icp", code, 4).items()]
-        commands += [f"tran 1n {WAKE_STOP:g} 0 2n", f"wrdata wake_{side}_{code:02d}.txt i(vctrl)"]
+        commands += [f"tran 1n {stop:.6e} 0 2n", f"wrdata wake_{side}_{code:02d}.txt i(vctrl)"]
     return "\n".join(lines + _control(*commands))
 
 
-def wake_delay(time, current, start, settled=0.01):
-    """Delay of a current step that delivers the same charge as the pump after it is enabled.
-
-    The current's final value is its mean over the last tenth of the run, which must not differ
-    from the tenth before by more than `settled`.
+def wake_delay(time, current, start, final, settled=WAKE_SETTLED):
+    """Delay of a current step to final that delivers the same charge as the pump after it is
+    enabled. final is the pump's current at its operating point, and the mean over the last
+    tenth of the run must lie within `settled` of it.
     """
     time, current = waveform._checked(time, current)
+    if not final > 0:
+        raise MeasurementError(f"the pump's settled current is {final:.3g} A")
     span = time[-1] - start
     last = current[time >= time[-1] - span / 10].mean()
-    before = current[(time >= time[-1] - span / 5) & (time < time[-1] - span / 10)].mean()
-    if not abs(last) > 0:
-        raise MeasurementError("the pump gave no current after it was enabled")
-    if abs(before / last - 1) > settled:
-        raise MeasurementError(f"the pump current is still moving at the end of the run ({before:.3g} A, then {last:.3g} A)")
+    if abs(last / final - 1) > settled:
+        raise MeasurementError(f"the pump ends the run at {last:.4g} A, not at its operating point's {final:.4g} A: "
+                               "the window is too short")
     inside = time >= start
     t = np.concatenate(([start], time[inside]))
-    shortfall = 1 - np.concatenate(([np.interp(start, time, current)], current[inside])) / last
+    shortfall = 1 - np.concatenate(([np.interp(start, time, current)], current[inside])) / final
     return float(np.trapezoid(shortfall, t))
 
 
-def pump_wake(folder, header, netlist, vdd, codes=WAKE_CODES):
-    """{code: (up delay, down delay)} after CP_EN rises."""
+def pump_wake(folder, header, netlist, vdd, table, codes=WAKE_CODES):
+    """{code: (up delay, down delay)} after CP_EN rises, towards the currents of the pump table."""
     delays = {code: [] for code in codes}
     for side, sign in (("up", 1.0), ("dn", -1.0)):
         spice.run(wake_deck(header, netlist, vdd, side, codes), folder, f"wake_{side}")
         for code in codes:
+            grid, up_a, dn_a = table[code]
+            final = np.interp(WAKE_VCTRL, grid, up_a if side == "up" else dn_a)
             data = spice.read_table(folder / f"wake_{side}_{code:02d}.txt")
-            delays[code].append(wake_delay(data["time"], sign * data["i(vctrl)"], WAKE_RISE))
+            delays[code].append(wake_delay(data["time"], sign * data["i(vctrl)"], WAKE_RISE, final))
     return {code: tuple(pair) for code, pair in delays.items()}
 
 
@@ -566,9 +706,16 @@ def bias_release(folder, header, netlist, vdd, tau, delay):
 # ------------------------------------------------------------------------------
 # Ring control lag
 # ------------------------------------------------------------------------------
+def lag_times():
+    """VCO_EN, the rising step and the falling step. The ring's frequency creeps by 0.25 % over
+    the first microsecond at ss, so the steps wait LAG_WARM_CYCLES."""
+    up = LAG_START + LAG_WARM_CYCLES * REF_PERIOD
+    return LAG_START, up, up + LAG_APART
+
+
 def lag_deck(header, netlist, vdd, band, volts):
     """The ring with its bias and loads, VCTRL stepped up by LAG_STEP and back."""
-    start, up, down = LAG_TIMES
+    start, up, down = lag_times()
     lines = _header("caylock ring control lag", header, netlist, vdd)
     lines += _sources(_code_levels("band", band, 3) | {"en": 1}, vdd)
     level = staircase([(0.0, volts - LAG_STEP / 2), (up, volts + LAG_STEP / 2), (down, volts - LAG_STEP / 2)],
@@ -581,30 +728,43 @@ def lag_deck(header, netlist, vdd, band, volts):
               "xbuf vdd 0 ck pad buf",
               "cpo po 0 10f",
               "cpad pad 0 0.5p"]
-    stop = down + LAG_SPAN
+    stop = down + LAG_SPAN + LAG_AFTER
     return "\n".join(lines + _control(f"tran 5p {stop:.6e} 0 {LAG_MAX_STEP:g}", "wrdata lag.txt v(ck)"))
 
 
-def step_lag(edges, step, span, before=LAG_BEFORE):
-    """Equal-area delay of the ring's frequency after a VCTRL step at time step.
+def group_rate(edges, start, stop, group=LAG_GROUP):
+    """Mean frequency over the whole groups of `group` periods that lie inside [start, stop]."""
+    inside = np.nonzero((edges >= start) & (edges <= stop))[0]
+    groups = (inside.size - 1) // group
+    if groups < 3:
+        raise MeasurementError(f"too few ring periods between {start:g} and {stop:g} s")
+    first, last = inside[0], inside[0] + groups * group
+    return groups * group / (edges[last] - edges[first])
 
-    The frequency before is the mean over `before` ahead of the step, the one after the mean over
-    the last third of `span`; each period counts at its middle.
+
+def step_lag(edges, step, span, before=LAG_BEFORE, flatness=LAG_FLATNESS):
+    """Equal-area delay of the ring's frequency after a VCTRL step at time step: the cycles it
+    falls short of a step to the new frequency at once, over the frequency step.
+
+    The frequency before is taken over `before` ahead of the step, the one after over the last
+    third of `span`, and the middle third must lie within flatness of the step from it. Every
+    rate is taken over whole groups of LAG_GROUP periods, because the prescaler loads one edge
+    in four and makes the periods alternate by 0.1 %.
     """
-    periods = np.diff(edges)
-    middles = 0.5 * (edges[1:] + edges[:-1])
-    old = periods[(middles > step - before) & (middles < step)]
-    new = periods[(middles > step + span * 2 / 3) & (middles < step + span)]
-    if old.size < 5 or new.size < 5:
-        raise MeasurementError(f"too few ring periods around the step at {step:g} s")
-    f_old, f_new = 1 / old.mean(), 1 / new.mean()
+    edges = np.asarray(edges, float)
+    f_old = group_rate(edges, step - before, step)
+    f_middle = group_rate(edges, step + span / 3, step + span * 2 / 3)
+    f_new = group_rate(edges, step + span * 2 / 3, step + span)
     if abs(f_new / f_old - 1) < 0.005:
         raise MeasurementError("the VCTRL step barely moved the ring's frequency")
-    after = (edges[:-1] >= step) & (edges[1:] <= step + span)
-    if np.count_nonzero(after) < 10:
-        raise MeasurementError(f"too few ring periods after the step at {step:g} s")
-    share = (1 / periods[after] - f_old) / (f_new - f_old)
-    return float(np.sum((1 - share) * periods[after]))
+    if abs((f_new - f_middle) / (f_new - f_old)) > flatness:
+        raise MeasurementError(f"the ring still moves {100 * (f_new - f_middle) / (f_new - f_old):.1f} % of the step "
+                               f"late after the step at {step:g} s")
+    if not (edges[0] < step and edges[-1] > step + span):
+        raise MeasurementError(f"the ring's edges do not cover the step at {step:g} s")
+    cycles = np.interp([step, step + span], edges, np.arange(edges.size))
+    shortfall = f_new * span - (cycles[1] - cycles[0])
+    return float(shortfall / (f_new - f_old))
 
 
 def ring_lag(folder, header, netlist, vdd, band, volts, tolerance=0.3):
@@ -613,7 +773,7 @@ def ring_lag(folder, header, netlist, vdd, band, volts, tolerance=0.3):
     spice.run(lag_deck(header, netlist, vdd, band, volts), folder, "lag")
     data = spice.read_table(folder / "lag.txt")
     edges = waveform.crossings(data["time"], data["v(ck)"], vdd / 2, "rise")
-    _, up, down = LAG_TIMES
+    _, up, down = lag_times()
     lags = [step_lag(edges, up, LAG_SPAN), step_lag(edges, down, LAG_SPAN)]
     if not min(lags) > 0 or max(lags) / min(lags) - 1 > tolerance:
         raise MeasurementError(f"the ring's lag reads {lags[0] * 1e9:.2f} ns rising and {lags[1] * 1e9:.2f} ns falling")

@@ -18,7 +18,11 @@ CURVE_VOLTS = [0.5, 0.7, 0.9, 1.1, 1.3]
 CURVE_HZ = [850e6, 925e6, 1000e6, 1065e6, 1120e6]
 
 
-def write_params(path, drop=(), curve=CURVE_HZ):
+def constant_pump(code, volts):
+    return code * 5e-6, code * 5e-6
+
+
+def write_params(path, drop=(), curve=CURVE_HZ, pump=constant_pump, pump_volts=(0.0, 0.5, 0.9, 1.3, 1.8)):
     out = params.ParameterFile("test parameters")
     values = {"vdd_v": 1.8, "lpf_r1_ohm": R1, "loop_c1_f": C1, "loop_c2_f": C2, "pfd_reset_delay_s": RESET,
               "force_tau_s": 80e-9, "force_limit_up_a": 70e-6, "force_limit_dn_a": 70e-6,
@@ -32,8 +36,8 @@ def write_params(path, drop=(), curve=CURVE_HZ):
     for code in range(1, 16):
         out.row("pump_wake_code_up_s_dn_s", code, WAKE, WAKE)
     for code in range(16):
-        for v in (0.5, 0.9, 1.3):
-            out.row("pump_code_vctrl_v_up_a_dn_a", code, v, code * 5e-6, code * 5e-6)
+        for v in pump_volts:
+            out.row("pump_code_vctrl_v_up_a_dn_a", code, v, *pump(code, v))
     for band in range(8):
         for v, hz in zip(CURVE_VOLTS, curve):
             out.row("vco_band_vctrl_v_freq_hz", band, v, hz * (1 - 0.05 * band))
@@ -79,6 +83,14 @@ def test_a_band_that_does_not_rise_stops_the_model(tmp_path):
     path = write_params(tmp_path / "p.params", curve=[850e6, 925e6, 900e6, 1065e6, 1120e6])
     bench = f"`timescale 1ns/1fs\nmodule tb;{PORTS}initial #10 $finish;\nendmodule\n"
     with pytest.raises(SimulationError, match="must rise"):
+        run_bench(tmp_path, bench, [f"+params={path}"])
+
+
+@pytest.mark.parametrize("volts", [(0.4, 0.9, 1.4), (0.0, 0.9, 1.4), (0.4, 0.9, 1.8), (0.0, 0.9, 1.9)])
+def test_a_pump_table_short_of_the_rails_stops_the_model(tmp_path, volts):
+    path = write_params(tmp_path / "p.params", pump_volts=volts)
+    bench = f"`timescale 1ns/1fs\nmodule tb;{PORTS}initial #10 $finish;\nendmodule\n"
+    with pytest.raises(SimulationError, match="rail"):
         run_bench(tmp_path, bench, [f"+params={path}"])
 
 
@@ -173,6 +185,81 @@ endmodule
     early, late = printed(run_bench(tmp_path, bench, [f"+params={path}"]), "v")
     assert early == pytest.approx(0.3 + 70e-6 / (C1 + C2) * 100e-9, abs=1e-6)
     assert late == pytest.approx(0.9, abs=1e-4)
+
+
+def falling_pump(code, volts):
+    """50 uA up to 1.1 V, nothing from 1.2 V; the sink the same towards ground."""
+    up = 50e-6 * float(np.clip((1.2 - volts) / 0.1, 0.0, 1.0))
+    down = 50e-6 * float(np.clip((volts - 0.4) / 0.1, 0.0, 1.0))
+    return (up, down) if code else (0.0, 0.0)
+
+
+HELD = """`timescale 1ns/1fs
+module tb;
+  logic ref_clk = 0, en = 1, rstb = 0, vco_en = 0, cp_en = 1, force_on = 0, fb;
+  logic [2:0] fsel = 0, band = 0, s = 4;
+  logic [3:0] icp = 10;
+  caylock_model dut (.*);
+  real highest = 0.0;
+  always @(dut.filter.vctrl) if (dut.filter.vctrl > highest) highest = dut.filter.vctrl;
+  initial begin
+    wait (dut.filter.ready && dut.oscillator.ready);
+    dut.filter.preset(0.9);
+    #10 ref_clk = 1;
+    #3000 $display("v %.9f %.9f %.9f %0d", dut.filter.vctrl, dut.filter.vc1, highest, dut.up);
+    $finish;
+  end
+endmodule
+"""
+
+
+def test_a_held_up_stops_where_the_pump_current_ends(tmp_path):
+    # UP held from one REF edge with no FB; 50 uA through R1 alone would lift VCTRL 0.75 V
+    pump_volts = np.round(np.arange(0.0, 1.81, 0.1), 3)
+    path = write_params(tmp_path / "p.params", pump=falling_pump, pump_volts=pump_volts)
+    text = run_bench(tmp_path, HELD, [f"+params={path}"])
+    vctrl, vc1, highest, up = [float(word) for word in text.split("v ", 1)[1].split()[:4]]
+    assert up == 1
+    assert 1.19 < vctrl <= 1.2
+    assert 1.19 < vc1 <= 1.2
+    assert highest <= 1.2 + 1e-3
+
+
+@pytest.mark.parametrize("current", [80e-6, -80e-6])
+def test_the_filter_never_leaves_the_rails(tmp_path, current):
+    path = write_params(tmp_path / "p.params")
+    bench = f"""`timescale 1ns/1fs
+module tb;
+  real current = 0.0;
+  real vctrl, vc1, low = 1.0, high = 0.0;
+  caylock_filter filter (.en(1'b1), .force_on(1'b0), .fsel(3'd0), .current(current), .vctrl(vctrl), .vc1(vc1));
+  initial begin
+    wait (filter.ready);
+    filter.preset(0.9);
+    #1 current = {current};
+    repeat (20000) begin
+      #1 filter.settle($realtime * 1e-9);
+      if (filter.vctrl > high) high = filter.vctrl;
+      if (filter.vctrl < low) low = filter.vctrl;
+    end
+    $display("v %.9f %.9f %.9f %.9f", filter.vctrl, filter.vc1, low, high);
+    $finish;
+  end
+endmodule
+"""
+    text = run_bench(tmp_path, bench, [f"+params={path}"])
+    vctrl, vc1, low, high = [float(word) for word in text.split("v ", 1)[1].split()[:4]]
+    assert 0.0 <= low and high <= 1.8
+    rail = 1.8 if current > 0 else 0.0
+    assert vctrl == pytest.approx(rail, abs=1e-9)
+    assert vc1 == pytest.approx(rail, abs=1e-3)
+
+
+def test_a_preset_outside_the_rails_stops_the_model(tmp_path):
+    path = write_params(tmp_path / "p.params")
+    bench = f"`timescale 1ns/1fs\nmodule tb;{PORTS}initial begin wait (dut.filter.ready); dut.filter.preset(1.9); end\nendmodule\n"
+    with pytest.raises(SimulationError, match="rails"):
+        run_bench(tmp_path, bench, [f"+params={path}"])
 
 
 def test_detector_pulses_end_a_reset_delay_after_both(tmp_path):
