@@ -8,7 +8,8 @@ caylock design review findings
 The architecture was reviewed before design work by reviewers who had only the requirements and
 the architecture, and again after each change to it. Every finding below was shown with a concrete
 failing case, worked by hand calculation and short scripts, with no circuit simulation. The table gives the case, its severity, the fix, and the test or run that covers it.
-"Pending" means the covering bench is not built yet and the row stands in signoff/pending.
+"Pending" means the covering bench is not built yet and the row stands in signoff/pending. The
+benches, cases and faults named are those of signoff/caylock.toml.
 
 .. list-table::
    :header-rows: 1
@@ -25,45 +26,47 @@ failing case, worked by hand calculation and short scripts, with no circuit simu
      - high
      - The chosen tap is buffered by a unity-gain amplifier in vforce that drives VCTRL and VC1
        (R1 is shorted while forcing), and each force change is followed by 64 REF cycles.
-     - Circuit in circuits/vforce.spice. The vforce settling bench at ss and the model's cold start
-       are pending.
+     - circuits/vforce.spice. The model and loop benches measure the force path's settling and
+       output current at every corner, and the model bench's cold start uses them. The vforce
+       bench (settling within 64 REF cycles) is pending.
    * - R2
      - A beta-multiplier unit current scales as 1/(µR²), so ICP·R1 rises 1.27 to 1.38 times at
        ss and the trimmed crossover reaches 3.1 to 3.2 MHz.
      - high
      - The pump unit is k·VDD over a res_high_po replica of R1 (NPUMP in bias), so ICP·R1 follows
        VDD only and the ratiometric force taps cancel it.
-     - Circuit in circuits/bias.spice. The model's bw_mhz at every corner and N is pending.
+     - Model bench: bw_mhz at every corner and N (1.5 to 3 MHz, met). The fault
+       fault_circuit_model (an R1 segment length not copied to the replica) moves it out of
+       range.
    * - R3
      - "Bandwidth" was undefined: the nominal loop's closed-loop −3 dB frequency is 3.1 MHz while
        its crossover is 2.2 MHz.
      - high
      - bw_mhz is the open-loop unity-gain frequency; the −3 dB frequency and peaking are printed
        beside it.
-     - Model bench, pending.
+     - Model bench: bw_mhz beside f3db_mhz and peaking_db at each N.
    * - R4
      - Bias current noise frequency-modulates the ring and alone gives 13 to 20 ps against the
        12 ps jitter row.
      - high
      - The vco filters its bias with an RC corner below 100 kHz.
-     - Circuit in circuits/vco.spice. The noise bench with the bias path as its own source is
-       pending.
+     - circuits/vco.spice. The noise bench, with the bias path as its own source, is pending.
    * - R5
      - With W = 64 a loop 2 % slow counts 62 or 63, so a per-window count test declares lock and
        never flags a loss below 3 %.
      - high
      - Lock is judged on the running sum of (count − W), the slipped cycles.
-     - Logic bench cases at 1 % and 3 % offsets, pending.
+     - Logic bench, cases offset_1pct and offset_3pct.
    * - R6
      - At W = 256 the 1.1 V trim count is about 276 and reads back as 20 in 8 bits.
      - medium
      - A 10-bit monitor, read as byte pairs.
-     - Logic bench case with counts above 255, pending.
+     - Logic bench, cases byte_pairs and pair_edge.
    * - R7
      - N = 20 written during TRIM at N = 16 gives a negative Kvco and a false CAL_FAIL.
      - medium
      - N is a shadow copy that reaches S at SEARCH; ACQUIRE ends in CAL_FAIL after 16 windows.
-     - Logic bench cases, pending.
+     - Logic bench, cases n_in_trim and timeout.
    * - R8
      - The lock count depends on the VCTRL preset: 29 cycles when exact, 41 when 50 mV off.
      - medium
@@ -75,7 +78,8 @@ failing case, worked by hand calculation and short scripts, with no circuit simu
        cycles.
      - medium
      - Systematic static phase error within 100 ps at every corner is a target of the pump.
-     - Circuit in circuits/cp.spice. The pump bench is pending.
+     - circuits/cp.spice, with a systematic target now of 30 ps (V1). The pump bench is
+       pending.
    * - R10
      - The divider is only exercised at S = 4 on transistors. A swallow counter that holds MOD for
        S + 1 periods still divides by 20, so every row passes with four of five outputs wrong.
@@ -91,32 +95,34 @@ failing case, worked by hand calculation and short scripts, with no circuit simu
      - While the vco's EN is low (RESET and BIAS) a transmission gate shorts the filter resistor,
        and EN opens it at VCO_ON. The model takes the settling after release from a 2 µs vco run
        and holds the final offset.
-     - Circuit in circuits/vco.spice. The model's cold start is pending.
+     - circuits/vco.spice. The model bench measures the bias filter's release step at the
+       sequencer's 4 µs delay, and its cold start uses it.
    * - R12
      - After a slip of three cycles the running sum stays at −3, so lock is never declared again
        and auto-recalibrate interrupts a working link.
      - high
      - The sum restarts from zero at the next window whenever it leaves ±2. Only the loss flag is
        sticky.
-     - Logic bench, pending.
+     - Logic bench, case slip_held. The case slip, with the loop closed, is a listed miss
+       because the loop wins the dropped edges back (doc/failures.rst 6.3).
    * - R13
      - With that restart, a loop held at the pump's compliance with a residual error of 0.2 to
        0.75 % declares lock again three windows after every restart.
      - medium
      - After a loss of lock, lock is declared again only after 16 windows within ±1.
-     - Logic bench, pending.
+     - Logic bench, case slip_held (lock again after 16 windows).
    * - R14
      - A write of N during BIAS jumps to SEARCH with the ring off or badly biased, and the sequence
        ends in CAL_FAIL.
      - medium
      - Before SEARCH a write of N updates only the shadow copy; writes in SEARCH, TRIM, CLOSE or
        ACQUIRE restart at SEARCH.
-     - Logic bench case writing N in BIAS, pending.
+     - Logic bench, case n_in_bias.
    * - R15
      - A write of N in LOCKED for later use is applied by the next automatic recalibration.
      - medium
      - Separate written and applied values of N; only start latches the applied value.
-     - Logic bench, pending.
+     - Logic bench, cases n_in_locked and auto_recal.
    * - R16
      - The tristate detector has three stable DC states, so the operating point can leave UP or DN
        asserted and a 48 µA pump turns the 2 ns step into 6.5 to 9.7 ns.
@@ -131,4 +137,144 @@ failing case, worked by hand calculation and short scripts, with no circuit simu
      - medium
      - The loop bench picks the band by the search rule and computes the code from the secant gain
        between 0.7 and 1.1 V, as the trim does.
-     - Loop bench. The spread over lock voltages is held by the model's bw_mhz, pending.
+     - Loop bench. The model bench's bw_mhz uses the gain at each N's lock voltage.
+
+2. Review of the first loop
+===========================
+
+The first transistor loop was read as netlists and waveforms at tt, ss and ff after its sign-off
+run, and crossing runs (ss at −40 °C, ff at 125 °C and 1.71 V) were made for it. The five findings
+are in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - Kvco falls about three times from cold to hot, so with ICP = code × 5 µA the trim asked for
+       codes from 6.5 (ff, N = 16) to 20.5 (ff_hot, N = 20). ss clamped at 15 for N = 17 to 20, and
+       the clamped ff_hot loop locked in 31 cycles with 260 ps of error after cycle 10.
+     - high
+     - The pump's code map changed: ICP = code × 10 µA with K0 = 1536 (doc/failures.rst 4.11).
+       Every code asked at every corner, crossing and N lies within 3 to 13.
+     - Model bench (icp_code_nNN and icp_clamped_nNN at each corner and N), loop bench
+       (icp_clamped = 0 at every corner), and the crossing runs (doc/crossings.rst).
+   * - T2
+     - The step at ss undershot to −215 ps against −178 ps for a linear loop built from the secant
+       gain, and at ff to −150 ps against −228 ps.
+     - medium
+     - The model carries what the loop bench's runs showed to be the causes: the ring's 5 to 8 ns
+       control lag and the filter nodes' capacitance with every block on them (C2 11 to 86 % above
+       lpf's). The gain at the lock voltage and the pump current there moved the undershoot by at
+       most 15 and 4 ps.
+     - Loop bench (model_error_pct at every corner).
+   * - T3
+     - The crossing runs were made only in development decks.
+     - medium
+     - make crossings runs the vco, presc and model benches (and the loop bench on request) at ss
+       with −40 °C at 1.71 and 1.89 V, and at the two passive crossings.
+     - doc/crossings.rst, generated by tools/crossings.py.
+   * - T4
+     - lpf.spice said C1/C2 = 20 while it held 36 pF and 1 pF.
+     - low
+     - The comments follow the values (now 54 pF and 1 pF).
+     - circuits/lpf.spice.
+   * - T5
+     - At ff_hot the slowest band ran at 785 MHz at 0.5 V, 15 MHz inside the limit.
+     - medium
+     - A larger band capacitor unit (doc/failures.rst 1.7) brings it to 743 MHz.
+     - Vco bench (osc_span_lo at ff_hot).
+
+3. Review of the changed architecture
+=====================================
+
+The changes that followed the first loop (the pump's code map, the band bank, and the control,
+model and bench details written out in full) were reviewed before design work by a reviewer who had
+only the specification, its limits and the changed architecture. The reviewer worked by hand
+calculation and short scripts on an event model of the loop, with no circuit simulation. Ten
+findings are in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - After the 2 ns step the loop undershoots by 218 ps at ss (240 ps with 1.5 pF on VCTRL), so
+       the run of ten good cycles starts at cycle 29 with 100 ps of static phase error on that side,
+       and at cycle 38 with 150 ps.
+     - high
+     - C1 rose from 36 to 54 pF (undershoot about 140 to 170 ps), and the pump's systematic static
+       phase error has a target of 30 ps at every lock point (23 ps worst as built).
+     - Model bench (lock_cycles_lead and lock_cycles_lag, the step in both signs), loop bench. The
+       pump bench with mismatch is pending.
+   * - V2
+     - The model's agreement depends on the preset's frequency error, which nobody budgets: 0.5 %
+       costs 17 % of the step and 0.71 % fails the row.
+     - medium
+     - The loop bench's model takes the frequency that the deck's own open-loop run measures at
+       the preset.
+     - Loop bench (model_error_pct, with the correction printed).
+   * - V3
+     - The plan never set CP_EN low in SEARCH and TRIM, which matters when the sequence enters them
+       again from ACQUIRE or LOCKED with the pump on.
+     - medium
+     - Every output is given in every state, with CP_EN low from RESET through TRIM and FORCE high
+       from BIAS through CLOSE.
+     - Logic bench: every case checks CP_EN low and FORCE high across every SEARCH and TRIM cycle,
+       auto_recal and n_in_trim among them.
+   * - V4
+     - A band that just misses the target gives a false LOCK, then a loss, and with AUTO an endless
+       recalibration, and the linear reach check passes a band whose top bends below the target.
+     - medium
+     - The reach check keeps a margin of 3 counts, and a second loss within 64 windows of the lock
+       that followed an automatic recalibration ends in CAL_FAIL with reason 2.
+     - Logic bench, cases near_miss and repeat_loss.
+   * - V5
+     - CP_EN rises 320 ns before FORCE falls, so a woken pump at up to 100 % duty pushes against the
+       force amplifier, which can supply less current than the pump's top codes.
+     - medium
+     - No circuit change. The disturbance ends at the release, and acquisition absorbs it. The
+       model's force path carries the amplifier's measured output current limit, and its pump the
+       measured wake of each code (doc/failures.rst 5.2), so the cold start includes both.
+     - Model bench (cold_start_us at every corner and N).
+   * - V6
+     - A bias cell that starts only on a supply edge stays dead when EN rises at a settled supply.
+     - medium
+     - None needed: the start-up senses NBIAS and is gated by EN, not by the supply edge.
+     - The model bench's bias release run raises EN at a settled supply. The bias bench is pending.
+   * - V7
+     - Every count carries ±1, so the trim's difference carries ±2, and a negative difference
+       computed unsigned wraps past the gain check.
+     - low
+     - The difference is signed, and the 10 µA map leaves codes 14 and 15 above the highest code
+       asked (13). With a two-count error at the worst crossing the code reaches 15, still without
+       a clamp.
+     - Logic bench, cases difference_neg, clamp_edge_low and clamp_edge_high.
+   * - V8
+     - A two-byte register read across a window edge can tear (0x0FF then 0x10B reads as 0x1FF).
+     - low
+     - Reading the low byte latches the high byte. A sticky flag set in the cycle of a STATUS read
+       stays set.
+     - Logic bench, cases pair_edge and byte_pairs.
+   * - V9
+     - No output drove the divider's RSTB, START in a busy state was undefined, and an N written in
+       BIAS was dropped.
+     - low
+     - The logic drives RSTB, START in any state restarts at BIAS, and the applied N is taken at
+       every SEARCH entry except an automatic recalibration.
+     - Logic bench, cases start_busy and n_in_bias.
+   * - V10
+     - Measuring the 2.3 µs bias filter by a long ring run would cost several times the loop run.
+     - low
+     - The filter's time constant comes from its R and C, and the release step from a short run.
+     - Model bench run time, recorded in the README.
