@@ -97,6 +97,13 @@ fix.
    The pull-up side stopped 0.6 ns after the pull-down side and left 1.4 to 1.65 mV on VC1. The pfet
    side is now released one gate earlier, and the step is 0.35 to 0.8 mV.
 
+3.6 Overshoot into the middle tap when slow and cold
+   At ss, −40 °C and 1.71 V the force amplifier slews at 0.84 V/µs, and a step into the 0.9 V tap
+   overshoots by 7.6 mV from 0.5 V and by 2.0 mV from 1.1 V, leaving 1.14 mV after 64 REF cycles
+   against the 1 mV that the force path is designed for (0.12 mV or less at every other corner and
+   crossing). That error moves a trim count by about 0.06 %, well inside its quantisation, so the
+   amplifier is left as it is and the case stays with the vforce bench, which is still to be built.
+
 4. Bias, detector and pump
 ==========================
 
@@ -159,6 +166,11 @@ fix.
    The idle up/down difference that flows into the dummy node grows with the unit, and with only the
    arrays scaled DUM sat up to 25.6 mV off VCTRL at code 15 and 0.4 V. The buffer was scaled with
    the arrays (50 µA tails, 5 pF), which brings it back to 16.8 mV at tt.
+
+4.14 Dummy node at the rail
+   At ff_hot with VCTRL held at VDD and code 15 the dummy buffer can't follow, DUM falls to 0.36 V
+   and the off lvt dummy switch leaks 1.7 µA from CSP. This lies outside the pump's compliance
+   (0.4 to 1.4 V), and the model takes such a current as zero.
 
 5. Loop
 =======
@@ -230,4 +242,32 @@ fix.
 7.4 Coarse step in the bias release run
    A 1 ns step in the run that measures the bias filter's release put the ring 0.6 % off. The run
    holds two rings in one deck and takes their ratio, which cancels the step's error.
+
+7.5 Force settling fitted against an unfinished step
+   The first force-path measurement stepped from 0.3 V to the 1.3 V tap and fitted the window's last
+   value as the final one. At the cold crossings the amplifier slews at 0.82 to 0.94 V/µs, so the
+   step had not finished in 1.5 µs and the fit failed. The measurement now makes the sequencer's own
+   steps from a settled 0.9 V, fits each against its tap's operating-point value, and fails when a
+   window ends more than 0.2 mV from it.
+
+7.6 Loaded filter measured with the detector in the operating point
+   An AC run with .ic does not fix the DC state, so the detector came up with UP or DN asserted and
+   the loaded C2 read 0.907 pF at 100 kHz against 1.373 pF at 1 MHz at one crossing. The deck now
+   leaves the detector out and drives the pump's inputs at their idle levels, and C2 agrees within
+   0.1 % from 100 kHz to 3 MHz.
+
+7.7 Pump wake window too short
+   At ss, code 15, the sink current was still 0.26 % short after 1.5 µs, so the wake time read
+   short. The window is 150 REF cycles, and the delay is taken towards the pump's DC current.
+
+7.8 Ring lag measured during the start-up creep
+   The ring's frequency creeps up by about 0.25 % over its first microsecond at ss, and the
+   prescaler makes every fourth period slightly different, so the lag read 6.9 and 7.6 ns from one
+   run to the next. The steps now come 40 REF cycles after the ring starts, rates are taken over
+   whole groups of four periods, and a run whose ring still creeps fails.
+
+7.9 No compliance in the model
+   The model's pump table stopped at 0.4 and 1.4 V and held its current beyond, so VCTRL could run
+   past the rails in the model. The table now runs from 0 V to the rail, the current follows VCTRL
+   while UP or DN is held, and the filter stays within the rails.
 
