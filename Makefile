@@ -38,11 +38,14 @@ vco:
 	signoff sim signoff/caylock.toml vco --corner tt
 	$(PYTHON) tools/plot_tuning.py $(SIM).vco/spec/vco/tt doc/tuning_curves.png
 
-# longer sweeps, recorded in runs/
+# longer sweeps, recorded in runs/ with their failures
 corners:
 	mkdir -p runs
-	for corner in tt ss ff; do \
-	    signoff sim signoff/caylock.toml loop --corner $$corner > runs/loop_$$corner.txt 2>&1 || true; \
+	for corner in tt ss ff ff_hot; do \
+	    for bench in model loop; do \
+	        signoff sim signoff/caylock.toml $$bench --corner $$corner --out build/corners/$$bench-$$corner \
+	            > runs/$$bench-$$corner.txt 2>&1 || echo "$$bench at $$corner failed" >> runs/$$bench-$$corner.txt; \
+	    done; \
 	done
 
 clean:

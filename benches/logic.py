@@ -8,6 +8,7 @@ import re
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -28,6 +29,9 @@ CASES = [
     "clamp_edge_low", "clamp_edge_high", "difference_neg",
 ]
 RESET_CASE = "reset"
+
+# Cases are independent runs of one image, so a few run at once.
+WORKERS = 4
 
 # Cases that fail and cannot be mended now, each with its reason.
 MISSES = {
@@ -239,7 +243,8 @@ def main():
     write_tuning(tuning_table(params.read_text()), tuning)
     image = compile_bench(folder, options.model)
     names = options.case or CASES
-    results = [run_case(folder, image, name, params, tuning) for name in [*names, RESET_CASE]]
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        results = list(pool.map(lambda name: run_case(folder, image, name, params, tuning), [*names, RESET_CASE]))
     for result in results:
         passed = sum(ok for ok, _ in result.checks)
         print(f"# {result.name}: {passed} of {len(result.checks)} checks passed, {result.cycles} cycles"
