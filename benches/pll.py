@@ -178,7 +178,6 @@ def model_bench(folder, header, netlist, supply):
         print(f"pm_continuous_deg = {result['pm_continuous_deg']:.3f}")
         print(f"f3db_mhz = {result['f3db_hz'] / 1e6:.4f}")
         print(f"peaking_db = {result['peaking_db']:.3f}")
-        print(f"pm_ring_{tag}_deg = {result['pm_ring_deg']:.3f}")
         print(f"cold_start_us = {result['cold_start_s'] * 1e6:.3f}")
         print(f"vlock_{tag}_v = {result['vlock_v']:.4f}")
         print(f"icp_{tag}_ua = {result['icp_a'] * 1e6:.3f}")

@@ -10,7 +10,7 @@
 * segment, so a new seg_l must be copied there or Icp*R1 stops tracking VDD.
 .param seg_l   = 10.4
 .param c1_side = 30
-.param c2_side = 22
+.param c2_side = 15.6
 
 * R1, 15 kohm
 XR1a VCTRL R1A VSS sky130_fd_pr__res_high_po w=1 l={seg_l}  $ 3.76 kohm each at tt
@@ -52,8 +52,10 @@ XC1_28 VC1 VSS sky130_fd_pr__cap_mim_m3_1 w={c1_side} l={c1_side}
 XC1_29 VC1 VSS sky130_fd_pr__cap_mim_m3_1 w={c1_side} l={c1_side}
 XC1_30 VC1 VSS sky130_fd_pr__cap_mim_m3_1 w={c1_side} l={c1_side}
 
-* C2, 1 pF
-XC2   VCTRL VSS sky130_fd_pr__cap_mim_m3_1 w={c2_side} l={c2_side}  $ C1/C2 = 54
+* C2, 0.5 pF
+* The pump, the ring and wires add about 0.15 pF on VCTRL. A larger C2 moves the
+* filter's pole down towards the crossover and costs phase margin at ss.
+XC2   VCTRL VSS sky130_fd_pr__cap_mim_m3_1 w={c2_side} l={c2_side}  $ C1/C2 = 108
 
 * ------------------------------------------------------------------------------
 * Wire load

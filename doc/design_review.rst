@@ -182,7 +182,7 @@ are in the table below.
    * - T4
      - lpf.spice said C1/C2 = 20 while it held 36 pF and 1 pF.
      - low
-     - The comments follow the values (now 54 pF and 1 pF).
+     - The comments follow the values (now 54 pF and 0.5 pF, B1).
      - circuits/lpf.spice.
    * - T5
      - At ff_hot the slowest band ran at 785 MHz at 0.5 V, 15 MHz inside the limit.
@@ -278,3 +278,28 @@ findings are in the table below.
      - low
      - The filter's time constant comes from its R and C, and the release step from a short run.
      - Model bench run time, recorded in the README.
+
+4. Findings from the project's benches
+======================================
+
+Findings that the project's own benches showed after the reviews, with the run that showed them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - The model's phase margin left out the ring's control lag (5.6 to 8 ns, measured by the
+       model bench). With the lag in the loop gain, ss at N = 20 had 52° against the 55° limit
+       (model bench at ss, C2 = 1 pF).
+     - high
+     - pm_deg now includes the sampling delay and the ring's lag, and C2 fell from 1 to 0.5 pF,
+       which moves the filter's pole away from the crossover (doc/failures.rst 5.5). The lowest
+       pm_deg is 58.9° at ss (model bench at each of the four corners).
+     - Model bench (pm_deg_nNN at every corner and N); tests/test_model.py checks the loop gain's
+       closed form with the lag.

@@ -201,6 +201,12 @@ fix.
    brings the undershoot to about 140 to 170 ps, and the pump's systematic static phase error has a
    target of 30 ps at every lock point.
 
+5.5 Phase margin less the ring's lag
+   The model's phase margin counted the sampling delay but not the ring's control lag of 5.6 to
+   8 ns, which the model bench measures. With the lag, ss at N = 20 had 52° with C2 = 1 pF, and
+   the pump, the ring and the wires add about 0.15 pF more on VCTRL. C2 is now 0.5 pF, which moves
+   the filter's pole away from the crossover, and the lowest margin with the lag is 58.9° at ss.
+
 6. Logic
 ========
 

@@ -129,19 +129,17 @@ module caylock_model (
   // Loop figures at a lock voltage
   // ---------------------------------------------------------------------------
   // Icp is the mean of the code's up and down currents and Kvco the band's
-  // local gain, both at the lock voltage; the detector samples once a period.
-  // The ring's control lag is left out of these, as of the loop equations;
-  // pm_ring_deg gives the margin less the lag's phase at the crossover.
+  // local gain, both at the lock voltage. The detector samples once a period,
+  // and the ring's frequency trails VCTRL by its measured lag.
   task automatic loop_figures(input int band_code, input int pump_code, input real volts,
                               input int ratio, input real ref_period,
                               output real icp_a, output real kvco_hz_per_v,
                               output real bw_hz, output real pm_deg, output real pm_continuous_deg,
-                              output real f3db_hz, output real peaking_db, output real pm_ring_deg);
+                              output real f3db_hz, output real peaking_db);
     icp_a = 0.5 * (pump.source_current(pump_code, volts) + pump.sink_current(pump_code, volts));
     kvco_hz_per_v = freq_scale * gain_scale * oscillator.gain(band_code, volts);
     figures(icp_a, kvco_hz_per_v, filter.r1, filter.c1, filter.c2, ratio, 0.5 * ref_period,
-            bw_hz, pm_deg, pm_continuous_deg, f3db_hz, peaking_db);
-    pm_ring_deg = pm_deg - 360.0 * bw_hz * oscillator.lag;
+            oscillator.lag, bw_hz, pm_deg, pm_continuous_deg, f3db_hz, peaking_db);
   endtask
 
 endmodule

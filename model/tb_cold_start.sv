@@ -57,7 +57,7 @@ module tb_cold_start;
   initial begin
     int ratio, limit, cycles, reason, c07, c11;
     logic [7:0] status, state, chosen_band, code, low, high;
-    real started, locked_at, volts, icp_a, kvco, bw, pm, pm_continuous, f3db, peaking, pm_ring;
+    real started, locked_at, volts, icp_a, kvco, bw, pm, pm_continuous, f3db, peaking;
     string outcome;
 
     if (!$value$plusargs("n=%d", ratio)) $fatal(1, "tb_cold_start: give +n=N");
@@ -108,11 +108,11 @@ module tb_cold_start;
       repeat (64) @(negedge ref_clk);
       volts = dut.vc1;
       dut.loop_figures(chosen_band, code, volts, ratio, REF_PERIOD,
-                       icp_a, kvco, bw, pm, pm_continuous, f3db, peaking, pm_ring);
+                       icp_a, kvco, bw, pm, pm_continuous, f3db, peaking);
       $write(" cold_start_s %.6e vlock_v %.6f icp_a %.6e kvco_hz_per_v %.6e", locked_at - started,
              volts, icp_a, kvco);
-      $write(" bw_hz %.6e pm_deg %.4f pm_continuous_deg %.4f f3db_hz %.6e peaking_db %.4f pm_ring_deg %.4f",
-             bw, pm, pm_continuous, f3db, peaking, pm_ring);
+      $write(" bw_hz %.6e pm_deg %.4f pm_continuous_deg %.4f f3db_hz %.6e peaking_db %.4f",
+             bw, pm, pm_continuous, f3db, peaking);
     end
     $write("\n");
     $finish;

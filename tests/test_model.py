@@ -310,7 +310,7 @@ module tb;
   import caylock_loop_gain::*;
   real bw, pm, pmc, f3, peak;
   initial begin
-    figures(50e-6, 400e6, 15e3, 36e-12, 1e-12, 20, 10e-9, bw, pm, pmc, f3, peak);
+    figures(50e-6, 400e6, 15e3, 36e-12, 1e-12, 20, 10e-9, 7e-9, bw, pm, pmc, f3, peak);
     $display("loop %.9e %.9f %.9f %.9e %.9f", bw, pm, pmc, f3, peak);
   end
 endmodule
@@ -320,14 +320,15 @@ endmodule
     w = np.logspace(5, 9, 400001) * 2 * np.pi
     s = 1j * w
     z = (1 + s * R1 * C1) / (s * (C1 + C2) * (1 + s * R1 * C1 * C2 / (C1 + C2)))
-    gain = 50e-6 * 400e6 * z / (20 * s)
-    sampled = gain * np.exp(-s * 10e-9)
+    continuous = 50e-6 * 400e6 * z / (20 * s)
+    gain = continuous * np.exp(-s * 10e-9) / (1 + s * 7e-9)
     crossing = np.argmin(np.abs(np.abs(gain) - 1))
+    plain = np.argmin(np.abs(np.abs(continuous) - 1))
     assert bw == pytest.approx(w[crossing] / (2 * np.pi), rel=1e-4)
-    assert pm == pytest.approx(180 + np.degrees(np.angle(sampled[crossing])), abs=0.01)
-    assert pmc == pytest.approx(180 + np.degrees(np.angle(gain[crossing])), abs=0.01)
-    assert pmc - pm == pytest.approx(np.degrees(w[crossing] * 10e-9), abs=0.01)
-    closed = np.abs(sampled / (1 + sampled))
+    assert pm == pytest.approx(180 + np.degrees(np.angle(gain[crossing])), abs=0.01)
+    assert pmc == pytest.approx(180 + np.degrees(np.angle(continuous[plain])), abs=0.01)
+    assert pmc - pm == pytest.approx(np.degrees(w[crossing] * 10e-9 + np.arctan(w[crossing] * 7e-9)), abs=0.2)
+    closed = np.abs(gain / (1 + gain))
     assert f3 == pytest.approx(w[np.nonzero(closed >= 1 / np.sqrt(2))[0][-1]] / (2 * np.pi), rel=1e-3)
     assert peak == pytest.approx(20 * np.log10(closed.max()), abs=1e-3)
 

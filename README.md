@@ -14,6 +14,7 @@ counter clocked directly by a three-stage current-starved ring.
           └──── pscnt ◄──┴───┼──PO── presc45 (E-TSPC 4/5) ◄── CK
                  (÷4, S)  MOD┘   vforce (buffered tap onto VCTRL and VC1)
  bias ──► NBIAS, PBIAS to vco, vforce and cp ──► NPUMP (k·VDD over a replica of R1) to cp
+ caylock_ctrl (REF domain) ◄── FB; ──► EN, RSTB, VCO_EN, CP_EN, FORCE, FSEL, BAND, ICP, S; host bus
 ```
 
 Each block is one hand-written SPICE subcircuit in circuits/, and circuits/caylock.spice joins them.
@@ -22,89 +23,225 @@ Each block is one hand-written SPICE subcircuit in circuits/, and circuits/caylo
 |---|---|---|
 | bias | VDD VSS EN NBIAS PBIAS NPUMP | Beta multiplier with start-up (10 µA), pump reference (VDD/3)/Rrep with Rrep a replica of R1 |
 | pfd | VDD VSS REF FB UP UPB DN DNB | Tristate detector, reset pulse 160 to 280 ps |
-| cp | VDD VSS EN UP UPB DN DNB ICP0 ICP1 ICP2 ICP3 NBIAS PBIAS NPUMP VCTRL | Current steering with a buffered dummy node, ICP = code × 5 µA at tt |
-| lpf | VCTRL VC1 VSS | R1 = 15 kΩ, C1 = 36 pF, C2 = 1 pF at tt |
+| cp | VDD VSS EN UP UPB DN DNB ICP0 ICP1 ICP2 ICP3 NBIAS PBIAS NPUMP VCTRL | Current steering with a buffered dummy node, ICP = code × 10 µA at tt (codes 1 to 15) |
+| lpf | VCTRL VC1 VSS | R1 = 15 kΩ, C1 = 54 pF, C2 = 0.5 pF at tt |
 | vforce | VDD VSS FORCE FSEL0 FSEL1 FSEL2 NBIAS VCTRL VC1 | Ratiometric taps at 0.5 to 1.3 V, buffered onto VCTRL and VC1 |
-| vco | VDD VSS EN VCTRL BAND0 BAND1 BAND2 NBIAS PBIAS CK | Three-stage current-starved ring, 3-bit MIM band bank, bias filter bypassed while EN is low |
+| vco | VDD VSS EN VCTRL BAND0 BAND1 BAND2 NBIAS PBIAS CK | Three-stage current-starved ring, 3-bit MIM band bank (unit 1.54 µm square), bias filter bypassed while EN is low |
 | presc45 | VDD VSS CK MOD PO | E-TSPC 4/5 counter, divides by 5 while MOD is high |
 | pscnt | VDD VSS PO RSTB S0 S1 S2 MOD FB | TSPC program (÷4) and swallow counters |
 | buf | VDD VSS IN OUT | Four tapered inverters into the 0.5 pF pad |
 
+The control logic (rtl/, in the REF domain) starts the blocks in order, searches the band, trims the
+pump current, closes the loop and watches lock. Its model (model/) is a real-valued SystemVerilog
+loop whose parameters all come from block simulations at one corner.
+
 ## 2. Results
 
-The figures below come from one `signoff run signoff/caylock.toml` (the vco, presc and loop benches)
-on the schematics, with junction areas and estimated wire loads. No block is drawn yet, so no figure
-comes from an extracted layout, and none comes from the model, which is not built yet. The corners are
-tt (1.8 V, 27 °C), ss (1.71 V, 125 °C) and ff (1.89 V, −40 °C).
+The corners are tt (tt devices, 1.8 V, 27 °C), ss (ss devices, high R and C, 1.71 V, 125 °C), ff
+(ff devices, low R and C, 1.89 V, −40 °C) and ff_hot (ff devices, low R and C, 1.71 V, 125 °C), where
+the oscillator's gain is lowest and its slowest band is fastest. No block is drawn yet, so every
+figure comes from the schematics (with junction areas and estimated wire loads) or from the model
+with parameters measured on the schematics; none comes from an extracted layout.
 
-| Row | Limit | tt | ss | ff | Run, source |
-|---|---|---|---|---|---|
-| Covered span holding 900 MHz, low end (MHz) | ≤ 800 | 574 | 482 | 683 | vco bench, schematic |
-| Covered span holding 900 MHz, high end (MHz) | ≥ 1000 | 1405 | 1128 | 1694 | vco bench, schematic |
-| Adjacent band overlap, worst pair (% of step) | ≥ 20 | 176 | 51 | 323 | vco bench, schematic |
-| Prescaler miscounts at 1.3 GHz, S = 0 to 4 | 0 | | 0 | | presc bench, schematic |
-| Prescaler periods judged | ≥ 32 | | 195 | | presc bench, schematic |
-| Lock after a 2 ns step, N = 20 (REF cycles) | ≤ 40 | 15 | 16 | 16 | loop bench, schematic |
-| Power at 1.0 GHz in lock, pad included (mW) | ≤ 20 | 3.71 | 3.34 | 4.12 | loop bench, schematic (row at tt) |
-| Preset frequency error (%) | | −0.076 | −0.118 | −0.113 | loop bench, schematic |
-| Band picked, pump code, trim gain (MHz/V) | | 2, 10, 399 | 0, 15, 233 | 4, 7, 550 | loop bench, schematic |
+The runs that made the figures:
 
-At ss the trim rule asks for a code above 15, so the code is clamped at 15 and the loop runs about
-9 % below its nominal crossover. It still locks in 16 cycles.
+- vco and presc rows: `signoff run signoff/caylock.toml` in CI on a clean clone, on the circuits as
+  they stand (the filter's C2 is on neither bench).
+- model, loop and logic rows: `signoff sim signoff/caylock.toml model|loop --corner <corner>` at each
+  of the four corners and `signoff sim signoff/caylock.toml logic --corner tt`, on the circuits and
+  logic as they stand.
 
-These rows are not met yet, because their benches are not built: model bandwidth and phase margin,
-model agreement, random jitter, reference spur, static phase error with mismatch, the logic bench and
-the logic's flow. They stand in signoff/pending with the other open parts (the control logic, the
-model, the noise script, the presc45 layout and the four planted faults), so the verdict is SIGNOFF
-OPEN.
+| Row | Limit | tt | ss | ff | ff_hot | Run, source |
+|---|---|---|---|---|---|---|
+| Covered span holding 900 MHz, low end (MHz) | ≤ 800 | 538.9 | 452.8 | 641.8 | 742.8 | vco bench, schematic |
+| Covered span holding 900 MHz, high end (MHz) | ≥ 1000 | 1388.8 | 1115.4 | 1674.3 | 1381.4 | vco bench, schematic |
+| Adjacent band overlap, worst pair (% of step) | ≥ 20 | 154.8 | 41.1 | 287.9 | 68.9 | vco bench, schematic |
+| Prescaler miscounts at 1.3 GHz, S = 0 to 4 | 0 | | 0 | | | presc bench, schematic (row at ss) |
+| Prescaler periods judged | ≥ 32 | | 195 | | | presc bench, schematic (row at ss) |
+| Bandwidth after trim, N = 16 to 20 (MHz) | 1.5 to 3 | 2.07 to 2.49 | 2.06 to 2.52 | 2.10 to 2.63 | 2.23 to 2.64 | model bench, model |
+| Phase margin after trim, N = 16 to 20 (°) | ≥ 55 | 62.2 | 58.9 | 62.6 | 61.0 | model bench, model (lowest N) |
+| −3 dB frequency (MHz), peaking (dB) | | 3.55 to 4.63, ≤ 0.68 | 3.75 to 4.93, ≤ 0.54 | 3.48 to 4.80, ≤ 0.87 | 3.92 to 5.02, ≤ 0.79 | model bench, model |
+| Cold start to lock, worst N (µs) | ≤ 40 | 31.89 | 34.45 | 31.89 | 31.89 | model bench, model with rtl/ |
+| Pump code after trim, N = 16 to 20; clamped | | 4 to 5; none | 8 to 9; none | 3 to 4; none | 10 to 11; none | model bench, model with parameters from the schematic |
+| Lock after a 2 ns step, N = 20 (REF cycles) | ≤ 40 | 16 | 16 | 16 | 18 | loop bench, schematic |
+| Model against transistors, cycles 1 to 40 (%) | ≤ 20 | 4.13 | 4.48 | 7.92 | 5.76 | loop bench, model and schematic |
+| Power at 1.0 GHz in lock, pad included (mW) | ≤ 20 | 3.958 | 3.574 | 4.409 | 4.105 | loop bench, schematic (row at tt) |
+| Preset frequency error (%) | | −0.040 | −0.097 | −0.082 | −0.092 | loop bench, schematic |
+| Band, pump code, clamp at the step (N = 20) | | 2, 5, 0 | 0, 8, 0 | 4, 4, 0 | 4, 11, 0 | loop bench, schematic |
+| Logic bench: unlisted failures, cases, unknown outputs | 0, ≥ 8, 0 | 0, 25, 0 | | | | logic bench, rtl/ around the model |
+
+![Lock transient at tt, N = 20, after a 2 ns step: VCTRL, and the phase error of the transistor loop
+with the model's beside it](doc/lock_transient.png)
+
+The plot is drawn by `make loop` from the loop bench at tt on the schematic, with the model run at
+the parameters that the same bench measured.
+
+![Tuning curves of the eight bands at tt](doc/tuning_curves.png)
+
+The tuning curves are drawn by `make vco` from the vco bench's sweep at tt on the schematic.
+
+The loop bench's pump code is the trim rule applied to its own sweep, and the model bench's is the
+code that rtl/'s trim reaches from simulated counts, so the two can differ by one. The lock counts of
+the model bench at N = 20, the step in both signs, are 15 to 17 cycles.
+
+Rows that moved at ff_hot, the corner added last: the low end of the covered span was 785 MHz there,
+15 MHz inside its limit, until the band bank's unit capacitor grew (doc/failures.rst 1.7), and is
+now 742.8 MHz, the highest of the four corners. The loop there first locked in 31 cycles with its
+pump code clamped at the old map's top; with the 10 µA map it locks in 18 cycles at code 11 with no
+clamp, which is the slowest lock of the four corners. The highest bandwidth (2.64 MHz) is at ff_hot.
+
+The crossing runs outside the sign-off corners (slow and cold at both supply limits, and passives
+against transistors) are in doc/crossings.rst, made by `make crossings CROSSING_BENCHES="vco presc
+model loop"`. Every row is met there.
+
+These rows are not met yet, because their benches are not built: random jitter, reference spur,
+static phase error with mismatch, and the logic's flow (setup, hold, routing and derate). They stand
+in signoff/pending with the other open parts (the noise script, the presc45 layout, the bias, vforce
+and buf benches, and two planted faults), so the verdict is SIGNOFF OPEN. Known differences, none of
+them a missed row: the pump's top codes wake in 0.4 to 0.7 µs, longer than the 320 ns by which the
+sequencer enables the pump before releasing the force, and the model's cold start carries it
+(doc/failures.rst 5.2); the ring's frequency still creeps after start in the loop deck (1.8); the
+logic case `slip` is a listed miss (6.3).
 
 ## 3. Getting started
 
-On a fresh machine with the tools below on PATH, two commands serve a new user:
+On a fresh machine with the tools below on PATH, these commands serve a new user:
 
 | Command | What it does |
 |---|---|
-| `make loop` | Runs the transistor loop at tt (preset, 2 ns phase step, lock count and power) and draws doc/lock_transient.png |
-| `bash .ci/run` | Installs the Python packages (requirements.txt), runs the unit tests, then `signoff run` on each configuration in signoff/ |
+| `make loop` | Runs the transistor loop at tt (preset, 2 ns phase step, lock count, power and the model beside it), draws doc/lock_transient.png and says which rows are met, missed or not measured |
+| `make test` | The test command that CI calls: unit tests, then `signoff run` on each configuration in signoff/ |
+| `make vco` | Sweeps the oscillator at tt and draws doc/tuning_curves.png |
+| `make corners` | Runs the model and loop benches at the four corners into runs/ |
+| `make crossings` | Runs the crossing runs and writes doc/crossings.rst (not part of CI) |
+| `bash .ci/run` | Checks the tools the machine carries, installs the Python packages (requirements.txt), then runs `make test` |
 
-`make test` is the test command that CI calls. `make vco` draws the tuning curves, and `make corners`
-runs the loop at every corner into runs/.
-
-The project needs ngspice 45, Python 3.11 with the packages of requirements.txt, the SKY130 PDK under
-`$PDK_ROOT`, and `signoff`, the sign-off tool installed on the machine. Only a `signoff run` whose
-last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails is listed in
-signoff/pending, which CI prints.
+The project needs ngspice 45, Icarus Verilog (iverilog and vvp), Python 3.11 with the packages of
+requirements.txt, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off tool installed on the
+machine, which the project needs and does not carry. Only a `signoff run` whose last line is SIGNOFF
+PASS is signed off. SIGNOFF OPEN means that everything that fails is listed in signoff/pending, which
+CI prints.
 
 ## 4. Benches
 
 The benches are command benches of signoff/caylock.toml. They measure through the corner header and
-cells netlist that signoff hands them, and share no results.
+cells netlist that signoff hands them, share no results and cache nothing.
 
-| Bench | Cells | Figures |
-|---|---|---|
-| vco | bias, vco, presc45, buf | span_lo_mhz, span_hi_mhz, overlap_pct (BAND 0 to 7 at VCTRL 0.5 to 1.3 V) |
-| presc | presc45, pscnt | miscounts, periods (1.3 GHz through a driver, S = 0 to 4) |
-| loop | all nine | lock_cycles, power_mw, preset_error_pct |
+| Bench | Cells | Figures | Run time |
+|---|---|---|---|
+| vco | bias, vco, presc45, buf | span_lo_mhz, span_hi_mhz, overlap_pct (BAND 0 to 7 at VCTRL 0.5 to 1.3 V) | a few minutes |
+| presc | presc45, pscnt | miscounts, periods (1.3 GHz through a driver, S = 0 to 4) | a few minutes |
+| model | all nine | bw_mhz, pm_deg, f3db_mhz, peaking_db, icp_code and icp_clamped for each N, cold_start_us, lock_cycles_lead and lock_cycles_lag | 385 to 439 s |
+| loop | all nine | lock_cycles, power_mw, preset_error_pct, icp_clamped, model_error_pct | 565 to 648 s |
+| logic | rtl/, model/ | failures, cases, x_outputs | 207 s |
 
-The loop bench repeats the vco sweep at its corner and picks the band as the band search does (the
-frequency at 0.9 V nearest N·fref). It sets the pump code by the trim rule ICP = round(K0·N/16/Kvco)
-with Kvco taken between 0.7 and 1.1 V, and presets VCTRL and VC1 where its sweep gives N·fref. An
-open-loop run finds the first FB edge and the preset's frequency error. The closed run starts REF in
-phase with FB for four cycles and then advances it by 2 ns. lock_cycles counts REF cycles from the
-step to the tenth consecutive cycle within 250 ps, and power_mw is the supply power over the last ten
-REF cycles with the buffer and the pad load.
+The run times are wall-clock times of single-threaded ngspice runs with four to eight benches
+sharing the machine's eight cores.
+
+model: the bench measures every block at its corner (the vco sweep of each band, the pump current
+of each code at the lock voltage with its up/down mismatch and its wake after enable, the filter
+values with every block loaded on its nodes, the force path's settling and current limit, the bias
+filter's settling after release, the detector's reset delay and the ring's control lag), writes
+them to one parameter file, and runs rtl/ around the model: the band search and the trim on
+simulated counts, then the loop gain at each N from 16 to 20 and the cold start. Bandwidth is the
+open-loop unity-gain frequency; the phase margin includes the sampling delay and the ring's lag.
+
+loop: the same script goes on to the transistor deck. It presets VCTRL and VC1 where its own sweep
+gives N·fref, finds the first FB edge and the preset's frequency error in an open-loop run, and then
+starts REF in phase with FB for four cycles and advances it by 2 ns. lock_cycles counts REF cycles
+from the step to the tenth consecutive cycle within 250 ps, and power_mw is the supply power over the
+last ten REF cycles with the buffer and the pad load. model_error_pct compares the model at that
+corner's parameters, on the same preset and step, with the transistor phase error over cycles 1 to 40.
+
+logic: Icarus runs benches/logic/tb_logic.sv, which closes the loops of rtl/ around the model with
+the parameters of tests/cases/model_tt.params (written by the model bench at tt, and regenerated
+when the circuits change). Its cases are lock at each N, every CAL_FAIL reason, offsets of 1 % and
+3 % after lock, counts above 255, N written in BIAS, TRIM and LOCKED, a held slip and relock, an N
+out of range, a window edge during a two-byte read, and a reset test that fails on any unknown
+output. The case `slip` (a three-cycle slip of the closed loop) is a listed miss, because the loop
+wins the edges back before the detector sees a loss; `slip_held` holds the slip and passes.
+
+Two planted faults are [[fault]] entries of signoff/caylock.toml, each a patch in tests/faults/ that
+signoff applies to a copy: lock judged on each window's count instead of the running sum (logic
+bench), and an R1 segment length in lpf.spice that is not copied to its replica in bias.spice (model
+bench, model_bw).
 
 benches/loop_behavioural.sp is the development loop on behavioural blocks that set the filter and the
 trim constant.
 
-## 5. Repository
+## 5. Control logic
+
+caylock_ctrl is the top of rtl/. It runs on REF alone, and its reset is released through two
+flip-flops.
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| ref_clk | in | 1 | 50 MHz reference, the logic's clock |
+| rst_n | in | 1 | Asynchronous reset, active low |
+| fb | in | 1 | Divider output, counted by a 10-bit Gray counter and read through a two-stage synchroniser |
+| addr | in | 4 | Register address |
+| wdata | in | 8 | Write data |
+| we | in | 1 | Write strobe, one REF cycle |
+| re | in | 1 | Read strobe, one REF cycle |
+| rdata | out | 8 | Read data, one cycle after re |
+| en | out | 1 | Bias enable |
+| rstb | out | 1 | Divider reset, active low |
+| vco_en | out | 1 | Oscillator enable |
+| cp_en | out | 1 | Pump enable, at least 200 ns (16 REF cycles) before the force is released |
+| force_on | out | 1 | Force path onto VCTRL and VC1 |
+| fsel | out | 3 | Force tap: 0 to 4 for 0.5, 0.7, 0.9, 1.1 and 1.3 V |
+| band | out | 3 | Band, 0 the fastest |
+| icp | out | 4 | Pump code, ICP = code × 10 µA at tt |
+| s | out | 3 | Swallow count, N = 16 + S |
+
+The sequencer runs RESET, BIAS (4 µs), VCO_ON, SEARCH (64-cycle windows, each band at 0.9 V),
+TRIM (256-cycle windows at 0.7 and 1.1 V), CLOSE (FORCE at the 0.9 V tap, the pump enabled 16
+cycles before release), ACQUIRE and LOCKED, or CAL_FAIL. Each force change is followed by 64 REF cycles
+before a window. Lock is judged on the running sum of window errors with its restart, and 16 windows
+after a loss; only the loss flag is sticky. The trim's code is round(197 / (C11 − C07)) on
+signed counts, where the counts of FB already carry N, and the clamp flag is set when the code
+falls outside 1 to 15.
+
+| Address | Name | Access | Bits |
+|---|---|---|---|
+| 0x0 | CTRL | write, read | 0 START (write 1 to start or restart; reads 0), 1 AUTO (recalibrate after a loss), 2 ICP_OVR (use the ICP register's code) |
+| 0x1 | N | write, read | 4:0 N written, 16 to 20, 20 after reset. A value outside 16 to 20 is refused, sets ERR and keeps the old value |
+| 0x2 | STATUS | read | 0 LOCKED, 1 LOSS (sticky, cleared by the read), 2 CAL_FAIL, 3 CLAMP, 4 ERR (sticky, cleared by the read), 5 BUSY. A flag raised in the cycle of the read stays raised |
+| 0x3 | STATE | read | 3:0 state (0 RESET, 1 BIAS, 2 VCO_ON, 3 SEARCH, 4 TRIM, 5 CLOSE, 6 ACQUIRE, 7 LOCKED, 8 CAL_FAIL), 6:4 reason (0 none, 1 no band reaches the target, 2 acquisition timeout, 3 trim gain out of range) |
+| 0x4 | BAND | read | 2:0 band picked |
+| 0x5 | ICP | write, read | 3:0 reads the code applied; a write sets the code used with ICP_OVR |
+| 0x6 | N_APPLIED | read | 4:0 N applied to the divider (16 + S), taken at each SEARCH entry |
+| 0x7, 0x8 | C07 | read | Count at the 0.7 V tap, 10 bits, low byte then high bits |
+| 0x9, 0xA | C11 | read | Count at the 1.1 V tap, 10 bits, low byte then high bits |
+| 0xB, 0xC | COUNT | read | Last window's count, 10 bits, low byte then high bits |
+| 0xD to 0xF | | read | 0 |
+
+Reading the low byte of a pair latches its high bits, so a pair read across a window edge does not
+tear.
+
+## 6. Loop model
+
+model/ holds one module a block: caylock_detector (tristate detector with its reset delay),
+caylock_pump (the measured current of each code with its up/down mismatch, its wake after enable,
+and its compliance near the rails), caylock_filter (the exact R1-C1-C2 state update over each pump
+pulse, and the force path with its time constant and current limit), caylock_oscillator (phase
+integrating Kvco(VCTRL) from the band's tuning table, with the ring's control lag), caylock_divider
+(whole cycles of N = 16 + S), caylock_loop_gain (the open-loop gain, bandwidth, −3 dB frequency,
+peaking and phase margin in closed form), caylock_params (the parameter file reader) and
+caylock_model, which joins them. tb_cold_start runs caylock_ctrl around the model, tb_phase_step
+the 2 ns step, and tb_sequence a short sequence check.
+
+## 7. Repository
 
 | Path | Contents |
 |---|---|
 | circuits/ | one subcircuit per block and the top level |
-| benches/ | bench scripts and the behavioural development deck |
-| pllbench/ | measurements (edges, phase error, lock count, power, tuning figures, divider counts) |
-| tests/ | unit tests of the measurements, cases in tests/cases/ |
+| rtl/ | control logic, one module a file |
+| model/ | loop model and its testbenches |
+| benches/ | bench scripts, the logic testbench and the behavioural development deck |
+| pllbench/ | measurements (edges, phase error, lock count, power, tuning figures, divider counts, block parameters, model runs) |
+| tests/ | unit tests of the measurements, cases in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | configuration, the locked limits and the pending list |
-| doc/ | design review findings, design failures and plots |
-| tools/ | plot scripts |
+| crossings/ | the passive crossing corners, kept out of CI |
+| doc/ | design review findings, design failures, the crossing table and plots |
+| tools/ | plot scripts and the crossing runner |
