@@ -5,6 +5,7 @@
 
 module tb_cold_start;
   import caylock_params::NS;
+  import caylock_addr::*;
 
   localparam real REF_PERIOD = 20.0e-9;
   localparam int  POLL = 4;
@@ -67,15 +68,15 @@ module tb_cold_start;
     rst_n = 1'b1;
     repeat (4) @(negedge ref_clk);
 
-    write_register(4'h1, 8'(ratio));
-    write_register(4'h0, 8'h01);
+    write_register(ADDR_N, 8'(ratio));
+    write_register(ADDR_CTRL, 8'h01);
     started = $realtime * NS - 0.5 * REF_PERIOD;
 
     // poll STATUS until LOCK or CAL_FAIL
     outcome = "timeout";
     cycles = 0;
     while (cycles < limit) begin
-      read_register(4'h2, status);
+      read_register(ADDR_STATUS, status);
       cycles += 2;
       if (status[0]) begin
         outcome = "lock";
@@ -90,14 +91,14 @@ module tb_cold_start;
     end
     locked_at = $realtime * NS;
 
-    read_register(4'h3, state);
-    read_register(4'h4, chosen_band);
-    read_register(4'h5, code);
-    read_register(4'h7, low);
-    read_register(4'h8, high);
+    read_register(ADDR_STATE, state);
+    read_register(ADDR_BAND, chosen_band);
+    read_register(ADDR_ICP, code);
+    read_register(ADDR_C07_LOW, low);
+    read_register(ADDR_C07_HIGH, high);
     c07 = pair(low, high);
-    read_register(4'h9, low);
-    read_register(4'hA, high);
+    read_register(ADDR_C11_LOW, low);
+    read_register(ADDR_C11_HIGH, high);
     c11 = pair(low, high);
     reason = state[6:4];
 

@@ -1,7 +1,9 @@
 // ------------------------------------------------------------------------------
 // caylock_regs.sv    host register block
 // ------------------------------------------------------------------------------
-module caylock_regs (
+module caylock_regs
+    import caylock_addr::*;
+(
     input  logic       clk,
     input  logic       rst_n,
 
@@ -37,20 +39,6 @@ module caylock_regs (
     output logic [3:0] icp,
     output logic [2:0] s
 );
-
-    localparam logic [3:0] ADDR_CTRL       = 4'h0;
-    localparam logic [3:0] ADDR_N          = 4'h1;
-    localparam logic [3:0] ADDR_STATUS     = 4'h2;
-    localparam logic [3:0] ADDR_STATE      = 4'h3;
-    localparam logic [3:0] ADDR_BAND       = 4'h4;
-    localparam logic [3:0] ADDR_ICP        = 4'h5;
-    localparam logic [3:0] ADDR_N_APPLIED  = 4'h6;
-    localparam logic [3:0] ADDR_C07_LOW    = 4'h7;
-    localparam logic [3:0] ADDR_C07_HIGH   = 4'h8;
-    localparam logic [3:0] ADDR_C11_LOW    = 4'h9;
-    localparam logic [3:0] ADDR_C11_HIGH   = 4'hA;
-    localparam logic [3:0] ADDR_COUNT_LOW  = 4'hB;
-    localparam logic [3:0] ADDR_COUNT_HIGH = 4'hC;
 
     localparam logic [4:0] N_RESET = 5'd20;
 

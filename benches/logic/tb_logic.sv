@@ -4,6 +4,7 @@
 `timescale 1ns/1ps
 
 module tb_logic;
+    import caylock_addr::*;
 
     // ------------------------------------------------------------------------------
     // Constants
@@ -12,19 +13,6 @@ module tb_logic;
     localparam real REF_HALF_NS = 10.0;
     localparam int  TRIM_GAIN   = 197;
 
-    localparam logic [3:0] ADDR_CTRL       = 4'h0;
-    localparam logic [3:0] ADDR_N          = 4'h1;
-    localparam logic [3:0] ADDR_STATUS     = 4'h2;
-    localparam logic [3:0] ADDR_STATE      = 4'h3;
-    localparam logic [3:0] ADDR_BAND       = 4'h4;
-    localparam logic [3:0] ADDR_ICP        = 4'h5;
-    localparam logic [3:0] ADDR_N_APPLIED  = 4'h6;
-    localparam logic [3:0] ADDR_C07_LOW    = 4'h7;
-    localparam logic [3:0] ADDR_C07_HIGH   = 4'h8;
-    localparam logic [3:0] ADDR_C11_LOW    = 4'h9;
-    localparam logic [3:0] ADDR_C11_HIGH   = 4'hA;
-    localparam logic [3:0] ADDR_COUNT_LOW  = 4'hB;
-    localparam logic [3:0] ADDR_COUNT_HIGH = 4'hC;
 
     localparam int RESET_STATE = 0;
     localparam int BIAS        = 1;

@@ -216,7 +216,8 @@ falls outside 1 to 15.
 | 0xB, 0xC | COUNT | read | Last window's count, 10 bits, low byte then high bits |
 | 0xD to 0xF | | read | 0 |
 
-Reading the low byte of a pair latches its high bits, so a pair read across a window edge does not
+The addresses are in the package caylock_addr (rtl/caylock_addr.sv), which the register block and
+the testbenches import. Reading the low byte of a pair latches its high bits, so a pair read across a window edge does not
 tear.
 
 ## 6. Loop model
