@@ -1,7 +1,9 @@
 // ------------------------------------------------------------------------------
 // caylock_seq.sv    start-up, calibration and lock sequencer
 // ------------------------------------------------------------------------------
-module caylock_seq (
+module caylock_seq
+    import caylock_reasons::*;
+(
     input  logic       clk,
     input  logic       rst_n,
 
@@ -80,9 +82,6 @@ module caylock_seq (
     localparam logic [2:0] TAP_0V7 = 3'd1;
     localparam logic [2:0] TAP_0V9 = 3'd2;
     localparam logic [2:0] TAP_1V1 = 3'd3;
-
-    localparam logic [2:0] REASON_NONE    = 3'd0;
-    localparam logic [2:0] REASON_TIMEOUT = 3'd2;
 
     // ------------------------------------------------------------------------------
     // Next state

@@ -1,7 +1,9 @@
 // ------------------------------------------------------------------------------
 // caylock_trim.sv    pump-current trim from the 0.7 V and 1.1 V counts
 // ------------------------------------------------------------------------------
-module caylock_trim #(
+module caylock_trim
+    import caylock_reasons::*;
+#(
     // round(K0 * W * 0.4 V / (16 * fref)) with K0 = 1536 MHz/V, W = 256 and fref = 50 MHz
     parameter int unsigned GAIN_COUNTS = 197
 ) (
@@ -17,10 +19,6 @@ module caylock_trim #(
     output logic [3:0] code,
     output logic       clamp
 );
-
-    localparam logic [2:0] REASON_NONE  = 3'd0;
-    localparam logic [2:0] REASON_RANGE = 3'd1;
-    localparam logic [2:0] REASON_GAIN  = 3'd3;
 
     // Target 256 with a margin of 3 counts, compared on doubled counts to keep the half of the difference.
     localparam logic signed [12:0] LOW_LIMIT2  = 13'sd506;

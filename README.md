@@ -217,7 +217,8 @@ falls outside 1 to 15.
 | 0xD to 0xF | | read | 0 |
 
 The addresses are in the package caylock_addr (rtl/caylock_addr.sv), which the register block and
-the testbenches import. Reading the low byte of a pair latches its high bits, so a pair read across a window edge does not
+the testbenches import. The reason codes are in the package caylock_reasons, which the sequencer and
+the trim import. Reading the low byte of a pair latches its high bits, so a pair read across a window edge does not
 tear.
 
 ## 6. Loop model
