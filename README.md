@@ -118,9 +118,9 @@ On a fresh machine with the tools below on PATH, these commands serve a new user
 
 The project needs ngspice 45, Icarus Verilog (iverilog and vvp), Python 3.11 with the packages of
 requirements.txt, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off tool installed on the
-machine, which the project needs and does not carry. Only a `signoff run` whose last line is SIGNOFF
-PASS is signed off. SIGNOFF OPEN means that everything that fails is listed in signoff/pending, which
-CI prints.
+machine, which the project needs and does not carry. Its last line gives the verdict:
+only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails is listed in
+signoff/pending, which CI prints.
 
 ## 4. Benches
 
