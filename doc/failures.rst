@@ -71,6 +71,11 @@ fix.
    A behavioural flip-flop that drove MOD in a development testbench added the simulator's default
    1 ns bridge delay, so MOD landed after the sampling edge. The bridge delays were set to 1 ps.
 
+2.5 MOD edges too sharp in the presc45 bench
+   The presc45 bench drives MOD through a copy of pscnt's output inverter. With a 100 ps ramp on
+   the inverter's input, MOD's 10 to 90 % edges were 61 and 41 ps at tt against 75 and 52 ps in the
+   presc bench, where pscnt drives it. The ramp is now 150 ps, which gives 70 and 51 ps.
+
 3. Force path and pad driver
 ============================
 
