@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM     := build/signoff/caylock.sim
 
-.PHONY: test unit signoff loop vco corners clean
+.PHONY: test unit signoff layout loop vco corners clean
 
 # tests and sign-off
 test: unit signoff
@@ -14,11 +14,19 @@ test: unit signoff
 unit:
 	$(PYTHON) -m pytest -q
 
-signoff:
+signoff: layout
 	@echo "Open items (signoff/pending):"; grep -v '^#' signoff/pending | grep -v '^$$'
 	@status=0; for config in $(CONFIGS); do \
 	    signoff run $$config || status=1; \
 	done; exit $$status
+
+# drawn prescaler, built from its Magic script
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	rm -f build/layout/presc45.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/presc45.tcl </dev/null
+	test -s build/layout/presc45.gds
 
 # main job: the transistor loop at tt and its lock transient
 # The plot is drawn and the rows listed even when a row is missed, and make

@@ -65,30 +65,4 @@ XNI1   QB_N   QB     VSS    VSS sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.
 XPO1   PO     QB_N   VDD    VDD sky130_fd_pr__pfet_01v8 w=4    l=0.15 nf=1 ad=1.16   as=1.16   pd=8.58  ps=8.58
 XNO1   PO     QB_N   VSS    VSS sky130_fd_pr__nfet_01v8 w=2    l=0.15 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
 
-* ---- wire loads --------------------------------------------------------------
-Cw_CK       CK       VSS 6f
-Cw_MOD      MOD      VSS 1.5f
-Cw_PO       PO       VSS 1.5f
-Cw_A_P      A_P      VSS 0.5f
-Cw_A_S      A_S      VSS 0.5f
-Cw_A_X      A_X      VSS 1.5f
-Cw_A_E      A_E      VSS 0.5f
-Cw_A_Y      A_Y      VSS 1.5f
-Cw_A_L      A_L      VSS 0.5f
-Cw_QA_N     QA_N     VSS 1.5f
-Cw_B_P      B_P      VSS 0.5f
-Cw_B_X      B_X      VSS 1.5f
-Cw_B_E      B_E      VSS 0.5f
-Cw_B_Y      B_Y      VSS 1.5f
-Cw_B_L      B_L      VSS 0.5f
-Cw_QB       QB       VSS 2.5f
-Cw_QB_N     QB_N     VSS 2.5f
-Cw_C_P      C_P      VSS 0.5f
-Cw_C_S      C_S      VSS 0.5f
-Cw_C_X      C_X      VSS 1.5f
-Cw_C_E      C_E      VSS 0.5f
-Cw_C_Y      C_Y      VSS 1.5f
-Cw_C_L      C_L      VSS 0.5f
-Cw_QC_N     QC_N     VSS 1.5f
-
 .ends presc45
