@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM     := build/signoff/caylock.sim
 
-.PHONY: test unit signoff layout loop vco corners clean
+.PHONY: test unit signoff layout layout-plot loop vco corners clean
 
 # tests and sign-off
 test: unit signoff
@@ -27,6 +27,9 @@ layout:
 	rm -f build/layout/presc45.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/presc45.tcl </dev/null
 	test -s build/layout/presc45.gds
+
+layout-plot: layout
+	$(PYTHON_EXE) tools/plot_layout.py build/layout/presc45.gds doc/presc45_layout.png
 
 # main job: the transistor loop at tt and its lock transient
 # The plot is drawn and the rows listed even when a row is missed, and make
