@@ -277,3 +277,28 @@ fix.
    past the rails in the model. The table now runs from 0 V to the rail, the current follows VCTRL
    while UP or DN is held, and the filter stays within the rails.
 
+
+8. Layout
+=========
+
+8.1 Generated pfets placed low
+   The kit's generator left every pfet cell 0.2 µm below the box it was given, while the nfets
+   landed on it, so the channel columns stopped short of the pfet gate contacts and Magic reported
+   met1.2 spacing at each of them. The script now moves each generated cell onto its box.
+
+8.2 Earlier drawing painted over
+   Magic loaded the presc45.mag left by the previous run and drew the new layout on top of it, so
+   shapes from earlier attempts stayed. They gave licon.2, ct.2, mcon.2 and tap.10 errors that no
+   change to the script could clear, and LVS found 23 nets against the schematic's 26 (QB, QB_N
+   and QC_N among those unmatched). The script deletes its earlier output before it draws.
+
+8.3 Wide QB track at the narrow pitch
+   The 0.6 µm QB track first sat on the 0.46 µm pitch of the 0.26 µm tracks, 0.1 µm from its
+   neighbours (met2.2). The tracks above it moved up by 0.3 µm.
+
+8.4 Extracted wiring above the estimates
+   The extracted block carries more wire than the schematic's estimates: CK 16.3 fF against 6 fF,
+   QB_N 11.7 fF against 2.5 fF, QC_N 9.3 fF against 1.5 fF and QB 6.9 fF against 2.5 fF (totals
+   with coupling, from `signoff extract signoff/presc45.toml presc45`). QB_N and QC_N run across
+   the block from the state inverter and flip-flop C back to flip-flop A. The presc bench at ss on
+   the extracted prescaler still counts every period (0 miscounts in 195), so the routing was kept.
