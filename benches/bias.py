@@ -20,6 +20,7 @@ STOP       = 24e-6
 OFF_WINDOW = 2e-6
 END_WINDOW = 1e-6
 MAX_STEP   = 5e-9
+MARGIN     = 10 * MAX_STEP
 EDGE       = 0.2e-9
 
 # 1 % moves the ring by less than one count of the band search's 64
@@ -103,7 +104,7 @@ def figures(data, settled, intended):
     time = data["time"]
     currents = {"nbias": -data["i(vprobe_nbias)"], "pbias": data["i(vprobe_pbias)"],
                 "npump": -data["i(vprobe_npump)"]}
-    phases = {"ramp": (RAMP_START, EN_FALL), "enable": (EN_RISE, STOP)}
+    phases = {"ramp": (RAMP_START, EN_FALL - MARGIN), "enable": (EN_RISE, STOP - MARGIN)}
     found, errors = {}, []
     for phase, (start, stop) in phases.items():
         times = [startup.settle_time(time, currents[name], start, stop, settled[name], TOLERANCE) for name in PROBES]
