@@ -105,19 +105,22 @@ fix.
    amplifier is left as it is and the case stays with the vforce bench, which is still to be built.
 
 3.7 Pump wake beside the release
-   The first vforce bench enabled the pump 16 REF cycles before the release, as the sequencer
-   does, with UP and DN idle at code 15. At tt the waking pump moved the forced VCTRL by 1.07 mV
-   while VC1 stayed within 0.1 mV, and VCTRL swung by up to 5.5 mV in the 5 cycles after the
-   release, so the release step measured the pump and not the force path. The vforce bench now
-   keeps the pump disabled, and the pump's wake stays with the model (5.2).
+   The first vforce bench enabled the pump 16 REF cycles before the release, as the sequencer does,
+   with UP and DN idle at code 15. In that run at tt (schematic) the waking pump moved the forced
+   VCTRL by 1.07 mV while VC1 stayed within 0.1 mV, and VCTRL swung by up to 5.5 mV in the 5 cycles
+   after the release, so the release step measured the pump and not the force path. The vforce bench
+   now keeps the pump disabled, and the pump's wake stays with the model (5.2).
 
 3.8 Slow step into the lowest tap at ss
-   At ss the step from the 1.3 V tap into the 0.5 V tap settles within 1 mV in 65.3 REF cycles
-   and leaves 1.18 mV when the sequencer would count, and the step from 0.5 V into 1.3 V takes
-   60.2 cycles. After slewing at about 1.3 V/µs, the last 30 mV of the step into 0.5 V decay with
-   a time constant of 8.1 cycles, against 5.3 to 5.7 cycles on the steps into 0.9 and 1.1 V. The
-   sequencer forces only the 0.7, 0.9 and 1.1 V taps, and its own steps settle within 40 cycles
-   at ss. The amplifier is left as it is, and vforce_settle and vforce_error stay pending.
+   In the vforce bench at ss (schematic), the step from the 1.3 V tap into the 0.5 V tap settles
+   within 1 mV in 65.3 REF cycles and leaves 1.18 mV when the sequencer would count, and the step
+   from 0.5 V into 1.3 V takes 60.2 cycles. After slewing at about 1.3 V/µs, the last 30 mV of the
+   step into 0.5 V decay with a time constant of 8.1 cycles, against 5.3 to 5.7 cycles on the steps
+   into 0.9 and 1.1 V. The sequencer forces only the 0.7, 0.9 and 1.1 V taps, and its own steps
+   settle within 40 cycles at ss. The amplifier is left as it is, and vforce_settle and vforce_error
+   stay pending. The same bench at ss, −40 °C and 1.71 V (``signoff sim signoff/caylock.toml vforce
+   --corner ss --at temp=-40``) leaves 1.11 mV on the step from 1.1 V into 0.9 V, as in 3.6, and
+   23.4 mV on the step from 0.5 V into 1.3 V, which settles within 1 mV only after 93.2 cycles.
 
 4. Bias, detector and pump
 ==========================
@@ -188,10 +191,11 @@ fix.
    (0.4 to 1.4 V), and the model takes such a current as zero.
 
 4.15 Supply meter ringing in the bias bench
-   The first bias bench ran with trap, and after EN fell the cell's supply meter read 0.72 µA
-   flowing back into VDD for microseconds, with 0.14 µA in the PBIAS probe, while the operating
-   point with EN low gave 0.12 nA. Gear gives 1.6 nA 1 µs after EN falls at tt, which agrees with
-   the operating point. Nothing in the bias bench oscillates, so it runs with gear.
+   The first bias bench ran with trap, and in its run at tt (schematic), after EN fell, the cell's
+   supply meter read 0.72 µA flowing back into VDD for microseconds, with 0.14 µA in the PBIAS
+   probe, while the operating point with EN low gave 0.12 nA. Gear gives 1.6 nA 1 µs after EN falls
+   at tt, which agrees with the operating point. Nothing in the bias bench oscillates, so it runs
+   with gear.
 
 5. Loop
 =======
