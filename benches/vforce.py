@@ -56,6 +56,12 @@ def schedule():
 
 
 def _lines(header, netlist, vdd, title):
+    """Bias, force path and the loads on VCTRL and VC1: the filter, the disabled pump with its dummy
+    buffer running, and the ring's input.
+
+    The ring is held off. Its input is one gate of about 20 fF against C2's 0.5 pF whether it runs
+    or not, and running it at 1 GHz would take 20 ps steps over the whole 33 us run.
+    """
     levels = {"vco_en": 0, "cp_en": 0, "up": 0, "upb": 1, "dn": 0, "dnb": 1, "icp0": 1, "icp1": 1, "icp2": 1, "icp3": 1,
               "band0": 0, "band1": 0, "band2": 0}
     return [f"* {title}", f".include {header}", f".include {netlist}", f"vdd vdd 0 {vdd}",
