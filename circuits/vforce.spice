@@ -122,25 +122,33 @@ XAnsc    nsum          ncascode      nsum_mid      VSS  sky130_fd_pr__nfet_01v8 
 
 * ---- output and bypass -------------------------------------------------------
 
-* output sources, 4x
-XOps1    psource       psum          VDD           VDD  sky130_fd_pr__pfet_01v8_lvt w=8     l=1     nf=1  ad=2.32   as=2.32   pd=16.58  ps=16.58  $ 4x unit: 3.5 V/us into 21 pF
+* output sources, 6x
+XOps1    psource       psum          VDD           VDD  sky130_fd_pr__pfet_01v8_lvt w=8     l=1     nf=1  ad=2.32   as=2.32   pd=16.58  ps=16.58  $ 6x unit: 1.9 V/us into the filter at ss
 XOps2    psource       psum          VDD           VDD  sky130_fd_pr__pfet_01v8_lvt w=8     l=1     nf=1  ad=2.32   as=2.32   pd=16.58  ps=16.58
 XOps3    psource       psum          VDD           VDD  sky130_fd_pr__pfet_01v8_lvt w=8     l=1     nf=1  ad=2.32   as=2.32   pd=16.58  ps=16.58
 XOps4    psource       psum          VDD           VDD  sky130_fd_pr__pfet_01v8_lvt w=8     l=1     nf=1  ad=2.32   as=2.32   pd=16.58  ps=16.58
+XOps5    psource       psum          VDD           VDD  sky130_fd_pr__pfet_01v8_lvt w=8     l=1     nf=1  ad=2.32   as=2.32   pd=16.58  ps=16.58
+XOps6    psource       psum          VDD           VDD  sky130_fd_pr__pfet_01v8_lvt w=8     l=1     nf=1  ad=2.32   as=2.32   pd=16.58  ps=16.58
 XOns1    nsource       nsum          VSS           VSS  sky130_fd_pr__nfet_01v8     w=2     l=1     nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
 XOns2    nsource       nsum          VSS           VSS  sky130_fd_pr__nfet_01v8     w=2     l=1     nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
 XOns3    nsource       nsum          VSS           VSS  sky130_fd_pr__nfet_01v8     w=2     l=1     nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
 XOns4    nsource       nsum          VSS           VSS  sky130_fd_pr__nfet_01v8     w=2     l=1     nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XOns5    nsource       nsum          VSS           VSS  sky130_fd_pr__nfet_01v8     w=2     l=1     nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XOns6    nsource       nsum          VSS           VSS  sky130_fd_pr__nfet_01v8     w=2     l=1     nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
 
 * output cascodes
 XOpc1    VC1           pcascode      psource       VDD  sky130_fd_pr__pfet_01v8     w=8     l=1     nf=1  ad=2.32   as=2.32   pd=16.58  ps=16.58  $ l=1 for gain and leakage
 XOpc2    VC1           pcascode      psource       VDD  sky130_fd_pr__pfet_01v8     w=8     l=1     nf=1  ad=2.32   as=2.32   pd=16.58  ps=16.58
 XOpc3    VC1           pcascode      psource       VDD  sky130_fd_pr__pfet_01v8     w=8     l=1     nf=1  ad=2.32   as=2.32   pd=16.58  ps=16.58
 XOpc4    VC1           pcascode      psource       VDD  sky130_fd_pr__pfet_01v8     w=8     l=1     nf=1  ad=2.32   as=2.32   pd=16.58  ps=16.58
+XOpc5    VC1           pcascode      psource       VDD  sky130_fd_pr__pfet_01v8     w=8     l=1     nf=1  ad=2.32   as=2.32   pd=16.58  ps=16.58
+XOpc6    VC1           pcascode      psource       VDD  sky130_fd_pr__pfet_01v8     w=8     l=1     nf=1  ad=2.32   as=2.32   pd=16.58  ps=16.58
 XOnc1    VC1           ncascode      nsource       VSS  sky130_fd_pr__nfet_01v8     w=4     l=1     nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
 XOnc2    VC1           ncascode      nsource       VSS  sky130_fd_pr__nfet_01v8     w=4     l=1     nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
 XOnc3    VC1           ncascode      nsource       VSS  sky130_fd_pr__nfet_01v8     w=4     l=1     nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
 XOnc4    VC1           ncascode      nsource       VSS  sky130_fd_pr__nfet_01v8     w=4     l=1     nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
+XOnc5    VC1           ncascode      nsource       VSS  sky130_fd_pr__nfet_01v8     w=4     l=1     nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
+XOnc6    VC1           ncascode      nsource       VSS  sky130_fd_pr__nfet_01v8     w=4     l=1     nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
 
 * R1 bypass
 XPn      VCTRL         enable        VC1           VSS  sky130_fd_pr__nfet_01v8     w=1     l=0.15  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ small: little release charge
@@ -202,6 +210,6 @@ Cw_psum_mid       psum_mid      VSS  1.1f
 Cw_nleft_mid      nleft_mid     VSS  1.1f
 Cw_nflip_mid      nflip_mid     VSS  1.1f
 Cw_nsum_mid       nsum_mid      VSS  1.1f
-Cw_psource        psource       VSS  2.9f
-Cw_nsource        nsource       VSS  2.9f
+Cw_psource        psource       VSS  4.3f
+Cw_nsource        nsource       VSS  4.3f
 .ends vforce

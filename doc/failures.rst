@@ -107,7 +107,7 @@ fix.
    overshoots by 7.6 mV from 0.5 V and by 2.0 mV from 1.1 V, leaving 1.14 mV after 64 REF cycles
    against the 1 mV that the force path is designed for (0.12 mV or less at every other corner and
    crossing). That error moves a trim count by about 0.06 %, well inside its quantisation, so the
-   amplifier is left as it is and the case stays with the vforce bench, which is still to be built.
+   amplifier was first left as it was. The larger output of 3.8 brings the case within 1 mV.
 
 3.7 Pump wake beside the release
    The first vforce bench enabled the pump 16 REF cycles before the release, as the sequencer does,
@@ -117,15 +117,15 @@ fix.
    now keeps the pump disabled, and the pump's wake stays with the model (5.2).
 
 3.8 Slow step into the lowest tap at ss
-   In the vforce bench at ss (schematic), the step from the 1.3 V tap into the 0.5 V tap settles
-   within 1 mV in 65.3 REF cycles and leaves 1.18 mV when the sequencer would count, and the step
-   from 0.5 V into 1.3 V takes 60.2 cycles. After slewing at about 1.3 V/µs, the last 30 mV of the
-   step into 0.5 V decay with a time constant of 8.1 cycles, against 5.3 to 5.7 cycles on the steps
-   into 0.9 and 1.1 V. The sequencer forces only the 0.7, 0.9 and 1.1 V taps, and its own steps
-   settle within 40 cycles at ss. The amplifier is left as it is, and vforce_settle and vforce_error
-   stay pending. The same bench at ss, −40 °C and 1.71 V (``signoff sim signoff/caylock.toml vforce
-   --corner ss --at temp=-40``) leaves 1.11 mV on the step from 1.1 V into 0.9 V, as in 3.6, and
-   23.4 mV on the step from 0.5 V into 1.3 V, which settles within 1 mV only after 93.2 cycles.
+   In the vforce bench at ss (schematic), the step from the 1.3 V tap into the 0.5 V tap settled
+   within 1 mV in 65.3 REF cycles and left 1.18 mV when the sequencer would count. The amplifier
+   slewed at 1.3 V/µs, because four output units were sized for the 36 pF of the first filter and
+   C1 had since grown to 54 pF, and the last 30 mV decayed with a time constant of 8.1 cycles. The
+   output now has six units. The same bench then gives 43.0 cycles and 0.019 mV at ss, and at most
+   35.7 cycles at the other corners, with the release step at 0.37 mV (ss) to 0.51 mV (ff_hot).
+   At ss, −40 °C and 1.71 V (``signoff sim signoff/caylock.toml vforce --corner ss --at
+   temp=-40``) the step from 0.5 V into 1.3 V had left 23.4 mV after 64 cycles; with six units the
+   worst step there settles in 61.9 cycles and leaves 0.73 mV.
 
 4. Bias, detector and pump
 ==========================
