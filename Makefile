@@ -14,11 +14,16 @@ test: unit signoff
 unit:
 	$(PYTHON) -m pytest -q
 
+# The configurations run side by side, because the prescaler's own checks fit
+# in the cores that the long loop benches leave idle. Each log is printed whole.
 signoff: layout
 	@echo "Open items (signoff/pending):"; grep -v '^#' signoff/pending | grep -v '^$$'
-	@status=0; for config in $(CONFIGS); do \
-	    signoff run $$config || status=1; \
-	done; exit $$status
+	@mkdir -p build; pids=""; for config in $(CONFIGS); do \
+	    signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done; \
+	exit $$status
 
 # drawn prescaler, built from its Magic script
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -28,7 +28,9 @@ benches, cases and faults named are those of signoff/caylock.toml.
        (R1 is shorted while forcing), and each force change is followed by 64 REF cycles.
      - circuits/vforce.spice. The model and loop benches measure the force path's settling and
        output current at every corner, and the model bench's cold start uses them. The vforce
-       bench (settling within 64 REF cycles) is pending.
+       bench: every tap within 1 mV after 64 REF cycles, on the sequencer's steps and on the
+       longest step into each tap, and the step at release under 1 mV (rows vforce_settle,
+       vforce_error and vforce_release).
    * - R2
      - A beta-multiplier unit current scales as 1/(µR²), so ICP·R1 rises 1.27 to 1.38 times at
        ss and the trimmed crossover reaches 3.1 to 3.2 MHz.
@@ -87,7 +89,8 @@ benches, cases and faults named are those of signoff/caylock.toml.
      - The presc bench runs presc45 with pscnt at each S from 0 to 4 and counts every FB period
        that does not hold exactly 16 + S CK periods as a miscount, beside every prescaler period
        that does not hold 4 or 5.
-     - Presc bench (miscounts at ss, 1.3 GHz).
+     - Presc bench (miscounts at ss, 1.3 GHz). The fault fault_circuit (the swallow counter's
+       stages load the thermometer code one place off, so MOD is high for S + 1 periods) fails it.
    * - R11
      - A 50 kHz bias filter is 13 to 19 % short when the first search count starts, so the ring
        runs slow and a good chip ends in CAL_FAIL.
@@ -251,7 +254,8 @@ findings are in the table below.
      - A bias cell that starts only on a supply edge stays dead when EN rises at a settled supply.
      - medium
      - None needed: the start-up senses NBIAS and is gated by EN, not by the supply edge.
-     - The model bench's bias release run raises EN at a settled supply. The bias bench is pending.
+     - The model bench's bias release run raises EN at a settled supply. The bias bench starts the cell both from a 1 µs supply ramp and
+       with EN rising at a settled supply (row bias_start).
    * - V7
      - Every count carries ±1, so the trim's difference carries ±2, and a negative difference
        computed unsigned wraps past the gain check.
