@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# pll.py    model and loop benches: block parameters, model, phase step
+# pll.py    model, loop, pump and spur benches of the PLL
 # ------------------------------------------------------------------------------
 import os
 import sys
@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from pllbench import blocks, loop, model, params, spice, vco, waveform  # noqa: E402
+from pllbench import blocks, loop, model, params, pump, spice, vco, waveform  # noqa: E402
 
 RATIOS          = range(16, 21)
 
@@ -282,16 +282,69 @@ def loop_bench(folder, header, netlist, supply):
           f"transistors {errors[np.argmax(np.abs(difference))] * 1e12:.1f} ps", file=sys.stderr)
 
 
+# ------------------------------------------------------------------------------
+# Pump bench
+# ------------------------------------------------------------------------------
+def print_trim(settings):
+    for ratio, setting in settings.items():
+        print(f"band_n{ratio} = {setting['band']}")
+        print(f"icp_code_n{ratio} = {setting['code']}")
+        print(f"icp_clamped_n{ratio} = {int(setting['clamped'])}")
+        print(f"kvco_secant_n{ratio}_mhz_per_v = {setting['kvco'] / 1e6:.2f}")
+
+
+def print_offsets(name, conditions, results):
+    for (ratio, volts), result in zip(conditions, results):
+        print(f"{name}_n{ratio}_{round(volts * 1000)}mv_signed_ps = {result['offset'] * 1e12:.2f}")
+    for result in results:
+        print(f"{name}_ps = {abs(result['offset']) * 1e12:.2f}")
+
+
+def pump_bench(folder, header, netlist, supply):
+    settings = pump.trim(folder, header, netlist, supply)
+    print_trim(settings)
+    conditions = [(ratio, volts) for ratio in pump.RATIOS for volts in pump.HOLD_VOLTS]
+    codes = [(settings[ratio]["code"], volts) for ratio, volts in conditions]
+
+    # the sample as drawn, then the same chip with the kit's mismatch switched off
+    text = header.read_text()
+    if pump.mismatch_on(text):
+        print_offsets("spe", conditions, pump.static_phase_errors(folder, header, netlist, supply, codes))
+        header = folder / "header_systematic.spice"
+        header.write_text(pump.without_mismatch(text))
+    systematic = pump.static_phase_errors(folder, header, netlist, supply, codes, "spe_systematic")
+    print_offsets("spe_systematic", conditions, systematic)
+
+
+# ------------------------------------------------------------------------------
+# Spur bench
+# ------------------------------------------------------------------------------
+def spur_bench(folder, header, netlist, supply):
+    settings = pump.trim(folder, header, netlist, supply)
+    print_trim(settings)
+    gains = pump.local_gain(folder, header, netlist, supply, settings)
+    for ratio, setting in settings.items():
+        volts, gain = gains[ratio]
+        result = pump.spur(folder, header, netlist, supply, setting["band"], setting["code"], volts, gain,
+                           f"n{ratio}")
+        print(f"vlock_n{ratio}_v = {volts:.4f}")
+        print(f"kvco_n{ratio}_mhz_per_v = {gain / 1e6:.2f}")
+        print(f"offset_n{ratio}_ps = {result['offset'] * 1e12:.2f}")
+        print(f"ripple_n{ratio}_uv = {result['amplitude'] * 1e6:.3f}")
+        print(f"drift_n{ratio}_uv = {result['drift'] * 1e6:.3f}")
+        print(f"settled_cycle_n{ratio} = {result['settled']}")
+        print(f"spur_n{ratio}_dbc = {result['dbc']:.2f}")
+        print(f"spur_dbc = {result['dbc']:.2f}")
+
+
 def main():
-    if len(sys.argv) != 2 or sys.argv[1] not in ("model", "loop"):
-        sys.exit("usage: pll.py model|loop")
+    benches = {"model": model_bench, "loop": loop_bench, "pump": pump_bench, "spur": spur_bench}
+    if len(sys.argv) != 2 or sys.argv[1] not in benches:
+        sys.exit("usage: pll.py model|loop|pump|spur")
     header, netlist = spice.header_and_netlist()
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     supply = float(os.environ["SIGNOFF_VDD"])
-    if sys.argv[1] == "model":
-        model_bench(folder, header, netlist, supply)
-    else:
-        loop_bench(folder, header, netlist, supply)
+    benches[sys.argv[1]](folder, header, netlist, supply)
 
 
 if __name__ == "__main__":
