@@ -25,7 +25,7 @@ CYCLES_EACH    = 3
 WARM_CYCLES    = 1
 FIRST_EDGE     = 5e-9
 SPE_MAX_STEP   = 100e-12
-SPE_TRTOL      = 1
+SPE_OPTIONS    = "trtol=1 reltol=1e-4"
 REPEAT_TIME    = 2e-12
 LINEARITY      = 0.05
 
@@ -131,7 +131,8 @@ def settled_ripple(means, phasors, drift_limit=DRIFT_LIMIT, repeat=RIPPLE_REPEAT
     A drift of d per cycle adds j*d/pi to a cycle's fundamental, which is taken out. A cycle
     repeats the one before when their means differ by at most drift_limit and their corrected
     fundamentals by at most repeat of it plus floor, and the last cycle must. Returns (amplitude,
-    drift per cycle, first cycle from which every cycle repeats, counted from 1).
+    drift per cycle, the first cycle, counted from 1, from which every cycle repeats the one
+    before). The third cycle is the first that can be judged.
     """
     means = np.asarray(means, float)
     phasors = np.asarray(phasors, complex)
@@ -151,7 +152,7 @@ def settled_ripple(means, phasors, drift_limit=DRIFT_LIMIT, repeat=RIPPLE_REPEAT
     first = len(steady)
     while first > 0 and steady[first - 1]:
         first -= 1
-    return float(abs(corrected[-1])), float(drifts[-1]), first + 2
+    return float(abs(corrected[-1])), float(drifts[-1]), first + 3
 
 
 def spur_dbc(kvco_hz_per_volt, amplitude, fref=FREF):
@@ -298,7 +299,7 @@ def spe_deck(header, netlist, vdd, conditions, offsets=OFFSETS):
               "xlpf vctrl vc1 0 lpf",
               *top_wires({"nbias", "pbias", "npump", "up", "upb", "dn", "dnb", "fb"}),
               f".ic v(xpfd.rb) = {vdd} v(xpfd.fbb) = {vdd}",
-              f".options trtol={SPE_TRTOL}"]
+              f".options {SPE_OPTIONS}"]
     commands = []
     for index, (code, volts) in enumerate(conditions):
         commands += [f"alter v{name} dc={level * vdd}" for name, level in blocks._code_levels("icp", code, 4).items()]
@@ -311,10 +312,18 @@ def spe_deck(header, netlist, vdd, conditions, offsets=OFFSETS):
 def static_phase_errors(folder, header, netlist, vdd, conditions, name="spe", offsets=OFFSETS):
     """Signed offset of zero net charge (FB lagging positive) for each (code, volts)."""
     spice.run(spe_deck(header, netlist, vdd, conditions, offsets), folder, name)
-    ref, fb = edge_times(offsets)
+    return read_offsets(folder, len(conditions), offsets)
+
+
+def read_offsets(folder, count, offsets=OFFSETS, stem="spe"):
+    """offset_line of each of the spe deck's tables."""
+    ref, _ = edge_times(offsets)
     results = []
-    for index in range(len(conditions)):
-        data = spice.read_table(folder / f"spe_{index}.txt")
+    for index in range(count):
+        data = spice.read_table(folder / f"{stem}_{index}.txt")
+        for column in ("i(vhold)", "i(vhold1)"):
+            if column not in data:
+                raise MeasurementError(f"{stem}_{index}.txt has no column {column}")
         # both holds sink what the pump and every leak put on the filter
         results.append(offset_line(data["time"], data["i(vhold)"] + data["i(vhold1)"], ref, offsets))
     return results
@@ -353,9 +362,9 @@ def spur_deck(header, netlist, vdd, band, code, volts, offset, held):
               *top_wires({"nbias", "pbias", "npump", "vctrl", "vc1", "up", "upb", "dn", "dnb", "ck", "fb"}),
               f".ic v(xpfd.rb) = {vdd} v(xpfd.fbb) = {vdd}"]
     if held:
-        lines += [*holds(volts), f".options trtol={SPE_TRTOL}"]
+        lines += [*holds(volts), f".options {SPE_OPTIONS}"]
         commands = [f"tran {SPE_MAX_STEP / 4:g} {stop:.6e} 0 {SPE_MAX_STEP:g}",
-                    "wrdata spur_held.txt i(vhold) i(vhold1)"]
+                    "wrdata held_0.txt i(vhold) i(vhold1)"]
     else:
         lines.append(f".ic v(vctrl) = {volts:.6f} v(vc1) = {volts:.6f} v(xcp.dum) = {volts:.6f}")
         commands = [f"tran {SPUR_MAX_STEP / 2:g} {stop:.6e} 0 {SPUR_MAX_STEP:g}",
@@ -368,12 +377,13 @@ def spur(folder, header, netlist, vdd, band, code, volts, gain, tag):
     offset and the spur that it gives with the ring's local gain."""
     deck, ref = spur_deck(header, netlist, vdd, band, code, volts, 0.0, True)
     spice.run(deck, folder, f"spur_held_{tag}")
-    data = spice.read_table(folder / "spur_held.txt")
-    offset = offset_line(data["time"], data["i(vhold)"] + data["i(vhold1)"], ref)["offset"]
+    offset = read_offsets(folder, 1, stem="held")[0]["offset"]
 
     deck, ref = spur_deck(header, netlist, vdd, band, code, volts, offset, False)
     spice.run(deck, folder, f"spur_free_{tag}")
     data = spice.read_table(folder / "spur_free.txt")
+    if "v(vctrl)" not in data:
+        raise MeasurementError("spur_free.txt has no column v(vctrl)")
     # cycles run from half a period before each REF edge, so a pump pulse sits mid-cycle
     means, phasors = cycle_fundamentals(data["time"], data["v(vctrl)"], ref[0] - PERIOD / 2, PERIOD,
                                         SPUR_CYCLES)
