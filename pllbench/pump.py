@@ -13,10 +13,11 @@ PERIOD = 1 / FREF
 RATIOS = (16, 20)
 
 # band search and trim
-SEARCH_VOLTS = vco.VCTRL_MID
-TRIM_VOLTS   = (0.7, 1.1)
-SLOPE_SPAN   = 0.1
-SEARCH_STEP  = 20e-12
+# The search only ranks bands, so it runs at twice the sweep's usual step.
+SEARCH_VOLTS   = vco.VCTRL_MID
+TRIM_VOLTS     = (0.7, 1.1)
+SLOPE_SPAN     = 0.1
+SEARCH_STEP    = 20e-12
 
 # static phase error: VCTRL held, FB moved against REF cycle by cycle
 HOLD_VOLTS     = (0.5, 0.9, 1.3)
@@ -24,6 +25,9 @@ OFFSETS        = (-100e-12, 0.0, 100e-12)
 CYCLES_EACH    = 3
 WARM_CYCLES    = 1
 FIRST_EDGE     = 5e-9
+# The step is left to the truncation error, because a fixed step fine enough for the pulses
+# spends a thousand points on each idle cycle. The tight reltol holds the charge of one cycle
+# within 0.5 ps of the next at ss.
 SPE_MAX_STEP   = 100e-12
 SPE_OPTIONS    = "trtol=1 reltol=1e-4"
 REPEAT_TIME    = 2e-12
@@ -33,7 +37,9 @@ LINEARITY      = 0.05
 SPUR_START     = 40e-9
 SPUR_CYCLES    = 10
 SPUR_MAX_STEP  = 10e-12
-DRIFT_LIMIT    = 5e-6
+DRIFT_PROBE    = 10e-12
+DRIFT_REACH    = 3
+DRIFT_REPEAT   = 2e-6
 RIPPLE_REPEAT  = 0.05
 RIPPLE_FLOOR   = 2e-6
 
@@ -125,14 +131,15 @@ def cycle_fundamentals(time, value, start, period=PERIOD, cycles=None):
     return np.array(means), np.array(phasors)
 
 
-def settled_ripple(means, phasors, drift_limit=DRIFT_LIMIT, repeat=RIPPLE_REPEAT, floor=RIPPLE_FLOOR):
-    """Ripple amplitude of the last cycle, once the node repeats from one cycle to the next.
+def settled_ripple(means, phasors, drift_repeat=DRIFT_REPEAT, repeat=RIPPLE_REPEAT, floor=RIPPLE_FLOOR):
+    """Fundamental of the last cycle and the drift per cycle, once the node repeats from one cycle
+    to the next.
 
     A drift of d per cycle adds j*d/pi to a cycle's fundamental, which is taken out. A cycle
-    repeats the one before when their means differ by at most drift_limit and their corrected
-    fundamentals by at most repeat of it plus floor, and the last cycle must. Returns (amplitude,
-    drift per cycle, the first cycle, counted from 1, from which every cycle repeats the one
-    before). The third cycle is the first that can be judged.
+    repeats the one before when their drifts differ by at most drift_repeat and their corrected
+    fundamentals by at most repeat of it plus floor, and the last cycle must. Returns (complex
+    fundamental, drift per cycle, the first cycle, counted from 1, from which every cycle repeats
+    the one before). The third cycle is the first that can be judged.
     """
     means = np.asarray(means, float)
     phasors = np.asarray(phasors, complex)
@@ -142,17 +149,37 @@ def settled_ripple(means, phasors, drift_limit=DRIFT_LIMIT, repeat=RIPPLE_REPEAT
         raise MeasurementError("a cycle's mean or fundamental is not finite")
     drifts = np.diff(means)
     corrected = phasors[1:] - 1j * drifts / np.pi
-    steady = [abs(drifts[index]) <= drift_limit
+    steady = [abs(drifts[index] - drifts[index - 1]) <= drift_repeat
               and abs(corrected[index] - corrected[index - 1]) <= repeat * abs(corrected[index]) + floor
               for index in range(1, corrected.size)]
     if not steady[-1]:
-        raise MeasurementError(f"VCTRL still moves after {means.size} cycles: its mean drifts "
-                               f"{drifts[-1] * 1e6:.2f} uV and its fundamental changes "
+        raise MeasurementError(f"VCTRL still settles after {means.size} cycles: its drift changes by "
+                               f"{(drifts[-1] - drifts[-2]) * 1e6:.2f} uV and its fundamental by "
                                f"{abs(corrected[-1] - corrected[-2]) * 1e6:.2f} uV in the last cycle")
     first = len(steady)
     while first > 0 and steady[first - 1]:
         first -= 1
-    return float(abs(corrected[-1])), float(drifts[-1]), first + 3
+    return complex(corrected[-1]), float(drifts[-1]), first + 3
+
+
+def zero_drift(first, second):
+    """Offset of no drift and the fundamental there, from two settled free runs, each given as
+    (offset, drift per cycle, complex fundamental). The node must drift up as FB lags further,
+    and the offset found may lie at most DRIFT_REACH probe steps beyond the two.
+    """
+    (offset_a, drift_a, phasor_a), (offset_b, drift_b, phasor_b) = first, second
+    step = offset_b - offset_a
+    if step == 0:
+        raise MeasurementError("the two free runs have the same offset")
+    slope = (drift_b - drift_a) / step
+    if not slope > 0:
+        raise MeasurementError(f"VCTRL drifts {slope * 1e-6:.3g} uV/ps less as FB lags: check UP and DN")
+    offset = offset_a - drift_a / slope
+    share = (offset - offset_a) / step
+    if abs(share - 0.5) > DRIFT_REACH + 0.5:
+        raise MeasurementError(f"no drift lies {share:.1f} probe steps from the first run, beyond the "
+                               f"{DRIFT_REACH} allowed")
+    return float(offset), phasor_a + (phasor_b - phasor_a) * share
 
 
 def spur_dbc(kvco_hz_per_volt, amplitude, fref=FREF):
@@ -373,20 +400,29 @@ def spur_deck(header, netlist, vdd, band, code, volts, offset, held):
 
 
 def spur(folder, header, netlist, vdd, band, code, volts, gain, tag):
-    """Offset of zero net charge with every leak on the filter, then the settled ripple at that
-    offset and the spur that it gives with the ring's local gain."""
+    """Offset of zero net charge with every leak on the filter, then the settled ripple there and
+    the spur that it gives with the ring's local gain.
+
+    The held run's offset leaves the free node drifting by up to 14 uV a cycle at ff_hot, so two
+    free runs DRIFT_PROBE apart give the offset of no drift and the fundamental there.
+    """
     deck, ref = spur_deck(header, netlist, vdd, band, code, volts, 0.0, True)
     spice.run(deck, folder, f"spur_held_{tag}")
-    offset = read_offsets(folder, 1, stem="held")[0]["offset"]
+    held = read_offsets(folder, 1, stem="held")[0]["offset"]
 
-    deck, ref = spur_deck(header, netlist, vdd, band, code, volts, offset, False)
-    spice.run(deck, folder, f"spur_free_{tag}")
-    data = spice.read_table(folder / "spur_free.txt")
-    if "v(vctrl)" not in data:
-        raise MeasurementError("spur_free.txt has no column v(vctrl)")
-    # cycles run from half a period before each REF edge, so a pump pulse sits mid-cycle
-    means, phasors = cycle_fundamentals(data["time"], data["v(vctrl)"], ref[0] - PERIOD / 2, PERIOD,
-                                        SPUR_CYCLES)
-    amplitude, drift, settled = settled_ripple(means, phasors)
-    return {"offset": offset, "amplitude": amplitude, "drift": drift, "settled": settled,
-            "dbc": spur_dbc(gain, amplitude), "mean": means[-1]}
+    runs = []
+    for index, offset in enumerate((held, held + DRIFT_PROBE)):
+        deck, ref = spur_deck(header, netlist, vdd, band, code, volts, offset, False)
+        spice.run(deck, folder, f"spur_free_{tag}_{index}")
+        data = spice.read_table(folder / "spur_free.txt")
+        if "v(vctrl)" not in data:
+            raise MeasurementError("spur_free.txt has no column v(vctrl)")
+        # cycles run from half a period before each REF edge, so a pump pulse sits mid-cycle
+        means, phasors = cycle_fundamentals(data["time"], data["v(vctrl)"], ref[0] - PERIOD / 2, PERIOD,
+                                            SPUR_CYCLES)
+        phasor, drift, settled = settled_ripple(means, phasors)
+        runs.append({"offset": offset, "drift": drift, "phasor": phasor, "settled": settled})
+    offset, phasor = zero_drift(*[(run["offset"], run["drift"], run["phasor"]) for run in runs])
+    amplitude = abs(phasor)
+    return {"held": held, "offset": offset, "amplitude": amplitude, "drift": runs[0]["drift"],
+            "settled": max(run["settled"] for run in runs), "dbc": spur_dbc(gain, amplitude)}

@@ -148,15 +148,15 @@ def test_ripple_at_twice_the_reference_has_no_fundamental():
 def test_settled_ripple_takes_the_drift_out():
     time, value = ripple(100e-6, drift=2e-6)
     means, phasors = pump.cycle_fundamentals(time, value, 0.0, PERIOD)
-    amplitude, drift, first = pump.settled_ripple(means, phasors)
-    assert amplitude == pytest.approx(100e-6, rel=2e-3)
+    phasor, drift, first = pump.settled_ripple(means, phasors)
+    assert abs(phasor) == pytest.approx(100e-6, rel=2e-3)
     assert drift == pytest.approx(2e-6, rel=1e-3)
     assert first == 3
 
 
-def test_drifting_node_fails():
-    time, value = ripple(100e-6, drift=20e-6)
-    means, phasors = pump.cycle_fundamentals(time, value, 0.0, PERIOD)
+def test_node_still_settling_fails():
+    means = 1e-3 * (1 - np.exp(-np.arange(6) / 3.0))
+    phasors = np.full(6, 50e-6 + 0j)
     with pytest.raises(MeasurementError):
         pump.settled_ripple(means, phasors)
 
@@ -172,6 +172,24 @@ def test_ripple_that_still_grows_fails():
     phasors = np.array([10e-6, 20e-6, 40e-6, 80e-6, 160e-6], complex)
     with pytest.raises(MeasurementError):
         pump.settled_ripple(means, phasors)
+
+
+@pytest.mark.parametrize("zero", [-4e-12, 13e-12, 27e-12])
+def test_offset_of_no_drift(zero):
+    """Drift of 2 uV/ps and a fundamental that moves 3 uV/ps, both linear in the offset."""
+    runs = [(offset, 2e6 * (offset - zero), (80e-6 + 10e-6j) + 3e6 * (offset - zero)) for offset in (0.0, 10e-12)]
+    offset, phasor = pump.zero_drift(*runs)
+    assert offset == pytest.approx(zero, abs=1e-16)
+    assert phasor == pytest.approx(80e-6 + 10e-6j, abs=1e-12)
+    offset, _ = pump.zero_drift(*reversed(runs))
+    assert offset == pytest.approx(zero, abs=1e-16)
+
+
+def test_no_drift_refused_when_falling_or_far():
+    with pytest.raises(MeasurementError):
+        pump.zero_drift((0.0, 5e-6, 1e-4), (10e-12, -5e-6, 1e-4))
+    with pytest.raises(MeasurementError):
+        pump.zero_drift((0.0, 100e-6, 1e-4), (10e-12, 101e-6, 1e-4))
 
 
 def test_spur_against_a_hand_value():
