@@ -173,28 +173,30 @@ fix.
    (0.4 to 1.4 V), and the model takes such a current as zero.
 
 4.15 Hold source straight on the filter
-   The first pump bench held VCTRL with a source straight on the filter. The trapezoidal rule rang
-   its current from step to step at ±25 to 41 µA for the whole cycle, so a cycle's charge depended
-   on where its window ended, by up to 0.4 fC. VCTRL and VC1 are now held through 100 Ω.
+   The first pump bench (at tt, on the schematic) held VCTRL with a source straight on the filter.
+   The trapezoidal rule rang its current from step to step at ±25 to 41 µA for the whole cycle, so a
+   cycle's charge depended on where its window ended, by up to 0.4 fC. VCTRL and VC1 are now held
+   through 100 Ω.
 
 4.16 Pump charge carried into the next cycle
-   After each pulse the held nodes take a tail of a few nA for 10 to 20 ns, so a cycle's charge
-   moved by about 2 ps of pump current with the offset of the cycle before. The bench runs three
-   cycles at each offset, takes the mean of the last two, and fails when they differ by more than
-   2 ps.
+   In the pump bench at tt, the held nodes take a tail of a few nA for 10 to 20 ns after each pulse,
+   so a cycle's charge moved by about 2 ps of pump current with the offset of the cycle before. The
+   bench runs three cycles at each offset, takes the mean of the last two, and fails when they
+   differ by more than 2 ps.
 
 4.17 Time step of the charge runs
    A fixed 20 ps step spent a thousand points on each idle cycle, and a 50 ps step bent the charge
    line by 5 %. The step is now left to the truncation error (trtol = 1, at most 100 ps), which
    reads within 2 ps of a fixed 10 ps step in a quarter of the time. At ss its charge still wandered
-   by 2 ps from one cycle to the next, until reltol was tightened to 1e-4.
+   by 2 ps from one cycle to the next in the spur bench's held run, until reltol was tightened to
+   1e-4. These figures come from the pump bench at tt and the spur bench at ss, on the schematic.
 
 4.18 Held offset leaves the free node drifting
-   At ff_hot and N = 20 the offset of zero net charge from the held run left the free VCTRL
-   drifting by 13.9 µV a cycle, about 6.5 ps of pump current at code 11. Running the ring in the
-   held run moved the crossing by 0.1 ps, and leaving the dummy node to its operating point
-   changed nothing, so the cause was not found. The spur bench now takes the offset of no drift
-   from two free runs 10 ps apart.
+   In the spur bench at ff_hot (schematic), N = 20, the offset of zero net charge from the held run
+   left the free VCTRL drifting by 13.9 µV a cycle, about 6.5 ps of pump current at code 11. Running
+   the ring in the held run moved the crossing by 0.1 ps, and leaving the dummy node to its
+   operating point changed nothing, so the cause was not found. The spur bench now takes the offset
+   of no drift from two free runs 10 ps apart.
 
 5. Loop
 =======
