@@ -306,14 +306,13 @@ def pump_bench(folder, header, netlist, supply):
     conditions = [(ratio, volts) for ratio in pump.RATIOS for volts in pump.HOLD_VOLTS]
     codes = [(settings[ratio]["code"], volts) for ratio, volts in conditions]
 
-    # the sample as drawn, then the same chip with the kit's mismatch switched off
-    text = header.read_text()
-    if pump.mismatch_on(text):
+    # A sample run gives the spe row and the nominal run of the same corner gives the systematic
+    # error, so the systematic deck is not repeated in every sample.
+    if pump.mismatch_on(header.read_text()):
         print_offsets("spe", conditions, pump.static_phase_errors(folder, header, netlist, supply, codes))
-        header = folder / "header_systematic.spice"
-        header.write_text(pump.without_mismatch(text))
-    systematic = pump.static_phase_errors(folder, header, netlist, supply, codes, "spe_systematic")
-    print_offsets("spe_systematic", conditions, systematic)
+    else:
+        systematic = pump.static_phase_errors(folder, header, netlist, supply, codes, "spe_systematic")
+        print_offsets("spe_systematic", conditions, systematic)
 
 
 # ------------------------------------------------------------------------------

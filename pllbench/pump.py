@@ -202,12 +202,6 @@ def mismatch_on(header_text):
         raise MeasurementError(f"the header sets MC_MM_SWITCH to {found[0]!r}") from None
 
 
-def without_mismatch(header_text):
-    """The corner header with the kit's device mismatch switched off."""
-    mismatch_on(header_text)
-    return MISMATCH.sub(".param MC_MM_SWITCH=0", header_text)
-
-
 # ------------------------------------------------------------------------------
 # Band search and trim on the ring
 # ------------------------------------------------------------------------------

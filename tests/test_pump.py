@@ -208,11 +208,9 @@ def test_spur_against_a_hand_value():
 HEADER = "* tt sample 3\n.param MC_MM_SWITCH=1\n.param MC_PR_SWITCH=0\n.option seed=3\n"
 
 
-def test_mismatch_switched_off():
+def test_mismatch_read_from_the_header():
     assert pump.mismatch_on(HEADER)
-    quiet = pump.without_mismatch(HEADER)
-    assert not pump.mismatch_on(quiet)
-    assert ".param MC_PR_SWITCH=0" in quiet and ".option seed=3" in quiet
+    assert not pump.mismatch_on(HEADER.replace("MC_MM_SWITCH=1", "MC_MM_SWITCH=0"))
 
 
 @pytest.mark.parametrize("header", ["* tt\n.param MC_PR_SWITCH=0\n",
@@ -220,7 +218,7 @@ def test_mismatch_switched_off():
                                     "* tt\n.param MC_MM_SWITCH=on\n"])
 def test_header_without_one_readable_switch_fails(header):
     with pytest.raises(MeasurementError):
-        pump.without_mismatch(header)
+        pump.mismatch_on(header)
 
 
 # ------------------------------------------------------------------------------
