@@ -80,8 +80,9 @@ benches, cases and faults named are those of signoff/caylock.toml.
        cycles.
      - medium
      - Systematic static phase error within 100 ps at every corner is a target of the pump.
-     - circuits/cp.spice, with a systematic target now of 30 ps (V1). The pump bench is
-       pending.
+     - circuits/cp.spice, with a systematic target now of 30 ps (V1). The pump bench prints the
+       systematic static phase error at every corner (row spe_systematic, at most 100 ps) beside
+       the ten mismatch samples of the spe row.
    * - R10
      - The divider is only exercised at S = 4 on transistors. A swallow counter that holds MOD for
        S + 1 periods still divides by 20, so every row passes with four of five outputs wrong.
@@ -218,8 +219,8 @@ findings are in the table below.
      - high
      - C1 rose from 36 to 54 pF (undershoot about 140 to 170 ps), and the pump's systematic static
        phase error has a target of 30 ps at every lock point (23 ps worst as built).
-     - Model bench (lock_cycles_lead and lock_cycles_lag, the step in both signs), loop bench. The
-       pump bench with mismatch is pending.
+     - Model bench (lock_cycles_lead and lock_cycles_lag, the step in both signs), loop bench, and
+       the pump bench (spe_systematic at every corner, spe with ten mismatch samples).
    * - V2
      - The model's agreement depends on the preset's frequency error, which nobody budgets: 0.5 %
        costs 17 % of the step and 0.71 % fails the row.
