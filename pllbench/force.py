@@ -7,16 +7,6 @@ from . import waveform
 from .waveform import MeasurementError
 
 
-def _inside(time, volts, start, stop):
-    time, volts = waveform._checked(time, volts)
-    if not start < stop or start < time[0] or stop > time[-1]:
-        raise MeasurementError(f"window {start:g} to {stop:g} s lies outside the run {time[0]:g} to {time[-1]:g} s")
-    keep = (time >= start) & (time <= stop)
-    if np.count_nonzero(keep) < 10:
-        raise MeasurementError(f"too few points between {start:g} and {stop:g} s")
-    return time[keep], volts[keep]
-
-
 def settle_cycles(time, volts, start, stop, final, band, period):
     """Cycles of `period` from start to the last moment before stop at which the node lies more
     than band from final; zero when it never does.
@@ -25,7 +15,7 @@ def settle_cycles(time, volts, start, stop, final, band, period):
     """
     if not (band > 0 and period > 0):
         raise MeasurementError("the band and the period must be positive")
-    t, v = _inside(time, volts, start, stop)
+    t, v = waveform.window(time, volts, start, stop)
     error = np.abs(v - final)
     outside = np.nonzero(error > band)[0]
     if outside.size == 0:
@@ -41,7 +31,7 @@ def settle_cycles(time, volts, start, stop, final, band, period):
 
 def window_error(time, volts, start, stop, final):
     """Largest distance of the node from final over [start, stop]."""
-    _, v = _inside(time, volts, start, stop)
+    _, v = waveform.window(time, volts, start, stop)
     return float(np.max(np.abs(v - final)))
 
 

@@ -7,16 +7,6 @@ from . import waveform
 from .waveform import MeasurementError
 
 
-def _inside(time, value, start, stop):
-    time, value = waveform._checked(time, value)
-    if not start < stop or start < time[0] or stop > time[-1]:
-        raise MeasurementError(f"window {start:g} to {stop:g} s lies outside the run {time[0]:g} to {time[-1]:g} s")
-    keep = (time >= start) & (time <= stop)
-    if np.count_nonzero(keep) < 10:
-        raise MeasurementError(f"too few points between {start:g} and {stop:g} s")
-    return time[keep], value[keep]
-
-
 def settle_time(time, current, start, stop, final, tolerance):
     """Time from start to the last moment before stop at which current lies more than tolerance
     (a share) from final; zero when it never does.
@@ -25,7 +15,7 @@ def settle_time(time, current, start, stop, final, tolerance):
     """
     if not final > 0:
         raise MeasurementError(f"the settled current must be positive, not {final:.4g} A")
-    t, i = _inside(time, current, start, stop)
+    t, i = waveform.window(time, current, start, stop)
     error = np.abs(i / final - 1)
     outside = np.nonzero(error > tolerance)[0]
     if outside.size == 0:
@@ -41,7 +31,7 @@ def settle_time(time, current, start, stop, final, tolerance):
 
 def window_mean(time, current, start, stop):
     """Mean of a current over [start, stop]."""
-    t, i = _inside(time, current, start, stop)
+    t, i = waveform.window(time, current, start, stop)
     return float(np.trapezoid(i, t) / (t[-1] - t[0]))
 
 

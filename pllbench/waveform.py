@@ -22,6 +22,17 @@ def _checked(time, value):
     return time, value
 
 
+def window(time, value, start, stop, least=10):
+    """The samples from start to stop, which must lie inside the run and hold at least `least` points."""
+    time, value = _checked(time, value)
+    if not start < stop or start < time[0] or stop > time[-1]:
+        raise MeasurementError(f"window {start:g} to {stop:g} s lies outside the run {time[0]:g} to {time[-1]:g} s")
+    keep = (time >= start) & (time <= stop)
+    if np.count_nonzero(keep) < least:
+        raise MeasurementError(f"too few points between {start:g} and {stop:g} s")
+    return time[keep], value[keep]
+
+
 def crossings(time, value, level, edge="rise"):
     """Times at which value crosses level, linearly interpolated, for edge 'rise' or 'fall'."""
     time, value = _checked(time, value)

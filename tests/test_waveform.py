@@ -109,3 +109,17 @@ def test_power_window_must_lie_in_the_run():
     time = np.linspace(0, 10e-9, 11)
     with pytest.raises(MeasurementError):
         waveform.average_power(time, np.ones_like(time), 1.8, 5e-9, 20e-9)
+
+
+def test_window_keeps_the_samples_inside():
+    time = np.linspace(0.0, 1e-6, 101)
+    kept, value = waveform.window(time, 2 * time, 0.2e-6, 0.4e-6)
+    assert kept[0] == pytest.approx(0.2e-6) and kept[-1] == pytest.approx(0.4e-6)
+    assert kept.size == 21 and np.allclose(value, 2 * kept)
+
+
+@pytest.mark.parametrize("start, stop", [(0.4e-6, 0.2e-6), (-1e-9, 0.2e-6), (0.9e-6, 1.1e-6), (0.5e-6, 0.55e-6)])
+def test_window_outside_reversed_or_short_fails(start, stop):
+    time = np.linspace(0.0, 1e-6, 101)
+    with pytest.raises(MeasurementError):
+        waveform.window(time, time, start, stop)
