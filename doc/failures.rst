@@ -127,6 +127,14 @@ fix.
    temp=-40``) the step from 0.5 V into 1.3 V had left 23.4 mV after 64 cycles; with six units the
    worst step there settles in 61.9 cycles and leaves 0.73 mV.
 
+3.9 Force current read on a step that starts below the input range
+   With six output units (3.8) the model and loop benches stopped at ff and ff_hot, because the
+   slope of the forced step from 0.3 V to the 1.3 V tap differed by 16 to 18 % between 10 to 35 %
+   and 35 to 60 % of the step (CI run of the six-unit amplifier). The step starts below the
+   amplifier's input range, and its first fifth runs up to 1.6 times faster than the current
+   limit. The slope is now read from 30 to 60 % of the step, where it is flat within 3 % at every
+   corner.
+
 4. Bias, detector and pump
 ==========================
 
@@ -227,6 +235,13 @@ fix.
    the ring in the held run moved the crossing by 0.1 ps, and leaving the dummy node to its
    operating point changed nothing, so the cause was not found. The spur bench now takes the offset
    of no drift from two free runs 10 ps apart.
+
+4.20 Ring running in the spur bench's free runs
+   In the spur bench at ff (CI run with the drawn prescaler and the six-unit force amplifier), a
+   cycle's drift on the free VCTRL moved by 3 to 5 µV from one cycle to the next after ten steady
+   cycles, so the settling check failed with 10 and with 14 cycles. The ring ran free against a
+   REF that it was not locked to, so its phase at the pump pulse moved from cycle to cycle. The
+   ring is now stopped in the free runs as in the held run, and the runs last 14 cycles.
 
 5. Loop
 =======

@@ -453,11 +453,12 @@ def settled_error(time, volts, start, stop, final, settled=FORCE_SETTLED):
     return error
 
 
-def slew_current(time, volts, capacitance, start, stop, final, settle=0.1, flatness=SLEW_FLATNESS):
+def slew_current(time, volts, capacitance, start, stop, final, settle=0.3, flatness=SLEW_FLATNESS):
     """Steady current into capacitance while the node slews from its start towards final.
 
-    The slope is taken between 10 and 60 % of the step, where the amplifier is at its limit, and
-    its two halves must agree within flatness.
+    The slope is taken between 30 and 60 % of the step, where the amplifier is at its limit, and
+    its two halves must agree within flatness. The rising step starts at FORCE_START, below the
+    amplifier's input range, and its first fifth runs up to 1.6 times faster than the limit.
     """
     t, v = _window(time, volts, start, stop)
     first = v[0]

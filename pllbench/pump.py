@@ -35,7 +35,7 @@ LINEARITY      = 0.05
 
 # spur: VCTRL free at the offset of zero net charge
 SPUR_START     = 40e-9
-SPUR_CYCLES    = 10
+SPUR_CYCLES    = 14
 SPUR_MAX_STEP  = 10e-12
 DRIFT_PROBE    = 10e-12
 DRIFT_REACH    = 3
@@ -354,8 +354,10 @@ def spur_deck(header, netlist, vdd, band, code, volts, offset, held):
     """The filter's nodes with every block on them: bias, vforce off, detector, pump, filter and
     the ring with its loads.
 
-    Held, VCTRL and VC1 sit on sources and the ring is stopped, because its input draws no DC
-    current. Free, they start at volts and the ring runs.
+    Held, VCTRL and VC1 sit on sources. Free, they start at volts. The ring is stopped in both,
+    because its input draws no DC current. Running free against a REF it is not locked to, its
+    phase at the pump pulse moves from cycle to cycle, and at ff a cycle's drift then moved by 3 uV,
+    more than the settling check allows.
     """
     if held:
         ref, fb = edge_times()
@@ -369,7 +371,7 @@ def spur_deck(header, netlist, vdd, band, code, volts, offset, held):
     lines += blocks._sources(levels, vdd)
     lines += [spice.driven("ref", blocks.clock_source(ref, vdd, width=PERIOD / 2)),
               spice.driven("fb", blocks.clock_source(fb, vdd, width=PERIOD / 2)),
-              spice.driven("vco_en", "0" if held else f"pwl(0 0 1n 0 1.1n {vdd})"),
+              spice.driven("vco_en", "0"),
               "xbias vdd 0 en nbias pbias npump bias",
               "xvforce vdd 0 force fsel0 fsel1 fsel2 nbias vctrl vc1 vforce",
               "xpfd vdd 0 ref fb up upb dn dnb pfd",
