@@ -241,7 +241,8 @@ fix.
    cycle's drift on the free VCTRL moved by 3 to 5 µV from one cycle to the next after ten steady
    cycles, so the settling check failed with 10 and with 14 cycles. The ring ran free against a
    REF that it was not locked to, so its phase at the pump pulse moved from cycle to cycle. The
-   ring is now stopped in the free runs as in the held run, and the runs last 14 cycles.
+   ring is now stopped in the free runs as in the held run, and the node then repeats from the
+   fifth of the ten cycles (spur bench at ff, N = 16 and 20).
 
 5. Loop
 =======

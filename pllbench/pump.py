@@ -35,7 +35,7 @@ LINEARITY      = 0.05
 
 # spur: VCTRL free at the offset of zero net charge
 SPUR_START     = 40e-9
-SPUR_CYCLES    = 14
+SPUR_CYCLES    = 10
 SPUR_MAX_STEP  = 10e-12
 DRIFT_PROBE    = 10e-12
 DRIFT_REACH    = 3

@@ -39,17 +39,14 @@ loop whose parameters all come from block simulations at one corner.
 
 The corners are tt (tt devices, 1.8 V, 27 °C), ss (ss devices, high R and C, 1.71 V, 125 °C), ff
 (ff devices, low R and C, 1.89 V, −40 °C) and ff_hot (ff devices, low R and C, 1.71 V, 125 °C), where
-the oscillator's gain is lowest and its slowest band is fastest. No block is drawn yet, so every
-figure comes from the schematics (with junction areas and estimated wire loads) or from the model
-with parameters measured on the schematics; none comes from an extracted layout.
+the oscillator's gain is lowest and its slowest band is fastest. The prescaler presc45 is drawn
+(section 3), and every bench that holds it simulates its extracted layout. The other blocks are
+simulated from their schematics, with junction areas and estimated wire loads, and the model takes
+its parameters from those simulations. "Schematic" in the tables below therefore means the
+schematics with the extracted prescaler.
 
-The runs that made the figures:
-
-- vco and presc rows: `signoff run signoff/caylock.toml` in CI on a clean clone, on the circuits as
-  they stand (the filter's C2 is on neither bench).
-- model, loop and logic rows: `signoff sim signoff/caylock.toml model|loop --corner <corner>` at each
-  of the four corners and `signoff sim signoff/caylock.toml logic --corner tt`, on the circuits and
-  logic as they stand.
+Every figure in the tables comes from one run, `bash .ci/run` on a clean clone (RUN_COMMIT), which runs
+`signoff run` on signoff/caylock.toml and signoff/presc45.toml.
 
 | Row | Limit | tt | ss | ff | ff_hot | Run, source |
 |---|---|---|---|---|---|---|
@@ -103,7 +100,35 @@ sequencer enables the pump before releasing the force, and the model's cold star
 (doc/failures.rst 5.2); the ring's frequency still creeps after start in the loop deck (1.8); the
 logic case `slip` is a listed miss (6.3).
 
-## 3. Getting started
+## 3. Prescaler layout
+
+presc45 is drawn by layout/presc45.tcl, a Magic script that places the kit's device generators at
+the schematic's sizes and wires them by hand-placed paths (`make layout` writes
+build/layout/presc45.gds). The pfets stand in one row over a shared n-well and the nfets in a row
+below, with the routing channel between them in metal2. CK runs on one 0.4 µm spine to every
+clocked device, and the state node QB has its own 0.6 µm track. VDD and VSS are metal1 rails over
+full-width tap strips, and every port is labelled on metal in the top cell.
+
+![presc45 layout, pfets above, nfets below, metal2 channel between](doc/presc45_layout.png)
+
+The plot is drawn by `make layout-plot` with KLayout. signoff/presc45.toml signs the drawn block
+off alone (kind analog). Its bench runs the extracted prescaler with CK at 1.3 GHz and at 2.0 GHz
+through a driver like the ring's output stage, MOD from a copy of pscnt's output inverter moved
+when pscnt would move it, and PO loaded by the gates that PO drives in pscnt.
+
+| Check or row | Limit | tt | ss | ff | Run, source |
+|---|---|---|---|---|---|
+| DRC (KLayout deck and Magic's full rules) | 0 errors | PRESC_DRC | | | CI, layout |
+| LVS (Magic and Netgen) | match | PRESC_LVS | | | CI, layout |
+| Area (µm²), extracted wiring (fF) | | PRESC_AREA | | | CI, layout |
+| Miscounts at 1.3 GHz, S = 0 to 4 | 0 | PRESC45_MIS | | | presc45 bench, extracted layout (row at ss) |
+| Periods judged at 1.3 GHz | ≥ 32 | PRESC45_PER | | | presc45 bench, extracted layout (row at ss) |
+| Miscounts at 2.0 GHz (stretch) | 0 | PRESC45_2G | | | presc45 bench, extracted layout |
+
+The extracted wiring is larger than the schematic's old estimates (CK 16.3 fF against 6 fF, QB 6.9 fF
+against 2.5 fF, doc/failures.rst 8.4). Antenna and density rules are not run on the block.
+
+## 4. Getting started
 
 On a fresh machine with the tools below on PATH, these commands serve a new user:
 
@@ -112,17 +137,19 @@ On a fresh machine with the tools below on PATH, these commands serve a new user
 | `make loop` | Runs the transistor loop at tt (preset, 2 ns phase step, lock count, power and the model beside it), draws doc/lock_transient.png and says which rows are met, missed or not measured |
 | `make test` | The test command that CI calls: unit tests, then `signoff run` on each configuration in signoff/ |
 | `make vco` | Sweeps the oscillator at tt and draws doc/tuning_curves.png |
+| `make layout` | Draws presc45 in Magic into build/layout/presc45.gds (`make test` runs it first) |
+| `make layout-plot` | Draws doc/presc45_layout.png from the layout with KLayout ($PYTHON_EXE) |
 | `make corners` | Runs the model and loop benches at the four corners into runs/ |
 | `make crossings` | Runs the crossing runs and writes doc/crossings.rst (not part of CI) |
 | `bash .ci/run` | Checks the tools the machine carries, installs the Python packages (requirements.txt), then runs `make test` |
 
-The project needs ngspice 45, Icarus Verilog (iverilog and vvp), Python 3.11 with the packages of
+The project needs ngspice 45, Icarus Verilog (iverilog and vvp), Magic 8.3, Python 3.11 with the packages of
 requirements.txt, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off tool installed on the
 machine, which the project needs and does not carry. Its last line gives the verdict:
 only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails is listed in
 signoff/pending, which CI prints.
 
-## 4. Benches
+## 5. Benches
 
 The benches are command benches of signoff/caylock.toml. They measure through the corner header and
 cells netlist that signoff hands them, share no results and cache nothing.
@@ -134,6 +161,12 @@ cells netlist that signoff hands them, share no results and cache nothing.
 | model | all nine | bw_mhz, pm_deg, f3db_mhz, peaking_db, icp_code and icp_clamped for each N, cold_start_us, lock_cycles_lead and lock_cycles_lag | 385 to 439 s |
 | loop | all nine | lock_cycles, power_mw, preset_error_pct, icp_clamped, model_error_pct | 565 to 648 s |
 | logic | rtl/, model/ | failures, cases, x_outputs | 207 s |
+| pump | bias, pfd, cp, lpf, vco, presc45, buf | spe_ps (ten mismatch samples), spe_systematic_ps (nominal run), band and code for N = 16 and 20 | about 90 s a run |
+| spur | the pump's cells and vforce | spur_dbc, with the ripple, lock voltage and local Kvco for N = 16 and 20 | about 5 min |
+| bias | bias, vforce, lpf, cp, vco | settle_us, current_error_pct, off_current_na | about 1 min |
+| vforce | bias, vforce, lpf, cp, vco | start_cycles, settle_cycles, error_mv, release_mv | about 30 s |
+| buf | bias, vco, presc45, buf | duty_pct, edge_ps, with the ring's own duty cycle | about 70 s |
+| presc45 (signoff/presc45.toml) | presc45 | miscounts, periods, miscounts_2g0 | about 20 s |
 
 The run times are wall-clock times of single-threaded ngspice runs with four to eight benches
 sharing the machine's eight cores.
@@ -161,15 +194,45 @@ out of range, a window edge during a two-byte read, and a reset test that fails 
 output. The case `slip` (a three-cycle slip of the closed loop) is a listed miss, because the loop
 wins the edges back before the detector sees a loss; `slip_held` holds the slip and passes.
 
-Two planted faults are [[fault]] entries of signoff/caylock.toml, each a patch in tests/faults/ that
-signoff applies to a copy: lock judged on each window's count instead of the running sum (logic
-bench), and an R1 segment length in lpf.spice that is not copied to its replica in bias.spice (model
-bench, model_bw).
+pump: the bench searches the band and trims the code for N = 16 and N = 20 on the ring as the
+logic would (band nearest N·fref at 0.9 V, secant gain between 0.7 and 1.1 V), then holds VCTRL and
+VC1 at 0.5, 0.9 and 1.3 V through 100 Ω and runs pfd, cp and lpf with REF and FB through 1 kΩ at
+FB offsets of −100, 0 and +100 ps. spe_ps is the offset where the straight line of net charge per
+cycle crosses zero. The ten mismatch samples at tt, ss and ff give spe_ps, and the nominal run at
+every corner gives spe_systematic_ps.
+
+spur: the same search and trim, the lock voltage and local gain from two ring points 50 mV apart,
+the offset of zero net charge with every block on VCTRL (vforce off included, so its leakage
+counts), and then two free runs 10 ps apart that give the offset of no drift and VCTRL's ripple at
+fref there. spur_dbc is 20·log10(Kvco·V(fref)/(2·fref)), the sideband of narrowband FM.
+
+bias, vforce and buf: bias starts from a 1 µs supply ramp and from EN at a settled supply, with the
+blocks it feeds as its load, and reads NBIAS, PBIAS and NPUMP through mirror devices against their
+intended values (NPUMP is VDD/3 over four times the R1 of a copy of lpf). vforce forces the
+sequencer's taps in its order (0.9, 0.7, 1.1 and 0.9 V) and then the longest step into each tap,
+onto lpf, the disabled pump and the ring's input, and judges VCTRL and VC1 after 64 REF cycles and
+at the release. buf runs from the ring's own CK at 1.0 GHz (band and VCTRL picked at that
+corner), with presc45 on the same node and the 0.5 pF pad.
+
+The project's own rows of these benches are in signoff/caylock.toml beside the locked ones, each
+with its reason: bias_start (4 µs), bias_current (5 %), bias_off (500 nA), vforce_start (328
+cycles), vforce_settle (64 cycles), vforce_error and vforce_release (1 mV), buf_duty (45 to 55 %),
+buf_edges (150 ps, 20 to 80 %) and spe_systematic (100 ps).
+
+Four planted faults are [[fault]] entries, each a patch in tests/faults/ that signoff applies to a
+copy of the project:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| fault_logic | lock judged on each window's count instead of the running sum | logic bench, logic_bench |
+| fault_circuit_model | an R1 segment length in lpf.spice not copied to its replica in bias.spice | model bench, model_bw |
+| fault_circuit | the swallow counter's stages load the thermometer code one place off, so MOD is high for S + 1 periods | presc bench, presc_1g3 |
+| fault_layout (signoff/presc45.toml) | the state inverter's nfet gate drawn onto QB_N instead of QB in the layout script | LVS of the drawn prescaler |
 
 benches/loop_behavioural.sp is the development loop on behavioural blocks that set the filter and the
 trim constant.
 
-## 5. Control logic
+## 6. Control logic
 
 caylock_ctrl is the top of rtl/. It runs on REF alone, and its reset is released through two
 flip-flops.
@@ -221,7 +284,7 @@ the testbenches import. The reason codes are in the package caylock_reasons, whi
 the trim import. Reading the low byte of a pair latches its high bits, so a pair read across a window edge does not
 tear.
 
-## 6. Loop model
+## 7. Loop model
 
 model/ holds one module a block: caylock_detector (tristate detector with its reset delay),
 caylock_pump (the measured current of each code with its up/down mismatch, its wake after enable,
@@ -233,17 +296,18 @@ peaking and phase margin in closed form), caylock_params (the parameter file rea
 caylock_model, which joins them. tb_cold_start runs caylock_ctrl around the model, tb_phase_step
 the 2 ns step, and tb_sequence a short sequence check.
 
-## 7. Repository
+## 8. Repository
 
 | Path | Contents |
 |---|---|
 | circuits/ | one subcircuit per block and the top level |
+| layout/ | Magic script of the drawn prescaler |
 | rtl/ | control logic, one module a file |
 | model/ | loop model and its testbenches |
 | benches/ | bench scripts, the logic testbench and the behavioural development deck |
 | pllbench/ | measurements (edges, phase error, lock count, power, tuning figures, divider counts, block parameters, model runs) |
 | tests/ | unit tests of the measurements, cases in tests/cases/, planted faults in tests/faults/ |
-| signoff/ | configuration, the locked limits and the pending list |
+| signoff/ | configurations of the PLL and of the drawn prescaler, the locked limits and the pending list |
 | crossings/ | the passive crossing corners, kept out of CI |
 | doc/ | design review findings, design failures, the crossing table and plots |
 | tools/ | plot scripts and the crossing runner |
