@@ -25,9 +25,9 @@ Each block is one hand-written SPICE subcircuit in circuits/, and circuits/caylo
 | pfd | VDD VSS REF FB UP UPB DN DNB | Tristate detector, reset pulse 160 to 280 ps |
 | cp | VDD VSS EN UP UPB DN DNB ICP0 ICP1 ICP2 ICP3 NBIAS PBIAS NPUMP VCTRL | Current steering with a buffered dummy node, ICP = code × 10 µA at tt (codes 1 to 15) |
 | lpf | VCTRL VC1 VSS | R1 = 15 kΩ, C1 = 54 pF, C2 = 0.5 pF at tt |
-| vforce | VDD VSS FORCE FSEL0 FSEL1 FSEL2 NBIAS VCTRL VC1 | Ratiometric taps at 0.5 to 1.3 V, buffered onto VCTRL and VC1 |
+| vforce | VDD VSS FORCE FSEL0 FSEL1 FSEL2 NBIAS VCTRL VC1 | Ratiometric taps at 0.5 to 1.3 V, buffered onto VCTRL and VC1 by an amplifier of six output units |
 | vco | VDD VSS EN VCTRL BAND0 BAND1 BAND2 NBIAS PBIAS CK | Three-stage current-starved ring, 3-bit MIM band bank (unit 1.54 µm square), bias filter bypassed while EN is low |
-| presc45 | VDD VSS CK MOD PO | E-TSPC 4/5 counter, divides by 5 while MOD is high |
+| presc45 | VDD VSS CK MOD PO | E-TSPC 4/5 counter, divides by 5 while MOD is high; drawn in Magic (section 3) |
 | pscnt | VDD VSS PO RSTB S0 S1 S2 MOD FB | TSPC program (÷4) and swallow counters |
 | buf | VDD VSS IN OUT | Four tapered inverters into the 0.5 pF pad |
 
@@ -45,37 +45,53 @@ simulated from their schematics, with junction areas and estimated wire loads, a
 its parameters from those simulations. "Schematic" in the tables below therefore means the
 schematics with the extracted prescaler.
 
-Every figure in the tables comes from one run, `bash .ci/run` on a clean clone (RUN_COMMIT), which runs
+Every figure in the tables comes from one run, `bash .ci/run` on a clean clone at commit 44b714c, which runs
 `signoff run` on signoff/caylock.toml and signoff/presc45.toml.
 
 | Row | Limit | tt | ss | ff | ff_hot | Run, source |
 |---|---|---|---|---|---|---|
-| Covered span holding 900 MHz, low end (MHz) | ≤ 800 | 538.9 | 452.8 | 641.8 | 742.8 | vco bench, schematic |
-| Covered span holding 900 MHz, high end (MHz) | ≥ 1000 | 1388.8 | 1115.4 | 1674.3 | 1381.4 | vco bench, schematic |
-| Adjacent band overlap, worst pair (% of step) | ≥ 20 | 154.8 | 41.1 | 287.9 | 68.9 | vco bench, schematic |
-| Prescaler miscounts at 1.3 GHz, S = 0 to 4 | 0 | | 0 | | | presc bench, schematic (row at ss) |
-| Prescaler periods judged | ≥ 32 | | 195 | | | presc bench, schematic (row at ss) |
-| Bandwidth after trim, N = 16 to 20 (MHz) | 1.5 to 3 | 2.07 to 2.49 | 2.06 to 2.52 | 2.10 to 2.63 | 2.23 to 2.64 | model bench, model |
-| Phase margin after trim, N = 16 to 20 (°) | ≥ 55 | 62.2 | 58.9 | 62.6 | 61.0 | model bench, model (lowest N) |
-| −3 dB frequency (MHz), peaking (dB) | | 3.55 to 4.63, ≤ 0.68 | 3.75 to 4.93, ≤ 0.54 | 3.48 to 4.80, ≤ 0.87 | 3.92 to 5.02, ≤ 0.79 | model bench, model |
+| Covered span holding 900 MHz, low end (MHz) | ≤ 800 | 538.9 | 452.8 | 641.8 | 742.7 | vco bench, schematic |
+| Covered span holding 900 MHz, high end (MHz) | ≥ 1000 | 1388.9 | 1115.3 | 1674.3 | 1381.4 | vco bench, schematic |
+| Adjacent band overlap, worst pair (% of step) | ≥ 20 | 154.9 | 41.2 | 288.4 | 68.8 | vco bench, schematic |
+| Prescaler miscounts at 1.3 GHz, S = 0 to 4 | 0 | | 0 | | | presc bench, extracted presc45 with schematic pscnt (row at ss) |
+| Prescaler periods judged | ≥ 32 | | 195 | | | presc bench, extracted presc45 with schematic pscnt (row at ss) |
+| Bandwidth after trim, N = 16 to 20 (MHz) | 1.5 to 3 | 2.06 to 2.49 | 2.06 to 2.51 | 2.00 to 2.62 | 2.23 to 2.42 | model bench, model |
+| Phase margin after trim, N = 16 to 20 (°) | ≥ 55 | 62.1 | 59.0 | 62.6 | 62.6 | model bench, model (lowest) |
+| −3 dB frequency (MHz), peaking (dB) | | 3.53 to 4.64, ≤ 0.68 | 3.74 to 4.92, ≤ 0.54 | 3.24 to 4.79, ≤ 0.90 | 3.91 to 4.41, ≤ 0.79 | model bench, model |
 | Cold start to lock, worst N (µs) | ≤ 40 | 31.89 | 34.45 | 31.89 | 31.89 | model bench, model with rtl/ |
-| Pump code after trim, N = 16 to 20; clamped | | 4 to 5; none | 8 to 9; none | 3 to 4; none | 10 to 11; none | model bench, model with parameters from the schematic |
+| Pump code after trim, N = 16 and 20; clamped | | 5, 5; none | 8, 9; none | 3, 3; none | 10, 10; none | model bench, model with parameters from the schematic |
 | Lock after a 2 ns step, N = 20 (REF cycles) | ≤ 40 | 16 | 16 | 16 | 18 | loop bench, schematic |
-| Model against transistors, cycles 1 to 40 (%) | ≤ 20 | 4.13 | 4.48 | 7.92 | 5.76 | loop bench, model and schematic |
-| Power at 1.0 GHz in lock, pad included (mW) | ≤ 20 | 3.958 | 3.574 | 4.409 | 4.105 | loop bench, schematic (row at tt) |
-| Preset frequency error (%) | | −0.040 | −0.097 | −0.082 | −0.092 | loop bench, schematic |
+| Model against transistors, cycles 1 to 40 (%) | ≤ 20 | 3.97 | 4.38 | 7.08 | 5.74 | loop bench, model and schematic |
+| Power at 1.0 GHz in lock, pad included (mW) | ≤ 20 | 4.047 | 3.652 | 4.507 | 4.187 | loop bench, schematic (row at tt) |
+| Preset frequency error (%) | | −0.050 | −0.088 | −0.110 | −0.090 | loop bench, schematic |
 | Band, pump code, clamp at the step (N = 20) | | 2, 5, 0 | 0, 8, 0 | 4, 4, 0 | 4, 11, 0 | loop bench, schematic |
+| Static phase error with mismatch, worst of 10 samples (ps) | ≤ 150 | 60.7 | 58.1 | 60.5 | | pump bench, schematic (row at tt, ss, ff) |
+| Static phase error without mismatch, worst (ps) | ≤ 100 | 31.2 | 34.1 | 35.6 | 21.7 | pump bench, schematic |
+| Pump code for N = 16 and 20 on the bench's own trim | | 5, 5 | 8, 8 | 3, 4 | 10, 11 | pump bench, schematic |
+| Reference spur, worse of N = 16 and 20 (dBc) | ≤ −30 (stretch ≤ −35) | −73.96 | −73.61 | −70.91 | −79.72 | spur bench, schematic |
+| VCTRL ripple at fref, N = 16 and 20 (µV) | | 59.9, 46.2 | 50.1, 89.1 | 57.7, 53.6 | 30.8, 65.8 | spur bench, schematic |
+| Local Kvco at lock, N = 16 and 20 (MHz/V) | | 335, 383 | 198, 234 | 452, 532 | 161, 157 | spur bench, schematic |
+| Bias start-up within 1 % (µs) | ≤ 4 | 1.73 | 2.13 | 1.42 | 1.67 | bias bench, schematic |
+| Bias currents against intended (%) | ≤ 5 | 0.95 | 1.17 | 1.12 | 1.05 | bias bench, schematic |
+| Bias supply current with EN low (nA) | ≤ 500 | 0.35 | 3.96 | 0.26 | 69.1 | bias bench, schematic |
+| Force from power-up, within 1 mV (REF cycles) | ≤ 328 | 49.2 | 64.0 | 37.8 | 37.1 | vforce bench, schematic |
+| Force steps, within 1 mV (REF cycles) | ≤ 64 | 35.7 | 43.0 | 28.2 | 24.5 | vforce bench, schematic |
+| Force error while counting (mV) | ≤ 1 | 0.005 | 0.019 | 0.003 | 0.002 | vforce bench, schematic |
+| Step on VCTRL at release (mV) | ≤ 1 | 0.36 | 0.37 | 0.39 | 0.51 | vforce bench, schematic |
+| Duty cycle at the pad, 1.0 GHz (%) | 45 to 55 | 48.4 | 48.2 | 50.8 | 53.0 | buf bench, schematic (ring's own CK: 49.7, 49.7, 51.3, 53.8) |
+| Slower pad edge, 20 to 80 % (ps) | ≤ 150 | 78.8 | 91.8 | 67.9 | 75.7 | buf bench, schematic |
 | Logic bench: unlisted failures, cases, unknown outputs | 0, ≥ 8, 0 | 0, 25, 0 | | | | logic bench, rtl/ around the model |
 
 ![Lock transient at tt, N = 20, after a 2 ns step: VCTRL, and the phase error of the transistor loop
 with the model's beside it](doc/lock_transient.png)
 
-The plot is drawn by `make loop` from the loop bench at tt on the schematic, with the model run at
-the parameters that the same bench measured.
+The plot is drawn by `make loop` from the loop bench at tt on the schematic, before the prescaler
+was drawn, with the model run at the parameters that the same bench measured.
 
 ![Tuning curves of the eight bands at tt](doc/tuning_curves.png)
 
-The tuning curves are drawn by `make vco` from the vco bench's sweep at tt on the schematic.
+The tuning curves are drawn by `make vco` from the vco bench's sweep at tt on the schematic, before
+the prescaler was drawn (the extracted prescaler moves the vco figures by less than 0.1 %).
 
 The loop bench's pump code is the trim rule applied to its own sweep, and the model bench's is the
 code that rtl/'s trim reaches from simulated counts, so the two can differ by one. The lock counts of
@@ -83,22 +99,33 @@ the model bench at N = 20, the step in both signs, are 15 to 17 cycles.
 
 Rows that moved at ff_hot, the corner added last: the low end of the covered span was 785 MHz there,
 15 MHz inside its limit, until the band bank's unit capacitor grew (doc/failures.rst 1.7), and is
-now 742.8 MHz, the highest of the four corners. The loop there first locked in 31 cycles with its
+now 742.7 MHz, the highest of the four corners. The loop there first locked in 31 cycles with its
 pump code clamped at the old map's top; with the 10 µA map it locks in 18 cycles at code 11 with no
-clamp, which is the slowest lock of the four corners. The highest bandwidth (2.64 MHz) is at ff_hot.
+clamp, which is the slowest lock of the four corners.
+
+Figures that moved when the prescaler was drawn and the force amplifier grew to six output units,
+against the previous CI run on the schematic prescaler: power at tt rose from 3.958 to 4.047 mW,
+the vco figures moved by 0.1 MHz or less, and the model's pump code at ff_hot for N = 20 fell from
+11 to 10, so the bandwidth there now spans 2.23 to 2.42 MHz instead of 2.23 to 2.64 MHz. The highest
+bandwidth is 2.62 MHz, at ff. The model's agreement with the transistors is 3.97 to 7.08 % (4.13 to
+7.92 % before), and every lock count is unchanged.
 
 The crossing runs outside the sign-off corners (slow and cold at both supply limits, and passives
 against transistors) are in doc/crossings.rst, made by `make crossings CROSSING_BENCHES="vco presc
-model loop"`. Every row is met there.
+model loop"`. Every row was met there, on the schematic prescaler and the four-unit force
+amplifier; the crossings have not been run again since the prescaler was drawn and the amplifier
+changed. The vforce bench alone was run at ss, −40 °C and 1.71 V with six units, and meets its rows
+there (61.9 cycles, 0.73 mV, doc/failures.rst 3.8).
 
-These rows are not met yet, because their benches are not built: random jitter, reference spur,
-static phase error with mismatch, and the logic's flow (setup, hold, routing and derate). They stand
-in signoff/pending with the other open parts (the noise script, the presc45 layout, the bias, vforce
-and buf benches, and two planted faults), so the verdict is SIGNOFF OPEN. Known differences, none of
-them a missed row: the pump's top codes wake in 0.4 to 0.7 µs, longer than the 320 ns by which the
-sequencer enables the pump before releasing the force, and the model's cold start carries it
-(doc/failures.rst 5.2); the ring's frequency still creeps after start in the loop deck (1.8); the
-logic case `slip` is a listed miss (6.3).
+These rows are not met yet, because their benches are not built: random jitter and the logic's flow
+(setup, hold, routing and derate). They stand in signoff/pending with the noise script, so the
+verdict of signoff/caylock.toml is SIGNOFF OPEN. Known differences, none of them a missed row: the
+pump's top codes wake in 0.4 to 0.7 µs, longer than the 320 ns by which the sequencer enables the
+pump before releasing the force, and the model's cold start carries it (doc/failures.rst 5.2); the
+ring's frequency still creeps after start in the loop deck (1.8); the logic case `slip` is a listed
+miss (6.3). The logic bench's parameter file (tests/cases/model_tt.params) was written by the model
+bench at tt before the prescaler was drawn and the force amplifier grew to six output units, and has
+not been written again since.
 
 ## 3. Prescaler layout
 
@@ -116,14 +143,17 @@ off alone (kind analog). Its bench runs the extracted prescaler with CK at 1.3 G
 through a driver like the ring's output stage, MOD from a copy of pscnt's output inverter moved
 when pscnt would move it, and PO loaded by the gates that PO drives in pscnt.
 
-| Check or row | Limit | tt | ss | ff | Run, source |
-|---|---|---|---|---|---|
-| DRC (KLayout deck and Magic's full rules) | 0 errors | PRESC_DRC | | | CI, layout |
-| LVS (Magic and Netgen) | match | PRESC_LVS | | | CI, layout |
-| Area (µm²), extracted wiring (fF) | | PRESC_AREA | | | CI, layout |
-| Miscounts at 1.3 GHz, S = 0 to 4 | 0 | PRESC45_MIS | | | presc45 bench, extracted layout (row at ss) |
-| Periods judged at 1.3 GHz | ≥ 32 | PRESC45_PER | | | presc45 bench, extracted layout (row at ss) |
-| Miscounts at 2.0 GHz (stretch) | 0 | PRESC45_2G | | | presc45 bench, extracted layout |
+The drawn block passes DRC in the kit's KLayout deck and in Magic's full rules with no error, and
+LVS (Magic and Netgen) matches its 35 devices and 5 ports. Its area is 710.2 µm², and Magic's
+extraction gives 109.3 fF of wiring. The bench rows, all on the extracted layout, are these.
+
+| Row | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| Miscounts at 1.3 GHz, S = 0 to 4 (row at ss) | 0 | 0 | 0 | 0 |
+| Periods judged at 1.3 GHz, both moduli (row at ss) | ≥ 32 | 60 | 60 | 60 |
+| Miscounts at 2.0 GHz (stretch) | 0 | 0 | 0 | 0 |
+
+signoff/presc45.toml ends in SIGNOFF PASS, its layout fault caught.
 
 The extracted wiring is larger than the schematic's old estimates (CK 16.3 fF against 6 fF, QB 6.9 fF
 against 2.5 fF, doc/failures.rst 8.4). Antenna and density rules are not run on the block.
