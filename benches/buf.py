@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from pllbench import pad, spice, vco, waveform  # noqa: E402
+from pllbench import blocks, pad, spice, vco, waveform  # noqa: E402
 from pllbench.waveform import MeasurementError  # noqa: E402
 
 TARGET    = 1.0e9
@@ -49,18 +49,9 @@ def pad_deck(header, netlist, vdd, band, volts):
         "xbuf vdd 0 ck pad buf",
         "cw_ck ck 0 8f",
         "cpo po 0 10f",
-        "cpad pad 0 0.5p",
-        ".options method=trap",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"tran {MAX_STEP / 2:g} {stop:.4e} 0 {MAX_STEP:g}",
-        "wrdata pad.txt v(ck) v(pad)",
-        ".endc",
-        ".end",
-        ""]
-    return "\n".join(lines)
+        "cpad pad 0 0.5p"]
+    return "\n".join(lines + blocks._control(f"tran {MAX_STEP / 2:g} {stop:.4e} 0 {MAX_STEP:g}",
+                                              "wrdata pad.txt v(ck) v(pad)"))
 
 
 # ------------------------------------------------------------------------------

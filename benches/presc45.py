@@ -10,7 +10,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from pllbench import prescaler, spice, waveform  # noqa: E402
+from pllbench import blocks, prescaler, spice, waveform  # noqa: E402
 from pllbench.spice import SimulationError  # noqa: E402
 from pllbench.waveform import MeasurementError  # noqa: E402
 
@@ -74,18 +74,9 @@ def deck(header, netlist, vdd, clock, stop, latch, name):
         *[prescaler.renamed(line, [rail(line), "po", rail(line), rail(line)], f"xload{index}")
           for index, line in enumerate(load)],
         *[f"cpo{index} po 0 {line.split()[3]}" for index, line in enumerate(wires)],
-        "",
-        ".options method=trap",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"tran {period / 100:.3e} {stop:.4e} 0 {period / 50:.3e}",
-        f"wrdata {name}.txt v(ck) v(po) v(mod)",
-        ".endc",
-        ".end",
         ""]
-    return "\n".join(lines)
+    return "\n".join(lines + blocks._control(f"tran {period / 100:.3e} {stop:.4e} 0 {period / 50:.3e}",
+                                              f"wrdata {name}.txt v(ck) v(po) v(mod)"))
 
 
 def latch_wave(vdd, start, period, commanded, delays):

@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from pllbench import force, spice  # noqa: E402
+from pllbench import blocks, force, spice  # noqa: E402
 from pllbench.blocks import REF_PERIOD, read_printed, staircase  # noqa: E402
 
 TAPS = range(5)
@@ -75,11 +75,6 @@ def _lines(header, netlist, vdd, title):
             "cw_vctrl vctrl 0 30f", "cw_vc1 vc1 0 10f"]
 
 
-def _control(*commands):
-    return [".options method=trap", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-            *commands, ".endc", ".end", ""]
-
-
 def tap_deck(header, netlist, vdd):
     """Forced VCTRL and VC1 at each tap, operating points with every load."""
     lines = _lines(header, netlist, vdd, "caylock vforce taps")
@@ -89,7 +84,7 @@ def tap_deck(header, netlist, vdd):
     for select in TAPS:
         commands += [f"alter vfsel{bit} dc={vdd * level}" for bit, level in enumerate(spice.bits(select, 3))]
         commands += ["op", "let tap_vctrl = v(vctrl)", "let tap_vc1 = v(vc1)", f"print tap_vctrl tap_vc1 > tap_{select}.txt"]
-    return "\n".join(lines + _control(*commands))
+    return "\n".join(lines + blocks._control(*commands))
 
 
 def step_deck(header, netlist, vdd):
@@ -110,7 +105,7 @@ def step_deck(header, netlist, vdd):
     lines.append(".ic v(vctrl) = 0 v(vc1) = 0")
     commands = [f"tran {MAX_STEP / 2:g} {stop + AFTER * REF_PERIOD:.6e} 0 {MAX_STEP:g}",
                 "wrdata vforce.txt v(vctrl) v(vc1) v(xcp.dum)"]
-    return "\n".join(lines + _control(*commands))
+    return "\n".join(lines + blocks._control(*commands))
 
 
 # ------------------------------------------------------------------------------
