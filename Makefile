@@ -39,7 +39,7 @@ layout-plot: layout
 # main job: the transistor loop at tt and its lock transient
 # The plot is drawn and the rows listed even when a row is missed, and make
 # then exits with the simulation's status.
-loop:
+loop: layout
 	@mkdir -p build; \
 	signoff sim signoff/caylock.toml loop --corner tt 2>&1 | tee build/loop_tt.log; \
 	status=$${PIPESTATUS[0]}; \
@@ -50,12 +50,12 @@ loop:
 	grep -E '^row ' build/loop_tt.log | sed -E 's/^row ([A-Za-z0-9_]+), ([^:]*):.*/  \1: \2/' || echo "  no row was judged"; \
 	exit $$status
 
-vco:
+vco: layout
 	signoff sim signoff/caylock.toml vco --corner tt
 	$(PYTHON) tools/plot_tuning.py $(SIM).vco/spec/vco/tt doc/tuning_curves.png
 
 # longer sweeps, recorded in runs/ with their failures
-corners:
+corners: layout
 	mkdir -p runs
 	for corner in tt ss ff ff_hot; do \
 	    for bench in model loop; do \
@@ -73,7 +73,7 @@ CROSSING_BENCHES ?= vco presc model
 CROSSING_JOBS    ?= 4
 
 .PHONY: crossings
-crossings:
+crossings: layout
 	@$(PYTHON) tools/crossings.py run $(CROSSING_BENCHES) --jobs $(CROSSING_JOBS) --target crossings; \
 	status=$$?; \
 	$(PYTHON) tools/crossings.py table $(CROSSING_BENCHES) || status=1; \
