@@ -16,6 +16,11 @@ SETTLE = 25e-9
 EDGE = 0.2e-9
 MAX_STEP = 10e-12
 
+# supply pushing: the ring held at one point while VDD steps up and back
+PUSH_STEP = 0.03
+PUSH_DWELL = 50e-9
+PUSH_SETTLE = 20e-9
+
 
 # ------------------------------------------------------------------------------
 # tuning-curve figures
@@ -108,9 +113,10 @@ def serpentine(bands, voltages):
             for volts in (voltages if index % 2 == 0 else voltages[::-1])]
 
 
-def staircase(levels, start=START, dwell=DWELL, edge=EDGE):
-    """PWL text that holds levels[i] over slot i, each slot `dwell` long from `start`."""
-    points = [(0.0, levels[0])]
+def staircase(levels, start=START, dwell=DWELL, edge=EDGE, lead=()):
+    """PWL text that holds levels[i] over slot i, each slot `dwell` long from `start`, after the
+    (time, level) points of lead when given."""
+    points = list(lead) or [(0.0, levels[0])]
     for index, level in enumerate(levels):
         slot = start + index * dwell
         if index and level != levels[index - 1]:
@@ -118,20 +124,32 @@ def staircase(levels, start=START, dwell=DWELL, edge=EDGE):
     return "pwl(" + " ".join(f"{time:.4e} {level:g}" for time, level in points) + ")"
 
 
-def sweep_deck(header, netlist, points, vdd, dwell=DWELL, max_step=MAX_STEP):
-    """Bias, ring and the ring's real loads, stepping VCTRL and BAND through the points."""
+def sweep_deck(header, netlist, points, vdd, dwell=DWELL, max_step=MAX_STEP, supplies=None, data="sweep.txt"):
+    """Bias, ring and the ring's real loads, stepping VCTRL and BAND through the points, and VDD
+    through supplies when given (one level a point)."""
     bands = [spice.bits(band, 3) for band, _ in points]
+    if supplies is not None and len(supplies) != len(points):
+        raise MeasurementError(f"{len(supplies)} supply levels for {len(points)} points")
+
+    # enable and band inputs swing to the supply as the logic's outputs would
+    if supplies is None:
+        rails, supply, enable = [vdd] * len(points), vdd, f"pwl(0 0 1n 0 1.1n {vdd})"
+    else:
+        rails = list(supplies)
+        supply = staircase(rails, dwell=dwell)
+        enable = staircase(rails, dwell=dwell, lead=[(0.0, 0.0), (1e-9, 0.0), (1.1e-9, rails[0])])
     lines = [
         "* caylock ring with bias and loads",
         f".include {header}",
         f".include {netlist}",
-        f"vdd vdd 0 {vdd}",
-        f"ven_bias en 0 {vdd}",
-        f"ven en_src 0 pwl(0 0 1n 0 1.1n {vdd})",
+        f"vdd vdd 0 {supply}",
+        f"ven_bias en 0 {supply}",
+        f"ven en_src 0 {enable}",
         "ren en_src vco_en 1k",
         f"vctrl vctrl_src 0 {staircase([volts for _, volts in points], dwell=dwell)}",
         "rctrl vctrl_src vctrl 100",
-        *[spice.driven(f"band{bit}", staircase([vdd * code[bit] for code in bands], dwell=dwell)) for bit in range(3)],
+        *[spice.driven(f"band{bit}", staircase([rail * code[bit] for rail, code in zip(rails, bands)], dwell=dwell))
+          for bit in range(3)],
         "xbias vdd 0 en nbias pbias npump bias",
         "xvco vdd 0 vco_en vctrl band0 band1 band2 nbias pbias ck vco",
         "xpresc vdd 0 ck 0 po presc45",
@@ -144,7 +162,7 @@ def sweep_deck(header, netlist, points, vdd, dwell=DWELL, max_step=MAX_STEP):
         "set wr_singlescale",
         "set wr_vecnames",
         f"tran {max_step / 2:g} {START + len(points) * dwell:.4e} 0 {max_step:g}",
-        "wrdata sweep.txt v(ck)",
+        f"wrdata {data} v(ck)",
         ".endc",
         ".end",
         ""]
@@ -161,3 +179,38 @@ def sweep(folder, header, netlist, points, vdd, name="sweep", dwell=DWELL, settl
         hz = waveform.frequency(data["time"], data["v(ck)"], vdd / 2, start=slot + settle, stop=slot + dwell)
         table.setdefault(band, {})[volts] = hz
     return table
+
+
+# ------------------------------------------------------------------------------
+# supply pushing
+# ------------------------------------------------------------------------------
+def supply_pushing(time, value, level, supplies, start=START, dwell=PUSH_DWELL, settle=PUSH_SETTLE):
+    """Frequency change per volt of VDD, in Hz/V, from slots of `dwell` that each hold one supply level.
+
+    Each slot's frequency is read after `settle`, and a straight line in the slot's time is fitted with
+    the supply term, so a slow drift of the ring (its bias filter follows VDD over microseconds) drops
+    out of the slope. Returns the slope and the slots' frequencies.
+    """
+    supplies = np.asarray(supplies, dtype=float)
+    if supplies.ndim != 1 or supplies.size < 3 or not np.all(np.isfinite(supplies)):
+        raise MeasurementError("pushing needs at least three finite supply levels")
+    if np.ptp(supplies) == 0:
+        raise MeasurementError("the supply never steps")
+    slots = start + dwell * np.arange(supplies.size)
+    hz = np.array([waveform.frequency(time, value, level, start=slot + settle, stop=slot + dwell)
+                   for slot in slots])
+    terms = np.column_stack([np.ones(supplies.size), supplies - supplies[0], slots - slots[0]])
+    if np.linalg.matrix_rank(terms) < 3:
+        raise MeasurementError("the supply steps cannot be told apart from a drift")
+    solution, *_ = np.linalg.lstsq(terms, hz, rcond=None)
+    return float(solution[1]), hz
+
+
+def pushing(folder, header, netlist, band, volts, vdd, step=PUSH_STEP, dwell=PUSH_DWELL, settle=PUSH_SETTLE):
+    """The ring's supply pushing (Hz/V) at one band and VCTRL, VDD stepped up by `step` and back."""
+    supplies = [vdd, vdd + step, vdd]
+    deck = sweep_deck(header, netlist, [(band, volts)] * len(supplies), vdd, dwell=dwell, supplies=supplies,
+                      data="pushing.txt")
+    spice.run(deck, folder, "pushing")
+    data = spice.read_table(folder / "pushing.txt")
+    return supply_pushing(data["time"], data["v(ck)"], vdd / 2, supplies, dwell=dwell, settle=settle)
