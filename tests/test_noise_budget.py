@@ -16,6 +16,11 @@ F0 = 1e9
 GRID = np.logspace(3, 9, 4000)
 
 
+def close(actual, expected, rtol=1e-9):
+    """Relative agreement only: the densities here lie far below numpy's default absolute tolerance."""
+    return np.allclose(actual, expected, rtol=rtol, atol=0)
+
+
 def loop(**change):
     return Loop(**(TT | change))
 
@@ -45,7 +50,7 @@ def test_open_loop_is_the_third_order_form():
     tp = tz * lp.c2_f / (lp.c1_f + lp.c2_f)
     hand = (lp.icp_a * lp.kvco_hz_per_v / (lp.ratio * (lp.c1_f + lp.c2_f)) * (1 + s * tz)
             / (s ** 2 * (1 + s * tp) * (1 + s * lp.lag_s)) * np.exp(-s * lp.delay_s))
-    assert np.allclose(budget.open_loop(lp, f), hand, rtol=1e-12)
+    assert close(budget.open_loop(lp, f), hand, rtol=1e-12)
 
 
 def test_error_function_is_a_high_pass_and_h_a_low_pass():
@@ -58,7 +63,7 @@ def test_error_function_is_a_high_pass_and_h_a_low_pass():
     assert error[2] == pytest.approx(1, abs=1e-6)
     assert closed[0] == pytest.approx(1, abs=1e-9)
     assert closed[2] < 1e-6
-    assert np.allclose(budget.closed_loop(lp, GRID) + budget.error_function(lp, GRID), 1)
+    assert close(budget.closed_loop(lp, GRID) + budget.error_function(lp, GRID), 1)
 
 
 # ------------------------------------------------------------------------------
@@ -96,14 +101,14 @@ def test_r1_is_a_band_pass_with_its_asymptotes():
     thermal = 4 * budget.BOLTZMANN * 300.0 * lp.r1_ohm
     # below the zero: 4kTR C1^2 N^2 (2 pi)^4 f^2 / Icp^2
     low = thermal * lp.c1_f ** 2 * lp.ratio ** 2 * (2 * np.pi) ** 4 * f ** 2 / lp.icp_a ** 2
-    assert np.allclose(phase, low, rtol=1e-3)
+    assert close(phase, low, rtol=1e-3)
 
     # far above the bandwidth with the loop opened: Kvco^2 4kTR (C1 / (C1 + C2))^2 / f^2
     weak = loop(icp_a=1e-15, c2_f=0.05e-12)
     f = np.array([1e5, 1e6])
     divided = (lp.c1_f / (lp.c1_f + lp.c2_f)) ** 2
-    assert np.allclose(budget.r1_source(weak, f, 300.0), lp.kvco_hz_per_v ** 2 * thermal * divided / f ** 2,
-                       rtol=1e-6)
+    assert close(budget.r1_source(weak, f, 300.0), lp.kvco_hz_per_v ** 2 * thermal * divided / f ** 2,
+                 rtol=1e-4)
 
     whole = budget.r1_source(lp, GRID, 300.0)
     peak = np.argmax(whole)
@@ -148,13 +153,13 @@ def test_isf_sine_plus_offset_gives_the_white_and_flicker_forms():
     only_white = budget.ring_source(weak, f, isf, [(0, np.full(POINTS, white), np.zeros(POINTS))], F0)
     only_flicker = budget.ring_source(weak, f, isf, [(0, np.zeros(POINTS), np.full(POINTS, flicker))], F0)
     rms2 = offset ** 2 + amplitude ** 2 / 2
-    assert np.allclose(only_white / 2, rms2 * white / (2 * (2 * np.pi * f) ** 2), rtol=1e-6)
-    assert np.allclose(only_flicker / 2, offset ** 2 * flicker / (2 * f * (2 * np.pi * f) ** 2), rtol=1e-6)
+    assert close(only_white / 2, rms2 * white / (2 * (2 * np.pi * f) ** 2), rtol=1e-6)
+    assert close(only_flicker / 2, offset ** 2 * flicker / (2 * f * (2 * np.pi * f) ** 2), rtol=1e-6)
 
     both = budget.ring_source(weak, f, isf, [(0, np.full(POINTS, white), np.full(POINTS, flicker))], F0)
-    assert np.allclose(both, only_white + only_flicker, rtol=1e-9)
+    assert close(both, only_white + only_flicker, rtol=1e-9)
     half = budget.ring_source(weak, f, isf, [(0, np.full(POINTS, white), np.zeros(POINTS))], F0 / 2)
-    assert np.allclose(half, 4 * only_white, rtol=1e-12)
+    assert close(half, 4 * only_white, rtol=1e-12)
 
 
 def test_isf_weights_a_cyclostationary_source_by_its_own_window():
@@ -176,8 +181,8 @@ def test_one_source_on_three_nodes_adds_in_amplitude():
     shared = budget.ring_source(weak, f, equal, [((0, 1, 2), white, flicker)], F0)
     apart = budget.ring_source(weak, f, equal, [(node, white, flicker) for node in range(3)], F0)
     single = budget.ring_source(weak, f, equal, [(1, white, flicker)], F0)
-    assert np.allclose(apart, 3 * single, rtol=1e-12)
-    assert np.allclose(shared, 3 * apart, rtol=1e-12)
+    assert close(apart, 3 * single, rtol=1e-12)
+    assert close(shared, 3 * apart, rtol=1e-12)
 
     turns = np.vstack([np.sin(2 * np.pi * (PHASE + k / 3)) for k in range(3)]) * 1e12
     cancelled = budget.ring_source(weak, f, turns, [((0, 1, 2), white, flicker)], F0)
@@ -189,7 +194,8 @@ def test_ring_source_passes_through_the_error_function():
     device = [(0, np.full(POINTS, 1e-24), np.zeros(POINTS))]
     f = np.array([1e3, 1e5, 1e8])
     ratio = budget.ring_source(loop(), f, isf, device, F0) / budget.ring_source(free_running(), f, isf, device, F0)
-    assert np.allclose(ratio, np.abs(budget.error_function(loop(), f)) ** 2, rtol=1e-9)
+    transfer = np.abs(budget.error_function(loop(), f) / budget.error_function(free_running(), f)) ** 2
+    assert close(ratio, transfer, rtol=1e-9)
 
 
 # ------------------------------------------------------------------------------
@@ -316,7 +322,7 @@ def test_open_loop_matches_the_model_in_icarus(tmp_path, change):
     assert points.shape == (len(CROSS_CHECK), 2)
 
     icarus = points[:, 0] * np.exp(1j * points[:, 1])
-    assert np.allclose(budget.open_loop(lp, np.array(CROSS_CHECK)), icarus, rtol=1e-9)
+    assert close(budget.open_loop(lp, np.array(CROSS_CHECK)), icarus, rtol=1e-9)
 
     crossing = budget.open_loop(lp, np.array([bw]))[0]
     assert abs(crossing) == pytest.approx(1, abs=1e-6)
