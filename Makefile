@@ -55,14 +55,18 @@ vco: layout
 	$(PYTHON) tools/plot_tuning.py $(SIM).vco/spec/vco/tt doc/tuning_curves.png
 
 # longer sweeps, recorded in runs/ with their failures
-corners: layout
-	mkdir -p runs
-	for corner in tt ss ff ff_hot; do \
-	    for bench in model loop; do \
-	        signoff sim signoff/caylock.toml $$bench --corner $$corner --out build/corners/$$bench-$$corner \
-	            > runs/$$bench-$$corner.txt 2>&1 || echo "$$bench at $$corner failed" >> runs/$$bench-$$corner.txt; \
-	    done; \
-	done
+# Each bench and corner is its own target, so `make -j8 corners` runs them side by side.
+CORNERS       := tt ss ff ff_hot
+CORNER_RUNS   := $(foreach corner,$(CORNERS),$(foreach bench,model loop,runs/$(bench)-$(corner).txt))
+
+.PHONY: $(CORNER_RUNS)
+corners: $(CORNER_RUNS)
+
+$(CORNER_RUNS): runs/%.txt: layout
+	@mkdir -p runs
+	@bench=$$(echo $* | cut -d- -f1); corner=$$(echo $* | cut -d- -f2-); \
+	signoff sim signoff/caylock.toml $$bench --corner $$corner --out build/corners/$* \
+	    > $@ 2>&1 || echo "$$bench at $$corner failed" >> $@
 
 clean:
 	rm -rf build

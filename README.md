@@ -169,7 +169,7 @@ On a fresh machine with the tools below on PATH, these commands serve a new user
 | `make vco` | Sweeps the oscillator at tt and draws doc/tuning_curves.png |
 | `make layout` | Draws presc45 in Magic into build/layout/presc45.gds (`make test` runs it first) |
 | `make layout-plot` | Draws doc/presc45_layout.png from the layout with KLayout ($PYTHON_EXE) |
-| `make corners` | Runs the model and loop benches at the four corners into runs/ |
+| `make -j8 corners` | Runs the model and loop benches at the four corners into runs/, eight runs side by side |
 | `make crossings` | Runs the crossing runs and writes doc/crossings.rst (not part of CI) |
 | `bash .ci/run` | Checks the tools the machine carries, installs the Python packages (requirements.txt), then runs `make test` |
 
