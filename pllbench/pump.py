@@ -330,10 +330,23 @@ def spe_deck(header, netlist, vdd, conditions, offsets=OFFSETS):
     return "\n".join(lines + blocks._control(*commands))
 
 
+def shared_runs(conditions):
+    """The distinct conditions in their first order, and where each condition lies among them."""
+    distinct = list(dict.fromkeys(conditions))
+    if not distinct:
+        raise MeasurementError("no condition to run")
+    return distinct, [distinct.index(condition) for condition in conditions]
+
+
 def static_phase_errors(folder, header, netlist, vdd, conditions, name="spe", offsets=OFFSETS):
-    """Signed offset of zero net charge (FB lagging positive) for each (code, volts)."""
-    spice.run(spe_deck(header, netlist, vdd, conditions, offsets), folder, name)
-    return read_offsets(folder, len(conditions), offsets)
+    """Signed offset of zero net charge (FB lagging positive) for each (code, volts).
+
+    Two ratios trimmed to one code hold the same deck at each voltage, so they share its run.
+    """
+    distinct, where = shared_runs(conditions)
+    spice.run(spe_deck(header, netlist, vdd, distinct, offsets), folder, name)
+    results = read_offsets(folder, len(distinct), offsets)
+    return [results[index] for index in where]
 
 
 def read_offsets(folder, count, offsets=OFFSETS, stem="spe"):

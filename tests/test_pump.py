@@ -121,6 +121,35 @@ def test_table_without_a_hold_fails(tmp_path):
         pump.read_offsets(tmp_path, 1)
 
 
+def test_equal_conditions_share_a_run():
+    distinct, where = pump.shared_runs([(5, 0.5), (5, 0.9), (5, 0.5), (5, 0.9)])
+    assert distinct == [(5, 0.5), (5, 0.9)]
+    assert where == [0, 1, 0, 1]
+
+
+@pytest.mark.parametrize("codes", [(3, 4), (4, 3)])
+def test_unequal_codes_keep_their_own_runs(codes):
+    conditions = [(code, volts) for code in codes for volts in (0.5, 0.9)]
+    distinct, where = pump.shared_runs(conditions)
+    assert distinct == conditions
+    assert where == [0, 1, 2, 3]
+
+
+def test_no_condition_fails():
+    with pytest.raises(MeasurementError):
+        pump.shared_runs([])
+
+
+def test_shared_run_results_reach_each_ratio(tmp_path, monkeypatch):
+    decks = []
+    monkeypatch.setattr(pump.spice, "run", lambda deck, folder, name: decks.append(deck))
+    monkeypatch.setattr(pump, "read_offsets", lambda folder, count, offsets: [{"run": index} for index in range(count)])
+    conditions = [(5, 0.5), (5, 1.3), (4, 0.5), (5, 0.5)]
+    results = pump.static_phase_errors(tmp_path, "header", "netlist", 1.8, conditions)
+    assert [result["run"] for result in results] == [0, 1, 2, 0]
+    assert decks[0].count("\ntran ") == 3
+
+
 # ------------------------------------------------------------------------------
 # Ripple fundamental, drift and spur
 # ------------------------------------------------------------------------------
