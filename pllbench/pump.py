@@ -20,9 +20,11 @@ SLOPE_SPAN     = 0.1
 SEARCH_STEP    = 20e-12
 
 # static phase error: VCTRL held, FB moved against REF cycle by cycle
+# The second cycle at an offset repeats the first within 0.9 ps at tt, ss and ff,
+# and a third moves the crossing by less than 0.2 ps, so two cycles are run.
 HOLD_VOLTS     = (0.5, 0.9, 1.3)
 OFFSETS        = (-100e-12, 0.0, 100e-12)
-CYCLES_EACH    = 3
+CYCLES_EACH    = 2
 WARM_CYCLES    = 1
 FIRST_EDGE     = 5e-9
 # The step is left to the truncation error, because a fixed step fine enough for the pulses
