@@ -222,6 +222,11 @@ fix.
    bench runs three cycles at each offset, takes the mean of the last two, and fails when they
    differ by more than 2 ps.
 
+   With the time step of 4.18, the second cycle at an offset repeats the first within 0.9 ps, and
+   a third moves the crossing by less than 0.2 ps (pump bench at tt with its ten samples, and at ss
+   and ff, on the schematic). The bench now runs two cycles at each offset and judges them by the
+   same 2 ps.
+
 4.18 Time step of the charge runs
    A fixed 20 ps step spent a thousand points on each idle cycle, and a 50 ps step bent the charge
    line by 5 %. The step is now left to the truncation error (trtol = 1, at most 100 ps), which

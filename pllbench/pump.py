@@ -37,7 +37,8 @@ LINEARITY      = 0.05
 
 # spur: VCTRL free at the offset of zero net charge
 SPUR_START     = 40e-9
-SPUR_CYCLES    = 10
+# The stopped ring's node repeats from the fifth cycle at ff and the sixth at tt.
+SPUR_CYCLES    = 8
 SPUR_MAX_STEP  = 10e-12
 DRIFT_PROBE    = 10e-12
 DRIFT_REACH    = 3
