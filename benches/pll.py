@@ -15,11 +15,7 @@ RATIOS          = range(16, 21)
 
 # The ring's frequency trails VCTRL by about 6 ns and then creeps for tens of
 # ns, so each tuning point settles 25 ns before it is measured.
-# The curves bend near both ends and are nearly straight from 0.7 to 1.1 V, so
-# the middle is swept in 0.2 V steps. The model's monotone cubic through these
-# points stays within 0.05 % in frequency and 1.8 % in gain of the 0.1 V table
-# from 0.6 to 1.2 V at tt.
-TUNING_VOLTS    = (0.5, 0.6, 0.7, 0.9, 1.1, 1.2, 1.3)
+TUNING_VOLTS    = np.round(np.arange(0.5, 1.301, 0.1), 3)
 TUNING_DWELL    = 35e-9
 TUNING_SETTLE   = 25e-9
 TUNING_STEP     = 14e-12

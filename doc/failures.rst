@@ -354,6 +354,13 @@ fix.
    past the rails in the model. The table now runs from 0 V to the rail, the current follows VCTRL
    while UP or DN is held, and the filter stays within the rails.
 
+7.10 Thinned tuning sweep
+   A sweep with 0.8 and 1.0 V left out of every band (0.5, 0.6, 0.7, 0.9, 1.1, 1.2 and 1.3 V) cut
+   the model bench by 35 s at ff_hot, but the model's cubic then missed the gain of the 0.1 V table
+   by up to 2.8 % between 0.6 and 1.2 V, and the trimmed bandwidth moved by 1.6 % and the −3 dB
+   frequency by 2.4 % (1.1 % and 1.7 % at tt). At ff_hot the gain table is what holds the model to
+   the transistors, so the sweep keeps its 0.1 V steps.
+
 
 8. Layout
 =========
