@@ -101,6 +101,17 @@ def test_groups_of_cycles():
         pump.last_of_each([1.0, 2.0, 3.0, 4.0], each=3)
 
 
+def test_pairs_of_cycles():
+    charges, changes = pump.last_of_each([1.0, 2.0, 4.0, 7.0, -3.0, -1.0])
+    assert pump.CYCLES_EACH == 2
+    assert list(charges) == [1.5, 5.5, -2.0]
+    assert list(changes) == [1.0, 3.0, 2.0]
+    with pytest.raises(MeasurementError):
+        pump.last_of_each([1.0, 2.0, 3.0])
+    with pytest.raises(MeasurementError):
+        pump.last_of_each([1.0, 2.0], each=1)
+
+
 # ------------------------------------------------------------------------------
 # Tables of the spe deck
 # ------------------------------------------------------------------------------
