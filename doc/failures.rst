@@ -247,7 +247,8 @@ fix.
    cycles, so the settling check failed with 10 and with 14 cycles. The ring ran free against a
    REF that it was not locked to, so its phase at the pump pulse moved from cycle to cycle. The
    ring is now stopped in the free runs as in the held run, and the node then repeats from the
-   fifth of the ten cycles (spur bench at ff, N = 16 and 20).
+   fifth of the ten cycles (spur bench at ff, N = 16 and 20). It repeats from the sixth at tt and
+   ff_hot and from the seventh at ss, so the free runs now last nine cycles.
 
 5. Loop
 =======

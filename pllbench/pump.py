@@ -37,8 +37,9 @@ LINEARITY      = 0.05
 
 # spur: VCTRL free at the offset of zero net charge
 SPUR_START     = 40e-9
-# The stopped ring's node repeats from the fifth cycle at ff and the sixth at tt.
-SPUR_CYCLES    = 8
+# The stopped ring's node repeats from the sixth cycle at tt and ff_hot and the
+# seventh at ss, so nine cycles leave one to spare at ss.
+SPUR_CYCLES    = 9
 SPUR_MAX_STEP  = 10e-12
 DRIFT_PROBE    = 10e-12
 DRIFT_REACH    = 3
