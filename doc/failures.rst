@@ -222,6 +222,11 @@ fix.
    bench runs three cycles at each offset, takes the mean of the last two, and fails when they
    differ by more than 2 ps.
 
+   With the time step of 4.18, the second cycle at an offset repeats the first within 0.9 ps, and
+   a third moves the crossing by less than 0.2 ps (pump bench at tt with its ten samples, and at ss
+   and ff, on the schematic). The bench now runs two cycles at each offset and judges them by the
+   same 2 ps.
+
 4.18 Time step of the charge runs
    A fixed 20 ps step spent a thousand points on each idle cycle, and a 50 ps step bent the charge
    line by 5 %. The step is now left to the truncation error (trtol = 1, at most 100 ps), which
@@ -242,7 +247,8 @@ fix.
    cycles, so the settling check failed with 10 and with 14 cycles. The ring ran free against a
    REF that it was not locked to, so its phase at the pump pulse moved from cycle to cycle. The
    ring is now stopped in the free runs as in the held run, and the node then repeats from the
-   fifth of the ten cycles (spur bench at ff, N = 16 and 20).
+   fifth of the ten cycles (spur bench at ff, N = 16 and 20). It repeats from the sixth at tt and
+   ff_hot and from the seventh at ss, so the free runs now last nine cycles.
 
 5. Loop
 =======
@@ -348,6 +354,13 @@ fix.
    The model's pump table stopped at 0.4 and 1.4 V and held its current beyond, so VCTRL could run
    past the rails in the model. The table now runs from 0 V to the rail, the current follows VCTRL
    while UP or DN is held, and the filter stays within the rails.
+
+7.10 Thinned tuning sweep
+   A sweep with 0.8 and 1.0 V left out of every band (0.5, 0.6, 0.7, 0.9, 1.1, 1.2 and 1.3 V) cut
+   the model bench by 35 s at ff_hot, but the model's cubic then missed the gain of the 0.1 V table
+   by up to 2.8 % between 0.6 and 1.2 V, and the trimmed bandwidth moved by 1.6 % and the −3 dB
+   frequency by 2.4 % (1.1 % and 1.7 % at tt). At ff_hot the gain table is what holds the model to
+   the transistors, so the sweep keeps its 0.1 V steps.
 
 
 8. Layout

@@ -20,9 +20,11 @@ SLOPE_SPAN     = 0.1
 SEARCH_STEP    = 20e-12
 
 # static phase error: VCTRL held, FB moved against REF cycle by cycle
+# The second cycle at an offset repeats the first within 0.9 ps at tt, ss and ff,
+# and a third moves the crossing by less than 0.2 ps, so two cycles are run.
 HOLD_VOLTS     = (0.5, 0.9, 1.3)
 OFFSETS        = (-100e-12, 0.0, 100e-12)
-CYCLES_EACH    = 3
+CYCLES_EACH    = 2
 WARM_CYCLES    = 1
 FIRST_EDGE     = 5e-9
 # The step is left to the truncation error, because a fixed step fine enough for the pulses
@@ -35,7 +37,9 @@ LINEARITY      = 0.05
 
 # spur: VCTRL free at the offset of zero net charge
 SPUR_START     = 40e-9
-SPUR_CYCLES    = 10
+# The stopped ring's node repeats from the sixth cycle at tt and ff_hot and the
+# seventh at ss, so nine cycles leave one to spare at ss.
+SPUR_CYCLES    = 9
 SPUR_MAX_STEP  = 10e-12
 DRIFT_PROBE    = 10e-12
 DRIFT_REACH    = 3
@@ -330,10 +334,23 @@ def spe_deck(header, netlist, vdd, conditions, offsets=OFFSETS):
     return "\n".join(lines + blocks._control(*commands))
 
 
+def shared_runs(conditions):
+    """The distinct conditions in their first order, and where each condition lies among them."""
+    distinct = list(dict.fromkeys(conditions))
+    if not distinct:
+        raise MeasurementError("no condition to run")
+    return distinct, [distinct.index(condition) for condition in conditions]
+
+
 def static_phase_errors(folder, header, netlist, vdd, conditions, name="spe", offsets=OFFSETS):
-    """Signed offset of zero net charge (FB lagging positive) for each (code, volts)."""
-    spice.run(spe_deck(header, netlist, vdd, conditions, offsets), folder, name)
-    return read_offsets(folder, len(conditions), offsets)
+    """Signed offset of zero net charge (FB lagging positive) for each (code, volts).
+
+    Two ratios trimmed to one code hold the same deck at each voltage, so they share its run.
+    """
+    distinct, where = shared_runs(conditions)
+    spice.run(spe_deck(header, netlist, vdd, distinct, offsets), folder, name)
+    results = read_offsets(folder, len(distinct), offsets)
+    return [results[index] for index in where]
 
 
 def read_offsets(folder, count, offsets=OFFSETS, stem="spe"):
