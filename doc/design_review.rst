@@ -39,8 +39,7 @@ benches, cases and faults named are those of signoff/caylock.toml.
        VDD only and the ratiometric force taps cancel it.
      - Model bench: bw_mhz at every corner and N (1.5 to 3 MHz, met). The fault
        fault_circuit_model (an R1 segment length not copied to the replica) moves it out of
-       range, and the bias bench's bias_current row, which compares NPUMP with VDD/3 over four
-       times R1, misses by 44 % at every corner and catches the fault.
+       range.
    * - R3
      - "Bandwidth" was undefined: the nominal loop's closed-loop −3 dB frequency is 3.1 MHz while
        its crossover is 2.2 MHz.

@@ -255,7 +255,7 @@ copy of the project:
 | Fault | Slip | Caught by |
 |---|---|---|
 | fault_logic | lock judged on each window's count instead of the running sum | logic bench, logic_bench |
-| fault_circuit_model | an R1 segment length in lpf.spice not copied to its replica in bias.spice, which also takes the model's bandwidth to about 60 % | bias bench, bias_current |
+| fault_circuit_model | an R1 segment length in lpf.spice not copied to its replica in bias.spice | model bench, model_bw |
 | fault_circuit | the swallow counter's stages load the thermometer code one place off, so MOD is high for S + 1 periods | presc bench, presc_1g3 |
 | fault_layout (signoff/presc45.toml) | the state inverter's nfet gate drawn onto QB_N instead of QB in the layout script | LVS of the drawn prescaler |
 
