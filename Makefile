@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM     := build/signoff/caylock.sim
 
-.PHONY: test unit signoff layout layout-plot loop vco corners clean
+.PHONY: test unit signoff layout layout-plot loop vco noise noise-corners corners clean
 
 # tests and sign-off
 test: unit signoff
@@ -53,6 +53,22 @@ loop: layout
 vco: layout
 	signoff sim signoff/caylock.toml vco --corner tt
 	$(PYTHON) tools/plot_tuning.py $(SIM).vco/spec/vco/tt doc/tuning_curves.png
+
+# random jitter estimate at tt, and at the slow and the hot fast corner
+# The plot is drawn even when the row is missed, and make then exits with the bench's status.
+noise: layout
+	@mkdir -p runs build; \
+	signoff sim signoff/caylock.toml noise --corner tt --out build/noise-tt > runs/noise-tt.txt 2>&1; \
+	status=$$?; cat runs/noise-tt.txt; \
+	$(PYTHON) benches/noise.py --table build/noise-tt/spec/noise/tt --plot doc/phase_noise.png || status=1; \
+	exit $$status
+
+noise-corners: layout
+	mkdir -p runs
+	for corner in ss ff_hot; do \
+	    signoff sim signoff/caylock.toml noise --corner $$corner --out build/noise-$$corner \
+	        > runs/noise-$$corner.txt 2>&1 || echo "noise at $$corner failed" >> runs/noise-$$corner.txt; \
+	done
 
 # longer sweeps, recorded in runs/ with their failures
 corners: layout

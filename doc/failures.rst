@@ -374,3 +374,35 @@ fix.
    with coupling, from `signoff extract signoff/presc45.toml presc45`). QB_N and QC_N run across
    the block from the state inverter and flip-flop C back to flip-flop A. The presc bench at ss on
    the extracted prescaler still counts every period (0 miscounts in 195), so the routing was kept.
+
+9. Noise
+========
+
+9.1 ISF taken while the ring was still starting
+   The first noise bench at tt (schematic) enabled the ring at 1 ns and kicked it from 40 ns, but
+   the ring only started at 18 ns and its period fell from 1.03 to 1.00 ns over the next 20 ns. The
+   bench took 1.030 ns as the period. The kicks now start at 50 ns, after 40 ns of settling, and
+   the period is read from the edges between.
+
+9.2 Phase steps from the nearest kick-free periods
+   Each kick's step was first read from two edges after it against the edges four places before,
+   less four local periods from the nearest whole patterns without a kick. Those patterns held
+   edges that a kick had only half moved, and on the run of 9.1 the 1 fC and 2 fC kicks gave ISFs
+   25 % apart. The steps now come from one least-squares fit of every edge train (a step at each
+   kick, a slow drift and the prescaler's pattern), and the same edges give 5.2 % with a fit
+   residual of 77 fs.
+
+9.3 Each kick size of one sign
+   A schedule that put the two sizes side by side with alternating signs made every 2 fC kick
+   negative and every 1 fC kick positive, so the ring's unequal answer to the two signs read as a
+   disagreement of 24 to 47 % between the sizes (tt, schematic, trial run). Each size now takes
+   both signs.
+
+9.4 Ring started from its balanced point
+   A ring enabled in the operating point and started by a larger kick drifted in period from 1.02
+   to 1.005 ns over 30 ns, because its starving gates and band nodes start from the DC levels of a
+   ring that does not switch. The ring is enabled after the operating point, as in the loop.
+
+9.5 Integrated totals written in place of the spectra
+   wrdata after .noise wrote the integrated totals, because ngspice leaves the second of its two
+   noise plots current. The decks select the spectra with setplot before they write.

@@ -12,7 +12,9 @@ from .isf import NODES
 
 SENSE       = 10.0
 FREQS       = (1e4, 1e5, 1e6, 1e7, 1e8, 1e9)
-FIT_LIMIT   = 0.3
+CARRIER        = 1e9
+FLICKER_LOW    = 1e5
+FLICKER_TOP    = 1e7
 
 # Ring devices: the inverters, the starving devices' channels, the band switches and the taps.
 # Everything upstream of the starving gates belongs to the control chain.
@@ -23,31 +25,36 @@ VECTOR      = re.compile(r"^onoise\.[a-z]\.(?P<device>[\w.]+?)\.[a-z]sky130_fd_p
 # ------------------------------------------------------------------------------
 # Spectra
 # ------------------------------------------------------------------------------
-def split(freqs, psd, limit=FIT_LIMIT):
-    """White level and flicker coefficient of psd = white + flicker / f, fitted on a log scale.
+def split(freqs, total, flicker_part, carrier=CARRIER, flicker_low=FLICKER_LOW, flicker_top=FLICKER_TOP):
+    """White level (A^2/Hz) and flicker coefficient (A^2, S = flicker / f) of one device.
 
-    Every point weighs by its own size, so the fit holds at both ends of the band. A spectrum
-    that the two terms can't follow within `limit` at every point is refused.
+    The white level is the total less the flicker part at `carrier`, because a ring upconverts
+    white current noise from around its harmonics, and noise behind a band capacitor or a gate
+    reaches the node more strongly there than at low frequency. The flicker coefficient is the
+    geometric mean of f times the flicker part from `flicker_low` to `flicker_top`, around the
+    loop bandwidth, where the error function lets the ring's flicker through. The kit's flicker
+    falls as about f^-0.85, so the coefficient holds within a factor of 1.5 over that range.
     """
-    freqs, psd = np.asarray(freqs, float), np.asarray(psd, float)
-    if freqs.ndim != 1 or freqs.shape != psd.shape or freqs.size < 3:
+    freqs, total, flicker_part = (np.asarray(value, float) for value in (freqs, total, flicker_part))
+    if freqs.ndim != 1 or freqs.shape != total.shape or freqs.shape != flicker_part.shape or freqs.size < 3:
         raise MeasurementError("the split needs three or more frequencies, one density each")
-    if not np.all(np.isfinite(psd)) or np.any(psd < 0) or np.any(freqs <= 0):
-        raise MeasurementError("a noise density is negative or not a number")
-    if not np.any(psd > 0):
-        return 0.0, 0.0
-    weight = 1 / np.maximum(psd, np.max(psd) * 1e-12)
-    basis = np.column_stack([np.ones_like(freqs), 1 / freqs]) * weight[:, None]
-    white, flicker = np.linalg.lstsq(basis, psd * weight, rcond=None)[0]
-    if white < 0:
-        white, flicker = 0.0, float(np.sum(psd * weight * weight / freqs) / np.sum((weight / freqs) ** 2))
-    if flicker < 0:
-        white, flicker = float(np.sum(psd * weight ** 2) / np.sum(weight ** 2)), 0.0
-    model = white + flicker / freqs
-    worst = np.max(np.abs(model - psd) / np.maximum(psd, np.max(psd) * 1e-6))
-    if worst > limit:
-        raise MeasurementError(f"the density does not follow white + flicker / f: {100 * worst:.0f} % off")
-    return float(white), float(flicker)
+    for values in (freqs, total, flicker_part):
+        if not np.all(np.isfinite(values)) or np.any(values < 0):
+            raise MeasurementError("a noise density is negative or not a number")
+    if np.any(np.diff(freqs) <= 0) or freqs[0] <= 0:
+        raise MeasurementError("the frequencies must rise from above zero")
+    if np.any(flicker_part > total * (1 + 1e-6)):
+        raise MeasurementError("the flicker part exceeds the device's total")
+    top = np.interp(np.log(carrier), np.log(freqs), np.log(np.maximum(total, 1e-300)))
+    top_flicker = np.interp(np.log(carrier), np.log(freqs), np.log(np.maximum(flicker_part, 1e-300)))
+    white = max(float(np.exp(top) - np.exp(top_flicker)), 0.0)
+    band = (freqs >= flicker_low) & (freqs <= flicker_top)
+    if np.count_nonzero(band) < 2:
+        raise MeasurementError(f"fewer than two frequencies from {flicker_low:g} to {flicker_top:g} Hz")
+    scaled = flicker_part[band] * freqs[band]
+    if not np.all(scaled > 0):
+        return white, 0.0
+    return white, float(np.exp(np.mean(np.log(scaled))))
 
 
 def device_name(vector):
@@ -93,6 +100,7 @@ def deck(header, netlist, vdd, band, vctrl, levels, freqs=FREQS, sense=SENSE):
         for node, name in enumerate(NODES):
             commands += [f"noise v(xvco.{name},hold_{name}) vhold_{name} dec {round(1 / decade)} "
                          f"{freqs[0]:g} {freqs[-1]:g} 1",
+                         "setplot noise1",
                          f"wrdata cycle_{point:02d}_{node}.txt all",
                          "destroy all"]
     return "\n".join(lines + [".options method=trap", ".control", "set num_threads=1", "set wr_singlescale",
@@ -109,7 +117,8 @@ def read_point(path, freqs, sense=SENSE):
     for vector, values in table.items():
         device = device_name(vector)
         if device and RING_DEVICE.match(device):
-            found[device] = split(freqs, values / sense ** 2)
+            flicker = table.get(vector + ".1overf", np.zeros_like(values))
+            found[device] = split(freqs, values / sense ** 2, flicker / sense ** 2)
     if not found:
         raise MeasurementError(f"{path} holds no ring device's noise")
     return found

@@ -7,13 +7,13 @@ from pllbench import spice, waveform
 from pllbench.waveform import MeasurementError
 
 NODES       = ("ring1", "ring2", "ring3")
-KICKS       = 20
+KICKS       = 12
 SIZES       = (1e-15, 2e-15)
-SPACING     = 5
+SPACING     = 4
 SETTLE      = 1
-WINDOW      = 2
-NEAREST     = 8
-WARM        = 40e-9
+DEGREE      = 8
+WARM        = 50e-9
+SETTLED     = 40e-9
 WIDTH       = 20e-12
 STEPS       = 200
 PATTERN     = 4
@@ -53,6 +53,9 @@ def kick_source(times, size, width=WIDTH):
 
 def deck(header, netlist, vdd, band, vctrl, period, plan, steps=STEPS, spacing=SPACING):
     """The ring with its bias and loads at band and vctrl, kicked by `plan`.
+
+    The ring is enabled after the operating point, as in the loop, because a ring started from its
+    balanced point drifts in period for tens of nanoseconds. Its gates settle within WARM.
 
     The step is not a whole fraction of the period. Trapezoidal steps shift a simulated ring's
     frequency by tens of ppm, by an amount that depends on where its edges fall on the time grid,
@@ -99,58 +102,50 @@ def deck(header, netlist, vdd, band, vctrl, period, plan, steps=STEPS, spacing=S
 # ------------------------------------------------------------------------------
 # Phase steps
 # ------------------------------------------------------------------------------
-def clear_periods(trains, kicks, pattern=PATTERN):
-    """Mean period of every whole pattern of edges that holds no kick, with its middle time."""
-    times, periods = [], []
-    for train in trains:
-        clear = np.searchsorted(kicks, train[:-pattern]) == np.searchsorted(kicks, train[pattern:])
-        times.append(0.5 * (train[pattern:] + train[:-pattern])[clear])
-        periods.append(((train[pattern:] - train[:-pattern]) / pattern)[clear])
-    times, periods = np.concatenate(times), np.concatenate(periods)
-    order = np.argsort(times)
-    return times[order], periods[order]
+def design(train, kicks, settle=SETTLE, pattern=PATTERN, degree=DEGREE):
+    """Least-squares design of one edge train: a step at each kick, a slow drift, and a fixed
+    offset for each place in the prescaler's pattern. Edges within `settle` of a kick are left out."""
+    segment = np.searchsorted(kicks, train)
+    first = np.searchsorted(train, kicks)
+    kept = np.ones(train.size, bool)
+    for index in first:
+        kept[index:index + settle] = False
+    index = np.arange(train.size)[kept]
+    scale = np.linspace(-1, 1, train.size)[kept]
+    columns = [(segment[kept, None] > np.arange(kicks.size)[None, :]).astype(float),
+               np.polynomial.legendre.legvander(scale, degree),
+               (index[:, None] % pattern == np.arange(1, pattern)[None, :]).astype(float)]
+    return np.hstack(columns), train[kept], index
 
 
-def phase_steps(edges, kicks, settle=SETTLE, window=WINDOW, pattern=PATTERN):
-    """Shift of the edge train at each kick, in seconds (later edges positive).
+def phase_steps(edges, kicks, settle=SETTLE, pattern=PATTERN, degree=DEGREE):
+    """Shift of the edge trains at each kick in seconds (later edges positive), and the rms
+    residual of the fit.
 
-    For each series of edges (rising, falling), `window` edges after the kick, the first `settle`
-    left out while the ring's amplitude recovers, are compared with the edges exactly `pattern`
-    places before them, less `pattern` periods of the ring's local period (from the nearest whole patterns that
-    hold no kick). The prescaler loads
-    one ring edge in `pattern`, so it puts the same offsets into both and they cancel.
+    Each train (rising, falling) is fitted on its own, with its edge times against the edge
+    count, so the ring's period and its slow drift are the fitted trend. The prescaler loads one
+    ring edge in `pattern`, which the pattern offsets take up.
     """
     kicks = np.asarray(kicks, float)
     if kicks.size == 0 or np.any(np.diff(kicks) <= 0):
         raise MeasurementError("the kicks must be given in order, at least one")
-    if settle + window > pattern:
-        raise MeasurementError(f"{settle} settling and {window} compared edges do not fit in a pattern of {pattern}")
-    trains = []
+    fitted, residuals = [], []
     for train in edges:
         train = np.asarray(train, float)
         if train.size < 3 or np.any(np.diff(train) <= 0):
             raise MeasurementError("an edge series holds fewer than three edges or is out of order")
-        trains.append(train)
-    times, periods = clear_periods(trains, kicks, pattern)
-    if times.size < NEAREST:
-        raise MeasurementError("too few whole patterns without a kick to follow the ring's period")
-    steps = []
-    for index, kick in enumerate(kicks):
-        shifts = []
-        earlier = kicks[index - 1] if index else -np.inf
-        later = kicks[index + 1] if index + 1 < kicks.size else np.inf
-        for train in trains:
-            first = int(np.searchsorted(train, kick))
-            after = np.arange(first + settle, first + settle + window)
-            before = after - pattern
-            if before[0] < 0 or after[-1] >= train.size or train[after[-1]] >= later:
-                raise MeasurementError(f"kick {index} at {kick:.4e} s lacks settled edges before the next kick")
-            if np.searchsorted(train, earlier) + settle > before[0]:
-                raise MeasurementError(f"kick {index} at {kick:.4e} s follows the kick before too closely")
-            shifts.append(train[after] - train[before])
-        nearest = np.argsort(np.abs(times - kick))[:NEAREST]
-        steps.append(np.mean(shifts) - pattern * np.mean(periods[nearest]))
-    return np.array(steps)
+        if kicks[0] <= train[0] or kicks[-1] >= train[-1]:
+            raise MeasurementError("a kick falls outside the edge series")
+        counts = np.diff(np.searchsorted(train, np.append(kicks, np.inf)))
+        if np.any(counts < settle + 2):
+            raise MeasurementError(f"a kick leaves fewer than {settle + 2} edges before the next")
+        matrix, times, _ = design(train, kicks, settle, pattern, degree)
+        solution, _, rank, _ = np.linalg.lstsq(matrix, times - train[0], rcond=None)
+        if rank < matrix.shape[1]:
+            raise MeasurementError("the edge fit is singular")
+        fitted.append(solution[:kicks.size])
+        residuals.append(times - train[0] - matrix @ solution)
+    return np.mean(fitted, axis=0), float(np.sqrt(np.mean(np.concatenate(residuals) ** 2)))
 
 
 # ------------------------------------------------------------------------------
@@ -191,44 +186,50 @@ def agreement(small, large):
     return float(np.sqrt(np.mean((small - large) ** 2)) / scale)
 
 
+def tables(phases, steps, nodes, charges, period, points, sizes=SIZES, tolerance=TOLERANCE):
+    """ISF of each node from the larger kicks and from the smaller, on `points` even phases, and
+    their disagreement. A ring that answers a kick out of proportion to its charge is refused."""
+    phases, steps = np.asarray(phases, float), np.asarray(steps, float)
+    nodes, charges = np.asarray(nodes), np.asarray(charges, float)
+    gamma = sensitivity(steps, charges, period)
+    found = {}
+    for size in sizes:
+        picked = np.isclose(np.abs(charges), size, rtol=1e-6, atol=0)
+        found[size] = np.array([on_grid(phases[picked & (nodes == node)], gamma[picked & (nodes == node)], points)
+                                for node in range(len(NODES))])
+    small, large = found[min(sizes)], found[max(sizes)]
+    mismatch = agreement(small, large)
+    if mismatch > tolerance:
+        raise MeasurementError(f"the ISFs from {min(sizes) * 1e15:g} fC and {max(sizes) * 1e15:g} fC kicks differ "
+                               f"by {100 * mismatch:.1f} % rms, over the {100 * tolerance:.0f} % allowed")
+    return large, small, mismatch
+
+
 def measure(folder, header, netlist, vdd, band, vctrl, period, points, kicks=KICKS, sizes=SIZES,
             tolerance=TOLERANCE):
-    """ISF of each ring node on `points` even phases after a CK rising edge, the two sizes'
-    disagreement, and the waveform of the ring nodes over one settled period before the kicks."""
+    """ISF of each ring node on `points` even phases after a CK rising edge, from the larger kicks,
+    the two sizes' disagreement, and the ring nodes' voltages on the same phases before the kicks."""
     plan = schedule(period, kicks, sizes)
     spice.run(deck(header, netlist, vdd, band, vctrl, period, plan), folder, "isf")
     data = spice.read_table(folder / "isf.txt")
     time = data["time"]
     rises = waveform.crossings(time, data["v(ck)"], vdd / 2, "rise")
     falls = waveform.crossings(time, data["v(ck)"], vdd / 2, "fall")
-    settled = rises[(rises > WARM / 2) & (rises < WARM - period)]
-    if settled.size < 10:
+    rises, falls = rises[rises > SETTLED], falls[falls > SETTLED]
+    times = np.array([kick for kick, _, _ in plan])
+    settled = rises[rises < times[0] - period]
+    if settled.size < 8:
         raise MeasurementError(f"the ring gave {settled.size} settled edges before the kicks")
     measured = float(np.mean(np.diff(settled)))
 
-    times = np.array([time for time, _, _ in plan])
-    start = WARM / 2
-    steps = phase_steps([rises[rises > start], falls[falls > start]], times)
+    steps, residual = phase_steps([rises, falls], times)
     phases = kick_phases(times, rises, measured)
     nodes = np.array([node for _, node, _ in plan])
     charges = np.array([charge for _, _, charge in plan])
-    isf = {}
-    for size in sizes:
-        picked = np.abs(charges) == size
-        rows = []
-        for node in range(len(NODES)):
-            mine = picked & (nodes == node)
-            rows.append(on_grid(phases[mine], sensitivity(steps[mine], charges[mine], measured), points))
-        isf[size] = np.array(rows)
-    small, large = isf[min(sizes)], isf[max(sizes)]
-    mismatch = agreement(small, large)
-    if mismatch > tolerance:
-        raise MeasurementError(f"the ISFs from {min(sizes) * 1e15:g} fC and {max(sizes) * 1e15:g} fC kicks differ "
-                               f"by {100 * mismatch:.1f} % rms, over the {100 * tolerance:.0f} % allowed")
+    large, small, mismatch = tables(phases, steps, nodes, charges, measured, points, sizes, tolerance)
 
-    # node voltages over the last settled period, on the same phases
-    reference = settled[-2]
-    grid = reference + np.arange(points) / points * measured
+    # node voltages over the last period before the first kick
+    grid = settled[-1] + np.arange(points) / points * measured
     levels = np.array([np.interp(grid, time, data[f"v(xvco.{name})"]) for name in NODES])
-    return {"isf": large, "isf_small": small, "mismatch": mismatch, "period": measured,
-            "levels": levels, "phases": phases, "steps": steps}
+    return {"isf": large, "isf_small": small, "mismatch": mismatch, "period": measured, "levels": levels,
+            "phases": phases, "steps": steps, "residual": residual}
