@@ -64,3 +64,37 @@ def test_source_table_round_trip(tmp_path):
 def test_bad_source_table_fails(name):
     with pytest.raises(MeasurementError):
         bench().read_table(CASES / name)
+
+
+# ------------------------------------------------------------------------------
+# Ring and chain devices of the vco
+# ------------------------------------------------------------------------------
+RING_NET = r"^(ring\d|vp\d|vn\d|sw\d_\d|out\d|ck)$"
+
+
+def vco_devices():
+    """(name, nets) of every transistor and resistor of circuits/vco.spice."""
+    import re
+    text = (ROOT / "circuits" / "vco.spice").read_text()
+    body = text.split(".subckt vco", 1)[1].split(".ends", 1)[0]
+    found = []
+    for line in body.splitlines():
+        words = line.split()
+        if not words or not words[0].lower().startswith("x"):
+            continue
+        model = next((word for word in words if word.startswith("sky130_fd_pr__")), "")
+        if re.search(r"__(nfet|pfet)_", model):
+            found.append((words[0].lower(), [net.lower() for net in words[1:4]]))
+        elif "__res_" in model:
+            found.append((words[0].lower(), [net.lower() for net in words[1:3]]))
+    return found
+
+
+def test_ring_devices_are_those_on_ring_nets():
+    import re
+    from noise import cycle
+    devices = vco_devices()
+    assert len(devices) > 30
+    for name, nets in devices:
+        on_ring = any(re.match(RING_NET, net) for net in nets)
+        assert bool(cycle.RING_DEVICE.match(f"xvco.{name}")) == on_ring, name
