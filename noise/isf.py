@@ -7,7 +7,7 @@ from pllbench import spice, waveform
 from pllbench.waveform import MeasurementError
 
 NODES       = ("ring1", "ring2", "ring3")
-KICKS       = 12
+KICKS       = 10
 SIZES       = (1e-15, 2e-15)
 SPACING     = 4
 SETTLE      = 1
@@ -25,20 +25,22 @@ TOLERANCE   = 0.15
 # ------------------------------------------------------------------------------
 def schedule(period, kicks=KICKS, sizes=SIZES, nodes=len(NODES), spacing=SPACING, warm=WARM):
     """(time, node, charge) of every kick. Each node gets `kicks` phases spread over one period,
-    every phase once at each size, and every kick sits `spacing` periods after the one before.
+    and at each phase both sizes with both signs, one after the other, every kick `spacing`
+    periods after the one before.
 
-    The sign alternates from kick to kick. Steps of one sign add up to a ramp that the fit can't
-    tell from a slightly wrong period.
+    The pair of signs cancels the ring's even-order answer, which at ss reads as a disagreement
+    of the sizes. The signs also keep the steps from adding up to a ramp that the fit can't tell
+    from a slightly wrong period.
     """
     order = np.argsort((np.arange(kicks) * 0.6180339887) % 1.0)
     phases = (np.arange(kicks) + 0.5) / kicks
     plan = []
     for index in range(kicks):
-        for size in sizes:
-            for node in range(nodes):
-                slot = len(plan)
-                sign = 1 if (slot + index) % 2 == 0 else -1
-                plan.append((warm + (slot * spacing + phases[order[index]]) * period, node, sign * size))
+        for node in range(nodes):
+            for size in sizes:
+                for sign in ((1, -1) if (index + node) % 2 == 0 else (-1, 1)):
+                    slot = len(plan)
+                    plan.append((warm + (slot * spacing + phases[order[index]]) * period, node, sign * size))
     return plan
 
 
@@ -188,13 +190,19 @@ def agreement(small, large):
 
 def tables(phases, steps, nodes, charges, period, points, sizes=SIZES, tolerance=TOLERANCE):
     """ISF of each node from the larger kicks and from the smaller, on `points` even phases, and
-    their disagreement. A ring that answers a kick out of proportion to its charge is refused."""
+    their disagreement. Each pair of kicks of opposite sign that follow each other is taken as one
+    sample. A ring that answers a kick out of proportion to its charge is refused."""
     phases, steps = np.asarray(phases, float), np.asarray(steps, float)
     nodes, charges = np.asarray(nodes), np.asarray(charges, float)
+    if charges.size % 2 or np.any(nodes[0::2] != nodes[1::2]) or np.any(charges[0::2] != -charges[1::2]):
+        raise MeasurementError("the kicks do not come in pairs of opposite sign at one node")
     gamma = sensitivity(steps, charges, period)
+    gamma = 0.5 * (gamma[0::2] + gamma[1::2])
+    phases = np.angle(np.exp(2j * np.pi * phases[0::2]) + np.exp(2j * np.pi * phases[1::2])) / (2 * np.pi) % 1.0
+    nodes, charges = nodes[0::2], np.abs(charges[0::2])
     found = {}
     for size in sizes:
-        picked = np.isclose(np.abs(charges), size, rtol=1e-6, atol=0)
+        picked = np.isclose(charges, size, rtol=1e-6, atol=0)
         found[size] = np.array([on_grid(phases[picked & (nodes == node)], gamma[picked & (nodes == node)], points)
                                 for node in range(len(NODES))])
     small, large = found[min(sizes)], found[max(sizes)]

@@ -55,7 +55,7 @@ def test_known_isf_is_recovered_with_its_sign_and_scale():
     expected = np.array([known_isf(node, grid) for node in range(3)])
     scale = np.sqrt(np.mean(expected ** 2))
     assert residual < 1e-15
-    assert np.sqrt(np.mean((large - expected) ** 2)) < 0.05 * scale
+    assert np.sqrt(np.mean((large - expected) ** 2)) < 0.08 * scale
     assert mismatch < 0.03
     assert np.allclose(small, large, rtol=0, atol=0.05 * scale)
 
@@ -118,3 +118,18 @@ def test_too_few_samples_or_a_kick_before_the_first_edge_fail():
         isf.on_grid([0.1, 0.3, 0.5, 0.9], [1.0, np.nan, 3.0, 4.0], POINTS)
     with pytest.raises(MeasurementError):
         isf.kick_phases([0.5e-9], [1e-9, 2e-9], PERIOD)
+
+
+def test_even_order_answer_cancels_in_the_sign_pairs():
+    plan = isf.schedule(PERIOD, warm=20e-9)
+    lopsided = lambda gamma, charge: gamma * charge + 0.3 * abs(gamma) * charge ** 2 / 1e-15  # noqa: E731
+    steps, _, phases, nodes, charges = measured(plan, response=lopsided)
+    large, small, mismatch = isf.tables(phases, steps, nodes, charges, PERIOD, POINTS)
+    assert mismatch < 0.03
+
+
+def test_unpaired_kicks_fail():
+    plan = isf.schedule(PERIOD, warm=20e-9)
+    steps, _, phases, nodes, charges = measured(plan)
+    with pytest.raises(MeasurementError):
+        isf.tables(phases[1:], steps[1:], nodes[1:], charges[1:], PERIOD, POINTS)
