@@ -1,0 +1,62 @@
+# ------------------------------------------------------------------------------
+# test_chain_noise.py    control chain noise readout and ring slopes
+# ------------------------------------------------------------------------------
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from noise import chain
+from pllbench.waveform import MeasurementError
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_device_powers_and_gain_from_a_raw_file():
+    grid, gain, devices = chain.device_noise(chain.read_raw(CASES / "chain_noise_ok.raw"))
+    assert np.allclose(grid, [1e5, 1e6])
+    assert np.allclose(gain, [1e-2, 4e-3])
+    assert sorted(devices) == ["xvco.xfixed", "xvco.xinv_n1", "xvco.xrfilt1"]
+    assert np.allclose(devices["xvco.xfixed"], [4e-12, 1e-12])
+    assert np.allclose(devices["xvco.xrfilt1"], [1.1e-13, 1.1e-13])
+
+
+@pytest.mark.parametrize("name", ["chain_noise_garbled.raw", "chain_noise_short.raw", "chain_noise_missing.raw"])
+def test_bad_noise_output_fails(name):
+    with pytest.raises(MeasurementError):
+        chain.read_raw(CASES / name)
+
+
+def test_missed_device_fails():
+    columns = chain.read_raw(CASES / "chain_noise_ok.raw")
+    del columns["onoise.m.xvco.xinv_n1.msky130_fd_pr__nfet_01v8"]
+    with pytest.raises(MeasurementError):
+        chain.device_noise(columns)
+
+
+def test_missing_total_fails():
+    columns = chain.read_raw(CASES / "chain_noise_ok.raw")
+    del columns["onoise_spectrum"]
+    with pytest.raises(MeasurementError):
+        chain.device_noise(columns)
+
+
+def test_gate_weights_known_answer():
+    per_pgate, per_ngate = -2.6e9, 0.8e9
+    base = (1.0e9, 1.06, 0.88)
+    moves = [(-0.010, 0.012), (0.0002, 0.006)]
+    slots = [base] + [(base[0] + per_pgate * dp + per_ngate * dn, base[1] + dp, base[2] + dn) for dp, dn in moves]
+    assert np.allclose(chain.gate_weights(slots), (per_pgate, per_ngate))
+    assert np.allclose(chain.gate_weights([slots[0], slots[2], slots[1]]), (per_pgate, per_ngate))
+
+
+def test_gate_steps_that_move_alike_fail():
+    slots = [(1.0e9, 1.06, 0.88), (1.01e9, 1.05, 0.89), (1.02e9, 1.04, 0.90)]
+    with pytest.raises(MeasurementError):
+        chain.gate_weights(slots)
+
+
+@pytest.mark.parametrize("freqs", [[], [1e5, -1e6], [np.nan]])
+def test_bad_frequencies_fail(freqs, tmp_path):
+    with pytest.raises(MeasurementError):
+        chain.vctrl_noise(tmp_path, "header.sp", "netlist.sp", 1.8, 2, 0.9, freqs)
