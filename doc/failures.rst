@@ -50,6 +50,38 @@ fix.
    below the model's. The sequencer's 4 µs BIAS wait removes the bias part on the chip. The
    switch nodes are not held, and this stays a known difference between deck and model.
 
+1.9 Control chain noise three times the jitter budget
+   In .noise at tt, band 2, the control chain referred to VCTRL read 1.80, 0.49 and 0.30 µV/√Hz at
+   0.1, 1 and 10 MHz, about 27 ps rms through the tt loop against 12 ps for the whole PLL. Xfixed,
+   an undegenerated copy of the bias diode behind the bias filter, gave three quarters of it and the
+   two mirror diodes most of the rest. The first redesign filtered the fixed current on its own
+   branch and let it reach ISUM only through four degenerated sinks, with four times the control
+   current at a mirror ratio of 5.5. The chain fell to 0.17 µV/√Hz at 1 MHz, about 10 ps, now set
+   by the diodes, and the slowest band rose to 806 MHz at ff, 1.89 V and 125 °C, above its 800 MHz
+   limit. The sinks now carry 33/30 of the diode unit's resistance.
+
+1.10 Fixed filter kicked when the ring starts
+   While EN was low ISUM fell to 0 V and the fixed sinks sat in triode. When EN rose their channel
+   charge lifted the filtered gate NFIXF by 70 mV, which then decayed with the filter's time
+   constant of several microseconds, so the ring started fast and crept. It also made the chain
+   bench's ring transient read a Kvco 30 % below the small-signal one. ISUM is now pulled to VDD
+   while EN is low, so the sinks stay in saturation, and the two gains agree within 3 %.
+
+1.11 Longer diodes at the width ratio of shorter copies
+   The diodes were first drawn at l = 2 µm with the width ratio of the l = 0.5 µm starving devices.
+   At the same W/L the longer devices run at another gate voltage, so the ring fell from 1016 to
+   925 MHz at 0.9 V and its Kvco by 20 %. The diode widths are now set for the gate voltage of the
+   l = 0.5 µm size at the diode current.
+
+1.12 Control chain share still above 3 ps
+   The second redesign runs sixteen times the former control current at a mirror ratio of 1.4,
+   with the pfet diode and its copy at l = 1 µm, the nfet diode at l = 2 µm and the fixed filter at
+   45 kHz. The chain reads 560, 65.6 and 51.5 nV/√Hz at 0.1, 1 and 10 MHz at tt, about 5.8 ps
+   through the tt loop, against the 49 nV/√Hz at 1 MHz that its 3 ps share allows. Most of what
+   remains is the thermal noise of the PGATE and NGATE diodes. They run near weak inversion, so
+   their noise falls only with more current, and a larger overdrive would take the headroom that
+   the V-to-I stage needs at VCTRL = 1.3 V. This stays open.
+
 2. Divider
 ==========
 

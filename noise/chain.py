@@ -22,7 +22,7 @@ MAX_STEP    = 10e-12
 # noise sweep
 POINTS_PER_DECADE = 20
 OUTPUT_SCALE      = 1e-9
-GAIN_TOLERANCE    = 0.15
+GAIN_TOLERANCE    = 0.1
 SUM_TOLERANCE     = 0.01
 
 # devices of the ring itself, whose noise the ISF carries
@@ -103,6 +103,24 @@ def ring_sensitivity(folder, header, netlist, vdd, band, vctrl):
     per_pgate, per_ngate = gate_weights(slots)
     return {"f0": slots[0][0], "per_pgate": per_pgate, "per_ngate": per_ngate,
             "kvco": (slots[3][0] - slots[0][0]) / VCTRL_STEP}
+
+
+def nearest_band(table, target, volts):
+    """The band whose frequency at volts is nearest target, from a table {band: {vctrl: hz}}."""
+    reached = [(abs(curve[volts] - target), band) for band, curve in table.items() if volts in curve]
+    if not reached:
+        raise MeasurementError(f"no band was measured at {volts} V")
+    return min(reached)[1]
+
+
+def secant_volts(sensitivity, volts, target, low, high):
+    """VCTRL at which the ring reaches target, one secant step from volts, inside [low, high]."""
+    if not sensitivity["kvco"] > 0:
+        raise MeasurementError(f"the ring's gain {sensitivity['kvco']:g} Hz/V is not positive")
+    result = volts + (target - sensitivity["f0"]) / sensitivity["kvco"]
+    if not low <= result <= high:
+        raise MeasurementError(f"the ring reaches {target / 1e6:.0f} MHz only at {result:.3f} V")
+    return result
 
 
 # ------------------------------------------------------------------------------
@@ -210,7 +228,7 @@ def vctrl_noise(folder, header, netlist, vdd, band, vctrl, freqs):
         raise MeasurementError(f"a starving side moves the wrong way with VCTRL: {gain_p:g}, {gain_n:g}")
     kvco_small = (gain_p + gain_n) / OUTPUT_SCALE
     if abs(kvco_small / sensitivity["kvco"] - 1) > GAIN_TOLERANCE:
-        raise MeasurementError(f"the held-drain gain {kvco_small / 1e6:.0f} MHz/V is far from the ring's "
+        raise MeasurementError(f"the small-signal gain {kvco_small / 1e6:.0f} MHz/V is far from the ring's "
                                f"{sensitivity['kvco'] / 1e6:.0f} MHz/V")
 
     grid, gain, devices = device_noise(read_raw(folder / "noise.raw"))

@@ -60,3 +60,21 @@ def test_gate_steps_that_move_alike_fail():
 def test_bad_frequencies_fail(freqs, tmp_path):
     with pytest.raises(MeasurementError):
         chain.vctrl_noise(tmp_path, "header.sp", "netlist.sp", 1.8, 2, 0.9, freqs)
+
+
+def test_nearest_band_in_both_orders():
+    table = {2: {0.9: 0.97e9}, 3: {0.9: 1.04e9}, 1: {0.9: 1.2e9}}
+    assert chain.nearest_band(table, 1.0e9, 0.9) == 2
+    assert chain.nearest_band({3: {0.9: 0.97e9}, 2: {0.9: 1.04e9}}, 1.0e9, 0.9) == 3
+    with pytest.raises(MeasurementError):
+        chain.nearest_band({2: {0.7: 1e9}}, 1.0e9, 0.9)
+
+
+def test_secant_step_and_its_limits():
+    slope = {"f0": 0.98e9, "kvco": 400e6}
+    assert chain.secant_volts(slope, 0.9, 1.0e9, 0.5, 1.3) == pytest.approx(0.95)
+    assert chain.secant_volts({"f0": 1.02e9, "kvco": 400e6}, 0.9, 1.0e9, 0.5, 1.3) == pytest.approx(0.85)
+    with pytest.raises(MeasurementError):
+        chain.secant_volts({"f0": 0.7e9, "kvco": 400e6}, 0.9, 1.0e9, 0.5, 1.3)
+    with pytest.raises(MeasurementError):
+        chain.secant_volts({"f0": 0.98e9, "kvco": -400e6}, 0.9, 1.0e9, 0.5, 1.3)
