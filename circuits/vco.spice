@@ -37,45 +37,56 @@ Xfix_pcopy   NFIX    PFIX    VDD     VDD  sky130_fd_pr__pfet_01v8     w=8    l=1
 Xfix_ndiode  NFIX    NFIX    NFIXS   VSS  sky130_fd_pr__nfet_01v8     w=4    l=4    nf=1 ad=1.16   as=1.16   pd=8.58  ps=8.58   $ sink unit
 Xfix_rdiode  NFIXS   VSS     VSS  sky130_fd_pr__res_high_po  w=0.35 l=30                                                          $ 0.3 V at 10 uA
 
-* 700 kohm and 5 pF, corner 45 kHz, shorted while EN is low like the bias filter
-Xrfix1       NFIX    RX1     VSS  sky130_fd_pr__res_high_po  w=0.35 l=88
-Xrfix2       RX1     RX2     VSS  sky130_fd_pr__res_high_po  w=0.35 l=88
-Xrfix3       RX2     RX3     VSS  sky130_fd_pr__res_high_po  w=0.35 l=88
-Xrfix4       RX3     RX4     VSS  sky130_fd_pr__res_high_po  w=0.35 l=88
-Xrfix5       RX4     RX5     VSS  sky130_fd_pr__res_high_po  w=0.35 l=88
-Xrfix6       RX5     RX6     VSS  sky130_fd_pr__res_high_po  w=0.35 l=88
-Xrfix7       RX6     RX7     VSS  sky130_fd_pr__res_high_po  w=0.35 l=88
-Xrfix8       RX7     NFIXF   VSS  sky130_fd_pr__res_high_po  w=0.35 l=88
+* 2.1 Mohm and two stacked 5 pF plates, corner 7.5 kHz, shorted while EN is low
+* like the bias filter. The corner can sit this low because no loop signal passes.
+Xrfix1       NFIX    RX1     VSS  sky130_fd_pr__res_high_po  w=0.35 l=264
+Xrfix2       RX1     RX2     VSS  sky130_fd_pr__res_high_po  w=0.35 l=264
+Xrfix3       RX2     RX3     VSS  sky130_fd_pr__res_high_po  w=0.35 l=264
+Xrfix4       RX3     RX4     VSS  sky130_fd_pr__res_high_po  w=0.35 l=264
+Xrfix5       RX4     RX5     VSS  sky130_fd_pr__res_high_po  w=0.35 l=264
+Xrfix6       RX5     RX6     VSS  sky130_fd_pr__res_high_po  w=0.35 l=264
+Xrfix7       RX6     RX7     VSS  sky130_fd_pr__res_high_po  w=0.35 l=264
+Xrfix8       RX7     NFIXF   VSS  sky130_fd_pr__res_high_po  w=0.35 l=264
 Xcfix        NFIXF   VSS     sky130_fd_pr__cap_mim_m3_1      w=50   l=50
+Xcfix_top    NFIXF   VSS     sky130_fd_pr__cap_mim_m3_2      w=50   l=50                                                          $ over Xcfix
 Xfshort_n    NFIXF   ENB     NFIX    VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 Xfshort_p    NFIXF   EN      NFIX    VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
-* Four sinks of four diode units each, with 33/30 of the unit's resistance so
-* that the slowest band stays below 800 MHz at ff, 1.89 V, 125 C: about 145 uA.
+* Eight sinks of four diode units each, with 36/30 of the unit's resistance so
+* that the slowest band stays below 800 MHz at ff, 1.89 V, 125 C: about 280 uA.
 * The degeneration brings their noise near 4kT/R.
 Xfixed1      ISUM    NFIXF   FS1     VSS  sky130_fd_pr__nfet_01v8     w=16   l=4    nf=2 ad=2.32   as=4.64   pd=17.16 ps=34.32
-Xrfixed1     FS1     VSS     VSS  sky130_fd_pr__res_high_po  w=1.4  l=33
+Xrfixed1     FS1     VSS     VSS  sky130_fd_pr__res_high_po  w=1.4  l=36
 Xfixed2      ISUM    NFIXF   FS2     VSS  sky130_fd_pr__nfet_01v8     w=16   l=4    nf=2 ad=2.32   as=4.64   pd=17.16 ps=34.32
-Xrfixed2     FS2     VSS     VSS  sky130_fd_pr__res_high_po  w=1.4  l=33
+Xrfixed2     FS2     VSS     VSS  sky130_fd_pr__res_high_po  w=1.4  l=36
 Xfixed3      ISUM    NFIXF   FS3     VSS  sky130_fd_pr__nfet_01v8     w=16   l=4    nf=2 ad=2.32   as=4.64   pd=17.16 ps=34.32
-Xrfixed3     FS3     VSS     VSS  sky130_fd_pr__res_high_po  w=1.4  l=33
+Xrfixed3     FS3     VSS     VSS  sky130_fd_pr__res_high_po  w=1.4  l=36
 Xfixed4      ISUM    NFIXF   FS4     VSS  sky130_fd_pr__nfet_01v8     w=16   l=4    nf=2 ad=2.32   as=4.64   pd=17.16 ps=34.32
-Xrfixed4     FS4     VSS     VSS  sky130_fd_pr__res_high_po  w=1.4  l=33
+Xrfixed4     FS4     VSS     VSS  sky130_fd_pr__res_high_po  w=1.4  l=36
+Xfixed5      ISUM    NFIXF   FS5     VSS  sky130_fd_pr__nfet_01v8     w=16   l=4    nf=2 ad=2.32   as=4.64   pd=17.16 ps=34.32
+Xrfixed5     FS5     VSS     VSS  sky130_fd_pr__res_high_po  w=1.4  l=36
+Xfixed6      ISUM    NFIXF   FS6     VSS  sky130_fd_pr__nfet_01v8     w=16   l=4    nf=2 ad=2.32   as=4.64   pd=17.16 ps=34.32
+Xrfixed6     FS6     VSS     VSS  sky130_fd_pr__res_high_po  w=1.4  l=36
+Xfixed7      ISUM    NFIXF   FS7     VSS  sky130_fd_pr__nfet_01v8     w=16   l=4    nf=2 ad=2.32   as=4.64   pd=17.16 ps=34.32
+Xrfixed7     FS7     VSS     VSS  sky130_fd_pr__res_high_po  w=1.4  l=36
+Xfixed8      ISUM    NFIXF   FS8     VSS  sky130_fd_pr__nfet_01v8     w=16   l=4    nf=2 ad=2.32   as=4.64   pd=17.16 ps=34.32
+Xrfixed8     FS8     VSS     VSS  sky130_fd_pr__res_high_po  w=1.4  l=36
 
 * ------------------------------------------------------------------------------
 * Control current
 * ------------------------------------------------------------------------------
-* A mirror ratio of 1.4 from a control current of about 220 uA at 1.0 GHz, so the
-* diodes' noise is small against their current. Kvco is set by the degeneration.
-Xv2i         ISUM    VCTRL   DEGEN   VSS  sky130_fd_pr__nfet_01v8_lvt w=32   l=1    nf=4 ad=4.64   as=6.96   pd=34.32 ps=51.48  $ lvt: conducts from 0.4 V
-Xdegen       DEGEN   VSS     VSS  sky130_fd_pr__res_high_po  w=5.6  l=84                                                          $ 5.3 kohm sets Kvco
-Xenable      PGATE   EN      ISUM    VSS  sky130_fd_pr__nfet_01v8_lvt w=64   l=0.15 nf=4 ad=9.28   as=13.92  pd=68.64 ps=102.96 $ lvt: 30 mV drop
+* A mirror ratio of 0.7 from a control current of about 420 uA at 1.0 GHz. The
+* diodes' overdrive is held by the starving devices, so only more current brings
+* their thermal noise down against the signal. Kvco is set by the degeneration.
+Xv2i         ISUM    VCTRL   DEGEN   VSS  sky130_fd_pr__nfet_01v8_lvt w=64   l=1    nf=8 ad=8.7    as=9.28   pd=69.74 ps=74.24  $ lvt: conducts from 0.4 V
+Xdegen       DEGEN   VSS     VSS  sky130_fd_pr__res_high_po  w=11.2 l=84                                                          $ 2.7 kohm sets Kvco
+Xenable      PGATE   EN      ISUM    VSS  sky130_fd_pr__nfet_01v8_lvt w=128  l=0.15 nf=8 ad=17.4   as=18.56  pd=139.48 ps=148.48 $ lvt: 30 mV drop
 
 * The pfet side is lvt because a standard pfet diode sits near 0.6 V and leaves
 * the V-to-I stage no headroom at VCTRL = 1.4 V.
-Xpgate_diode PGATE   PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8_lvt w=92   l=1    nf=4 ad=13.34  as=20.01  pd=94.32 ps=141.48 $ l=1 for flicker, w for the Vsg of 32/0.5
-Xpgate_copy  NGATE   PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8_lvt w=92   l=1    nf=4 ad=13.34  as=20.01  pd=94.32 ps=141.48 $ 1:1
-Xngate_diode NGATE   NGATE   VSS     VSS  sky130_fd_pr__nfet_01v8     w=38.4 l=2    nf=4 ad=5.568  as=8.352  pd=42.72 ps=64.08  $ l=2 for flicker, w for the Vgs of 16/0.5
+Xpgate_diode PGATE   PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8_lvt w=184  l=1    nf=8 ad=25.01  as=26.68  pd=188.6 ps=201.26 $ l=1 for flicker, w for the Vsg of 64/0.5
+Xpgate_copy  NGATE   PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8_lvt w=184  l=1    nf=8 ad=25.01  as=26.68  pd=188.6 ps=201.26 $ 1:1
+Xngate_diode NGATE   NGATE   VSS     VSS  sky130_fd_pr__nfet_01v8     w=76.8 l=2    nf=8 ad=10.44  as=11.14  pd=87.48 ps=93.28  $ l=2 for flicker, w for the Vgs of 32/0.5
 
 * off state
 * ISUM is pulled high rather than left to fall, so the fixed sinks stay in
@@ -87,7 +98,7 @@ Xngate_off   NGATE   ENB     VSS     VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0
 * ------------------------------------------------------------------------------
 * Ring
 * ------------------------------------------------------------------------------
-* starve_p and starve_n: 1.4x the control current each, which carries the
+* starve_p and starve_n: 0.7x the control current each, which carries the
 * diodes' gate noise into the ring
 * inv_n: 2x min length for flicker; inv_p: lvt at its minimum length
 Xstarve_p1   VP1     PGATE   VDD     VDD  sky130_fd_pr__pfet_01v8_lvt w=44   l=0.5  nf=4 ad=6.38   as=9.57   pd=45.16 ps=67.74
@@ -178,24 +189,28 @@ Cw_RF4       RF4     VSS  1.1f
 Cw_NFILT     NFILT   VSS  2f
 Cw_VCTRL     VCTRL   VSS  2.8f
 Cw_DEGEN     DEGEN   VSS  1.1f
-Cw_ISUM      ISUM    VSS  8f
+Cw_ISUM      ISUM    VSS  14f
 Cw_PFIX      PFIX    VSS  2f
 Cw_NFIX      NFIX    VSS  2f
 Cw_NFIXS     NFIXS   VSS  1.1f
 Cw_NFIXF     NFIXF   VSS  3f
-Cw_RX1       RX1     VSS  1.1f
-Cw_RX2       RX2     VSS  1.1f
-Cw_RX3       RX3     VSS  1.1f
-Cw_RX4       RX4     VSS  1.1f
-Cw_RX5       RX5     VSS  1.1f
-Cw_RX6       RX6     VSS  1.1f
-Cw_RX7       RX7     VSS  1.1f
+Cw_RX1       RX1     VSS  2.2f
+Cw_RX2       RX2     VSS  2.2f
+Cw_RX3       RX3     VSS  2.2f
+Cw_RX4       RX4     VSS  2.2f
+Cw_RX5       RX5     VSS  2.2f
+Cw_RX6       RX6     VSS  2.2f
+Cw_RX7       RX7     VSS  2.2f
 Cw_FS1       FS1     VSS  1.1f
 Cw_FS2       FS2     VSS  1.1f
 Cw_FS3       FS3     VSS  1.1f
 Cw_FS4       FS4     VSS  1.1f
-Cw_PGATE     PGATE   VSS  12f
-Cw_NGATE     NGATE   VSS  10f
+Cw_FS5       FS5     VSS  1.1f
+Cw_FS6       FS6     VSS  1.1f
+Cw_FS7       FS7     VSS  1.1f
+Cw_FS8       FS8     VSS  1.1f
+Cw_PGATE     PGATE   VSS  20f
+Cw_NGATE     NGATE   VSS  16f
 
 Cw_VP1       VP1     VSS  1.1f
 Cw_VP2       VP2     VSS  1.1f

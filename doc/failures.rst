@@ -80,7 +80,20 @@ fix.
    through the tt loop, against the 49 nV/√Hz at 1 MHz that its 3 ps share allows. Most of what
    remains is the thermal noise of the PGATE and NGATE diodes. They run near weak inversion, so
    their noise falls only with more current, and a larger overdrive would take the headroom that
-   the V-to-I stage needs at VCTRL = 1.3 V. This stays open.
+   the V-to-I stage needs at VCTRL = 1.3 V. The third design doubles the control current again,
+   to a mirror ratio of 0.7 with the diodes, the V-to-I stage and the sinks twice as wide, and moves
+   the fixed filter's corner to 7.5 kHz with 2.1 MΩ and two stacked 5 pF plates.
+
+1.13 Slowest band too fast with the stiffer diodes
+   Every DC current at the operating point stayed as in the second design, but the running ring
+   came out about 2 % faster, and the slowest band reached 802 MHz at ff, 1.89 V and 125 °C. The fixed sinks now carry 36/30 of the diode unit's resistance, for
+   775.6 MHz there.
+
+1.14 Gate weights lost in the slot noise
+   The chain bench weighs the two starving gates by the ring's frequency shift when 1 µA is drawn
+   from each. On the 0.4 mA diodes that moves a gate by 0.4 mV, and the weights came out so far
+   apart that the small-signal gain read 421 MHz/V against the ring's 369 MHz/V. The bench now
+   draws 4 µA, and the two gains agree within 4 %.
 
 2. Divider
 ==========

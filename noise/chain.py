@@ -11,11 +11,13 @@ from pllbench.vco import staircase
 from pllbench.waveform import MeasurementError
 
 # ring sensitivity transient: as is, PGATE moved, NGATE moved, VCTRL moved
+# INJECT must move the 0.4 mA diodes' gates by about a millivolt, or the slot
+# frequencies cannot tell the two gates' weights apart.
 SLOTS       = 4
 START       = 60e-9
 DWELL       = 40e-9
 SETTLE      = 15e-9
-INJECT      = 1e-6
+INJECT      = 4e-6
 VCTRL_STEP  = 0.02
 MAX_STEP    = 10e-12
 
