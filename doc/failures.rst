@@ -451,3 +451,11 @@ fix.
 9.5 Integrated totals written in place of the spectra
    wrdata after .noise wrote the integrated totals, because ngspice leaves the second of its two
    noise plots current. The decks select the spectra with setplot before they write.
+
+9.6 Even-order answer read as a disagreement of the sizes at ss
+   In the noise bench at ss (schematic, the ring before the chain's redesign) the 1 fC and 2 fC
+   ISFs differed by 22.5 %, because at each phase the two sizes had opposite signs and the ring's
+   answer to a kick near a transition holds an even-order part of up to a fifth of the linear one
+   per fC. Each phase now takes both sizes with both signs, and the mean of each pair is the
+   sample. The sizes then agree within 1.8 % at tt on that ring, and within 2.7 % at tt and 4.6 %
+   at ss on the redesigned one.

@@ -117,12 +117,14 @@ amplifier; the crossings have not been run again since the prescaler was drawn a
 changed. The vforce bench alone was run at ss, −40 °C and 1.71 V with six units, and meets its rows
 there (61.9 cycles, 0.73 mV, doc/failures.rst 3.8).
 
-Random jitter is not met. The noise bench's estimate from ISF and .noise at tt, on the schematic,
-is 27.2 ps rms from 10 kHz to 25 MHz against 12 ps (`signoff sim signoff/caylock.toml noise
---corner tt` at commit 0e1ae4b). The control chain referred to VCTRL carries 96 % of the power, and
-the fixed-current device of the ring's bias gives two thirds of the chain's. The rows of the
-logic's flow (setup, hold, routing and derate) are not met yet, because their bench is not built.
-Both stand in signoff/pending, so the verdict of signoff/caylock.toml is SIGNOFF OPEN. Known differences, none of them a missed row: the
+The noise bench's estimate of random jitter from ISF and .noise at tt, on the schematic, is 6.20
+ps rms from 10 kHz to 25 MHz against 12 ps (`signoff sim signoff/caylock.toml noise --corner tt` at
+commit 28f42dd, with the redesigned control chain). The ring's own devices carry 48 % of the power,
+the pump 36 %, the control chain 15 % and R1 2 %, and L(f) is −96.9 dBc/Hz at 1 MHz and −111.8
+dBc/Hz at 10 MHz. The same bench gives 6.25 ps at ss. The divider's and the detector's edge noise
+is not in the estimate yet. The rows of the logic's flow (setup, hold, routing and derate) are not
+met yet, because their bench is not built. They stand in signoff/pending, so the verdict of
+signoff/caylock.toml is SIGNOFF OPEN. Known differences, none of them a missed row: the
 pump's top codes wake in 0.4 to 0.7 µs, longer than the 320 ns by which the sequencer enables the
 pump before releasing the force, and the model's cold start carries it (doc/failures.rst 5.2); the
 ring's frequency still creeps after start in the loop deck (1.8); the logic case `slip` is a listed
@@ -199,7 +201,7 @@ cells netlist that signoff hands them, share no results and cache nothing.
 | bias | bias, vforce, lpf, cp, vco | settle_us, current_error_pct, off_current_na | about 1 min |
 | vforce | bias, vforce, lpf, cp, vco | start_cycles, settle_cycles, error_mv, release_mv | about 30 s |
 | buf | bias, vco, presc45, buf | duty_pct, edge_ps, with the ring's own duty cycle | about 70 s |
-| noise | all nine | rj_ps, share_*_pct and rj_*_ps of each source, pn_1mhz_dbc, pn_10mhz_dbc, isf_mismatch_pct | about 4 min |
+| noise | all nine | rj_ps, share_*_pct and rj_*_ps of each source, pn_1mhz_dbc, pn_10mhz_dbc, isf_mismatch_pct | 4 to 5 min |
 | presc45 (signoff/presc45.toml) | presc45 | miscounts, periods, miscounts_2g0 | about 20 s |
 
 The run times are wall-clock times of single-threaded ngspice runs with four to eight benches
@@ -250,12 +252,13 @@ corner), with presc45 on the same node and the 0.5 pF pad.
 
 noise: the bench finds the band, code and lock voltage at 1.0 GHz by the pump bench's search and
 trim, and measures the loop there (Icp, local Kvco, R1 and the loaded C1 and C2, the ring's lag and
-half a REF cycle of sampling delay). The ISF of each ring node comes from one transient of 12
+half a REF cycle of sampling delay). The ISF of each ring node comes from one transient of 10
 phases a node, each kicked with 1 fC and 2 fC of both signs, and one least-squares fit of the CK
-edge trains gives every kick's phase step. The bench fails when the two sizes' ISFs differ by more
+edge trains gives every kick's phase step. Each pair of signs is averaged, which cancels the
+ring's even-order answer. The bench fails when the two sizes' ISFs differ by more
 than 15 % rms. The ring nodes are then held through 10 Ω at 24 points of the settled cycle, and
 .noise gives the current that each ring device injects into each node, with its flicker part
-apart. The control chain (bias cell, bias filters, V-to-I device and diodes) is one source
+apart. The control chain (bias cell, bias filters, fixed sinks, V-to-I device and diodes) is one source
 referred to VCTRL by `noise/chain.py`. Ring devices are those with a terminal on a ring net, so a
 starving device's channel counts through the ISF and the noise on its gate through the chain. The
 pump's output noise with both sides on is weighted by its on-time, and R1 is taken at its own
