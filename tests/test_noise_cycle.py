@@ -99,3 +99,44 @@ def test_sources_keep_the_nodes_that_a_device_reaches():
     entries = cycle.sources({"xvco.xinv_n1": (white[::-1], flicker)})
     assert [(name, node) for name, node, _, _ in entries] == [("xvco.xinv_n1", 2)]
 
+
+
+# ------------------------------------------------------------------------------
+# Edge jitter of switching blocks
+# ------------------------------------------------------------------------------
+NETLIST = """
+.subckt inv2 VDD VSS A Y
+XP1 M A VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XN1 M A VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+XP2 Y M VDD VDD sky130_fd_pr__pfet_01v8
++ w=1 l=0.15
+XN2 Y M S VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+Cw1 S VSS 1f
+.ends inv2
+"""
+
+
+def test_internal_nets_leave_out_the_ports():
+    assert switching.subckt_nets(NETLIST, "inv2") == ["m", "s"]
+    with pytest.raises(MeasurementError):
+        switching.subckt_nets(NETLIST, "nand2")
+
+
+def test_only_fast_crossings_inside_the_window_count():
+    time = np.linspace(0, 1e-9, 1001)
+    fast = np.clip((time - 0.4e-9) * 20e9, 0, 1.8)
+    slow = 0.5 + time * 1e9
+    data = {"time": time, "v(a)": fast, "v(b)": slow, "v(c)": fast[::-1]}
+    found = switching.path_crossings(data, ["b", "a", "c"], 0.2e-9, 0.8e-9, 0.9)
+    assert [net for net, _ in found] == ["a", "c"]
+    assert found[0][1] == pytest.approx(0.445e-9, abs=2e-12)
+    assert switching.path_crossings(data, ["a"], 0.5e-9, 0.8e-9, 0.9) == []
+    with pytest.raises(MeasurementError):
+        switching.path_crossings(data, ["d"], 0.2e-9, 0.8e-9, 0.9)
+
+
+def test_frozen_snapshots_must_hold_the_same_nets():
+    with pytest.raises(MeasurementError):
+        switching.frozen_deck(["* deck"], [("a", {"a": 0.9, "b": 0.1}), ("b", {"a": 0.9})])
+    deck = switching.frozen_deck(["* deck"], [("b", {"a": 0.9, "b": 0.8})])
+    assert "alter vfrz1 dc = 0.800000" in deck and "noise v(b,frz1) vfrz1" in deck
