@@ -90,7 +90,13 @@ def sources(folder, header, netlist, vdd, temp_k, band, code, volts, model):
     figures["pump_duty_pct"] = 100 * duty
     resistor = budget.r1_source(model, FREQS, r1_kelvin)
 
-    named = {"chain": control, "ring": ring, "pump": pumped, "r1": resistor}
+    # detector and divider edges, each referred to the detector's input
+    densities, paths = switching.edge_jitter(folder, header, netlist, vdd, FREQS)
+    timing = {name: budget.timing_source(model, FREQS, densities[name]) for name in ("detector", "divider")}
+    for name in timing:
+        figures[f"{name}_switching_nets"] = len(paths[name])
+
+    named = {"chain": control, "ring": ring, "pump": pumped, "r1": resistor, **timing}
     return named, figures, (shares, kicked["isf"], entries, ring_hz)
 
 
