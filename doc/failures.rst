@@ -459,3 +459,9 @@ fix.
    per fC. Each phase now takes both sizes with both signs, and the mean of each pair is the
    sample. The sizes then agree within 1.8 % at tt on that ring, and within 2.7 % at tt and 4.6 %
    at ss on the redesigned one.
+
+9.7 Ring lag unequal for the two steps at ff_hot
+   The noise bench at ff_hot on the redesigned control chain stops in the ring's lag measurement,
+   which reads 1.00 ns for the rising VCTRL step and 1.42 ns for the falling one, over its 30 %
+   tolerance. The model and loop benches take the lag from the same measurement. The cause is not
+   found yet, and the measurement is unchanged.

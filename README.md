@@ -117,13 +117,14 @@ amplifier; the crossings have not been run again since the prescaler was drawn a
 changed. The vforce bench alone was run at ss, −40 °C and 1.71 V with six units, and meets its rows
 there (61.9 cycles, 0.73 mV, doc/failures.rst 3.8).
 
-The noise bench's estimate of random jitter from ISF and .noise at tt, on the schematic, is 6.20
-ps rms from 10 kHz to 25 MHz against 12 ps (`signoff sim signoff/caylock.toml noise --corner tt` at
-commit 28f42dd, with the redesigned control chain). The ring's own devices carry 48 % of the power,
-the pump 36 %, the control chain 15 % and R1 2 %, and L(f) is −96.9 dBc/Hz at 1 MHz and −111.8
-dBc/Hz at 10 MHz. The same bench gives 6.25 ps at ss. The divider's and the detector's edge noise
-is not in the estimate yet. The rows of the logic's flow (setup, hold, routing and derate) are not
-met yet, because their bench is not built. They stand in signoff/pending, so the verdict of
+The noise bench's estimate of random jitter from ISF and .noise at tt, on the schematic, is 6.21 ps
+rms from 10 kHz to 25 MHz against 12 ps (`signoff sim signoff/caylock.toml noise --corner tt` at
+commit b2ed4b7, on the redesigned control chain). The ring's own devices carry 47 % of the power,
+the pump 36 %, the control chain 14 %, R1 2 %, and the divider and the detector 0.4 and 0.1 %. L(f)
+is −96.9 dBc/Hz at 1 MHz and −111.8 dBc/Hz at 10 MHz. The same bench gives 6.28 ps at ss. At ff_hot
+it stops in the ring's lag measurement, which reads 1.00 ns for the rising step and 1.42 ns for the
+falling one on the redesigned chain. The rows of the logic's flow (setup, hold, routing and derate)
+are not met yet, because their bench is not built. They stand in signoff/pending, so the verdict of
 signoff/caylock.toml is SIGNOFF OPEN. Known differences, none of them a missed row: the
 pump's top codes wake in 0.4 to 0.7 µs, longer than the 320 ns by which the sequencer enables the
 pump before releasing the force, and the model's cold start carries it (doc/failures.rst 5.2); the
@@ -201,7 +202,7 @@ cells netlist that signoff hands them, share no results and cache nothing.
 | bias | bias, vforce, lpf, cp, vco | settle_us, current_error_pct, off_current_na | about 1 min |
 | vforce | bias, vforce, lpf, cp, vco | start_cycles, settle_cycles, error_mv, release_mv | about 30 s |
 | buf | bias, vco, presc45, buf | duty_pct, edge_ps, with the ring's own duty cycle | about 70 s |
-| noise | all nine | rj_ps, share_*_pct and rj_*_ps of each source, pn_1mhz_dbc, pn_10mhz_dbc, isf_mismatch_pct | 4 to 5 min |
+| noise | all nine | rj_ps, share_*_pct and rj_*_ps of each source, pn_1mhz_dbc, pn_10mhz_dbc, isf_mismatch_pct | 5 to 6 min |
 | presc45 (signoff/presc45.toml) | presc45 | miscounts, periods, miscounts_2g0 | about 20 s |
 
 The run times are wall-clock times of single-threaded ngspice runs with four to eight benches
@@ -263,8 +264,9 @@ referred to VCTRL by `noise/chain.py`. Ring devices are those with a terminal on
 starving device's channel counts through the ISF and the noise on its gate through the chain. The
 pump's output noise with both sides on is weighted by its on-time, and R1 is taken at its own
 .noise density. Each source is shaped by the loop's transfer at that corner and integrated from
-10 kHz to 25 MHz, and the sources add in power. The divider's and the detector's edge noise is
-not in the estimate yet. `make noise` draws doc/phase_noise.png from the run's source table.
+10 kHz to 25 MHz, and the sources add in power. The detector's and the divider's edges come from
+.noise with every net of their path frozen at its crossing, each referred to the detector's input.
+`make noise` draws doc/phase_noise.png from the run's source table.
 
 ![Phase noise estimate at tt by source, from ISF and .noise on the schematic](doc/phase_noise.png)
 
