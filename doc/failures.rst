@@ -465,3 +465,9 @@ fix.
    which reads 1.00 ns for the rising VCTRL step and 1.42 ns for the falling one, over its 30 %
    tolerance. The model and loop benches take the lag from the same measurement. The cause is not
    found yet, and the measurement is unchanged.
+
+9.8 Fewer kick phases to shorten the bench
+   The noise bench at tt takes 5.5 to 5.7 minutes with the machine loaded, near its 6 minute
+   budget. A trial with 8 kick phases and 16 bias points saved 11 s of the ISF run but read the
+   ISF's rms 13 % low, because 8 samples miss its peaks, and the ring's part fell from 4.28 to
+   3.11 ps (5.48 ps in all). The bench keeps 10 phases and 24 points.
