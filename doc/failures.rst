@@ -50,6 +50,51 @@ fix.
    below the model's. The sequencer's 4 µs BIAS wait removes the bias part on the chip. The
    switch nodes are not held, and this stays a known difference between deck and model.
 
+1.9 Control chain noise three times the jitter budget
+   In .noise at tt, band 2, the control chain referred to VCTRL read 1.80, 0.49 and 0.30 µV/√Hz at
+   0.1, 1 and 10 MHz, about 27 ps rms through the tt loop against 12 ps for the whole PLL. Xfixed,
+   an undegenerated copy of the bias diode behind the bias filter, gave three quarters of it and the
+   two mirror diodes most of the rest. The first redesign filtered the fixed current on its own
+   branch and let it reach ISUM only through four degenerated sinks, with four times the control
+   current at a mirror ratio of 5.5. The chain fell to 0.17 µV/√Hz at 1 MHz, about 10 ps, now set
+   by the diodes, and the slowest band rose to 806 MHz at ff, 1.89 V and 125 °C, above its 800 MHz
+   limit. The sinks now carry 33/30 of the diode unit's resistance.
+
+1.10 Fixed filter kicked when the ring starts
+   While EN was low ISUM fell to 0 V and the fixed sinks sat in triode. When EN rose their channel
+   charge lifted the filtered gate NFIXF by 70 mV, which then decayed with the filter's time
+   constant of several microseconds, so the ring started fast and crept. It also made the chain
+   bench's ring transient read a Kvco 30 % below the small-signal one. ISUM is now pulled to VDD
+   while EN is low, so the sinks stay in saturation, and the two gains agree within 3 %.
+
+1.11 Longer diodes at the width ratio of shorter copies
+   The diodes were first drawn at l = 2 µm with the width ratio of the l = 0.5 µm starving devices.
+   At the same W/L the longer devices run at another gate voltage, so the ring fell from 1016 to
+   925 MHz at 0.9 V and its Kvco by 20 %. The diode widths are now set for the gate voltage of the
+   l = 0.5 µm size at the diode current.
+
+1.12 Control chain share still above 3 ps
+   The second redesign runs sixteen times the former control current at a mirror ratio of 1.4,
+   with the pfet diode and its copy at l = 1 µm, the nfet diode at l = 2 µm and the fixed filter at
+   45 kHz. The chain reads 560, 65.6 and 51.5 nV/√Hz at 0.1, 1 and 10 MHz at tt, about 5.8 ps
+   through the tt loop, against the 49 nV/√Hz at 1 MHz that its 3 ps share allows. Most of what
+   remains is the thermal noise of the PGATE and NGATE diodes. They run near weak inversion, so
+   their noise falls only with more current, and a larger overdrive would take the headroom that
+   the V-to-I stage needs at VCTRL = 1.3 V. The third design doubles the control current again,
+   to a mirror ratio of 0.7 with the diodes, the V-to-I stage and the sinks twice as wide, and moves
+   the fixed filter's corner to 7.5 kHz with 2.1 MΩ and two stacked 5 pF plates.
+
+1.13 Slowest band too fast with the stiffer diodes
+   Every DC current at the operating point stayed as in the second design, but the running ring
+   came out about 2 % faster, and the slowest band reached 802 MHz at ff, 1.89 V and 125 °C. The fixed sinks now carry 36/30 of the diode unit's resistance, for
+   775.6 MHz there.
+
+1.14 Gate weights lost in the slot noise
+   The chain bench weighs the two starving gates by the ring's frequency shift when 1 µA is drawn
+   from each. On the 0.4 mA diodes that moves a gate by 0.4 mV, and the weights came out so far
+   apart that the small-signal gain read 421 MHz/V against the ring's 369 MHz/V. The bench now
+   draws 4 µA, and the two gains agree within 4 %.
+
 2. Divider
 ==========
 
@@ -387,3 +432,55 @@ fix.
    with coupling, from `signoff extract signoff/presc45.toml presc45`). QB_N and QC_N run across
    the block from the state inverter and flip-flop C back to flip-flop A. The presc bench at ss on
    the extracted prescaler still counts every period (0 miscounts in 195), so the routing was kept.
+
+9. Noise
+========
+
+9.1 ISF taken while the ring was still starting
+   The first noise bench at tt (schematic) enabled the ring at 1 ns and kicked it from 40 ns, but
+   the ring only started at 18 ns and its period fell from 1.03 to 1.00 ns over the next 20 ns. The
+   bench took 1.030 ns as the period. The kicks now start at 50 ns, after 40 ns of settling, and
+   the period is read from the edges between.
+
+9.2 Phase steps from the nearest kick-free periods
+   Each kick's step was first read from two edges after it against the edges four places before,
+   less four local periods from the nearest whole patterns without a kick. Those patterns held
+   edges that a kick had only half moved, and on the run of 9.1 the 1 fC and 2 fC kicks gave ISFs
+   25 % apart. The steps now come from one least-squares fit of every edge train (a step at each
+   kick, a slow drift and the prescaler's pattern), and the same edges give 5.2 % with a fit
+   residual of 77 fs.
+
+9.3 Each kick size of one sign
+   A schedule that put the two sizes side by side with alternating signs made every 2 fC kick
+   negative and every 1 fC kick positive, so the ring's unequal answer to the two signs read as a
+   disagreement of 24 to 47 % between the sizes (tt, schematic, trial run). Each size now takes
+   both signs.
+
+9.4 Ring started from its balanced point
+   A ring enabled in the operating point and started by a larger kick drifted in period from 1.02
+   to 1.005 ns over 30 ns, because its starving gates and band nodes start from the DC levels of a
+   ring that does not switch. The ring is enabled after the operating point, as in the loop.
+
+9.5 Integrated totals written in place of the spectra
+   wrdata after .noise wrote the integrated totals, because ngspice leaves the second of its two
+   noise plots current. The decks select the spectra with setplot before they write.
+
+9.6 Even-order answer read as a disagreement of the sizes at ss
+   In the noise bench at ss (schematic, the ring before the chain's redesign) the 1 fC and 2 fC
+   ISFs differed by 22.5 %, because at each phase the two sizes had opposite signs and the ring's
+   answer to a kick near a transition holds an even-order part of up to a fifth of the linear one
+   per fC. Each phase now takes both sizes with both signs, and the mean of each pair is the
+   sample. The sizes then agree within 1.8 % at tt on that ring, and within 2.7 % at tt and 4.6 %
+   at ss on the redesigned one.
+
+9.7 Ring lag unequal for the two steps at ff_hot
+   The noise bench at ff_hot on the redesigned control chain stops in the ring's lag measurement,
+   which reads 1.00 ns for the rising VCTRL step and 1.42 ns for the falling one, over its 30 %
+   tolerance. The model and loop benches take the lag from the same measurement. The cause is not
+   found yet, and the measurement is unchanged.
+
+9.8 Fewer kick phases to shorten the bench
+   The noise bench at tt takes 5.5 to 5.7 minutes with the machine loaded, near its 6 minute
+   budget. A trial with 8 kick phases and 16 bias points saved 11 s of the ISF run but read the
+   ISF's rms 13 % low, because 8 samples miss its peaks, and the ring's part fell from 4.28 to
+   3.11 ps (5.48 ps in all). The bench keeps 10 phases and 24 points.
