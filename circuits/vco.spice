@@ -31,11 +31,13 @@ Xshort_p     NFILT   EN      NBIAS   VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0
 * ------------------------------------------------------------------------------
 * The bias copy and its mirrors are filtered at NFIXF on this branch alone, so no
 * pole enters the path from VCTRL. Only the degenerated sinks reach ISUM unfiltered.
-Xfix_ref     PFIX    NFILT   VSS     VSS  sky130_fd_pr__nfet_01v8     w=4    l=1    nf=1 ad=1.16   as=1.16   pd=8.58  ps=8.58   $ 1:1 with bias diode
-Xfix_pdiode  PFIX    PFIX    VDD     VDD  sky130_fd_pr__pfet_01v8     w=8    l=1    nf=1 ad=2.32   as=2.32   pd=16.58 ps=16.58
-Xfix_pcopy   NFIX    PFIX    VDD     VDD  sky130_fd_pr__pfet_01v8     w=8    l=1    nf=1 ad=2.32   as=2.32   pd=16.58 ps=16.58  $ 1:1
-Xfix_ndiode  NFIX    NFIX    NFIXS   VSS  sky130_fd_pr__nfet_01v8     w=4    l=4    nf=1 ad=1.16   as=1.16   pd=8.58  ps=8.58   $ sink unit
-Xfix_rdiode  NFIXS   VSS     VSS  sky130_fd_pr__res_high_po  w=0.35 l=30                                                          $ 0.3 V at 10 uA
+* The bias copy runs at 40 uA so that the filter precharges within the
+* sequencer's 4 us BIAS wait at ss.
+Xfix_ref     PFIX    NFILT   VSS     VSS  sky130_fd_pr__nfet_01v8     w=16   l=1    nf=4 ad=2.32   as=3.48   pd=17.16 ps=25.74  $ 4x the bias diode
+Xfix_pdiode  PFIX    PFIX    VDD     VDD  sky130_fd_pr__pfet_01v8     w=32   l=1    nf=4 ad=4.64   as=6.96   pd=34.32 ps=51.48
+Xfix_pcopy   NFIX    PFIX    VDD     VDD  sky130_fd_pr__pfet_01v8     w=32   l=1    nf=4 ad=4.64   as=6.96   pd=34.32 ps=51.48  $ 1:1
+Xfix_ndiode  NFIX    NFIX    NFIXS   VSS  sky130_fd_pr__nfet_01v8     w=16   l=4    nf=2 ad=2.32   as=4.64   pd=17.16 ps=34.32  $ as one sink
+Xfix_rdiode  NFIXS   VSS     VSS  sky130_fd_pr__res_high_po  w=1.4  l=30                                                          $ 0.3 V at 40 uA
 
 * 2.1 Mohm and two stacked 5 pF plates, corner 7.5 kHz, shorted while EN is low
 * like the bias filter. The corner can sit this low because no loop signal passes.
@@ -52,25 +54,25 @@ Xcfix_top    NFIXF   VSS     sky130_fd_pr__cap_mim_m3_2      w=50   l=50        
 Xfshort_n    NFIXF   ENB     NFIX    VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 Xfshort_p    NFIXF   EN      NFIX    VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
-* Eight sinks of four diode units each, with 36/30 of the unit's resistance so
-* that the slowest band stays below 800 MHz at ff, 1.89 V, 125 C: about 280 uA.
+* Eight copies of the diode with 33/30 of its resistance, so that the slowest
+* band stays below 800 MHz at ff, 1.89 V, 125 C: about 280 uA.
 * The degeneration brings their noise near 4kT/R.
 Xfixed1      ISUM    NFIXF   FS1     VSS  sky130_fd_pr__nfet_01v8     w=16   l=4    nf=2 ad=2.32   as=4.64   pd=17.16 ps=34.32
-Xrfixed1     FS1     VSS     VSS  sky130_fd_pr__res_high_po  w=1.4  l=36
+Xrfixed1     FS1     VSS     VSS  sky130_fd_pr__res_high_po  w=1.4  l=33
 Xfixed2      ISUM    NFIXF   FS2     VSS  sky130_fd_pr__nfet_01v8     w=16   l=4    nf=2 ad=2.32   as=4.64   pd=17.16 ps=34.32
-Xrfixed2     FS2     VSS     VSS  sky130_fd_pr__res_high_po  w=1.4  l=36
+Xrfixed2     FS2     VSS     VSS  sky130_fd_pr__res_high_po  w=1.4  l=33
 Xfixed3      ISUM    NFIXF   FS3     VSS  sky130_fd_pr__nfet_01v8     w=16   l=4    nf=2 ad=2.32   as=4.64   pd=17.16 ps=34.32
-Xrfixed3     FS3     VSS     VSS  sky130_fd_pr__res_high_po  w=1.4  l=36
+Xrfixed3     FS3     VSS     VSS  sky130_fd_pr__res_high_po  w=1.4  l=33
 Xfixed4      ISUM    NFIXF   FS4     VSS  sky130_fd_pr__nfet_01v8     w=16   l=4    nf=2 ad=2.32   as=4.64   pd=17.16 ps=34.32
-Xrfixed4     FS4     VSS     VSS  sky130_fd_pr__res_high_po  w=1.4  l=36
+Xrfixed4     FS4     VSS     VSS  sky130_fd_pr__res_high_po  w=1.4  l=33
 Xfixed5      ISUM    NFIXF   FS5     VSS  sky130_fd_pr__nfet_01v8     w=16   l=4    nf=2 ad=2.32   as=4.64   pd=17.16 ps=34.32
-Xrfixed5     FS5     VSS     VSS  sky130_fd_pr__res_high_po  w=1.4  l=36
+Xrfixed5     FS5     VSS     VSS  sky130_fd_pr__res_high_po  w=1.4  l=33
 Xfixed6      ISUM    NFIXF   FS6     VSS  sky130_fd_pr__nfet_01v8     w=16   l=4    nf=2 ad=2.32   as=4.64   pd=17.16 ps=34.32
-Xrfixed6     FS6     VSS     VSS  sky130_fd_pr__res_high_po  w=1.4  l=36
+Xrfixed6     FS6     VSS     VSS  sky130_fd_pr__res_high_po  w=1.4  l=33
 Xfixed7      ISUM    NFIXF   FS7     VSS  sky130_fd_pr__nfet_01v8     w=16   l=4    nf=2 ad=2.32   as=4.64   pd=17.16 ps=34.32
-Xrfixed7     FS7     VSS     VSS  sky130_fd_pr__res_high_po  w=1.4  l=36
+Xrfixed7     FS7     VSS     VSS  sky130_fd_pr__res_high_po  w=1.4  l=33
 Xfixed8      ISUM    NFIXF   FS8     VSS  sky130_fd_pr__nfet_01v8     w=16   l=4    nf=2 ad=2.32   as=4.64   pd=17.16 ps=34.32
-Xrfixed8     FS8     VSS     VSS  sky130_fd_pr__res_high_po  w=1.4  l=36
+Xrfixed8     FS8     VSS     VSS  sky130_fd_pr__res_high_po  w=1.4  l=33
 
 * ------------------------------------------------------------------------------
 * Control current
@@ -91,7 +93,7 @@ Xngate_diode NGATE   NGATE   VSS     VSS  sky130_fd_pr__nfet_01v8     w=76.8 l=2
 * off state
 * ISUM is pulled high rather than left to fall, so the fixed sinks stay in
 * saturation and their channel charge does not kick NFIXF when EN rises.
-Xisum_off    ISUM    EN      VDD     VDD  sky130_fd_pr__pfet_01v8     w=2    l=0.15 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
+Xisum_off    ISUM    EN      VDD     VDD  sky130_fd_pr__pfet_01v8     w=4    l=0.15 nf=1 ad=1.16   as=1.16   pd=8.58  ps=8.58   $ holds ISUM near 1.3 V against 0.4 mA
 Xpgate_off   PGATE   EN      VDD     VDD  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ minimum
 Xngate_off   NGATE   ENB     VSS     VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ minimum
 

@@ -84,16 +84,33 @@ fix.
    to a mirror ratio of 0.7 with the diodes, the V-to-I stage and the sinks twice as wide, and moves
    the fixed filter's corner to 7.5 kHz with 2.1 MΩ and two stacked 5 pF plates.
 
-1.13 Slowest band too fast with the stiffer diodes
+1.13 Slowest band too fast at ff, 1.89 V and 125 °C
    Every DC current at the operating point stayed as in the second design, but the running ring
-   came out about 2 % faster, and the slowest band reached 802 MHz at ff, 1.89 V and 125 °C. The fixed sinks now carry 36/30 of the diode unit's resistance, for
-   775.6 MHz there.
+   came out about 2 % faster, and the slowest band reached 802 MHz at ff, 1.89 V and 125 °C.
+   Longer sink resistors (36/30 of the unit's) first brought it to 775.6 MHz. The speed-up was the
+   kick of 1.15, which held the fixed current high for the whole run, and once the kick was gone
+   the longer resistors left the band at 728 MHz with Kvco 17 % above the second design's. The
+   sinks are back at 33/30.
 
 1.14 Gate weights lost in the slot noise
    The chain bench weighs the two starving gates by the ring's frequency shift when 1 µA is drawn
    from each. On the 0.4 mA diodes that moves a gate by 0.4 mV, and the weights came out so far
    apart that the small-signal gain read 421 MHz/V against the ring's 369 MHz/V. The bench now
    draws 4 µA, and the two gains agree within 4 %.
+
+1.15 Sinks in triode again while the ring was off
+   With twice the control current the 2 µm pull-up held ISUM at only 0.36 V while EN was low, so
+   the fixed sinks fell into triode as in 1.10. The model bench's lag deck then read 1.09 ns for the
+   rising step and 1.64 ns for the falling one at ff_hot, outside the 30 % within which the two must
+   agree. The pull-up is now 4 µm wide and holds ISUM at 1.37 V, and the lag reads 1.30 ns at
+   ff_hot and 1.35 ns at ss.
+
+1.16 Fixed filter short of its value at release
+   The 10 µA bias copy charged the fixed filter and the sinks' gates too slowly while EN was low,
+   so at ss NFIXF was still 56 mV short when VCO_EN rose after the 4 µs BIAS wait. The model
+   bench read a release step of −3.45 % at ss, against −0.06 % for the second design, and the
+   7.5 kHz filter would take tens of microseconds to recover it. The bias copy, its mirror and the
+   diode now run at 40 µA, and NFIXF is within 1 mV of its value at 4 µs.
 
 2. Divider
 ==========
