@@ -110,7 +110,8 @@ fix.
    so at ss NFIXF was still 56 mV short when VCO_EN rose after the 4 µs BIAS wait. The model
    bench read a release step of −3.45 % at ss, against −0.06 % for the second design, and the
    7.5 kHz filter would take tens of microseconds to recover it. The bias copy, its mirror and the
-   diode now run at 40 µA, and NFIXF is within 1 mV of its value at 4 µs.
+   diode now run at 40 µA, NFIXF is within 1 mV of its value at 4 µs, and the release step at ss
+   is −0.03 %.
 
 2. Divider
 ==========
