@@ -21,7 +21,10 @@ TUNING_SETTLE   = 25e-9
 TUNING_STEP     = 14e-12
 TUNING_WARM     = 24
 
+# The cold starts step the ring twice a cycle instead of the model's eight. The
+# lock voltage and every count agree, and the runs take a third of the time.
 COLD_LIMIT      = 4000
+COLD_STEPS      = 2
 COMPARED_CYCLES = 40
 FORCE_WIRES     = 40e-15
 
@@ -164,7 +167,7 @@ def model_bench(folder, header, netlist, supply):
                                                        model.MODEL / "tb_cold_start.sv"], "tb_cold_start")
     problems = []
     for ratio in RATIOS:
-        result = model.cold_start(folder, image, parameter_file, ratio, COLD_LIMIT)
+        result = model.cold_start(folder, image, parameter_file, ratio, COLD_LIMIT, COLD_STEPS)
         tag = f"n{ratio}"
         print(f"band_{tag} = {int(result['band'])}")
         print(f"icp_code_{tag} = {int(result['icp'])}")

@@ -16,8 +16,10 @@ module caylock_oscillator (
 
   localparam int  BANDS  = 8;
   localparam int  POINTS = 48;
-  localparam int  STEPS_PER_CYCLE = 8;
   localparam real PIVOT_V = 0.9;
+
+  // A step plans at most one edge, so fewer than two steps a cycle drop edges.
+  int steps_per_cycle = 8;
 
   // tuning curves and their shape-preserving slopes
   real volts [BANDS][POINTS];
@@ -72,6 +74,9 @@ module caylock_oscillator (
         $fatal(1, "caylock_model: band %0d has %0d tuning points, fewer than 3", k, count[k]);
       slopes(k);
     end
+
+    if ($value$plusargs("steps_per_cycle=%d", steps_per_cycle) && steps_per_cycle < 2)
+      $fatal(1, "caylock_model: %0d steps a ring cycle, fewer than 2", steps_per_cycle);
 
     lag = value("vco_lag_s");
     if (lag < 0.0)
@@ -270,7 +275,7 @@ module caylock_oscillator (
 
   // Step length, a fixed share of the present cycle
   function automatic real step_length();
-    return 1.0 / (STEPS_PER_CYCLE * f_last);
+    return 1.0 / (steps_per_cycle * f_last);
   endfunction
 
   // Predicted phase at the step's end; the next half-cycle edge inside the

@@ -91,10 +91,13 @@ def sequencer_delay(folder, logic):
 # ------------------------------------------------------------------------------
 # Cold start
 # ------------------------------------------------------------------------------
-def cold_start(folder, image, params, ratio, limit):
-    """The logic's cold start at N = ratio on the model: its result line as a dict."""
-    text = simulate(image, [f"+params={Path(params).resolve()}", f"+n={ratio}", f"+limit={limit}"], folder,
-                    f"cold_n{ratio}.log")
+def cold_start(folder, image, params, ratio, limit, steps=None):
+    """The logic's cold start at N = ratio on the model: its result line as a dict. steps sets the
+    ring's integration steps a cycle, the model's own when None."""
+    plusargs = [f"+params={Path(params).resolve()}", f"+n={ratio}", f"+limit={limit}"]
+    if steps is not None:
+        plusargs.append(f"+steps_per_cycle={steps}")
+    text = simulate(image, plusargs, folder, f"cold_n{ratio}.log")
     result = result_line(text, "result")
     if result.get("n") != ratio:
         raise MeasurementError(f"the cold start ran N = {result.get('n')}, not {ratio}")

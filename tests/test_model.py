@@ -131,6 +131,49 @@ endmodule
     assert (lagged - before) / (after - before) == pytest.approx(1 - np.exp(-1), abs=0.03)
 
 
+@pytest.fixture(scope="module")
+def ramp_bench(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("ramp")
+    path = write_params(folder / "p.params")
+    bench = f"""`timescale 1ns/1fs
+module tb;{PORTS}
+  always @(posedge dut.ck) $display("ck %.6f", $realtime);
+  initial begin
+    wait (dut.filter.ready && dut.oscillator.ready);
+    dut.filter.preset(0.6);
+    #1 vco_en = 1;
+    #20 dut.filter.preset(1.2);
+    #80 $finish;
+  end
+endmodule
+"""
+    (folder / "tb.sv").write_text(bench)
+    image = model.compile_bench(folder, "tb", [*model.model_sources(), folder / "tb.sv"], "tb")
+    return folder, image, path
+
+
+@pytest.mark.parametrize("steps", [2, 4])
+def test_coarse_steps_place_the_edges_of_fine_ones(ramp_bench, steps):
+    folder, image, path = ramp_bench
+    fine = np.array(printed(model.simulate(image, [f"+params={path}"], folder, "fine.log"), "ck"))
+    coarse = np.array(printed(model.simulate(image, [f"+params={path}", f"+steps_per_cycle={steps}"], folder,
+                                             "coarse.log"), "ck"))
+    assert fine.size > 80
+    assert coarse.size == fine.size
+
+    # The 0.6 V jump costs coarse steps some phase while the ring's lag runs out, then the
+    # periods agree again.
+    assert np.max(np.abs(coarse - fine)) < 0.03
+    settled = fine > 21 + 10 * LAG * 1e9
+    assert np.allclose(np.diff(coarse[settled]), np.diff(fine[settled]), rtol=0, atol=2e-6)
+
+
+def test_one_step_a_cycle_stops_the_model(ramp_bench):
+    folder, image, path = ramp_bench
+    with pytest.raises(SimulationError):
+        model.simulate(image, [f"+params={path}", "+steps_per_cycle=1"], folder, "one.log")
+
+
 def test_filter_follows_the_exact_solution(tmp_path):
     path = write_params(tmp_path / "p.params")
     bench = """`timescale 1ns/1fs
