@@ -347,8 +347,9 @@ fix.
 7.8 Ring lag measured during the start-up creep
    The ring's frequency creeps up by about 0.25 % over its first microsecond at ss, and the
    prescaler makes every fourth period slightly different, so the lag read 6.9 and 7.6 ns from one
-   run to the next. The steps now come 40 REF cycles after the ring starts, rates are taken over
-   whole groups of four periods, and a run whose ring still creeps fails.
+   run to the next. The steps now come 20 REF cycles after the ring starts, the creep left then
+   cancels in the mean of the rising and the falling step, rates are taken over whole groups of
+   four periods, and a run whose ring still creeps fails.
 
 7.9 No compliance in the model
    The model's pump table stopped at 0.4 and 1.4 V and held its current beyond, so VCTRL could run
@@ -361,6 +362,20 @@ fix.
    by up to 2.8 % between 0.6 and 1.2 V, and the trimmed bandwidth moved by 1.6 % and the −3 dB
    frequency by 2.4 % (1.1 % and 1.7 % at tt). At ff_hot the gain table is what holds the model to
    the transistors, so the sweep keeps its 0.1 V steps.
+
+7.11 One model step a ring cycle
+   The model's ring plans at most one edge a step. With one step a cycle it dropped every other
+   edge, and the cold start at tt locked N = 16 at 1.77 V instead of 0.90 V. The cold starts now
+   take two steps a cycle, and the model stops on fewer.
+
+7.12 Coarser steps in the tuning sweep
+   A 20 ps step in the model's tuning sweep read the points 0.02 to 0.15 % slower than the 14 ps
+   step, which moved the local Kvco by up to 1.2 % at tt and 2.5 % at ff_hot, and the band of the
+   bench's phase step at ff_hot from 4 to 3. A 28 ps step read them up to 0.26 % slower. Each point
+   is read over 10 ns, which holds a fractional number of the prescaler's groups of four periods,
+   so repeated readings of one point scatter by 165 ppm at tt (29 ppm over whole groups). Any
+   change of the sweep's timing draws a new scatter, so the sweep keeps its 14 ps step, 25 ns
+   settling time and 24 warm slots.
 
 
 8. Layout
