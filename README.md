@@ -188,7 +188,7 @@ cells netlist that signoff hands them, share no results and cache nothing.
 |---|---|---|---|
 | vco | bias, vco, presc45, buf | span_lo_mhz, span_hi_mhz, overlap_pct (BAND 0 to 7 at VCTRL 0.5 to 1.3 V) | a few minutes |
 | presc | presc45, pscnt | miscounts, periods (1.3 GHz through a driver, S = 0 to 4) | a few minutes |
-| model | all nine | bw_mhz, pm_deg, f3db_mhz, peaking_db, icp_code and icp_clamped for each N, cold_start_us, lock_cycles_lead and lock_cycles_lag | 6.4 to 6.7 min |
+| model | all nine | bw_mhz, pm_deg, f3db_mhz, peaking_db, icp_code and icp_clamped for each N, cold_start_us, lock_cycles_lead and lock_cycles_lag | 6.4 to 8.2 min |
 | loop | all nine | lock_cycles, power_mw, preset_error_pct, icp_clamped, model_error_pct | 565 to 648 s |
 | logic | rtl/, model/ | failures, cases, x_outputs | 207 s |
 | pump | bias, pfd, cp, lpf, vco, presc45, buf | spe_ps (ten mismatch samples), spe_systematic_ps (nominal run), band and code for N = 16 and 20 | about 50 s a run |
