@@ -437,6 +437,21 @@ def test_the_cold_start_logic_compiles_with_the_model(tmp_path):
     assert model.sequencer_delay(tmp_path, logic) > 0
 
 
+@pytest.mark.parametrize("steps, expected", [(2, ["+steps_per_cycle=2"]), (None, [])])
+def test_the_cold_start_passes_its_steps_a_cycle(monkeypatch, tmp_path, steps, expected):
+    taken = {}
+
+    def fake(image, plusargs, folder, log):
+        taken["plusargs"] = plusargs
+        return "result n 17 outcome lock\n"
+
+    monkeypatch.setattr(model, "simulate", fake)
+    assert model.cold_start(tmp_path, "cold.vvp", tmp_path / "p.params", 17, 4000, steps)["outcome"] == "lock"
+    assert [word for word in taken["plusargs"] if word.startswith("+steps")] == expected
+    with pytest.raises(waveform.MeasurementError):
+        model.cold_start(tmp_path, "cold.vvp", tmp_path / "p.params", 18, 4000, steps)
+
+
 def test_model_result_lines_are_read_by_key():
     found = model.result_line("noise\nresult n 20 outcome lock bw_hz 2.3e6\n", "result")
     assert found == {"n": 20.0, "outcome": "lock", "bw_hz": 2.3e6}
