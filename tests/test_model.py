@@ -131,6 +131,49 @@ endmodule
     assert (lagged - before) / (after - before) == pytest.approx(1 - np.exp(-1), abs=0.03)
 
 
+@pytest.fixture(scope="module")
+def ramp_bench(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("ramp")
+    path = write_params(folder / "p.params")
+    bench = f"""`timescale 1ns/1fs
+module tb;{PORTS}
+  always @(posedge dut.ck) $display("ck %.6f", $realtime);
+  initial begin
+    wait (dut.filter.ready && dut.oscillator.ready);
+    dut.filter.preset(0.6);
+    #1 vco_en = 1;
+    #20 dut.filter.preset(1.2);
+    #80 $finish;
+  end
+endmodule
+"""
+    (folder / "tb.sv").write_text(bench)
+    image = model.compile_bench(folder, "tb", [*model.model_sources(), folder / "tb.sv"], "tb")
+    return folder, image, path
+
+
+@pytest.mark.parametrize("steps", [2, 4])
+def test_coarse_steps_place_the_edges_of_fine_ones(ramp_bench, steps):
+    folder, image, path = ramp_bench
+    fine = np.array(printed(model.simulate(image, [f"+params={path}"], folder, "fine.log"), "ck"))
+    coarse = np.array(printed(model.simulate(image, [f"+params={path}", f"+steps_per_cycle={steps}"], folder,
+                                             "coarse.log"), "ck"))
+    assert fine.size > 80
+    assert coarse.size == fine.size
+
+    # The 0.6 V jump costs coarse steps some phase while the ring's lag runs out, then the
+    # periods agree again.
+    assert np.max(np.abs(coarse - fine)) < 0.03
+    settled = fine > 21 + 10 * LAG * 1e9
+    assert np.allclose(np.diff(coarse[settled]), np.diff(fine[settled]), rtol=0, atol=2e-6)
+
+
+def test_one_step_a_cycle_stops_the_model(ramp_bench):
+    folder, image, path = ramp_bench
+    with pytest.raises(SimulationError):
+        model.simulate(image, [f"+params={path}", "+steps_per_cycle=1"], folder, "one.log")
+
+
 def test_filter_follows_the_exact_solution(tmp_path):
     path = write_params(tmp_path / "p.params")
     bench = """`timescale 1ns/1fs
@@ -392,6 +435,21 @@ def test_the_cold_start_logic_compiles_with_the_model(tmp_path):
     model.compile_bench(tmp_path, "cold", [*model.model_sources(), *logic, model.MODEL / "tb_cold_start.sv"],
                         "tb_cold_start")
     assert model.sequencer_delay(tmp_path, logic) > 0
+
+
+@pytest.mark.parametrize("steps, expected", [(2, ["+steps_per_cycle=2"]), (None, [])])
+def test_the_cold_start_passes_its_steps_a_cycle(monkeypatch, tmp_path, steps, expected):
+    taken = {}
+
+    def fake(image, plusargs, folder, log):
+        taken["plusargs"] = plusargs
+        return "result n 17 outcome lock\n"
+
+    monkeypatch.setattr(model, "simulate", fake)
+    assert model.cold_start(tmp_path, "cold.vvp", tmp_path / "p.params", 17, 4000, steps)["outcome"] == "lock"
+    assert [word for word in taken["plusargs"] if word.startswith("+steps")] == expected
+    with pytest.raises(waveform.MeasurementError):
+        model.cold_start(tmp_path, "cold.vvp", tmp_path / "p.params", 18, 4000, steps)
 
 
 def test_model_result_lines_are_read_by_key():
