@@ -143,5 +143,5 @@ def test_the_document_lists_every_crossing_and_never_calls_a_missing_run_met(tmp
     assert [run.crossing for run in runs] == [crossing.name for crossing in crossings.CROSSINGS]
     text = crossings.document(runs)
     assert text.count("     - met\n") == 1
-    assert text.count("     - failed: no run record") == 3
+    assert text.count("     - failed: no run record") == len(crossings.CROSSINGS) - 1
     assert "make crossings, 2026-12-22, 62cd942589" in text
