@@ -5,7 +5,7 @@ import re
 
 import numpy as np
 
-from pllbench import spice
+from pllbench import spice, vco
 from pllbench.waveform import MeasurementError
 
 from .isf import NODES
@@ -83,12 +83,7 @@ def deck(header, netlist, vdd, band, vctrl, levels, freqs=FREQS, sense=SENSE):
         *[f"v{name} {name} 0 {level}" for name, level in bands.items()],
         f"vctrl vctrl_src 0 {vctrl:.6f}",
         "rctrl vctrl_src vctrl 100",
-        "xbias vdd 0 en nbias pbias npump bias",
-        "xvco vdd 0 vco_en vctrl band0 band1 band2 nbias pbias ck vco",
-        "xpresc vdd 0 ck 0 po presc45",
-        "xbuf vdd 0 ck pad buf",
-        "cpo po 0 10f",
-        "cpad pad 0 0.5p"]
+        *vco.RING_WITH_LOAD]
     for node, name in enumerate(NODES):
         lines += [f"vhold_{name} hold_{name} 0 dc {levels[node, 0]:.6f} ac 1",
                   f"rsense_{name} hold_{name} xvco.{name} {sense:g}"]

@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 import numpy as np
 
-from pllbench import spice, waveform
+from pllbench import spice, vco, waveform
 from pllbench.waveform import MeasurementError
 
 NODES       = ("ring1", "ring2", "ring3")
@@ -82,12 +82,7 @@ def deck(header, netlist, vdd, band, vctrl, period, plan, steps=STEPS, spacing=S
         *[spice.driven(name, level) for name, level in bands.items()],
         f"vctrl vctrl_src 0 {vctrl:.6f}",
         "rctrl vctrl_src vctrl 100",
-        "xbias vdd 0 en nbias pbias npump bias",
-        "xvco vdd 0 vco_en vctrl band0 band1 band2 nbias pbias ck vco",
-        "xpresc vdd 0 ck 0 po presc45",
-        "xbuf vdd 0 ck pad buf",
-        "cpo po 0 10f",
-        "cpad pad 0 0.5p",
+        *vco.RING_WITH_LOAD,
         *kicks,
         ".options method=trap",
         ".control",

@@ -615,12 +615,7 @@ def _ring_lines(header, netlist, vdd, title, band=BIAS_BAND):
     lines = _header(title, header, netlist, vdd)
     lines += _sources(_code_levels("band", band, 3), vdd)
     lines += ["vctrl vctrl_src 0 0.9", "rctrl vctrl_src vctrl 100",
-              "xbias vdd 0 en nbias pbias npump bias",
-              "xvco vdd 0 vco_en vctrl band0 band1 band2 nbias pbias ck vco",
-              "xpresc vdd 0 ck 0 po presc45",
-              "xbuf vdd 0 ck pad buf",
-              "cpo po 0 10f",
-              "cpad pad 0 0.5p"]
+              *vco.RING_WITH_LOAD]
     return lines
 
 
@@ -724,12 +719,7 @@ def lag_deck(header, netlist, vdd, band, volts):
                       edge=10e-12)
     lines += [spice.driven("vco_en", staircase([(0.0, 0.0), (start, vdd)])),
               f"vctrl vctrl_src 0 {level}", "rctrl vctrl_src vctrl 100",
-              "xbias vdd 0 en nbias pbias npump bias",
-              "xvco vdd 0 vco_en vctrl band0 band1 band2 nbias pbias ck vco",
-              "xpresc vdd 0 ck 0 po presc45",
-              "xbuf vdd 0 ck pad buf",
-              "cpo po 0 10f",
-              "cpad pad 0 0.5p"]
+              *vco.RING_WITH_LOAD]
     stop = down + LAG_SPAN + LAG_AFTER
     return "\n".join(lines + _control(f"tran 5p {stop:.6e} 0 {LAG_MAX_STEP:g}", "wrdata lag.txt v(ck)"))
 

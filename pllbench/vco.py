@@ -16,6 +16,16 @@ SETTLE = 25e-9
 EDGE = 0.2e-9
 MAX_STEP = 10e-12
 
+# ring with the prescaler and pad driver as its load
+RING_WITH_LOAD = (
+    "xbias vdd 0 en nbias pbias npump bias",
+    "xvco vdd 0 vco_en vctrl band0 band1 band2 nbias pbias ck vco",
+    "xpresc vdd 0 ck 0 po presc45",
+    "xbuf vdd 0 ck pad buf",
+    "cpo po 0 10f",
+    "cpad pad 0 0.5p",
+)
+
 # supply pushing: the ring held at one point while VDD steps up and back
 PUSH_STEP = 0.03
 PUSH_DWELL = 50e-9
@@ -150,12 +160,7 @@ def sweep_deck(header, netlist, points, vdd, dwell=DWELL, max_step=MAX_STEP, sup
         "rctrl vctrl_src vctrl 100",
         *[spice.driven(f"band{bit}", staircase([rail * code[bit] for rail, code in zip(rails, bands)], dwell=dwell))
           for bit in range(3)],
-        "xbias vdd 0 en nbias pbias npump bias",
-        "xvco vdd 0 vco_en vctrl band0 band1 band2 nbias pbias ck vco",
-        "xpresc vdd 0 ck 0 po presc45",
-        "xbuf vdd 0 ck pad buf",
-        "cpo po 0 10f",
-        "cpad pad 0 0.5p",
+        *RING_WITH_LOAD,
         ".options method=trap",
         ".control",
         "set num_threads=1",
