@@ -58,14 +58,14 @@ BIAS_STEP   = 1e-9
 # ring control lag: the ring runs LAG_WARM_CYCLES before the first step
 LAG_STEP        = 0.1
 LAG_START       = 1e-9
-LAG_WARM_CYCLES = 20
+LAG_WARM_CYCLES = 40
 LAG_APART       = 120e-9
 LAG_SPAN        = 110e-9
 LAG_AFTER       = 5e-9
 LAG_BEFORE      = 40e-9
 LAG_FLATNESS    = 0.01
 LAG_GROUP       = 4
-LAG_MAX_STEP    = 14e-12
+LAG_MAX_STEP    = 10e-12
 
 
 def _sources(levels, vdd):
@@ -704,8 +704,7 @@ def bias_release(folder, header, netlist, vdd, tau, delay):
 # ------------------------------------------------------------------------------
 def lag_times():
     """VCO_EN, the rising step and the falling step. The ring's frequency creeps by 0.25 % over
-    the first microsecond at ss, so the steps wait LAG_WARM_CYCLES. What is left of the creep
-    then is slow enough to cancel in the mean of the two steps."""
+    the first microsecond at ss, so the steps wait LAG_WARM_CYCLES."""
     up = LAG_START + LAG_WARM_CYCLES * REF_PERIOD
     return LAG_START, up, up + LAG_APART
 

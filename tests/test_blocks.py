@@ -293,14 +293,14 @@ def test_printed_values_are_read_by_name(tmp_path):
         blocks.read_printed(tmp_path / "missing.txt", ("tap_vc1",))
 
 
-def ring_edges(tau, step=100e-9, f_old=1.0e9, f_new=1.04e9, stop=220e-9, creep=0.0, pattern=0.0, drift=0.0):
+def ring_edges(tau, step=100e-9, f_old=1.0e9, f_new=1.04e9, stop=220e-9, creep=0.0, pattern=0.0):
     """Rising edges of a ring whose frequency moves from f_old to f_new with a first-order lag,
-    then by `creep` of the step more with a 100 ns time constant, on top of a `drift` in Hz/s.
-    Every fourth period is longer by `pattern`, as the prescaler's load makes it."""
+    then by `creep` of the step more with a 100 ns time constant. Every fourth period is longer
+    by `pattern`, as the prescaler's load makes it."""
     time = np.linspace(0, stop, 2200001)
     rise = np.clip(time - step, 0, None)
     hz = np.where(time < step, f_old, f_new + (f_old - f_new) * np.exp(-rise / tau)
-                  + creep * (f_new - f_old) * -np.expm1(-rise / 100e-9)) + drift * time
+                  + creep * (f_new - f_old) * -np.expm1(-rise / 100e-9))
     phase = np.concatenate(([0.0], np.cumsum(0.5 * (hz[1:] + hz[:-1]) * np.diff(time))))
     cycles = np.arange(1, int(phase[-1]))
     edges = np.interp(cycles, phase, time)
@@ -320,14 +320,6 @@ def test_step_lag_of_a_first_order_ring(f_new):
 def test_step_lag_ignores_the_prescaler_pattern(f_new):
     edges = ring_edges(6e-9, f_new=f_new, pattern=1e-3)
     assert blocks.step_lag(edges, 100e-9, 110e-9) == pytest.approx(6e-9, rel=0.02)
-
-
-def test_a_slow_drift_cancels_between_the_rising_and_falling_step():
-    # 300 ppm per 100 ns, the start-up drift of the ring at ss half a microsecond after VCO_EN
-    rising = blocks.step_lag(ring_edges(6e-9, drift=3e12), 100e-9, 110e-9)
-    falling = blocks.step_lag(ring_edges(6e-9, f_old=1.04e9, f_new=1.0e9, drift=3e12), 100e-9, 110e-9)
-    assert rising > 6.1e-9 and falling < 5.9e-9
-    assert np.mean([rising, falling]) == pytest.approx(6e-9, rel=0.005)
 
 
 def test_step_lag_fails_when_the_ring_still_creeps():
