@@ -410,9 +410,8 @@ fix.
 7.8 Ring lag measured during the start-up creep
    The ring's frequency creeps up by about 0.25 % over its first microsecond at ss, and the
    prescaler makes every fourth period slightly different, so the lag read 6.9 and 7.6 ns from one
-   run to the next. The steps now come 20 REF cycles after the ring starts, the creep left then
-   cancels in the mean of the rising and the falling step, rates are taken over whole groups of
-   four periods, and a run whose ring still creeps fails.
+   run to the next. The steps now come 40 REF cycles after the ring starts, rates are taken over
+   whole groups of four periods, and a run whose ring still creeps fails.
 
 7.9 No compliance in the model
    The model's pump table stopped at 0.4 and 1.4 V and held its current beyond, so VCTRL could run
@@ -439,6 +438,15 @@ fix.
    so repeated readings of one point scatter by 165 ppm at tt (29 ppm over whole groups). Any
    change of the sweep's timing draws a new scatter, so the sweep keeps its 14 ps step, 25 ns
    settling time and 24 warm slots.
+
+7.13 Shorter warm-up of the lag run on the redesigned ring
+   To shorten the model bench, the lag run's steps were moved to 20 REF cycles after the ring
+   starts, at a 14 ps time step, on the argument that the creep left then cancels in the mean of
+   the two steps. On the ring as it was then this held within 1 % at all four corners. On the
+   redesigned control chain, whose fixed filter is still settling 20 cycles after start at ss, the
+   rising step read 1.62 ns and the falling one 1.11 ns, outside the 30 % within which the two
+   must agree, and the model and loop benches stopped at ss in CI. The run is back at 40 cycles and
+   a 10 ps step.
 
 
 8. Layout
