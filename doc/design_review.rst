@@ -308,3 +308,98 @@ Findings that the project's own benches showed after the reviews, with the run t
        pm_deg is 58.9° at ss (model bench at each of the four corners).
      - Model bench (pm_deg_nNN at every corner and N); tests/test_model.py checks the loop gain's
        closed form with the lag.
+
+5. Review of the calibrated loop
+================================
+
+The calibrated loop (logic, model, four corners, the drawn prescaler and the block benches) was read
+as netlists, waveforms and RTL after its sign-off run. The control logic was run against an
+independent plant, the ring's control chain in .noise and with supply steps, and the vco bench at a
+crossing outside the corners. The findings on the ring are in the table below. T9 to T13, on the
+control logic, are not fixed yet and are not in this table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T6
+     - The ring's control chain, referred to VCTRL at tt in band 2, gave 2.2 µV/√Hz at 100 kHz,
+       0.69 at 1 MHz and 0.37 at 10 MHz, about 33 ps rms through the tt loop before the ring's own
+       devices, against 12 ps. The sources sat after the bias filter: the fixed current's copy of
+       the bias diode, the small mirror diodes copied 22 times, and a V-to-I stage of about 12 µS.
+     - high
+     - The fixed current is filtered on its own branch (2.1 MΩ and 10 pF, 7.5 kHz) and reaches the
+       summing node only through four degenerated sinks. The control current is about 420 µA at a
+       mirror ratio of 0.7, with wide diodes and a wide V-to-I device over 2.7 kΩ
+       (doc/failures.rst 1.9 to 1.16, three recorded attempts). The chain reads 44.8 nV/√Hz at
+       1 MHz at tt, and its share of the jitter estimate is 2.4 ps of 6.2 ps.
+     - Chain bench, row chain_noise (49 nV/√Hz at 1 MHz, tt), with the fault fault_chain. Noise
+       bench, row rj, with the chain's share printed.
+   * - T7
+     - With VCTRL held, a 50 mV supply step moved the ring by 275 to 345 MHz/V at tt and 460 to
+       500 MHz/V at ss, and nothing rejects supply noise above the loop's 2 to 2.6 MHz bandwidth.
+     - high for the product, no row
+     - No circuit change inside the specification. A regulated ring supply is the fix beyond it.
+       The supply pushing is printed at every corner and stated in the README.
+     - Vco bench, pushing_mhz_per_v at every corner (information, no row).
+   * - T8
+     - The band search runs the ring from about 0.5 to 1.4 GHz and switches BAND while it runs, and
+       buf has no enable, so the far die sees every search step and possible runt pulses.
+     - medium, outside the specification
+     - Beyond the specification: a glitch-free gate retimed on CK and opened on LOCKED, with a
+       clock-valid output. Not built, because the specification has no such port or row.
+     - Not covered. Listed here as a known limitation of the forwarded clock.
+   * - T14
+     - The ring speeds up with its supply, so the slowest band's low end is highest with fast
+       devices at 1.89 V and 125 °C, a point outside the four corners: 791.5 MHz against 800.
+     - medium
+     - Every change of the ring is checked there. The redesigned ring reads 751.7 MHz there, 48 MHz inside the limit.
+     - Vco bench at ff, 1.89 V and 125 °C (`signoff sim ... --corner ff --at temp=125 --at
+       vdd=1.89`), run by hand for each change of the ring. It is not yet one of `make crossings`.
+
+6. Review of the changed plan
+=============================
+
+The plan as changed for T6 to T13 was given, with the specification, to one reviewer who had no part
+in it and ran no simulation. The three findings on the ring, the noise bench and CI time are in the
+table below. P1 and P4, on the control logic, are not fixed yet and
+are not in this table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P2
+     - The fixed and V-to-I currents meet in one diode that drives all six starving devices, so an
+       RC there filters VCTRL too. With 59° of margin at ss against 55°, a pole must stay above
+       about 36 MHz, where it removes no noise below 25 MHz.
+     - high
+     - No filter sits at the starving gates. The fixed current's filter is on its own branch ahead
+       of its sinks, so the only delay left in the VCTRL path is the ring's lag, 1.2 to 1.4 ns
+       against 6.4 ns before, a pole near 100 MHz.
+     - Model bench, pm_deg at every corner and N, with the ring's lag measured on the new chain.
+   * - P3
+     - .noise gives each device's share at one output as a power. Adding the control chain node by
+       node in power would read √3 to √6 too low, and R1's transfer is band-pass, not low-pass.
+     - high
+     - The chain and R1 are referred to VCTRL and carried through Kvco/f and the error function.
+       The ISF serves the devices within each stage, and a device on several nodes adds its ISFs
+       in amplitude.
+     - tests/test_noise_budget.py (one source on three nodes against three sources, R1's
+       band-pass), and the noise bench's shares.
+   * - P5
+     - The faults took 17 of 40 minutes of CI, a noise fault judged on rj would run the noise bench
+       again, and the flow adds its own run.
+     - medium
+     - P5FIX
+     - The CI run's own timing, recorded in the README.

@@ -26,7 +26,7 @@ Each block is one hand-written SPICE subcircuit in circuits/, and circuits/caylo
 | cp | VDD VSS EN UP UPB DN DNB ICP0 ICP1 ICP2 ICP3 NBIAS PBIAS NPUMP VCTRL | Current steering with a buffered dummy node, ICP = code × 10 µA at tt (codes 1 to 15) |
 | lpf | VCTRL VC1 VSS | R1 = 15 kΩ, C1 = 54 pF, C2 = 0.5 pF at tt |
 | vforce | VDD VSS FORCE FSEL0 FSEL1 FSEL2 NBIAS VCTRL VC1 | Ratiometric taps at 0.5 to 1.3 V, buffered onto VCTRL and VC1 by an amplifier of six output units |
-| vco | VDD VSS EN VCTRL BAND0 BAND1 BAND2 NBIAS PBIAS CK | Three-stage current-starved ring, 3-bit MIM band bank (unit 1.54 µm square), bias filter bypassed while EN is low |
+| vco | VDD VSS EN VCTRL BAND0 BAND1 BAND2 NBIAS PBIAS CK | Three-stage current-starved ring, 3-bit MIM band bank (unit 1.54 µm square), control current of a filtered fixed part and a degenerated V-to-I stage (section 2.1), bias filters bypassed while EN is low |
 | presc45 | VDD VSS CK MOD PO | E-TSPC 4/5 counter, divides by 5 while MOD is high; drawn in Magic (section 3) |
 | pscnt | VDD VSS PO RSTB S0 S1 S2 MOD FB | TSPC program (÷4) and swallow counters |
 | buf | VDD VSS IN OUT | Four tapered inverters into the 0.5 pF pad |
@@ -175,6 +175,8 @@ On a fresh machine with the tools below on PATH, these commands serve a new user
 | `make vco` | Sweeps the oscillator at tt and draws doc/tuning_curves.png |
 | `make layout` | Draws presc45 in Magic into build/layout/presc45.gds (`make test` runs it first) |
 | `make layout-plot` | Draws doc/presc45_layout.png from the layout with KLayout ($PYTHON_EXE) |
+| `make noise` | Runs the noise bench at tt into runs/noise-tt.txt and draws doc/phase_noise.png |
+| `make noise-corners` | Runs the noise bench at ss and ff_hot into runs/ |
 | `make -j8 corners` | Runs the model and loop benches at the four corners into runs/, eight runs side by side |
 | `make crossings` | Runs the crossing runs and writes doc/crossings.rst (not part of CI) |
 | `bash .ci/run` | Checks the tools the machine carries, installs the Python packages (requirements.txt), then runs `make test` |
@@ -192,7 +194,8 @@ cells netlist that signoff hands them, share no results and cache nothing.
 
 | Bench | Cells | Figures | Run time |
 |---|---|---|---|
-| vco | bias, vco, presc45, buf | span_lo_mhz, span_hi_mhz, overlap_pct (BAND 0 to 7 at VCTRL 0.5 to 1.3 V) | a few minutes |
+| vco | bias, vco, presc45, buf | span_lo_mhz, span_hi_mhz, overlap_pct (BAND 0 to 7 at VCTRL 0.5 to 1.3 V), pushing_mhz_per_v | a few minutes |
+| chain | bias, vco, presc45, buf | chain_nv_1mhz, with 100 kHz and 10 MHz beside it (control chain referred to VCTRL) | about 1 min |
 | presc | presc45, pscnt | miscounts, periods (1.3 GHz through a driver, S = 0 to 4) | a few minutes |
 | model | all nine | bw_mhz, pm_deg, f3db_mhz, peaking_db, icp_code and icp_clamped for each N, cold_start_us, lock_cycles_lead and lock_cycles_lag | 6.4 to 8.2 min |
 | loop | all nine | lock_cycles, power_mw, preset_error_pct, icp_clamped, model_error_pct | 565 to 648 s |
@@ -275,7 +278,7 @@ with its reason: bias_start (4 µs), bias_current (5 %), bias_off (500 nA), vfor
 cycles), vforce_settle (64 cycles), vforce_error and vforce_release (1 mV), buf_duty (45 to 55 %),
 buf_edges (150 ps, 20 to 80 %) and spe_systematic (100 ps).
 
-Four planted faults are [[fault]] entries, each a patch in tests/faults/ that signoff applies to a
+Five planted faults are [[fault]] entries, each a patch in tests/faults/ that signoff applies to a
 copy of the project:
 
 | Fault | Slip | Caught by |
@@ -283,6 +286,7 @@ copy of the project:
 | fault_logic | lock judged on each window's count instead of the running sum | logic bench, logic_bench |
 | fault_circuit_model | an R1 segment length in lpf.spice not copied to its replica in bias.spice | model bench, model_bw |
 | fault_circuit | the swallow counter's stages load the thermometer code one place off, so MOD is high for S + 1 periods | presc bench, presc_1g3 |
+| fault_chain | the V-to-I device and its degeneration left at their sizes from before the control current was doubled, so the stage gives half its transconductance against the same diode noise | chain bench, chain_noise |
 | fault_layout (signoff/presc45.toml) | the state inverter's nfet gate drawn onto QB_N instead of QB in the layout script | LVS of the drawn prescaler |
 
 benches/loop_behavioural.sp is the development loop on behavioural blocks that set the filter and the
