@@ -401,5 +401,12 @@ are not in this table.
      - The faults took 17 of 40 minutes of CI, a noise fault judged on rj would run the noise bench
        again, and the flow adds its own run.
      - medium
-     - P5FIX
+     - Every bench has a minutes limit, and the chain's fault is judged on the one-run chain
+       bench, not on rj. The pump bench shares its runs between N = 16 and 20 where they trim to
+       one code and judges two cycles an offset (686 to 493 s of CPU at tt), the spur bench's free
+       runs are nine cycles, and the model bench's cold starts take two model steps a ring cycle.
+       fault_circuit_model stays on model_bw, because one circuit fault must move a row of the
+       model, and it reruns the model bench at four corners on two cores. The CI run at ff2db8d
+       took 44.1 minutes on eight cores (25.6 for the benches, 18.2 for the faults), so the
+       30-minute aim is not met.
      - The CI run's own timing, recorded in the README.

@@ -45,85 +45,86 @@ simulated from their schematics, with junction areas and estimated wire loads, a
 its parameters from those simulations. "Schematic" in the tables below therefore means the
 schematics with the extracted prescaler.
 
-Every figure in the tables comes from one run, `bash .ci/run` on a clean clone at commit 44b714c, which runs
-`signoff run` on signoff/caylock.toml and signoff/presc45.toml.
+Every figure in the tables comes from one run, `bash .ci/run` on a clean clone at commit ff2db8d, which runs
+`signoff run` on signoff/caylock.toml and signoff/presc45.toml. The random jitter at ss and ff_hot
+comes from `make noise-corners` on a fresh clone at the same commit. The run took 44.1 minutes on
+eight cores, 25.6 for the benches and 18.2 for the faults, against CI's 30-minute aim. The longest
+fault, fault_circuit_model, reruns the model bench at the four corners on two cores. The verdict is
+SIGNOFF OPEN for signoff/caylock.toml (28 of 32 rows met, the four flow rows pending, every fault
+caught) and SIGNOFF PASS for signoff/presc45.toml.
 
 | Row | Limit | tt | ss | ff | ff_hot | Run, source |
 |---|---|---|---|---|---|---|
-| Covered span holding 900 MHz, low end (MHz) | ≤ 800 | 538.9 | 452.8 | 641.8 | 742.7 | vco bench, schematic |
-| Covered span holding 900 MHz, high end (MHz) | ≥ 1000 | 1388.9 | 1115.3 | 1674.3 | 1381.4 | vco bench, schematic |
-| Adjacent band overlap, worst pair (% of step) | ≥ 20 | 154.9 | 41.2 | 288.4 | 68.8 | vco bench, schematic |
+| Covered span holding 900 MHz, low end (MHz) | ≤ 800 | 500.2 | 416.4 | 598.1 | 709.2 | vco bench, schematic |
+| Covered span holding 900 MHz, high end (MHz) | ≥ 1000 | 1349.4 | 1066.3 | 1667.6 | 1349.7 | vco bench, schematic |
+| Adjacent band overlap, worst pair (% of step) | ≥ 20 | 159.3 | 46.5 | 309.9 | 89.8 | vco bench, schematic |
 | Prescaler miscounts at 1.3 GHz, S = 0 to 4 | 0 | | 0 | | | presc bench, extracted presc45 with schematic pscnt (row at ss) |
 | Prescaler periods judged | ≥ 32 | | 195 | | | presc bench, extracted presc45 with schematic pscnt (row at ss) |
-| Bandwidth after trim, N = 16 to 20 (MHz) | 1.5 to 3 | 2.06 to 2.49 | 2.06 to 2.51 | 2.00 to 2.62 | 2.23 to 2.42 | model bench, model |
-| Phase margin after trim, N = 16 to 20 (°) | ≥ 55 | 62.1 | 59.0 | 62.6 | 62.6 | model bench, model (lowest) |
-| −3 dB frequency (MHz), peaking (dB) | | 3.53 to 4.64, ≤ 0.68 | 3.74 to 4.92, ≤ 0.54 | 3.24 to 4.79, ≤ 0.90 | 3.91 to 4.41, ≤ 0.79 | model bench, model |
+| Bandwidth after trim, N = 16 to 20 (MHz) | 1.5 to 3 | 1.99 to 2.44 | 1.99 to 2.38 | 2.12 to 2.30 | 1.98 to 2.45 | model bench, model |
+| Phase margin after trim, N = 16 to 20 (°) | ≥ 55 | 65.2 | 64.2 | 66.9 | 65.8 | model bench, model (lowest) |
+| −3 dB frequency (MHz), peaking (dB) | | 3.13 to 4.18, ≤ 0.68 | 3.24 to 4.18, ≤ 0.53 | 3.30 to 3.69, ≤ 0.84 | 3.05 to 4.10, ≤ 0.82 | model bench, model |
 | Cold start to lock, worst N (µs) | ≤ 40 | 31.89 | 34.45 | 31.89 | 31.89 | model bench, model with rtl/ |
-| Pump code after trim, N = 16 and 20; clamped | | 5, 5; none | 8, 9; none | 3, 3; none | 10, 10; none | model bench, model with parameters from the schematic |
-| Lock after a 2 ns step, N = 20 (REF cycles) | ≤ 40 | 16 | 16 | 16 | 18 | loop bench, schematic |
-| Model against transistors, cycles 1 to 40 (%) | ≤ 20 | 3.97 | 4.38 | 7.08 | 5.74 | loop bench, model and schematic |
-| Power at 1.0 GHz in lock, pad included (mW) | ≤ 20 | 4.047 | 3.652 | 4.507 | 4.187 | loop bench, schematic (row at tt) |
-| Preset frequency error (%) | | −0.050 | −0.088 | −0.110 | −0.090 | loop bench, schematic |
-| Band, pump code, clamp at the step (N = 20) | | 2, 5, 0 | 0, 8, 0 | 4, 4, 0 | 4, 11, 0 | loop bench, schematic |
-| Static phase error with mismatch, worst of 10 samples (ps) | ≤ 150 | 60.7 | 58.1 | 60.5 | | pump bench, schematic (row at tt, ss, ff) |
-| Static phase error without mismatch, worst (ps) | ≤ 100 | 31.2 | 34.1 | 35.6 | 21.7 | pump bench, schematic |
-| Pump code for N = 16 and 20 on the bench's own trim | | 5, 5 | 8, 8 | 3, 4 | 10, 11 | pump bench, schematic |
-| Reference spur, worse of N = 16 and 20 (dBc) | ≤ −30 (stretch ≤ −35) | −73.96 | −73.61 | −70.91 | −79.72 | spur bench, schematic |
-| VCTRL ripple at fref, N = 16 and 20 (µV) | | 59.9, 46.2 | 50.1, 89.1 | 57.7, 53.6 | 30.8, 65.8 | spur bench, schematic |
-| Local Kvco at lock, N = 16 and 20 (MHz/V) | | 335, 383 | 198, 234 | 452, 532 | 161, 157 | spur bench, schematic |
-| Bias start-up within 1 % (µs) | ≤ 4 | 1.73 | 2.13 | 1.42 | 1.67 | bias bench, schematic |
+| Pump code after trim, N = 16 and 20; clamped | | 4, 4; none | 8, 9; none | 3, 3; none | 9, 9; none | model bench, model with parameters from the schematic |
+| Lock after a 2 ns step, N = 20 (REF cycles) | ≤ 40 | 15 | 17 | 17 | 16 | loop bench, schematic |
+| Model against transistors, cycles 1 to 40 (%) | ≤ 20 | 6.22 | 6.77 | 5.27 | 3.82 | loop bench, model and schematic |
+| Power at 1.0 GHz in lock, pad included (mW) | ≤ 20 | 5.383 | 5.148 | 6.281 | 6.061 | loop bench, schematic (row at tt) |
+| Preset frequency error (%) | | −0.057 | −0.082 | −0.069 | −0.052 | loop bench, schematic |
+| Band, pump code, clamp at the step (N = 20) | | 1, 5, 0 | 0, 8, 0 | 4, 3, 0 | 3, 9, 0 | loop bench, schematic |
+| Static phase error with mismatch, worst of 10 samples (ps) | ≤ 150 | 66.6 | 58.2 | 60.5 | | pump bench, schematic (row at tt, ss, ff) |
+| Static phase error without mismatch, worst (ps) | ≤ 100 | 36.6 | 34.3 | 35.5 | 23.2 | pump bench, schematic |
+| Pump code for N = 16 and 20 on the bench's own trim | | 4, 5 | 8, 8 | 3, 3 | 9, 9 | pump bench, schematic |
+| Reference spur, worse of N = 16 and 20 (dBc) | ≤ −30 (stretch ≤ −35) | −69.74 | −86.31 | −72.73 | −86.79 | spur bench, schematic |
+| VCTRL ripple at fref, N = 16 and 20 (µV) | | 34.3, 73.1 | 23.6, 21.4 | 44.8, 40.6 | 17.1, 20.8 | spur bench, schematic |
+| Local Kvco at lock, N = 16 and 20 (MHz/V) | | 336, 446 | 177, 226 | 493, 568 | 161, 220 | spur bench, schematic |
+| Bias start-up within 1 % (µs) | ≤ 4 | 1.74 | 2.14 | 1.44 | 1.68 | bias bench, schematic |
 | Bias currents against intended (%) | ≤ 5 | 0.95 | 1.17 | 1.12 | 1.05 | bias bench, schematic |
 | Bias supply current with EN low (nA) | ≤ 500 | 0.35 | 3.96 | 0.26 | 69.1 | bias bench, schematic |
-| Force from power-up, within 1 mV (REF cycles) | ≤ 328 | 49.2 | 64.0 | 37.8 | 37.1 | vforce bench, schematic |
-| Force steps, within 1 mV (REF cycles) | ≤ 64 | 35.7 | 43.0 | 28.2 | 24.5 | vforce bench, schematic |
-| Force error while counting (mV) | ≤ 1 | 0.005 | 0.019 | 0.003 | 0.002 | vforce bench, schematic |
+| Force from power-up, within 1 mV (REF cycles) | ≤ 328 | 49.7 | 64.7 | 38.2 | 37.6 | vforce bench, schematic |
+| Force steps, within 1 mV (REF cycles) | ≤ 64 | 35.8 | 43.1 | 28.3 | 24.6 | vforce bench, schematic |
+| Force error while counting (mV) | ≤ 1 | 0.005 | 0.020 | 0.003 | 0.002 | vforce bench, schematic |
 | Step on VCTRL at release (mV) | ≤ 1 | 0.36 | 0.37 | 0.39 | 0.51 | vforce bench, schematic |
-| Duty cycle at the pad, 1.0 GHz (%) | 45 to 55 | 48.4 | 48.2 | 50.8 | 53.0 | buf bench, schematic (ring's own CK: 49.7, 49.7, 51.3, 53.8) |
+| Duty cycle at the pad, 1.0 GHz (%) | 45 to 55 | 50.6 | 49.1 | 53.6 | 52.6 | buf bench, schematic (ring's own CK: 51.8, 50.7, 54.1, 53.4) |
 | Slower pad edge, 20 to 80 % (ps) | ≤ 150 | 78.8 | 91.8 | 67.9 | 75.7 | buf bench, schematic |
 | Logic bench: unlisted failures, cases, unknown outputs | 0, ≥ 8, 0 | 0, 25, 0 | | | | logic bench, rtl/ around the model |
+| Random jitter, estimate from ISF and .noise, 10 kHz to 25 MHz (ps rms) | ≤ 12 | 6.73 | 6.50 | | 4.74 | noise bench, schematic (row at tt; ss and ff_hot by `make noise-corners`) |
+| Control chain noise referred to VCTRL at 1 MHz (nV/√Hz) | ≤ 49 | 44.8 | | | | chain bench, schematic (row at tt) |
+| Supply pushing at 1.0 GHz, VCTRL held (MHz/V) | | 189.8 | 442.2 | 34.6 | 406.7 | vco bench, schematic |
 
 ![Lock transient at tt, N = 20, after a 2 ns step: VCTRL, and the phase error of the transistor loop
 with the model's beside it](doc/lock_transient.png)
 
-The plot is drawn by `make loop` from the loop bench at tt on the schematic, before the prescaler
-was drawn, with the model run at the parameters that the same bench measured.
+The plot is drawn by `make loop` from the loop bench at tt on the schematic with the extracted
+prescaler and the redesigned control chain (a fresh clone at commit 28f9221, whose circuits are those
+of ff2db8d), with the model run at the parameters that the same bench measured.
 
 ![Tuning curves of the eight bands at tt](doc/tuning_curves.png)
 
-The tuning curves are drawn by `make vco` from the vco bench's sweep at tt on the schematic, before
-the prescaler was drawn (the extracted prescaler moves the vco figures by less than 0.1 %).
+The tuning curves are drawn by `make vco` from the vco bench's sweep at tt on the schematic with the
+extracted prescaler and the redesigned control chain (the same fresh clone).
 
 The loop bench's pump code is the trim rule applied to its own sweep, and the model bench's is the
 code that rtl/'s trim reaches from simulated counts, so the two can differ by one. The lock counts of
 the model bench at N = 20, the step in both signs, are 15 to 17 cycles.
 
-Rows that moved at ff_hot, the corner added last: the low end of the covered span was 785 MHz there,
-15 MHz inside its limit, until the band bank's unit capacitor grew (doc/failures.rst 1.7), and is
-now 742.7 MHz, the highest of the four corners. The loop there first locked in 31 cycles with its
-pump code clamped at the old map's top; with the 10 µA map it locks in 18 cycles at code 11 with no
-clamp, which is the slowest lock of the four corners.
-
-Figures that moved when the prescaler was drawn and the force amplifier grew to six output units,
-against the previous CI run on the schematic prescaler: power at tt rose from 3.958 to 4.047 mW,
-the vco figures moved by 0.1 MHz or less, and the model's pump code at ff_hot for N = 20 fell from
-11 to 10, so the bandwidth there now spans 2.23 to 2.42 MHz instead of 2.23 to 2.64 MHz. The highest
-bandwidth is 2.62 MHz, at ff. The model's agreement with the transistors is 3.97 to 7.08 % (4.13 to
-7.92 % before), and every lock count is unchanged.
+Figures that moved with the redesigned control chain (section 2.1), against the CI run at 44b714c:
+the band nearest 1.0 GHz at tt is now band 1, where the local Kvco at lock is 446 MHz/V
+(383 MHz/V in band 2 before), and the model's pump codes fell by one at tt and ff_hot. The slowest band's low end fell at every corner
+(742.7 to 709.2 MHz at ff_hot), and the ring's control lag fell from 5.6 to 8 ns to 1.1 to 1.4 ns,
+which raised the lowest phase margin from 59.0 to 64.2°. Power at tt rose from 4.05 to 5.38 mW,
+because the chain now runs about 0.9 mA. The reference spur at tt rose from −73.96 to −69.74 dBc
+with the higher gain, and every lock count is 15 to 17 cycles.
 
 The crossing runs outside the sign-off corners (slow and cold at both supply limits, and passives
 against transistors) are in doc/crossings.rst, made by `make crossings CROSSING_BENCHES="vco presc
 model loop"`. Every row was met there, on the schematic prescaler and the four-unit force
 amplifier; the crossings have not been run again since the prescaler was drawn and the amplifier
-changed. The vforce bench alone was run at ss, −40 °C and 1.71 V with six units, and meets its rows
+changed, nor with the redesigned control chain. The crossing of fast devices at 1.89 V and
+125 °C, where the slowest band's low end is highest, is now one of `make crossings` and has not
+been run by it yet. The vco bench run there by hand on the redesigned chain gives 751.7 MHz against
+the 800 MHz row (doc/failures.rst 1.13). The vforce bench alone was run at ss, −40 °C and 1.71 V with six units, and meets its rows
 there (61.9 cycles, 0.73 mV, doc/failures.rst 3.8).
 
-The noise bench's estimate of random jitter from ISF and .noise at tt, on the schematic, is 6.21 ps
-rms from 10 kHz to 25 MHz against 12 ps (`signoff sim signoff/caylock.toml noise --corner tt` at
-commit b2ed4b7, on the redesigned control chain). The ring's own devices carry 47 % of the power,
-the pump 36 %, the control chain 14 %, R1 2 %, and the divider and the detector 0.4 and 0.1 %. L(f)
-is −96.9 dBc/Hz at 1 MHz and −111.8 dBc/Hz at 10 MHz. The same bench gives 6.28 ps at ss. At ff_hot
-it stops in the ring's lag measurement, which reads 1.00 ns for the rising step and 1.42 ns for the
-falling one on the redesigned chain. The rows of the logic's flow (setup, hold, routing and derate)
+The rows of the logic's flow (setup, hold, routing and derate)
 are not met yet, because their bench is not built. They stand in signoff/pending, so the verdict of
 signoff/caylock.toml is SIGNOFF OPEN. Known differences, none of them a missed row: the
 pump's top codes wake in 0.4 to 0.7 µs, longer than the 320 ns by which the sequencer enables the
@@ -132,6 +133,51 @@ ring's frequency still creeps after start in the loop deck (1.8); the logic case
 miss (6.3). The logic bench's parameter file (tests/cases/model_tt.params) was written by the model
 bench at tt before the prescaler was drawn and the force amplifier grew to six output units, and has
 not been written again since.
+
+### 2.1 Ring control chain, random jitter and supply pushing
+
+The ring's current is set by a control chain of two parts that meet at one summing node. A fixed
+part, a 40 µA copy of the bias current, is filtered on its own branch (2.1 MΩ and two stacked 5 pF
+MIM plates, 7.5 kHz) and reaches the summing node only through eight sinks degenerated to near
+their resistors' 4kT/R. The tuning part is a wide lvt V-to-I device over 2.7 kΩ, so that its
+transconductance and not its overdrive sets Kvco. Their sum, about 420 µA at 1.0 GHz, runs through
+wide pfet and nfet diodes at l = 1 and 2 µm, and each starving device carries 0.7 of it. No filter
+sits at the starving gates, so the only delay in the VCTRL path is the ring's own lag, 1.3 to
+1.4 ns. The chain's noise referred to VCTRL was 1.80, 0.49 and 0.30 µV/√Hz at 0.1, 1 and 10 MHz
+before, about 27 ps rms through the tt loop, and is now 0.124, 0.044 and 0.037 µV/√Hz. The three
+attempts that led there are in doc/failures.rst (1.9 to 1.16).
+
+The estimate of random jitter from ISF and .noise at tt, on the schematic, is 6.73 ps rms from 10 kHz
+to 25 MHz against 12 ps. The sources and their shares of the jitter power are given in the table
+below.
+
+| Source | Transfer to the output | Share (%) | Alone (ps rms) |
+|---|---|---|---|
+| Ring devices, through their ISF | high-pass, 1 − H | 41.5 | 4.33 |
+| Pump output noise, on for 1.0 % of each cycle | low-pass, N·H | 38.7 | 4.18 |
+| Control chain, referred to VCTRL | Kvco/f and 1 − H | 17.3 | 2.80 |
+| R1 | band-pass, through the filter to VCTRL | 2.0 | 0.95 |
+| Divider edges | low-pass, N·H | 0.4 | 0.42 |
+| Detector edges | low-pass, N·H | 0.1 | 0.24 |
+
+L(f) is −97.1 dBc/Hz at 1 MHz and −109.6 dBc/Hz at 10 MHz. The ISFs from kicks of 1 and 2 fC agree
+within 3.6 % rms. These figures come from the CI run at ff2db8d (noise bench at tt). The same bench gives 6.50 ps
+at ss and 4.74 ps at ff_hot (`make noise-corners`, runs/noise-ss.txt and runs/noise-ff_hot.txt).
+
+![Phase noise estimate at tt by source, from ISF and .noise on the schematic](doc/phase_noise.png)
+
+
+The ring has no supply rejection of its own, and nothing in the design rejects supply noise above
+the loop's bandwidth. The vco bench holds VCTRL at the lock point of 1.0 GHz and steps VDD by 30 mV
+and back. The supply pushing at each corner is given in the table below (information, not a row).
+
+| Corner | tt | ss | ff | ff_hot |
+|---|---|---|---|---|
+| Supply pushing at 1.0 GHz (MHz/V) | 189.8 | 442.2 | 34.6 | 406.7 |
+
+5 mV of supply ripple at 442 MHz/V (ss) moves the ring by 2.2 MHz, a sideband near −33 dBc at
+50 MHz, so the supply of the ring must be kept clean. A regulated ring supply is outside the
+specification and is not built.
 
 ## 3. Prescaler layout
 
@@ -205,7 +251,7 @@ cells netlist that signoff hands them, share no results and cache nothing.
 | bias | bias, vforce, lpf, cp, vco | settle_us, current_error_pct, off_current_na | about 1 min |
 | vforce | bias, vforce, lpf, cp, vco | start_cycles, settle_cycles, error_mv, release_mv | about 30 s |
 | buf | bias, vco, presc45, buf | duty_pct, edge_ps, with the ring's own duty cycle | about 70 s |
-| noise | all nine | rj_ps, share_*_pct and rj_*_ps of each source, pn_1mhz_dbc, pn_10mhz_dbc, isf_mismatch_pct | 5 to 6 min |
+| noise | all nine | rj_ps, share_*_pct and rj_*_ps of each source, pn_1mhz_dbc, pn_10mhz_dbc, isf_mismatch_pct | about 6.5 min |
 | presc45 (signoff/presc45.toml) | presc45 | miscounts, periods, miscounts_2g0 | about 20 s |
 
 The run times are wall-clock times of single-threaded ngspice runs with four to eight benches
@@ -271,7 +317,6 @@ pump's output noise with both sides on is weighted by its on-time, and R1 is tak
 .noise with every net of their path frozen at its crossing, each referred to the detector's input.
 `make noise` draws doc/phase_noise.png from the run's source table.
 
-![Phase noise estimate at tt by source, from ISF and .noise on the schematic](doc/phase_noise.png)
 
 The project's own rows of these benches are in signoff/caylock.toml beside the locked ones, each
 with its reason: bias_start (4 µs), bias_current (5 %), bias_off (500 nA), vforce_start (328
