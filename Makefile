@@ -76,7 +76,7 @@ CORNERS       := tt ss ff ff_hot
 CORNER_RUNS   := $(foreach corner,$(CORNERS),$(foreach bench,model loop,runs/$(bench)-$(corner).txt))
 
 .PHONY: $(CORNER_RUNS)
-corners: $(CORNER_RUNS)
+corners: layout $(CORNER_RUNS)
 
 $(CORNER_RUNS): runs/%.txt: layout
 	@mkdir -p runs

@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------------
 # test_chain_noise.py    control chain noise readout and ring slopes
 # ------------------------------------------------------------------------------
+import importlib.util
 from pathlib import Path
 
 import numpy as np
@@ -9,11 +10,21 @@ import pytest
 from noise import chain
 from pllbench.waveform import MeasurementError
 
-CASES = Path(__file__).parent / "cases"
+GENERATOR = Path(__file__).parent / "cases" / "make_chain_noise_cases.py"
 
 
-def test_device_powers_and_gain_from_a_raw_file():
-    grid, gain, devices = chain.device_noise(chain.read_raw(CASES / "chain_noise_ok.raw"))
+@pytest.fixture(scope="module")
+def cases(tmp_path_factory):
+    spec = importlib.util.spec_from_file_location("make_chain_noise_cases", GENERATOR)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    folder = tmp_path_factory.mktemp("chain_noise")
+    module.write(folder)
+    return folder
+
+
+def test_device_powers_and_gain_from_a_raw_file(cases):
+    grid, gain, devices = chain.device_noise(chain.read_raw(cases / "chain_noise_ok.raw"))
     assert np.allclose(grid, [1e5, 1e6])
     assert np.allclose(gain, [1e-2, 4e-3])
     assert sorted(devices) == ["xvco.xfixed", "xvco.xinv_n1", "xvco.xrfilt1"]
@@ -22,20 +33,20 @@ def test_device_powers_and_gain_from_a_raw_file():
 
 
 @pytest.mark.parametrize("name", ["chain_noise_garbled.raw", "chain_noise_short.raw", "chain_noise_missing.raw"])
-def test_bad_noise_output_fails(name):
+def test_bad_noise_output_fails(cases, name):
     with pytest.raises(MeasurementError):
-        chain.read_raw(CASES / name)
+        chain.read_raw(cases / name)
 
 
-def test_missed_device_fails():
-    columns = chain.read_raw(CASES / "chain_noise_ok.raw")
+def test_missed_device_fails(cases):
+    columns = chain.read_raw(cases / "chain_noise_ok.raw")
     del columns["onoise.m.xvco.xinv_n1.msky130_fd_pr__nfet_01v8"]
     with pytest.raises(MeasurementError):
         chain.device_noise(columns)
 
 
-def test_missing_total_fails():
-    columns = chain.read_raw(CASES / "chain_noise_ok.raw")
+def test_missing_total_fails(cases):
+    columns = chain.read_raw(cases / "chain_noise_ok.raw")
     del columns["onoise_spectrum"]
     with pytest.raises(MeasurementError):
         chain.device_noise(columns)

@@ -30,7 +30,13 @@ def raw(rows, points):
     return "\n".join(head + body) + "\n"
 
 
+def write(folder):
+    """Writes the three cases into folder; the tests call it, so no raw file is committed."""
+    folder = Path(folder)
+    (folder / "chain_noise_ok.raw").write_text(raw(ROWS, 2))
+    (folder / "chain_noise_short.raw").write_text(raw(ROWS[:1], 2))
+    (folder / "chain_noise_garbled.raw").write_text(raw(ROWS, 2).replace("1.000000000000000e-12", "1.0000000000e-1Z", 1))
+
+
 if __name__ == "__main__":
-    (HERE / "chain_noise_ok.raw").write_text(raw(ROWS, 2))
-    (HERE / "chain_noise_short.raw").write_text(raw(ROWS[:1], 2))
-    (HERE / "chain_noise_garbled.raw").write_text(raw(ROWS, 2).replace("1.000000000000000e-12", "1.0000000000e-1Z", 1))
+    write(HERE)
