@@ -4,6 +4,7 @@
 import numpy as np
 
 from pllbench import spice
+from pllbench.loop import FREF
 from pllbench.waveform import MeasurementError
 
 
@@ -86,7 +87,6 @@ def at_lock(folder, header, netlist, vdd, code, vctrl, grid, freqs=FREQS, sense=
 EDGE_FREQS   = (1e4, 1e5, 1e6, 1e7, 1e8, 1e9)
 EDGE_STEP    = 5e-12
 EDGE_RAMP    = 50e-12
-FREF         = 50e6
 DIVIDER_CK   = 1e-9
 DIVIDER_STOP = 60e-9
 EDGE_SLEW    = 5e9
