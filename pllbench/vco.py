@@ -10,9 +10,12 @@ BANDS = range(8)
 VCTRL_LOW, VCTRL_MID, VCTRL_HIGH = 0.5, 0.9, 1.3
 
 # sweep timing: the ring starts once, then steps through the points in one transient
+# A reading from 10 to 20 ns after a VCTRL or band step lies within 0.07 % of one
+# from 25 to 35 ns at every corner, the spread of a 10 ns window across the
+# prescaler's four-period load pattern, so each point is read once it has settled.
 START = 60e-9
-DWELL = 35e-9
-SETTLE = 25e-9
+DWELL = 20e-9
+SETTLE = 10e-9
 EDGE = 0.2e-9
 MAX_STEP = 10e-12
 
