@@ -14,6 +14,10 @@ TARGET    = 1.0e9
 OFF_BY    = 0.02
 TUNING    = [0.5, 0.7, 0.9, 1.1, 1.3]
 
+# The first sweep only ranks the bands at 0.9 V, 80 MHz or more apart, so it
+# runs at twice the usual step, which reads about 0.1 % low.
+RANK_STEP = 20e-12
+
 # ring started at 1 ns, measured over whole periods after the creep of its start
 WARM      = 100e-9
 PERIODS   = 40
@@ -59,7 +63,8 @@ def pad_deck(header, netlist, vdd, band, volts):
 # ------------------------------------------------------------------------------
 def ring_setting(folder, header, netlist, vdd):
     """Band and VCTRL of 1.0 GHz: the band nearest it at 0.9 V, then its curve."""
-    middle = vco.sweep(folder, header, netlist, [(band, vco.VCTRL_MID) for band in vco.BANDS], vdd, "bands")
+    middle = vco.sweep(folder, header, netlist, [(band, vco.VCTRL_MID) for band in vco.BANDS], vdd, "bands",
+                       max_step=RANK_STEP)
     order = sorted(vco.BANDS, key=lambda band: abs(middle[band][vco.VCTRL_MID] - TARGET))
     for band in order[:2]:
         curve = vco.sweep(folder, header, netlist, [(band, volts) for volts in TUNING], vdd, f"band{band}")[band]

@@ -13,13 +13,15 @@ from pllbench import blocks, loop, model, params, pump, spice, vco, waveform  # 
 
 RATIOS          = range(16, 21)
 
-# The ring's frequency trails VCTRL by about 6 ns and then creeps for tens of
-# ns, so each tuning point settles 25 ns before it is measured.
+# Each tuning point is read from 10 to 20 ns after its step, where it lies within
+# 0.07 % of a reading 25 ns after. The first point is held 0.72 us, because the
+# ring still creeps by 0.02 % per 100 ns after EN and a shorter hold would read
+# every point earlier on that creep.
 TUNING_VOLTS    = np.round(np.arange(0.5, 1.301, 0.1), 3)
-TUNING_DWELL    = 35e-9
-TUNING_SETTLE   = 25e-9
+TUNING_DWELL    = 20e-9
+TUNING_SETTLE   = 10e-9
 TUNING_STEP     = 14e-12
-TUNING_WARM     = 24
+TUNING_WARM     = 36
 
 # The cold starts step the ring twice a cycle instead of the model's eight. The
 # lock voltage and every count agree, and the runs take a third of the time.

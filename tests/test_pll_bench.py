@@ -40,3 +40,9 @@ def test_fine_sweep_warms_on_the_first_point(monkeypatch, given):
     assert points[:pll.TUNING_WARM + 1] == [(2, 0.5)] * (pll.TUNING_WARM + 1)
     assert points[pll.TUNING_WARM:] == [(2, 0.5), (2, 0.9), (2, 1.3), (3, 1.3), (3, 0.9), (3, 0.5)]
     assert taken["timing"] == {"dwell": pll.TUNING_DWELL, "settle": pll.TUNING_SETTLE, "max_step": pll.TUNING_STEP}
+
+
+def test_tuning_points_are_held_past_the_creep_and_read_after_settling():
+    assert pll.TUNING_WARM * pll.TUNING_DWELL == pytest.approx(0.72e-6)
+    assert pll.TUNING_SETTLE >= 10e-9
+    assert pll.TUNING_DWELL - pll.TUNING_SETTLE >= 10e-9
