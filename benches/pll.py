@@ -26,6 +26,10 @@ TUNING_WARM     = 24
 COLD_LIMIT      = 4000
 COLD_STEPS      = 2
 COMPARED_CYCLES = 40
+
+# The closed run ends at the last compared cycle, which also holds the lock
+# limit of 40 cycles, so a run that never locks still reads past the limit.
+CLOSED_CYCLES   = COMPARED_CYCLES
 FORCE_WIRES     = 40e-15
 
 
@@ -43,22 +47,51 @@ def fine_sweep(folder, header, netlist, supply, bands, volts, name):
                      dwell=TUNING_DWELL, settle=TUNING_SETTLE, max_step=TUNING_STEP)
 
 
+def pump_blocks(folder, header, netlist, supply):
+    pump = blocks.pump_table(folder, header, netlist, supply)
+    return {"pump": pump, "wake": blocks.pump_wake(folder, header, netlist, supply, pump)}
+
+
+def filter_blocks(folder, header, netlist, supply, release_delay):
+    r1, c1, c2 = blocks.filter_values(folder, header, netlist, supply)
+    taps = blocks.force_taps(folder, header, netlist, supply)
+    force = blocks.force_path(folder, header, netlist, supply, c1 + c2 + FORCE_WIRES, taps)
+    reset = blocks.detector_reset(folder, header, netlist, supply)
+    bias_tau = blocks.bias_filter_tau(folder, header, netlist, supply)
+    found = {"r1": r1, "c1": c1, "c2": c2, "taps": taps, "force": force, "reset": reset, "bias_tau": bias_tau}
+    if release_delay is not None:
+        found["release"] = blocks.bias_release(folder, header, netlist, supply, bias_tau, release_delay)
+    return found
+
+
+def preset_blocks(folder, header, netlist, supply, r1, preset):
+    """Loaded filter nodes and the ring's lag at preset, a (band, code, VCTRL) triple."""
+    band, code, volts = preset
+    (loop_c1, loop_c2), lag = spice.side_by_side(
+        lambda: blocks.loaded_filter(folder, header, netlist, supply, r1, band, code, volts),
+        lambda: blocks.ring_lag(folder, header, netlist, supply, band, volts))
+    return {"loop_c1": loop_c1, "loop_c2": loop_c2, "lag": lag}
+
+
 def block_parameters(folder, header, netlist, supply, tuning, title, preset, release_delay=None):
     """Measure the blocks at this corner and write the model's parameter file. The ring's lag and
     the loaded filter nodes are measured at preset, a (band, code, VCTRL) triple.
 
     Returns the file's path and a dict of the measured figures.
     """
-    pump = blocks.pump_table(folder, header, netlist, supply)
-    r1, c1, c2 = blocks.filter_values(folder, header, netlist, supply)
-    band, code, volts = preset
-    loop_c1, loop_c2 = blocks.loaded_filter(folder, header, netlist, supply, r1, band, code, volts)
-    reset = blocks.detector_reset(folder, header, netlist, supply)
-    taps = blocks.force_taps(folder, header, netlist, supply)
-    force = blocks.force_path(folder, header, netlist, supply, c1 + c2 + FORCE_WIRES, taps)
-    wake = blocks.pump_wake(folder, header, netlist, supply, pump)
-    bias_tau = blocks.bias_filter_tau(folder, header, netlist, supply)
-    lag = blocks.ring_lag(folder, header, netlist, supply, band, volts)
+    pumped, filtered = spice.side_by_side(lambda: pump_blocks(folder, header, netlist, supply),
+                                          lambda: filter_blocks(folder, header, netlist, supply, release_delay))
+    found = pumped | filtered
+    found |= preset_blocks(folder, header, netlist, supply, found["r1"], preset)
+    return write_parameters(folder, supply, tuning, title, found, release_delay)
+
+
+def write_parameters(folder, supply, tuning, title, found, release_delay=None):
+    """Write the model's parameter file from the block figures in found; return its path and a
+    dict of the figures to print."""
+    r1, c1, c2, loop_c1, loop_c2 = (found[name] for name in ("r1", "c1", "c2", "loop_c1", "loop_c2"))
+    reset, force, bias_tau, lag = (found[name] for name in ("reset", "force", "bias_tau", "lag"))
+    taps, wake, pump = found["taps"], found["wake"], found["pump"]
 
     out = params.ParameterFile(title)
     out.comment(f"corner {os.environ.get('SIGNOFF_CORNER', '?')}, process {os.environ.get('SIGNOFF_PROCESS', '?')}, "
@@ -85,7 +118,7 @@ def block_parameters(folder, header, netlist, supply, tuning, title, preset, rel
     if release_delay is None:
         out.comment("no bias_release_step: the ring starts with its bias settled in this bench")
     else:
-        step, cold_hz, warm_hz = blocks.bias_release(folder, header, netlist, supply, bias_tau, release_delay)
+        step, cold_hz, warm_hz = found["release"]
         out.value("bias_release_step", step)
         out.value("bias_release_delay_s", release_delay)
         figures |= {"bias_release_step_ppm": step * 1e6, "bias_release_delay_us": release_delay * 1e6}
@@ -152,13 +185,18 @@ def model_first_edge(folder, image, parameter_file, band, code, preset, name, fr
 def model_bench(folder, header, netlist, supply):
     logic = model.logic_sources()
     release_delay = model.sequencer_delay(folder, logic)
-    tuning = fine_sweep(folder, header, netlist, supply, vco.BANDS, TUNING_VOLTS, "tuning")
+    tuning, pumped, filtered = spice.side_by_side(
+        lambda: fine_sweep(folder, header, netlist, supply, vco.BANDS, TUNING_VOLTS, "tuning"),
+        lambda: pump_blocks(folder, header, netlist, supply),
+        lambda: filter_blocks(folder, header, netlist, supply, release_delay))
     target = loop.NRATIO * loop.FREF
     band = vco.pick_band(tuning, target)
     kvco = vco.trim_gain(tuning[band])
     code, clamped = loop.pump_code(kvco)
-    parameter_file, figures = block_parameters(folder, header, netlist, supply, tuning, title("model"),
-                                               (band, code, vco.voltage_for(tuning[band], target)), release_delay)
+    found = pumped | filtered
+    found |= preset_blocks(folder, header, netlist, supply, found["r1"],
+                           (band, code, vco.voltage_for(tuning[band], target)))
+    parameter_file, figures = write_parameters(folder, supply, tuning, title("model"), found, release_delay)
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
 
@@ -215,26 +253,48 @@ def model_bench(folder, header, netlist, supply):
 # ------------------------------------------------------------------------------
 # Loop bench
 # ------------------------------------------------------------------------------
-def loop_bench(folder, header, netlist, supply):
-    target = loop.NRATIO * loop.FREF
-    band, preset, kvco, coarse = loop.find_preset(folder, header, netlist, supply)
-    code, clamped = loop.pump_code(kvco)
-
-    # transistors, open loop: first FB edge and preset error
+def transistor_loop(folder, header, netlist, supply, band, code, preset):
+    """Open-loop probe for the first FB edge and the preset's frequency, then the closed loop in
+    phase and a 2 ns step with REF leading."""
     period = 1 / loop.FREF
     probe_stop = loop.RESET_RELEASE + 3.2 * period
     spice.run(loop.deck(header, netlist, supply, band, code, preset, [], probe_stop, False), folder, "open")
     opened = spice.read_table(folder / "loop.txt")
     first_fb = loop.first_feedback_edge(opened, supply)
     hz = waveform.frequency(opened["time"], opened["v(ck)"], supply / 2, start=first_fb)
-    preset_error = 100 * (hz / target - 1)
 
-    # transistors, closed loop in phase, then a 2 ns step with REF leading
-    edges = loop.reference_edges(first_fb - loop.EDGE / 2)
+    edges = loop.reference_edges(first_fb - loop.EDGE / 2, cycles=CLOSED_CYCLES)
     stop = edges[-1] + 0.5 * period
     spice.run(loop.deck(header, netlist, supply, band, code, preset, edges, stop, True), folder, "closed")
-    closed = spice.read_table(folder / "loop.txt")
-    before, errors, lock, power = loop.step_figures(closed, supply)
+    before, errors, lock, power = loop.step_figures(spice.read_table(folder / "loop.txt"), supply)
+    return {"first_fb": first_fb, "hz": hz, "edges": edges, "stop": stop, "before": before, "errors": errors,
+            "lock": lock, "power": power}
+
+
+def loop_blocks(folder, header, netlist, supply, band, preset):
+    found = filter_blocks(folder, header, netlist, supply, None)
+    found["loop_c1"], found["loop_c2"] = blocks.loaded_filter(folder, header, netlist, supply, found["r1"], *preset)
+    found["lag"] = blocks.ring_lag(folder, header, netlist, supply, band, preset[2])
+    return found
+
+
+def loop_bench(folder, header, netlist, supply):
+    target = loop.NRATIO * loop.FREF
+    band, preset, kvco, coarse = loop.find_preset(folder, header, netlist, supply)
+    code, clamped = loop.pump_code(kvco)
+
+    # transistor loop beside the model's block measurements at the same preset
+    def fine_and_pump():
+        return fine_sweep(folder, header, netlist, supply, [band], TUNING_VOLTS, "tuning")[band], \
+            pump_blocks(folder, header, netlist, supply)
+
+    transistors, (fine, pumped), found = spice.side_by_side(
+        lambda: transistor_loop(folder, header, netlist, supply, band, code, preset),
+        fine_and_pump,
+        lambda: loop_blocks(folder, header, netlist, supply, band, (band, code, preset)))
+    first_fb, hz, edges, stop = (transistors[name] for name in ("first_fb", "hz", "edges", "stop"))
+    before, errors, lock, power = (transistors[name] for name in ("before", "errors", "lock", "power"))
+    preset_error = 100 * (hz / target - 1)
     np.savetxt(folder / "phase_error.txt", np.concatenate([before, errors]),
                header=f"phase error per REF cycle, s (FB lagging is positive); step after {before.size} cycles")
     check_step(before, errors, loop.STEP, "the loop")
@@ -252,8 +312,8 @@ def loop_bench(folder, header, netlist, supply):
 
     # model at this corner's parameters: the picked band finely, the others from the coarse sweep
     tuning = {b: dict(curve) for b, curve in coarse.items()}
-    tuning[band] = fine_sweep(folder, header, netlist, supply, [band], TUNING_VOLTS, "tuning")[band]
-    parameter_file, figures = block_parameters(folder, header, netlist, supply, tuning, title("loop"), (band, code, preset))
+    tuning[band] = fine
+    parameter_file, figures = write_parameters(folder, supply, tuning, title("loop"), pumped | found)
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
 

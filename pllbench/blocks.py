@@ -57,8 +57,7 @@ BIAS_STEP   = 1e-9
 
 # ring control lag: the ring runs LAG_WARM_CYCLES before the first step
 LAG_STEP        = 0.1
-LAG_START       = 1e-9
-LAG_WARM_CYCLES = 40
+LAG_WARM_CYCLES = 3
 LAG_APART       = 120e-9
 LAG_SPAN        = 110e-9
 LAG_AFTER       = 5e-9
@@ -703,22 +702,28 @@ def bias_release(folder, header, netlist, vdd, tau, delay):
 # Ring control lag
 # ------------------------------------------------------------------------------
 def lag_times():
-    """VCO_EN, the rising step and the falling step. The ring's frequency creeps by 0.25 % over
-    the first microsecond at ss, so the steps wait LAG_WARM_CYCLES."""
-    up = LAG_START + LAG_WARM_CYCLES * REF_PERIOD
-    return LAG_START, up, up + LAG_APART
+    """Rising and falling steps, from the ring's release at time zero."""
+    up = LAG_WARM_CYCLES * REF_PERIOD
+    return up, up + LAG_APART
 
 
 def lag_deck(header, netlist, vdd, band, volts):
-    """The ring with its bias and loads, VCTRL stepped up by LAG_STEP and back."""
-    start, up, down = lag_times()
+    """The ring with its bias and loads, VCTRL stepped up by LAG_STEP and back.
+
+    The ring runs from an operating point with all three ring nodes held low. A ring node that is
+    high while the ring is held leaves its off band capacitors' floating plates near 0 V, and once
+    the ring runs they pump up through the switch junctions over a microsecond and more, which
+    moved the frequency by 0.3 % at ss. Under a low node each plate already sits where it settles.
+    EN and VCO_EN are high in the operating point, so the bias filters start at their bias.
+    """
+    up, down = lag_times()
     lines = _header("caylock ring control lag", header, netlist, vdd)
-    lines += _sources(_code_levels("band", band, 3) | {"en": 1}, vdd)
+    lines += _sources(_code_levels("band", band, 3) | {"en": 1, "vco_en": 1}, vdd)
     level = staircase([(0.0, volts - LAG_STEP / 2), (up, volts + LAG_STEP / 2), (down, volts - LAG_STEP / 2)],
                       edge=10e-12)
-    lines += [spice.driven("vco_en", staircase([(0.0, 0.0), (start, vdd)])),
-              f"vctrl vctrl_src 0 {level}", "rctrl vctrl_src vctrl 100",
-              *vco.RING_WITH_LOAD]
+    lines += [f"vctrl vctrl_src 0 {level}", "rctrl vctrl_src vctrl 100",
+              *vco.RING_WITH_LOAD,
+              ".ic v(xvco.ring1) = 0 v(xvco.ring2) = 0 v(xvco.ring3) = 0"]
     stop = down + LAG_SPAN + LAG_AFTER
     return "\n".join(lines + _control(f"tran 5p {stop:.6e} 0 {LAG_MAX_STEP:g}", "wrdata lag.txt v(ck)"))
 
@@ -764,7 +769,7 @@ def ring_lag(folder, header, netlist, vdd, band, volts, tolerance=0.3):
     spice.run(lag_deck(header, netlist, vdd, band, volts), folder, "lag")
     data = spice.read_table(folder / "lag.txt")
     edges = waveform.crossings(data["time"], data["v(ck)"], vdd / 2, "rise")
-    _, up, down = lag_times()
+    up, down = lag_times()
     lags = [step_lag(edges, up, LAG_SPAN), step_lag(edges, down, LAG_SPAN)]
     if not min(lags) > 0 or max(lags) / min(lags) - 1 > tolerance:
         raise MeasurementError(f"the ring's lag reads {lags[0] * 1e9:.2f} ns rising and {lags[1] * 1e9:.2f} ns falling")

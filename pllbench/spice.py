@@ -4,6 +4,8 @@
 import os
 import re
 import subprocess
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -15,8 +17,24 @@ class SimulationError(RuntimeError):
     pass
 
 
+class Stopped(SimulationError):
+    """A run ended because another run of the same bench failed."""
+
+
+# at most this many ngspice processes in one bench
+RUNS = 3
+
 FAILURE = re.compile(r"(?im)^.*\b(error|timestep too small|aborted|simulation interrupted)\b.*$")
 FIGURE = re.compile(r"(?m)^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+|nan|-?inf)\s*$")
+WRDATA = re.compile(r"(?im)^\s*wrdata\s+(\S+)")
+PRINTED = re.compile(r"(?im)^\s*print\b[^>\n]*>\s*(\S+)\s*$")
+
+_slots = threading.BoundedSemaphore(RUNS)
+_guard = threading.Lock()
+_claimed = set()
+_live = set()
+_stopping = threading.Event()
+_depth = [0]
 
 
 def header_and_netlist():
@@ -27,23 +45,97 @@ def header_and_netlist():
         raise SimulationError(f"{missing.args[0]} is not set; run the bench through signoff") from None
 
 
+def outputs(deck, name):
+    """Every file that a run of deck as NAME writes in its folder: the deck, its log, and each
+    wrdata and print target."""
+    return [f"{name}.sp", f"{name}.log", *WRDATA.findall(deck), *PRINTED.findall(deck)]
+
+
+def _claim(folder, files):
+    paths = {(folder / file).resolve() for file in files}
+    with _guard:
+        shared = sorted(str(path) for path in paths & _claimed)
+        if shared:
+            raise SimulationError(f"two runs at once would write {', '.join(shared)}")
+        _claimed.update(paths)
+    return paths
+
+
 def run(deck, folder, name):
-    """Write deck as NAME.sp in folder, run ngspice in batch mode, and return the log text."""
+    """Write deck as NAME.sp in folder, run ngspice in batch mode, and return the log text.
+
+    Runs can be made from several threads. At most RUNS ngspice processes run at once, and a run
+    that would write a file that another running deck writes fails before it starts.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-    log = folder / f"{name}.log"
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=out,
-                              stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    paths = _claim(folder, outputs(deck, name))
+    try:
+        with _slots:
+            if _stopping.is_set():
+                raise Stopped(f"{name} was not started, because another run failed")
+            path = folder / f"{name}.sp"
+            path.write_text(deck)
+            log = folder / f"{name}.log"
+            with open(log, "w") as out:
+                process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=out,
+                                           stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+                with _guard:
+                    _live.add(process)
+                try:
+                    code = process.wait()
+                finally:
+                    with _guard:
+                        _live.discard(process)
+    finally:
+        with _guard:
+            _claimed.difference_update(paths)
+    if _stopping.is_set() and code != 0:
+        raise Stopped(f"{name} was stopped, because another run failed")
     text = log.read_text(errors="replace")
-    if done.returncode != 0:
-        raise SimulationError(f"ngspice exited with {done.returncode} on {path}; see {log}")
+    if code != 0:
+        raise SimulationError(f"ngspice exited with {code} on {path}; see {log}")
     bad = [line.group(0).strip() for line in FAILURE.finditer(text)]
     if bad:
         raise SimulationError(f"ngspice reported a failure in {path}: {bad[0]}")
     return text
+
+
+def _stop_all():
+    _stopping.set()
+    with _guard:
+        for process in _live:
+            process.terminate()
+
+
+def side_by_side(*tasks):
+    """Call each task (a function of no arguments) on its own thread and return their results in
+    order. The first failure ends every other run of the bench and is raised."""
+    failures = []
+
+    def guarded(task):
+        try:
+            return task()
+        except BaseException as failure:
+            failures.append(failure)
+            _stop_all()
+            raise
+
+    with _guard:
+        _depth[0] += 1
+    try:
+        with ThreadPoolExecutor(max_workers=len(tasks)) as pool:
+            futures = [pool.submit(guarded, task) for task in tasks]
+            for future in futures:
+                future.exception()
+    finally:
+        with _guard:
+            _depth[0] -= 1
+            if _depth[0] == 0:
+                _stopping.clear()
+    if failures:
+        raise next((failure for failure in failures if not isinstance(failure, Stopped)), failures[0])
+    return [future.result() for future in futures]
 
 
 def figures(text):

@@ -396,3 +396,14 @@ def test_loaded_deck_drives_the_pump_idle_without_the_detector():
         assert f"v{name} {name}_src 0 {level * 1.71}" in lines
         assert f"r{name} {name}_src {name} 1k" in lines
     assert lines.count("+ up upb dn dnb caylock_open") == 2
+
+
+def test_lag_deck_starts_the_ring_from_all_nodes_low():
+    deck = blocks.lag_deck("header.spice", "cells.spice", 1.8, 5, 0.9)
+    assert ".ic v(xvco.ring1) = 0 v(xvco.ring2) = 0 v(xvco.ring3) = 0" in deck.splitlines()
+    assert "vvco_en vco_en_src 0 1.8" in deck.splitlines()
+    assert "ven en_src 0 1.8" in deck.splitlines()
+    up, down = blocks.lag_times()
+    assert up == pytest.approx(blocks.LAG_WARM_CYCLES * 20e-9)
+    assert down - up == pytest.approx(blocks.LAG_APART)
+    assert f"{up:.6e} 0.85 {up + 10e-12:.6e} 0.95" in deck
