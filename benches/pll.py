@@ -47,20 +47,24 @@ def fine_sweep(folder, header, netlist, supply, bands, volts, name):
                      dwell=TUNING_DWELL, settle=TUNING_SETTLE, max_step=TUNING_STEP)
 
 
-def pump_blocks(folder, header, netlist, supply):
+def pump_blocks(folder, header, netlist, supply, wake=True):
     pump = blocks.pump_table(folder, header, netlist, supply)
-    return {"pump": pump, "wake": blocks.pump_wake(folder, header, netlist, supply, pump)}
+    found = {"pump": pump}
+    if wake:
+        found["wake"] = blocks.pump_wake(folder, header, netlist, supply, pump)
+    return found
 
 
-def filter_blocks(folder, header, netlist, supply, release_delay):
+def filter_blocks(folder, header, netlist, supply, force=True, release_delay=None):
+    """Filter, detector and, when asked, the force path and the ring's bias filter and release."""
     r1, c1, c2 = blocks.filter_values(folder, header, netlist, supply)
-    taps = blocks.force_taps(folder, header, netlist, supply)
-    force = blocks.force_path(folder, header, netlist, supply, c1 + c2 + FORCE_WIRES, taps)
-    reset = blocks.detector_reset(folder, header, netlist, supply)
-    bias_tau = blocks.bias_filter_tau(folder, header, netlist, supply)
-    found = {"r1": r1, "c1": c1, "c2": c2, "taps": taps, "force": force, "reset": reset, "bias_tau": bias_tau}
+    found = {"r1": r1, "c1": c1, "c2": c2, "reset": blocks.detector_reset(folder, header, netlist, supply)}
+    if force:
+        found["taps"] = blocks.force_taps(folder, header, netlist, supply)
+        found["force"] = blocks.force_path(folder, header, netlist, supply, c1 + c2 + FORCE_WIRES, found["taps"])
+        found["bias_tau"] = blocks.bias_filter_tau(folder, header, netlist, supply)
     if release_delay is not None:
-        found["release"] = blocks.bias_release(folder, header, netlist, supply, bias_tau, release_delay)
+        found["release"] = blocks.bias_release(folder, header, netlist, supply, found["bias_tau"], release_delay)
     return found
 
 
@@ -73,25 +77,12 @@ def preset_blocks(folder, header, netlist, supply, r1, preset):
     return {"loop_c1": loop_c1, "loop_c2": loop_c2, "lag": lag}
 
 
-def block_parameters(folder, header, netlist, supply, tuning, title, preset, release_delay=None):
-    """Measure the blocks at this corner and write the model's parameter file. The ring's lag and
-    the loaded filter nodes are measured at preset, a (band, code, VCTRL) triple.
-
-    Returns the file's path and a dict of the measured figures.
-    """
-    pumped, filtered = spice.side_by_side(lambda: pump_blocks(folder, header, netlist, supply),
-                                          lambda: filter_blocks(folder, header, netlist, supply, release_delay))
-    found = pumped | filtered
-    found |= preset_blocks(folder, header, netlist, supply, found["r1"], preset)
-    return write_parameters(folder, supply, tuning, title, found, release_delay)
-
-
 def write_parameters(folder, supply, tuning, title, found, release_delay=None):
     """Write the model's parameter file from the block figures in found; return its path and a
-    dict of the figures to print."""
+    dict of the figures to print. The force path, pump wake and bias filter are written when found
+    holds them."""
     r1, c1, c2, loop_c1, loop_c2 = (found[name] for name in ("r1", "c1", "c2", "loop_c1", "loop_c2"))
-    reset, force, bias_tau, lag = (found[name] for name in ("reset", "force", "bias_tau", "lag"))
-    taps, wake, pump = found["taps"], found["wake"], found["pump"]
+    reset, lag, pump = found["reset"], found["lag"], found["pump"]
 
     out = params.ParameterFile(title)
     out.comment(f"corner {os.environ.get('SIGNOFF_CORNER', '?')}, process {os.environ.get('SIGNOFF_PROCESS', '?')}, "
@@ -102,19 +93,28 @@ def write_parameters(folder, supply, tuning, title, found, release_delay=None):
     out.value("loop_c1_f", loop_c1)
     out.value("loop_c2_f", loop_c2)
     out.value("pfd_reset_delay_s", reset)
-    out.value("force_tau_s", force["tau"])
-    out.value("force_limit_up_a", force["limit_up"])
-    out.value("force_limit_dn_a", force["limit_dn"])
-    out.value("force_release_vctrl_v", force["release_vctrl"])
-    out.value("force_release_vc1_v", force["release_vc1"])
-    out.value("bias_filter_tau_s", bias_tau)
     out.value("vco_lag_s", lag)
     figures = {"r1_kohm": r1 / 1e3, "c1_pf": c1 * 1e12, "c2_pf": c2 * 1e12, "loop_c1_pf": loop_c1 * 1e12,
-               "loop_c2_pf": loop_c2 * 1e12, "reset_delay_ps": reset * 1e12,
-               "force_tau_ns": force["tau"] * 1e9, "force_limit_up_ua": force["limit_up"] * 1e6,
-               "force_limit_dn_ua": force["limit_dn"] * 1e6, "force_release_mv": force["release_vc1"] * 1e3,
-               "force_sequencer_error_mv": force["sequencer_error"] * 1e3, "force_overshoot_mv": force["overshoot"] * 1e3,
-               "bias_filter_tau_us": bias_tau * 1e6, "ring_lag_ns": lag * 1e9}
+               "loop_c2_pf": loop_c2 * 1e12, "reset_delay_ps": reset * 1e12, "ring_lag_ns": lag * 1e9}
+
+    # force path and bias filter
+    if "force" in found:
+        force, bias_tau = found["force"], found["bias_tau"]
+        out.value("force_tau_s", force["tau"])
+        out.value("force_limit_up_a", force["limit_up"])
+        out.value("force_limit_dn_a", force["limit_dn"])
+        out.value("force_release_vctrl_v", force["release_vctrl"])
+        out.value("force_release_vc1_v", force["release_vc1"])
+        out.value("bias_filter_tau_s", bias_tau)
+        figures |= {"force_tau_ns": force["tau"] * 1e9, "force_limit_up_ua": force["limit_up"] * 1e6,
+                    "force_limit_dn_ua": force["limit_dn"] * 1e6, "force_release_mv": force["release_vc1"] * 1e3,
+                    "force_sequencer_error_mv": force["sequencer_error"] * 1e3,
+                    "force_overshoot_mv": force["overshoot"] * 1e3, "bias_filter_tau_us": bias_tau * 1e6}
+        out.comment("force_fsel_ratio: FSEL, forced VC1 as a share of VDD")
+        for select, ratio in enumerate(found["taps"]):
+            out.row("force_fsel_ratio", select, ratio)
+    else:
+        out.comment("no force path or bias filter: FORCE stays low in this bench")
     if release_delay is None:
         out.comment("no bias_release_step: the ring starts with its bias settled in this bench")
     else:
@@ -123,17 +123,20 @@ def write_parameters(folder, supply, tuning, title, found, release_delay=None):
         out.value("bias_release_delay_s", release_delay)
         figures |= {"bias_release_step_ppm": step * 1e6, "bias_release_delay_us": release_delay * 1e6}
 
-    out.comment("force_fsel_ratio: FSEL, forced VC1 as a share of VDD")
-    for select, ratio in enumerate(taps):
-        out.row("force_fsel_ratio", select, ratio)
-    out.comment("pump_wake_code_up_s_dn_s: code, delay of an equal-charge step after CP_EN, up and down")
-    for code, (up, down) in sorted(wake.items()):
-        out.row("pump_wake_code_up_s_dn_s", code, up, down)
-    figures |= {"pump_wake_max_ns": 1e9 * max(max(pair) for pair in wake.values())}
+    # pump
+    if "wake" in found:
+        out.comment("pump_wake_code_up_s_dn_s: code, delay of an equal-charge step after CP_EN, up and down")
+        for code, (up, down) in sorted(found["wake"].items()):
+            out.row("pump_wake_code_up_s_dn_s", code, up, down)
+        figures |= {"pump_wake_max_ns": 1e9 * max(max(pair) for pair in found["wake"].values())}
+    else:
+        out.comment("no pump wake times: CP_EN is high from the start in this bench")
     out.comment("pump_code_vctrl_v_up_a_dn_a: code, VCTRL, current sourced with UP, current sunk with DN")
     for code, (volts, up_a, dn_a) in sorted(pump.items()):
         for v, up, down in zip(volts, up_a, dn_a):
             out.row("pump_code_vctrl_v_up_a_dn_a", code, v, up, down)
+
+    # ring
     out.comment("vco_band_vctrl_v_freq_hz: band, VCTRL, frequency")
     for band, curve in sorted(tuning.items()):
         for v, hz in sorted(curve.items()):
@@ -188,7 +191,7 @@ def model_bench(folder, header, netlist, supply):
     tuning, pumped, filtered = spice.side_by_side(
         lambda: fine_sweep(folder, header, netlist, supply, vco.BANDS, TUNING_VOLTS, "tuning"),
         lambda: pump_blocks(folder, header, netlist, supply),
-        lambda: filter_blocks(folder, header, netlist, supply, release_delay))
+        lambda: filter_blocks(folder, header, netlist, supply, release_delay=release_delay))
     target = loop.NRATIO * loop.FREF
     band = vco.pick_band(tuning, target)
     kvco = vco.trim_gain(tuning[band])
@@ -271,10 +274,14 @@ def transistor_loop(folder, header, netlist, supply, band, code, preset):
             "lock": lock, "power": power}
 
 
-def loop_blocks(folder, header, netlist, supply, band, preset):
-    found = filter_blocks(folder, header, netlist, supply, None)
-    found["loop_c1"], found["loop_c2"] = blocks.loaded_filter(folder, header, netlist, supply, found["r1"], *preset)
-    found["lag"] = blocks.ring_lag(folder, header, netlist, supply, band, preset[2])
+def loop_blocks(folder, header, netlist, supply, preset):
+    """The blocks that the model's phase step reads. FORCE stays low and the pump and ring are
+    enabled from the start, so the force path, pump wake and bias filter are left out."""
+    band, code, volts = preset
+    found = filter_blocks(folder, header, netlist, supply, force=False)
+    found["loop_c1"], found["loop_c2"] = blocks.loaded_filter(folder, header, netlist, supply, found["r1"],
+                                                              band, code, volts)
+    found["lag"] = blocks.ring_lag(folder, header, netlist, supply, band, volts)
     return found
 
 
@@ -285,13 +292,13 @@ def loop_bench(folder, header, netlist, supply):
 
     # transistor loop beside the model's block measurements at the same preset
     def fine_and_pump():
-        return fine_sweep(folder, header, netlist, supply, [band], TUNING_VOLTS, "tuning")[band], \
-            pump_blocks(folder, header, netlist, supply)
+        fine = fine_sweep(folder, header, netlist, supply, [band], TUNING_VOLTS, "tuning")[band]
+        return fine, pump_blocks(folder, header, netlist, supply, wake=False)
 
     transistors, (fine, pumped), found = spice.side_by_side(
         lambda: transistor_loop(folder, header, netlist, supply, band, code, preset),
         fine_and_pump,
-        lambda: loop_blocks(folder, header, netlist, supply, band, (band, code, preset)))
+        lambda: loop_blocks(folder, header, netlist, supply, (band, code, preset)))
     first_fb, hz, edges, stop = (transistors[name] for name in ("first_fb", "hz", "edges", "stop"))
     before, errors, lock, power = (transistors[name] for name in ("before", "errors", "lock", "power"))
     preset_error = 100 * (hz / target - 1)

@@ -24,6 +24,7 @@ module caylock_filter (
   real force_tau;
   real limit_up, limit_dn;
   real release_vctrl, release_vc1;
+  bit  force_known;
 
   // state at time t0
   real t0, v2, v1;
@@ -43,23 +44,27 @@ module caylock_filter (
     c1            = value("loop_c1_f");
     c2            = value("loop_c2_f");
     vdd           = value("vdd_v");
-    force_tau     = value("force_tau_s");
-    limit_up      = value("force_limit_up_a");
-    limit_dn      = value("force_limit_dn_a");
-    release_vctrl = value("force_release_vctrl_v");
-    release_vc1   = value("force_release_vc1_v");
     if (!(r1 > 0.0 && c1 > 0.0 && c2 > 0.0 && vdd > 0.0))
       $fatal(1, "caylock_model: R1, C1, C2 and VDD must be positive");
-    if (!(force_tau > 0.0 && limit_up > 0.0 && limit_dn > 0.0))
-      $fatal(1, "caylock_model: the force amplifier's settling and current limits must be positive");
 
-    if (rows("force_fsel_ratio") != TAPS)
-      $fatal(1, "caylock_model: the parameter file must give %0d force taps", TAPS);
-    for (int n = 0; n < TAPS; n++) begin
-      row("force_fsel_ratio", n, 2, fsel_code, ratio, unused, unused);
-      if (fsel_code != n || !(ratio > 0.0 && ratio < 1.0))
-        $fatal(1, "caylock_model: force tap row %0d reads %g, %g", n, fsel_code, ratio);
-      tap_ratio[n] = ratio;
+    // The force path is needed only when FORCE is asserted.
+    force_known = has("force_tau_s") || has("force_fsel_ratio");
+    if (force_known) begin
+      force_tau     = value("force_tau_s");
+      limit_up      = value("force_limit_up_a");
+      limit_dn      = value("force_limit_dn_a");
+      release_vctrl = value("force_release_vctrl_v");
+      release_vc1   = value("force_release_vc1_v");
+      if (!(force_tau > 0.0 && limit_up > 0.0 && limit_dn > 0.0))
+        $fatal(1, "caylock_model: the force amplifier's settling and current limits must be positive");
+      if (rows("force_fsel_ratio") != TAPS)
+        $fatal(1, "caylock_model: the parameter file must give %0d force taps", TAPS);
+      for (int n = 0; n < TAPS; n++) begin
+        row("force_fsel_ratio", n, 2, fsel_code, ratio, unused, unused);
+        if (fsel_code != n || !(ratio > 0.0 && ratio < 1.0))
+          $fatal(1, "caylock_model: force tap row %0d reads %g, %g", n, fsel_code, ratio);
+        tap_ratio[n] = ratio;
+      end
     end
 
     t0 = 0.0;
@@ -202,6 +207,8 @@ module caylock_filter (
     settle($realtime * NS);
     i_in = current;
     now_forcing = (force_on === 1'b1) && (en === 1'b1);
+    if (now_forcing && !force_known)
+      $fatal(1, "caylock_model: the parameter file lacks force_tau_s and the force taps, which FORCE needs");
     if (now_forcing && !forcing) begin
       // bypass closes: C1 and C2 share their charge
       v2 = (c1 * v1 + c2 * v2) / (c1 + c2);

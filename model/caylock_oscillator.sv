@@ -82,12 +82,17 @@ module caylock_oscillator (
     if (lag < 0.0)
       $fatal(1, "caylock_model: the ring's control lag must not be negative");
 
-    // The release step is needed only when VCO_EN follows a rising EN.
-    bias_tau = value("bias_filter_tau_s");
+    // The release step and the bias filter's settling are needed only when
+    // VCO_EN follows a rising EN.
     bias_step_known = has("bias_release_step");
-    bias_step = bias_step_known ? value("bias_release_step") : 0.0;
-    if (!(bias_tau > 0.0) || bias_step <= -1.0)
-      $fatal(1, "caylock_model: bias filter settling %g s, step %g", bias_tau, bias_step);
+    bias_tau = 0.0;
+    bias_step = 0.0;
+    if (bias_step_known) begin
+      bias_tau = value("bias_filter_tau_s");
+      bias_step = value("bias_release_step");
+      if (!(bias_tau > 0.0) || bias_step <= -1.0)
+        $fatal(1, "caylock_model: bias filter settling %g s, step %g", bias_tau, bias_step);
+    end
 
     ck = 1'b0;
     freq_hz = 0.0;

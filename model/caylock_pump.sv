@@ -29,6 +29,7 @@ module caylock_pump (
   real wake_up_now, wake_dn_now;
   real enabled_at;
   int  wake_generation;
+  bit  wake_known;
 
   // ---------------------------------------------------------------------------
   // Tables
@@ -84,11 +85,12 @@ module caylock_pump (
       $fatal(1, "caylock_model: the pump table has %0d rows, not %0d", rows_found, CODES * count);
 
     // code 0 gives no current, so only codes 1 to 15 have a wake time
-    if (rows("pump_wake_code_up_s_dn_s") != CODES - 1)
+    wake_known = has("pump_wake_code_up_s_dn_s");
+    if (wake_known && rows("pump_wake_code_up_s_dn_s") != CODES - 1)
       $fatal(1, "caylock_model: the parameter file must give the wake time of codes 1 to %0d", CODES - 1);
     wake_up[0] = 0.0;
     wake_dn[0] = 0.0;
-    for (int n = 0; n < CODES - 1; n++) begin
+    for (int n = 0; wake_known && n < CODES - 1; n++) begin
       row("pump_wake_code_up_s_dn_s", n, 3, c, i_up, i_dn, v);
       if (c != n + 1 || i_up < 0.0 || i_dn < 0.0)
         $fatal(1, "caylock_model: pump wake row %0d reads code %g, %g s, %g s", n, c, i_up, i_dn);
@@ -135,6 +137,8 @@ module caylock_pump (
 
   always @(posedge cp_en)
     if ($realtime > 0) begin
+      if (!wake_known)
+        $fatal(1, "caylock_model: the parameter file lacks the pump wake times, which CP_EN after time zero needs");
       enabled_at = $realtime * NS;
       wake_up_now = $isunknown(icp) ? 0.0 : wake_up[icp];
       wake_dn_now = $isunknown(icp) ? 0.0 : wake_dn[icp];

@@ -23,6 +23,7 @@ def constant_pump(code, volts):
 
 
 def write_params(path, drop=(), curve=CURVE_HZ, pump=constant_pump, pump_volts=(0.0, 0.5, 0.9, 1.3, 1.8)):
+    """A parameter file with every value and table; names in drop, values or tables, are left out."""
     out = params.ParameterFile("test parameters")
     values = {"vdd_v": 1.8, "lpf_r1_ohm": R1, "loop_c1_f": C1, "loop_c2_f": C2, "pfd_reset_delay_s": RESET,
               "force_tau_s": 80e-9, "force_limit_up_a": 70e-6, "force_limit_dn_a": 70e-6,
@@ -31,9 +32,9 @@ def write_params(path, drop=(), curve=CURVE_HZ, pump=constant_pump, pump_volts=(
     for name, value in values.items():
         if name not in drop:
             out.value(name, value)
-    for select, ratio in enumerate(TAPS):
+    for select, ratio in enumerate(TAPS if "force_fsel_ratio" not in drop else []):
         out.row("force_fsel_ratio", select, ratio)
-    for code in range(1, 16):
+    for code in range(1, 16) if "pump_wake_code_up_s_dn_s" not in drop else []:
         out.row("pump_wake_code_up_s_dn_s", code, WAKE, WAKE)
     for code in range(16):
         for v in pump_volts:
@@ -76,6 +77,52 @@ def test_a_missing_value_stops_the_model(tmp_path, name):
     path = write_params(tmp_path / "p.params", drop=(name,))
     bench = f"`timescale 1ns/1fs\nmodule tb;{PORTS}initial #10 $finish;\nendmodule\n"
     with pytest.raises(SimulationError, match=name):
+        run_bench(tmp_path, bench, [f"+params={path}"])
+
+
+STEP_ONLY = ("force_tau_s", "force_limit_up_a", "force_limit_dn_a", "force_release_vctrl_v", "force_release_vc1_v",
+             "force_fsel_ratio", "pump_wake_code_up_s_dn_s", "bias_filter_tau_s", "bias_release_step")
+
+UNUSED_PARTS = """`timescale 1ns/1fs
+module tb;
+  logic ref_clk = 0, en = 1, rstb = 0, vco_en = 1, cp_en = 1, force_on = 0, fb;
+  logic [2:0] fsel = 0, band = 0, s = 4;
+  logic [3:0] icp = 10;
+  caylock_model dut (.*);
+  initial begin
+    #100 rstb = 1;
+    #{late} {signal} = {level};
+    #400 $display("vctrl %.6f", dut.vctrl);
+    $finish;
+  end
+endmodule
+"""
+
+
+def test_a_phase_step_needs_no_force_wake_or_bias_filter(tmp_path):
+    path = write_params(tmp_path / "p.params", drop=STEP_ONLY)
+    bench = UNUSED_PARTS.format(late=10, signal="rstb", level=1)
+    assert len(printed(run_bench(tmp_path, bench, [f"+params={path}"]), "vctrl")) == 1
+
+
+@pytest.mark.parametrize("signal, level, dropped, message", [
+    ("force_on", 1, ("force_tau_s", "force_limit_up_a", "force_limit_dn_a", "force_release_vctrl_v",
+                     "force_release_vc1_v", "force_fsel_ratio"), "which FORCE needs"),
+    ("cp_en", 0, ("pump_wake_code_up_s_dn_s",), "wake times"),
+])
+def test_a_missing_part_stops_the_model_when_it_is_used(tmp_path, signal, level, dropped, message):
+    path = write_params(tmp_path / "p.params", drop=dropped)
+    bench = UNUSED_PARTS.format(late=10, signal=signal, level=level)
+    if signal == "cp_en":
+        bench = bench.replace("    #400 $display", "    #10 cp_en = 1;\n    #400 $display")
+    with pytest.raises(SimulationError, match=message):
+        run_bench(tmp_path, bench, [f"+params={path}"])
+
+
+def test_a_release_step_without_the_bias_filter_stops_the_model(tmp_path):
+    path = write_params(tmp_path / "p.params", drop=("bias_filter_tau_s",))
+    bench = f"`timescale 1ns/1fs\nmodule tb;{PORTS}initial #10 $finish;\nendmodule\n"
+    with pytest.raises(SimulationError, match="bias_filter_tau_s"):
         run_bench(tmp_path, bench, [f"+params={path}"])
 
 
