@@ -34,7 +34,7 @@ _guard = threading.Lock()
 _claimed = set()
 _live = set()
 _stopping = threading.Event()
-_depth = [0]
+_depth = 0
 
 
 def header_and_netlist():
@@ -121,8 +121,9 @@ def side_by_side(*tasks):
             _stop_all()
             raise
 
+    global _depth
     with _guard:
-        _depth[0] += 1
+        _depth += 1
     try:
         with ThreadPoolExecutor(max_workers=len(tasks)) as pool:
             futures = [pool.submit(guarded, task) for task in tasks]
@@ -130,8 +131,8 @@ def side_by_side(*tasks):
                 future.exception()
     finally:
         with _guard:
-            _depth[0] -= 1
-            if _depth[0] == 0:
+            _depth -= 1
+            if _depth == 0:
                 _stopping.clear()
     if failures:
         raise next((failure for failure in failures if not isinstance(failure, Stopped)), failures[0])

@@ -264,13 +264,21 @@ filter's settling after release, the detector's reset delay and the ring's contr
 them to one parameter file, and runs rtl/ around the model: the band search and the trim on
 simulated counts, then the loop gain at each N from 16 to 20 and the cold start. Bandwidth is the
 open-loop unity-gain frequency; the phase margin includes the sampling delay and the ring's lag.
+The block runs that do not need the tuning sweep run beside it, and the loaded filter and the lag
+follow it side by side, with at most three ngspice processes in the bench. The lag run starts the
+ring from an operating point with its three nodes held low, because a node held high leaves the
+floating plates of its off band capacitors to pump up for over a microsecond once the ring runs.
 
 loop: the same script goes on to the transistor deck. It presets VCTRL and VC1 where its own sweep
 gives N·fref, finds the first FB edge and the preset's frequency error in an open-loop run, and then
 starts REF in phase with FB for four cycles and advances it by 2 ns. lock_cycles counts REF cycles
 from the step to the tenth consecutive cycle within 250 ps, and power_mw is the supply power over the
 last ten REF cycles with the buffer and the pad load. model_error_pct compares the model at that
-corner's parameters, on the same preset and step, with the transistor phase error over cycles 1 to 40.
+corner's parameters, on the same preset and step, with the transistor phase error over cycles 1 to 40,
+and the closed run ends at cycle 40. The model's parameters are measured beside the transistor runs.
+The phase step keeps FORCE low and enables the pump and ring from the start, so the loop bench's
+parameter file leaves out the force path, the pump wake and the bias filter, and the model stops
+with a message if a bench asserts what the file lacks.
 
 logic: Icarus runs benches/logic/tb_logic.sv, which closes the loops of rtl/ around the model with
 the parameters of tests/cases/model_tt.params (written by the model bench at tt, and regenerated
