@@ -28,6 +28,10 @@ TUNING_WARM     = 36
 COLD_LIMIT      = 4000
 COLD_STEPS      = 2
 COMPARED_CYCLES = 40
+
+# The closed run ends at the last compared cycle, which also holds the lock
+# limit of 40 cycles, so a run that never locks still reads past the limit.
+CLOSED_CYCLES   = COMPARED_CYCLES
 FORCE_WIRES     = 40e-15
 
 
@@ -45,22 +49,42 @@ def fine_sweep(folder, header, netlist, supply, bands, volts, name):
                      dwell=TUNING_DWELL, settle=TUNING_SETTLE, max_step=TUNING_STEP)
 
 
-def block_parameters(folder, header, netlist, supply, tuning, title, preset, release_delay=None):
-    """Measure the blocks at this corner and write the model's parameter file. The ring's lag and
-    the loaded filter nodes are measured at preset, a (band, code, VCTRL) triple.
-
-    Returns the file's path and a dict of the measured figures.
-    """
+def pump_blocks(folder, header, netlist, supply, wake=True):
     pump = blocks.pump_table(folder, header, netlist, supply)
+    found = {"pump": pump}
+    if wake:
+        found["wake"] = blocks.pump_wake(folder, header, netlist, supply, pump)
+    return found
+
+
+def filter_blocks(folder, header, netlist, supply, force=True, release_delay=None):
+    """Filter, detector and, when asked, the force path and the ring's bias filter and release."""
     r1, c1, c2 = blocks.filter_values(folder, header, netlist, supply)
+    found = {"r1": r1, "c1": c1, "c2": c2, "reset": blocks.detector_reset(folder, header, netlist, supply)}
+    if force:
+        found["taps"] = blocks.force_taps(folder, header, netlist, supply)
+        found["force"] = blocks.force_path(folder, header, netlist, supply, c1 + c2 + FORCE_WIRES, found["taps"])
+        found["bias_tau"] = blocks.bias_filter_tau(folder, header, netlist, supply)
+    if release_delay is not None:
+        found["release"] = blocks.bias_release(folder, header, netlist, supply, found["bias_tau"], release_delay)
+    return found
+
+
+def preset_blocks(folder, header, netlist, supply, r1, preset):
+    """Loaded filter nodes and the ring's lag at preset, a (band, code, VCTRL) triple."""
     band, code, volts = preset
-    loop_c1, loop_c2 = blocks.loaded_filter(folder, header, netlist, supply, r1, band, code, volts)
-    reset = blocks.detector_reset(folder, header, netlist, supply)
-    taps = blocks.force_taps(folder, header, netlist, supply)
-    force = blocks.force_path(folder, header, netlist, supply, c1 + c2 + FORCE_WIRES, taps)
-    wake = blocks.pump_wake(folder, header, netlist, supply, pump)
-    bias_tau = blocks.bias_filter_tau(folder, header, netlist, supply)
-    lag = blocks.ring_lag(folder, header, netlist, supply, band, volts)
+    (loop_c1, loop_c2), lag = spice.side_by_side(
+        lambda: blocks.loaded_filter(folder, header, netlist, supply, r1, band, code, volts),
+        lambda: blocks.ring_lag(folder, header, netlist, supply, band, volts))
+    return {"loop_c1": loop_c1, "loop_c2": loop_c2, "lag": lag}
+
+
+def write_parameters(folder, supply, tuning, title, found, release_delay=None):
+    """Write the model's parameter file from the block figures in found; return its path and a
+    dict of the figures to print. The force path, pump wake and bias filter are written when found
+    holds them."""
+    r1, c1, c2, loop_c1, loop_c2 = (found[name] for name in ("r1", "c1", "c2", "loop_c1", "loop_c2"))
+    reset, lag, pump = found["reset"], found["lag"], found["pump"]
 
     out = params.ParameterFile(title)
     out.comment(f"corner {os.environ.get('SIGNOFF_CORNER', '?')}, process {os.environ.get('SIGNOFF_PROCESS', '?')}, "
@@ -71,38 +95,50 @@ def block_parameters(folder, header, netlist, supply, tuning, title, preset, rel
     out.value("loop_c1_f", loop_c1)
     out.value("loop_c2_f", loop_c2)
     out.value("pfd_reset_delay_s", reset)
-    out.value("force_tau_s", force["tau"])
-    out.value("force_limit_up_a", force["limit_up"])
-    out.value("force_limit_dn_a", force["limit_dn"])
-    out.value("force_release_vctrl_v", force["release_vctrl"])
-    out.value("force_release_vc1_v", force["release_vc1"])
-    out.value("bias_filter_tau_s", bias_tau)
     out.value("vco_lag_s", lag)
     figures = {"r1_kohm": r1 / 1e3, "c1_pf": c1 * 1e12, "c2_pf": c2 * 1e12, "loop_c1_pf": loop_c1 * 1e12,
-               "loop_c2_pf": loop_c2 * 1e12, "reset_delay_ps": reset * 1e12,
-               "force_tau_ns": force["tau"] * 1e9, "force_limit_up_ua": force["limit_up"] * 1e6,
-               "force_limit_dn_ua": force["limit_dn"] * 1e6, "force_release_mv": force["release_vc1"] * 1e3,
-               "force_sequencer_error_mv": force["sequencer_error"] * 1e3, "force_overshoot_mv": force["overshoot"] * 1e3,
-               "bias_filter_tau_us": bias_tau * 1e6, "ring_lag_ns": lag * 1e9}
+               "loop_c2_pf": loop_c2 * 1e12, "reset_delay_ps": reset * 1e12, "ring_lag_ns": lag * 1e9}
+
+    # force path and bias filter
+    if "force" in found:
+        force, bias_tau = found["force"], found["bias_tau"]
+        out.value("force_tau_s", force["tau"])
+        out.value("force_limit_up_a", force["limit_up"])
+        out.value("force_limit_dn_a", force["limit_dn"])
+        out.value("force_release_vctrl_v", force["release_vctrl"])
+        out.value("force_release_vc1_v", force["release_vc1"])
+        out.value("bias_filter_tau_s", bias_tau)
+        figures |= {"force_tau_ns": force["tau"] * 1e9, "force_limit_up_ua": force["limit_up"] * 1e6,
+                    "force_limit_dn_ua": force["limit_dn"] * 1e6, "force_release_mv": force["release_vc1"] * 1e3,
+                    "force_sequencer_error_mv": force["sequencer_error"] * 1e3,
+                    "force_overshoot_mv": force["overshoot"] * 1e3, "bias_filter_tau_us": bias_tau * 1e6}
+        out.comment("force_fsel_ratio: FSEL, forced VC1 as a share of VDD")
+        for select, ratio in enumerate(found["taps"]):
+            out.row("force_fsel_ratio", select, ratio)
+    else:
+        out.comment("no force path or bias filter: FORCE stays low in this bench")
     if release_delay is None:
         out.comment("no bias_release_step: the ring starts with its bias settled in this bench")
     else:
-        step, cold_hz, warm_hz = blocks.bias_release(folder, header, netlist, supply, bias_tau, release_delay)
+        step, cold_hz, warm_hz = found["release"]
         out.value("bias_release_step", step)
         out.value("bias_release_delay_s", release_delay)
         figures |= {"bias_release_step_ppm": step * 1e6, "bias_release_delay_us": release_delay * 1e6}
 
-    out.comment("force_fsel_ratio: FSEL, forced VC1 as a share of VDD")
-    for select, ratio in enumerate(taps):
-        out.row("force_fsel_ratio", select, ratio)
-    out.comment("pump_wake_code_up_s_dn_s: code, delay of an equal-charge step after CP_EN, up and down")
-    for code, (up, down) in sorted(wake.items()):
-        out.row("pump_wake_code_up_s_dn_s", code, up, down)
-    figures |= {"pump_wake_max_ns": 1e9 * max(max(pair) for pair in wake.values())}
+    # pump
+    if "wake" in found:
+        out.comment("pump_wake_code_up_s_dn_s: code, delay of an equal-charge step after CP_EN, up and down")
+        for code, (up, down) in sorted(found["wake"].items()):
+            out.row("pump_wake_code_up_s_dn_s", code, up, down)
+        figures |= {"pump_wake_max_ns": 1e9 * max(max(pair) for pair in found["wake"].values())}
+    else:
+        out.comment("no pump wake times: CP_EN is high from the start in this bench")
     out.comment("pump_code_vctrl_v_up_a_dn_a: code, VCTRL, current sourced with UP, current sunk with DN")
     for code, (volts, up_a, dn_a) in sorted(pump.items()):
         for v, up, down in zip(volts, up_a, dn_a):
             out.row("pump_code_vctrl_v_up_a_dn_a", code, v, up, down)
+
+    # ring
     out.comment("vco_band_vctrl_v_freq_hz: band, VCTRL, frequency")
     for band, curve in sorted(tuning.items()):
         for v, hz in sorted(curve.items()):
@@ -154,13 +190,18 @@ def model_first_edge(folder, image, parameter_file, band, code, preset, name, fr
 def model_bench(folder, header, netlist, supply):
     logic = model.logic_sources()
     release_delay = model.sequencer_delay(folder, logic)
-    tuning = fine_sweep(folder, header, netlist, supply, vco.BANDS, TUNING_VOLTS, "tuning")
+    tuning, pumped, filtered = spice.side_by_side(
+        lambda: fine_sweep(folder, header, netlist, supply, vco.BANDS, TUNING_VOLTS, "tuning"),
+        lambda: pump_blocks(folder, header, netlist, supply),
+        lambda: filter_blocks(folder, header, netlist, supply, release_delay=release_delay))
     target = loop.NRATIO * loop.FREF
     band = vco.pick_band(tuning, target)
     kvco = vco.trim_gain(tuning[band])
     code, clamped = loop.pump_code(kvco)
-    parameter_file, figures = block_parameters(folder, header, netlist, supply, tuning, title("model"),
-                                               (band, code, vco.voltage_for(tuning[band], target)), release_delay)
+    found = pumped | filtered
+    found |= preset_blocks(folder, header, netlist, supply, found["r1"],
+                           (band, code, vco.voltage_for(tuning[band], target)))
+    parameter_file, figures = write_parameters(folder, supply, tuning, title("model"), found, release_delay)
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
 
@@ -217,26 +258,52 @@ def model_bench(folder, header, netlist, supply):
 # ------------------------------------------------------------------------------
 # Loop bench
 # ------------------------------------------------------------------------------
-def loop_bench(folder, header, netlist, supply):
-    target = loop.NRATIO * loop.FREF
-    band, preset, kvco, coarse = loop.find_preset(folder, header, netlist, supply)
-    code, clamped = loop.pump_code(kvco)
-
-    # transistors, open loop: first FB edge and preset error
+def transistor_loop(folder, header, netlist, supply, band, code, preset):
+    """Open-loop probe for the first FB edge and the preset's frequency, then the closed loop in
+    phase and a 2 ns step with REF leading."""
     period = 1 / loop.FREF
     probe_stop = loop.RESET_RELEASE + 3.2 * period
     spice.run(loop.deck(header, netlist, supply, band, code, preset, [], probe_stop, False), folder, "open")
     opened = spice.read_table(folder / "loop.txt")
     first_fb = loop.first_feedback_edge(opened, supply)
     hz = waveform.frequency(opened["time"], opened["v(ck)"], supply / 2, start=first_fb)
-    preset_error = 100 * (hz / target - 1)
 
-    # transistors, closed loop in phase, then a 2 ns step with REF leading
-    edges = loop.reference_edges(first_fb - loop.EDGE / 2)
+    edges = loop.reference_edges(first_fb - loop.EDGE / 2, cycles=CLOSED_CYCLES)
     stop = edges[-1] + 0.5 * period
     spice.run(loop.deck(header, netlist, supply, band, code, preset, edges, stop, True), folder, "closed")
-    closed = spice.read_table(folder / "loop.txt")
-    before, errors, lock, power = loop.step_figures(closed, supply)
+    before, errors, lock, power = loop.step_figures(spice.read_table(folder / "loop.txt"), supply)
+    return {"first_fb": first_fb, "hz": hz, "edges": edges, "stop": stop, "before": before, "errors": errors,
+            "lock": lock, "power": power}
+
+
+def loop_blocks(folder, header, netlist, supply, preset):
+    """The blocks that the model's phase step reads. FORCE stays low and the pump and ring are
+    enabled from the start, so the force path, pump wake and bias filter are left out."""
+    band, code, volts = preset
+    found = filter_blocks(folder, header, netlist, supply, force=False)
+    found["loop_c1"], found["loop_c2"] = blocks.loaded_filter(folder, header, netlist, supply, found["r1"],
+                                                              band, code, volts)
+    found["lag"] = blocks.ring_lag(folder, header, netlist, supply, band, volts)
+    return found
+
+
+def loop_bench(folder, header, netlist, supply):
+    target = loop.NRATIO * loop.FREF
+    band, preset, kvco, coarse = loop.find_preset(folder, header, netlist, supply)
+    code, clamped = loop.pump_code(kvco)
+
+    # transistor loop beside the model's block measurements at the same preset
+    def fine_and_pump():
+        fine = fine_sweep(folder, header, netlist, supply, [band], TUNING_VOLTS, "tuning")[band]
+        return fine, pump_blocks(folder, header, netlist, supply, wake=False)
+
+    transistors, (fine, pumped), found = spice.side_by_side(
+        lambda: transistor_loop(folder, header, netlist, supply, band, code, preset),
+        fine_and_pump,
+        lambda: loop_blocks(folder, header, netlist, supply, (band, code, preset)))
+    first_fb, hz, edges, stop = (transistors[name] for name in ("first_fb", "hz", "edges", "stop"))
+    before, errors, lock, power = (transistors[name] for name in ("before", "errors", "lock", "power"))
+    preset_error = 100 * (hz / target - 1)
     np.savetxt(folder / "phase_error.txt", np.concatenate([before, errors]),
                header=f"phase error per REF cycle, s (FB lagging is positive); step after {before.size} cycles")
     check_step(before, errors, loop.STEP, "the loop")
@@ -254,8 +321,8 @@ def loop_bench(folder, header, netlist, supply):
 
     # model at this corner's parameters: the picked band finely, the others from the coarse sweep
     tuning = {b: dict(curve) for b, curve in coarse.items()}
-    tuning[band] = fine_sweep(folder, header, netlist, supply, [band], TUNING_VOLTS, "tuning")[band]
-    parameter_file, figures = block_parameters(folder, header, netlist, supply, tuning, title("loop"), (band, code, preset))
+    tuning[band] = fine
+    parameter_file, figures = write_parameters(folder, supply, tuning, title("loop"), pumped | found)
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
 
