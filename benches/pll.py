@@ -14,14 +14,12 @@ from pllbench import blocks, loop, model, params, pump, spice, vco, waveform  # 
 RATIOS          = range(16, 21)
 
 # Each tuning point is read from 10 to 20 ns after its step, where it lies within
-# 0.07 % of a reading 25 ns after. The first point is held 0.72 us, because the
-# ring still creeps by 0.02 % per 100 ns after EN and a shorter hold would read
-# every point earlier on that creep.
+# 0.07 % of a reading 25 ns after. The ring starts with its nodes low, so it does
+# not creep and the first point needs no hold.
 TUNING_VOLTS    = np.round(np.arange(0.5, 1.301, 0.1), 3)
 TUNING_DWELL    = 20e-9
 TUNING_SETTLE   = 10e-9
 TUNING_STEP     = 14e-12
-TUNING_WARM     = 36
 
 # The cold starts step the ring twice a cycle instead of the model's eight. The
 # lock voltage and every count agree, and the runs take a third of the time.
@@ -39,13 +37,8 @@ FORCE_WIRES     = 40e-15
 # Block parameters
 # ------------------------------------------------------------------------------
 def fine_sweep(folder, header, netlist, supply, bands, volts, name):
-    """Tuning points of the given bands, with the sweep timing of the model's table.
-
-    The ring creeps up by 0.25 % over its first microsecond at ss, so the first point is held
-    for TUNING_WARM more slots. The sweep keeps the last reading of a point.
-    """
-    points = vco.serpentine(bands, sorted(volts))
-    return vco.sweep(folder, header, netlist, [points[0]] * TUNING_WARM + points, supply, name,
+    """Tuning points of the given bands, with the sweep timing of the model's table."""
+    return vco.sweep(folder, header, netlist, vco.serpentine(bands, sorted(volts)), supply, name,
                      dwell=TUNING_DWELL, settle=TUNING_SETTLE, max_step=TUNING_STEP)
 
 

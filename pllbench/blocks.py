@@ -722,8 +722,7 @@ def lag_deck(header, netlist, vdd, band, volts):
     level = staircase([(0.0, volts - LAG_STEP / 2), (up, volts + LAG_STEP / 2), (down, volts - LAG_STEP / 2)],
                       edge=10e-12)
     lines += [f"vctrl vctrl_src 0 {level}", "rctrl vctrl_src vctrl 100",
-              *vco.RING_WITH_LOAD,
-              ".ic v(xvco.ring1) = 0 v(xvco.ring2) = 0 v(xvco.ring3) = 0"]
+              *vco.RING_WITH_LOAD, vco.RING_START]
     stop = down + LAG_SPAN + LAG_AFTER
     return "\n".join(lines + _control(f"tran 5p {stop:.6e} 0 {LAG_MAX_STEP:g}", "wrdata lag.txt v(ck)"))
 

@@ -29,6 +29,11 @@ RING_WITH_LOAD = (
     "cpad pad 0 0.5p",
 )
 
+# The ring runs from an operating point with EN high and its three nodes low. A
+# ring started by EN leaves the floating plates of its off band capacitors low on
+# the node that was high, and they pump up over microseconds (0.3 % at ss).
+RING_START = ".ic v(xvco.ring1) = 0 v(xvco.ring2) = 0 v(xvco.ring3) = 0"
+
 # supply pushing: the ring held at one point while VDD steps up and back
 PUSH_STEP = 0.03
 PUSH_DWELL = 50e-9
@@ -146,11 +151,11 @@ def sweep_deck(header, netlist, points, vdd, dwell=DWELL, max_step=MAX_STEP, sup
 
     # enable and band inputs swing to the supply as the logic's outputs would
     if supplies is None:
-        rails, supply, enable = [vdd] * len(points), vdd, f"pwl(0 0 1n 0 1.1n {vdd})"
+        rails, supply, enable = [vdd] * len(points), vdd, f"{vdd}"
     else:
         rails = list(supplies)
         supply = staircase(rails, dwell=dwell)
-        enable = staircase(rails, dwell=dwell, lead=[(0.0, 0.0), (1e-9, 0.0), (1.1e-9, rails[0])])
+        enable = supply
     lines = [
         "* caylock ring with bias and loads",
         f".include {header}",
@@ -164,6 +169,7 @@ def sweep_deck(header, netlist, points, vdd, dwell=DWELL, max_step=MAX_STEP, sup
         *[spice.driven(f"band{bit}", staircase([rail * code[bit] for rail, code in zip(rails, bands)], dwell=dwell))
           for bit in range(3)],
         *RING_WITH_LOAD,
+        RING_START,
         ".options method=trap",
         ".control",
         "set num_threads=1",

@@ -27,7 +27,7 @@ def test_tuning_points_cover_the_control_range_in_tenths():
 
 
 @pytest.mark.parametrize("given", [[1.3, 0.5, 0.9], [0.5, 0.9, 1.3]])
-def test_fine_sweep_warms_on_the_first_point(monkeypatch, given):
+def test_fine_sweep_steps_through_each_band_in_turn(monkeypatch, given):
     taken = {}
 
     def sweep(folder, header, netlist, points, supply, name, **timing):
@@ -36,14 +36,11 @@ def test_fine_sweep_warms_on_the_first_point(monkeypatch, given):
 
     monkeypatch.setattr(pll.vco, "sweep", sweep)
     pll.fine_sweep("folder", "header", "netlist", 1.8, [2, 3], given, "tuning")
-    points = taken["points"]
-    assert points[:pll.TUNING_WARM + 1] == [(2, 0.5)] * (pll.TUNING_WARM + 1)
-    assert points[pll.TUNING_WARM:] == [(2, 0.5), (2, 0.9), (2, 1.3), (3, 1.3), (3, 0.9), (3, 0.5)]
+    assert taken["points"] == [(2, 0.5), (2, 0.9), (2, 1.3), (3, 1.3), (3, 0.9), (3, 0.5)]
     assert taken["timing"] == {"dwell": pll.TUNING_DWELL, "settle": pll.TUNING_SETTLE, "max_step": pll.TUNING_STEP}
 
 
-def test_tuning_points_are_held_past_the_creep_and_read_after_settling():
-    assert pll.TUNING_WARM * pll.TUNING_DWELL == pytest.approx(0.72e-6)
+def test_tuning_points_are_read_after_settling():
     assert pll.TUNING_SETTLE >= 10e-9
     assert pll.TUNING_DWELL - pll.TUNING_SETTLE >= 10e-9
 

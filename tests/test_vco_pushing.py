@@ -75,7 +75,7 @@ def test_the_deck_steps_the_supply_and_the_inputs_with_it():
     stepped_up = "1.1000e-07 1.8 1.1020e-07 1.83 1.6000e-07 1.83 1.6020e-07 1.8)"
     for name in ("vdd", "ven_bias", "ven", "vband1"):
         assert lines[name].endswith(stepped_up), name
-    assert lines["ven"].split("pwl(")[1].startswith("0.0000e+00 0 1.0000e-09 0 1.1000e-09 1.8 ")
+    assert lines["ven"].split("pwl(")[1].startswith("0.0000e+00 1.8 ")
     assert lines["vband0"].endswith("pwl(0.0000e+00 0)")
     with pytest.raises(MeasurementError):
         vco.sweep_deck("h", "n", [(2, 0.96)] * 3, 1.8, supplies=SUPPLIES[:2])

@@ -73,3 +73,13 @@ def test_a_clock_that_stops_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "run", fake_run(time, value))
     with pytest.raises(MeasurementError):
         vco.sweep(tmp_path, "header", "netlist", [(0, 0.5)], VDD)
+
+
+@pytest.mark.parametrize("supplies", [None, [1.8, 1.83, 1.8]])
+def test_the_ring_starts_enabled_with_its_nodes_low(supplies):
+    deck = vco.sweep_deck("header", "netlist", [(0, 0.5)] * 3, VDD, supplies=supplies).splitlines()
+    assert vco.RING_START in deck
+    assert [f"v(xvco.ring{node}) = 0" in vco.RING_START for node in (1, 2, 3)] == [True] * 3
+    enable = [line for line in deck if line.startswith("ven en_src")][0]
+    supply = [line for line in deck if line.startswith("vdd vdd")][0]
+    assert enable.split(None, 3)[3] == supply.split(None, 3)[3]
