@@ -43,7 +43,7 @@ def pad_deck(header, netlist, vdd, band, volts):
         f".include {netlist}",
         f"vdd vdd 0 {vdd}",
         f"ven_bias en 0 {vdd}",
-        spice.driven("vco_en", f"pwl(0 0 1n 0 1.1n {vdd})"),
+        spice.driven("vco_en", f"{vdd}"),
         f"vctrl vctrl_src 0 {volts:.5f}",
         "rctrl vctrl_src vctrl 100",
         *[spice.driven(f"band{bit}", vdd * level) for bit, level in enumerate(spice.bits(band, 3))],
@@ -53,7 +53,8 @@ def pad_deck(header, netlist, vdd, band, volts):
         "xbuf vdd 0 ck pad buf",
         "cw_ck ck 0 8f",
         "cpo po 0 10f",
-        "cpad pad 0 0.5p"]
+        "cpad pad 0 0.5p",
+        vco.RING_START]
     return "\n".join(lines + blocks._control(f"tran {MAX_STEP / 2:g} {stop:.4e} 0 {MAX_STEP:g}",
                                               "wrdata pad.txt v(ck) v(pad)"))
 

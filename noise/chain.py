@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from pllbench import spice, waveform
-from pllbench.vco import staircase
+from pllbench.vco import RING_START, staircase
 from pllbench.waveform import MeasurementError
 
 # ring sensitivity transient: as is, PGATE moved, NGATE moved, VCTRL moved
@@ -57,7 +57,7 @@ def sensitivity_deck(header, netlist, vdd, band, vctrl):
     """The ring with its loads through four slots: as is, INJECT drawn from PGATE, INJECT fed
     into NGATE, and VCTRL raised by VCTRL_STEP."""
     lines = _ring_lines("caylock ring sensitivity", header, netlist, vdd, band)
-    lines += [spice.driven("vco_en", f"pwl(0 0 1n 0 1.1n {vdd})"),
+    lines += [spice.driven("vco_en", f"{vdd}"),
               f"vctrl vctrl_src 0 {_slots([vctrl, vctrl, vctrl, vctrl + VCTRL_STEP])}",
               "rctrl vctrl_src vctrl 100",
               f"iinjp xvco.pgate 0 {_slots([0, INJECT, 0, 0])}",
@@ -66,6 +66,7 @@ def sensitivity_deck(header, netlist, vdd, band, vctrl):
               "xbuf vdd 0 ck pad buf",
               "cpo po 0 10f",
               "cpad pad 0 0.5p",
+              RING_START,
               ".options method=trap", ".control", "set num_threads=1", "set wr_singlescale",
               "set wr_vecnames", f"tran {MAX_STEP / 2:g} {START + SLOTS * DWELL:.4e} 0 {MAX_STEP:g}",
               "wrdata sensitivity.txt v(ck) v(xvco.pgate) v(xvco.ngate)", ".endc", ".end", ""]

@@ -54,7 +54,8 @@ def deck(header, netlist, vdd, band, code, preset, ref_edges, stop, pump_on):
     """The whole caylock deck at one corner, preset to `preset` volts in `band`.
 
     The detector has three stable DC states, so its two state nodes are set idle for the operating
-    point. The pump is enabled from the start, because it takes about 150 ns to wake.
+    point. The pump is enabled from the start, because it takes about 150 ns to wake. The ring runs
+    from its nodes held low, as in the tuning sweeps, so it does not creep away from the preset.
     """
     levels = {"en": 1, "cp_en": int(pump_on), "force": 0}
     levels |= {f"fsel{bit}": 0 for bit in range(3)}
@@ -70,7 +71,7 @@ def deck(header, netlist, vdd, band, code, preset, ref_edges, stop, pump_on):
         f".include {ROOT / 'circuits' / 'caylock.spice'}",
         f"vdd vdd 0 {vdd}",
         *sources,
-        spice.driven("vco_en", f"pwl(0 0 1n 0 1.1n {vdd})"),
+        spice.driven("vco_en", f"{vdd}"),
         spice.driven("rstb", f"pwl(0 0 {RESET_RELEASE:.3e} 0 {RESET_RELEASE + 1e-10:.3e} {vdd})"),
         spice.driven("ref", ref),
         "xpll vdd 0 en vco_en cp_en ref rstb force fsel0 fsel1 fsel2 band0 band1 band2",
@@ -78,6 +79,7 @@ def deck(header, netlist, vdd, band, code, preset, ref_edges, stop, pump_on):
         "cpad pad 0 0.5p",
         f".ic v(vctrl) = {preset:.6f} v(vc1) = {preset:.6f} v(xpll.xcp.dum) = {preset:.6f}",
         f".ic v(xpll.xpfd.rb) = {vdd} v(xpll.xpfd.fbb) = {vdd}",
+        vco.ring_start("xpll.xvco"),
         ".options method=trap",
         ".control",
         "set num_threads=1",

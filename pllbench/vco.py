@@ -32,7 +32,11 @@ RING_WITH_LOAD = (
 # The ring runs from an operating point with EN high and its three nodes low. A
 # ring started by EN leaves the floating plates of its off band capacitors low on
 # the node that was high, and they pump up over microseconds (0.3 % at ss).
-RING_START = ".ic v(xvco.ring1) = 0 v(xvco.ring2) = 0 v(xvco.ring3) = 0"
+def ring_start(instance="xvco"):
+    return ".ic " + " ".join(f"v({instance}.ring{node}) = 0" for node in (1, 2, 3))
+
+
+RING_START = ring_start()
 
 # supply pushing: the ring held at one point while VDD steps up and back
 PUSH_STEP = 0.03
