@@ -113,6 +113,19 @@ fix.
    diode now run at 40 µA, NFIXF is within 1 mV of its value at 4 µs, and the release step at ss
    is −0.03 %.
 
+1.17 Tuning sweeps read a ring that was still creeping
+   Every ring transient started with VCO_EN rising after the operating point, while the ring node
+   that sits high with the ring held had left the floating plates of its off band capacitors near
+   0 V. Once the ring ran, those plates pumped up through the switch junctions for several
+   microseconds, and the ring crept faster by about 0.5 % in all, most of it after the 0.72 µs hold
+   that the model's sweep allowed. The vco bench, which had no hold, read its early bands up to
+   0.9 % slow. Every ring deck now starts from an operating point with VCO_EN high and the three
+   ring nodes held low, where each plate already sits at its settled level (1.8 had left the same
+   drift in the loop deck as a known difference), and the ring drifts by
+   0.002 % over 400 ns at ss. The tables read 0.4 to 0.9 % faster, the model at ss picks band 1
+   instead of 2 at N = 16, and the first point needs no hold. The loop deck takes the same start,
+   or its ring drifts 225 ps out of phase from the preset that the sweeps give.
+
 2. Divider
 ==========
 

@@ -129,8 +129,7 @@ are not met yet, because their bench is not built. They stand in signoff/pending
 signoff/caylock.toml is SIGNOFF OPEN. Known differences, none of them a missed row: the
 pump's top codes wake in 0.4 to 0.7 µs, longer than the 320 ns by which the sequencer enables the
 pump before releasing the force, and the model's cold start carries it (doc/failures.rst 5.2); the
-ring's frequency still creeps after start in the loop deck (1.8); the logic case `slip` is a listed
-miss (6.3). The logic bench's parameter file (tests/cases/model_tt.params) was written by the model
+logic case `slip` is a listed miss (6.3). The logic bench's parameter file (tests/cases/model_tt.params) was written by the model
 bench at tt before the prescaler was drawn and the force amplifier grew to six output units, and has
 not been written again since.
 
@@ -265,9 +264,10 @@ them to one parameter file, and runs rtl/ around the model: the band search and 
 simulated counts, then the loop gain at each N from 16 to 20 and the cold start. Bandwidth is the
 open-loop unity-gain frequency; the phase margin includes the sampling delay and the ring's lag.
 The block runs that do not need the tuning sweep run beside it, and the loaded filter and the lag
-follow it side by side, with at most three ngspice processes in the bench. The lag run starts the
-ring from an operating point with its three nodes held low, because a node held high leaves the
-floating plates of its off band capacitors to pump up for over a microsecond once the ring runs.
+follow it side by side, with at most three ngspice processes in the bench. Every ring deck (the
+sweeps, the lag, the loop, the pad and the noise runs) starts the ring from an operating point with
+VCO_EN high and its three nodes held low, because a node held high leaves the floating plates of its
+off band capacitors to pump up for microseconds once the ring runs (doc/failures.rst 1.17).
 
 loop: the same script goes on to the transistor deck. It presets VCTRL and VC1 where its own sweep
 gives N·fref, finds the first FB edge and the preset's frequency error in an open-loop run, and then
