@@ -407,6 +407,13 @@ are not in this table.
        runs are nine cycles, and the model bench's cold starts take two model steps a ring cycle.
        fault_circuit_model stays on model_bw, because one circuit fault must move a row of the
        model, and it reruns the model bench at four corners on two cores. The CI run at ff2db8d
-       took 44.1 minutes on eight cores (25.6 for the benches, 18.2 for the faults), so the
-       30-minute aim is not met.
+       took 44.1 minutes on eight cores (25.6 for the benches, 18.2 for the faults). Since then
+       every ring sweep reads a point 10 ns into a 20 ns slot, every ring deck starts the ring from
+       its nodes held low so that no sweep or lag run waits out a creep (doc/failures.rst 1.17),
+       the model and loop benches run their independent block runs side by side (at most three
+       ngspice each), and the loop bench measures only what its phase step reads and ends its
+       closed run at the last compared cycle. At tt the model bench fell from 530 to 258 s of CPU
+       and the loop bench from 1010 to 493 s. The CI run at 88b9a7f took 23.1 minutes on eight
+       cores (16.8 for the benches, 6.0 for the faults, fault_circuit_model 361 s), within the
+       30-minute aim, before the logic's flow is added.
      - The CI run's own timing, recorded in the README.

@@ -45,37 +45,36 @@ simulated from their schematics, with junction areas and estimated wire loads, a
 its parameters from those simulations. "Schematic" in the tables below therefore means the
 schematics with the extracted prescaler.
 
-Every figure in the tables comes from one run, `bash .ci/run` on a clean clone at commit ff2db8d, which runs
-`signoff run` on signoff/caylock.toml and signoff/presc45.toml. The random jitter at ss and ff_hot
-comes from `make noise-corners` on a fresh clone at the same commit. The run took 44.1 minutes on
-eight cores, 25.6 for the benches and 18.2 for the faults, against CI's 30-minute aim. The longest
-fault, fault_circuit_model, reruns the model bench at the four corners on two cores. The verdict is
-SIGNOFF OPEN for signoff/caylock.toml (28 of 32 rows met, the four flow rows pending, every fault
-caught) and SIGNOFF PASS for signoff/presc45.toml.
+Every figure in the tables comes from one run, `bash .ci/run` on a clean clone with an empty HOME at
+commit 88b9a7f, which runs `signoff run` on signoff/caylock.toml and signoff/presc45.toml. The random
+jitter at ss and ff_hot comes from `make noise-corners` (section 2.1 names its run). The run took
+23.1 minutes on eight cores, 16.8 for the benches and 6.0 for the faults, within CI's 30-minute aim.
+The verdict is SIGNOFF OPEN for signoff/caylock.toml (28 of 32 rows met, the four flow rows pending,
+every fault caught) and SIGNOFF PASS for signoff/presc45.toml.
 
 | Row | Limit | tt | ss | ff | ff_hot | Run, source |
 |---|---|---|---|---|---|---|
-| Covered span holding 900 MHz, low end (MHz) | ≤ 800 | 500.2 | 416.4 | 598.1 | 709.2 | vco bench, schematic |
-| Covered span holding 900 MHz, high end (MHz) | ≥ 1000 | 1349.4 | 1066.3 | 1667.6 | 1349.7 | vco bench, schematic |
-| Adjacent band overlap, worst pair (% of step) | ≥ 20 | 159.3 | 46.5 | 309.9 | 89.8 | vco bench, schematic |
+| Covered span holding 900 MHz, low end (MHz) | ≤ 800 | 501.3 | 416.9 | 600.2 | 709.5 | vco bench, schematic |
+| Covered span holding 900 MHz, high end (MHz) | ≥ 1000 | 1359.1 | 1073.3 | 1679.0 | 1355.0 | vco bench, schematic |
+| Adjacent band overlap, worst pair (% of step) | ≥ 20 | 152.2 | 42.8 | 300.4 | 86.5 | vco bench, schematic |
 | Prescaler miscounts at 1.3 GHz, S = 0 to 4 | 0 | | 0 | | | presc bench, extracted presc45 with schematic pscnt (row at ss) |
 | Prescaler periods judged | ≥ 32 | | 195 | | | presc bench, extracted presc45 with schematic pscnt (row at ss) |
-| Bandwidth after trim, N = 16 to 20 (MHz) | 1.5 to 3 | 1.99 to 2.44 | 1.99 to 2.38 | 2.12 to 2.30 | 1.98 to 2.45 | model bench, model |
-| Phase margin after trim, N = 16 to 20 (°) | ≥ 55 | 65.2 | 64.2 | 66.9 | 65.8 | model bench, model (lowest) |
-| −3 dB frequency (MHz), peaking (dB) | | 3.13 to 4.18, ≤ 0.68 | 3.24 to 4.18, ≤ 0.53 | 3.30 to 3.69, ≤ 0.84 | 3.05 to 4.10, ≤ 0.82 | model bench, model |
+| Bandwidth after trim, N = 16 to 20 (MHz) | 1.5 to 3 | 1.99 to 2.61 | 2.00 to 2.40 | 2.12 to 2.29 | 2.00 to 2.45 | model bench, model |
+| Phase margin after trim, N = 16 to 20 (°) | ≥ 55 | 64.5 | 64.1 | 67.0 | 65.8 | model bench, model (lowest) |
+| −3 dB frequency (MHz), peaking (dB) | | 3.11 to 4.56, ≤ 0.68 | 3.27 to 4.22, ≤ 0.53 | 3.31 to 3.67, ≤ 0.84 | 3.09 to 4.10, ≤ 0.82 | model bench, model |
 | Cold start to lock, worst N (µs) | ≤ 40 | 31.89 | 34.45 | 31.89 | 31.89 | model bench, model with rtl/ |
-| Pump code after trim, N = 16 and 20; clamped | | 4, 4; none | 8, 9; none | 3, 3; none | 9, 9; none | model bench, model with parameters from the schematic |
-| Lock after a 2 ns step, N = 20 (REF cycles) | ≤ 40 | 15 | 17 | 17 | 16 | loop bench, schematic |
-| Model against transistors, cycles 1 to 40 (%) | ≤ 20 | 6.22 | 6.77 | 5.27 | 3.82 | loop bench, model and schematic |
-| Power at 1.0 GHz in lock, pad included (mW) | ≤ 20 | 5.383 | 5.148 | 6.281 | 6.061 | loop bench, schematic (row at tt) |
-| Preset frequency error (%) | | −0.057 | −0.082 | −0.069 | −0.052 | loop bench, schematic |
-| Band, pump code, clamp at the step (N = 20) | | 1, 5, 0 | 0, 8, 0 | 4, 3, 0 | 3, 9, 0 | loop bench, schematic |
-| Static phase error with mismatch, worst of 10 samples (ps) | ≤ 150 | 66.6 | 58.2 | 60.5 | | pump bench, schematic (row at tt, ss, ff) |
+| Pump code after trim, N = 16 and 20; clamped | | 4, 5; none | 7, 9; none | 3, 3; none | 9, 10; none | model bench, model with parameters from the schematic |
+| Lock after a 2 ns step, N = 20 (REF cycles) | ≤ 40 | 16 | 17 | 17 | 16 | loop bench, schematic |
+| Model against transistors, cycles 1 to 40 (%) | ≤ 20 | 2.99 | 2.90 | 5.72 | 4.51 | loop bench, model and schematic |
+| Power at 1.0 GHz in lock, pad included (mW) | ≤ 20 | 5.724 | 5.129 | 6.277 | 6.054 | loop bench, schematic (row at tt) |
+| Preset frequency error (%) | | −0.049 | −0.058 | −0.027 | −0.055 | loop bench, schematic |
+| Band, pump code, clamp at the step (N = 20) | | 2, 5, 0 | 0, 8, 0 | 4, 3, 0 | 3, 9, 0 | loop bench, schematic |
+| Static phase error with mismatch, worst of 10 samples (ps) | ≤ 150 | 60.9 | 58.2 | 60.5 | | pump bench, schematic (row at tt, ss, ff) |
 | Static phase error without mismatch, worst (ps) | ≤ 100 | 36.6 | 34.3 | 35.5 | 23.2 | pump bench, schematic |
 | Pump code for N = 16 and 20 on the bench's own trim | | 4, 5 | 8, 8 | 3, 3 | 9, 9 | pump bench, schematic |
-| Reference spur, worse of N = 16 and 20 (dBc) | ≤ −30 (stretch ≤ −35) | −69.74 | −86.31 | −72.73 | −86.79 | spur bench, schematic |
-| VCTRL ripple at fref, N = 16 and 20 (µV) | | 34.3, 73.1 | 23.6, 21.4 | 44.8, 40.6 | 17.1, 20.8 | spur bench, schematic |
-| Local Kvco at lock, N = 16 and 20 (MHz/V) | | 336, 446 | 177, 226 | 493, 568 | 161, 220 | spur bench, schematic |
+| Reference spur, worse of N = 16 and 20 (dBc) | ≤ −30 (stretch ≤ −35) | −78.48 | −84.16 | −72.62 | −87.17 | spur bench, schematic |
+| VCTRL ripple at fref, N = 16 and 20 (µV) | | 35.6, 22.9 | 17.8, 27.1 | 45.1, 41.0 | 16.9, 20.0 | spur bench, schematic |
+| Local Kvco at lock, N = 16 and 20 (MHz/V) | | 335, 374 | 178, 229 | 494, 570 | 161, 219 | spur bench, schematic |
 | Bias start-up within 1 % (µs) | ≤ 4 | 1.74 | 2.14 | 1.44 | 1.68 | bias bench, schematic |
 | Bias currents against intended (%) | ≤ 5 | 0.95 | 1.17 | 1.12 | 1.05 | bias bench, schematic |
 | Bias supply current with EN low (nA) | ≤ 500 | 0.35 | 3.96 | 0.26 | 69.1 | bias bench, schematic |
@@ -83,36 +82,37 @@ caught) and SIGNOFF PASS for signoff/presc45.toml.
 | Force steps, within 1 mV (REF cycles) | ≤ 64 | 35.8 | 43.1 | 28.3 | 24.6 | vforce bench, schematic |
 | Force error while counting (mV) | ≤ 1 | 0.005 | 0.020 | 0.003 | 0.002 | vforce bench, schematic |
 | Step on VCTRL at release (mV) | ≤ 1 | 0.36 | 0.37 | 0.39 | 0.51 | vforce bench, schematic |
-| Duty cycle at the pad, 1.0 GHz (%) | 45 to 55 | 50.6 | 49.1 | 53.6 | 52.6 | buf bench, schematic (ring's own CK: 51.8, 50.7, 54.1, 53.4) |
+| Duty cycle at the pad, 1.0 GHz (%) | 45 to 55 | 50.1 | 49.1 | 53.6 | 52.5 | buf bench, schematic (ring's own CK: 51.4, 50.7, 54.2, 53.4) |
 | Slower pad edge, 20 to 80 % (ps) | ≤ 150 | 78.8 | 91.8 | 67.9 | 75.7 | buf bench, schematic |
 | Logic bench: unlisted failures, cases, unknown outputs | 0, ≥ 8, 0 | 0, 25, 0 | | | | logic bench, rtl/ around the model |
-| Random jitter, estimate from ISF and .noise, 10 kHz to 25 MHz (ps rms) | ≤ 12 | 6.73 | 6.50 | | 4.74 | noise bench, schematic (row at tt; ss and ff_hot by `make noise-corners`) |
-| Control chain noise referred to VCTRL at 1 MHz (nV/√Hz) | ≤ 49 | 44.8 | | | | chain bench, schematic (row at tt) |
-| Supply pushing at 1.0 GHz, VCTRL held (MHz/V) | | 189.8 | 442.2 | 34.6 | 406.7 | vco bench, schematic |
+| Random jitter, estimate from ISF and .noise, 10 kHz to 25 MHz (ps rms) | ≤ 12 | 6.08 | RJ_SS | | RJ_FF_HOT | noise bench, schematic (row at tt; ss and ff_hot by `make noise-corners`) |
+| Control chain noise referred to VCTRL at 1 MHz (nV/√Hz) | ≤ 49 | 40.6 | | | | chain bench, schematic (row at tt) |
+| Supply pushing at 1.0 GHz, VCTRL held (MHz/V) | | 232.8 | 431.1 | 33.1 | 404.1 | vco bench, schematic |
 
 ![Lock transient at tt, N = 20, after a 2 ns step: VCTRL, and the phase error of the transistor loop
 with the model's beside it](doc/lock_transient.png)
 
 The plot is drawn by `make loop` from the loop bench at tt on the schematic with the extracted
-prescaler and the redesigned control chain (a fresh clone at commit 28f9221, whose circuits are those
-of ff2db8d), with the model run at the parameters that the same bench measured.
+prescaler (a fresh clone at commit 88b9a7f, the commit of the CI run above), with the model run at
+the parameters that the same bench measured.
 
 ![Tuning curves of the eight bands at tt](doc/tuning_curves.png)
 
 The tuning curves are drawn by `make vco` from the vco bench's sweep at tt on the schematic with the
-extracted prescaler and the redesigned control chain (the same fresh clone).
+extracted prescaler (the same fresh clone).
 
 The loop bench's pump code is the trim rule applied to its own sweep, and the model bench's is the
 code that rtl/'s trim reaches from simulated counts, so the two can differ by one. The lock counts of
 the model bench at N = 20, the step in both signs, are 15 to 17 cycles.
 
-Figures that moved with the redesigned control chain (section 2.1), against the CI run at 44b714c:
-the band nearest 1.0 GHz at tt is now band 1, where the local Kvco at lock is 446 MHz/V
-(383 MHz/V in band 2 before), and the model's pump codes fell by one at tt and ff_hot. The slowest band's low end fell at every corner
-(742.7 to 709.2 MHz at ff_hot), and the ring's control lag fell from 5.6 to 8 ns to 1.1 to 1.4 ns,
-which raised the lowest phase margin from 59.0 to 64.2°. Power at tt rose from 4.05 to 5.38 mW,
-because the chain now runs about 0.9 mA. The reference spur at tt rose from −73.96 to −69.74 dBc
-with the higher gain, and every lock count is 15 to 17 cycles.
+Figures that moved since the CI run at ff2db8d, when every ring deck began to start the ring from
+its nodes held low (doc/failures.rst 1.17): the tuning tables read 0.4 to 0.9 % faster, so the band
+nearest 1.0 GHz at tt is band 2 again (local Kvco at lock 374 MHz/V at N = 20, 446 MHz/V in band 1
+before), and the model at ss picks band 1 at N = 16. Power at tt rose from 5.38 to 5.72 mW at the
+higher lock voltage, the reference spur at tt fell from −69.74 to −78.48 dBc, the model's agreement
+with the transistor loop improved from 6.22 to 2.99 % at tt and from 6.77 to 2.90 % at ss, the worst
+band overlap at ss fell from 46.5 to 42.8 %, and the rj estimate at tt fell from 6.73 to 6.08 ps.
+Every lock count is 16 or 17 cycles.
 
 The crossing runs outside the sign-off corners (slow and cold at both supply limits, and passives
 against transistors) are in doc/crossings.rst, made by `make crossings CROSSING_BENCHES="vco presc
@@ -141,27 +141,32 @@ MIM plates, 7.5 kHz) and reaches the summing node only through eight sinks degen
 their resistors' 4kT/R. The tuning part is a wide lvt V-to-I device over 2.7 kΩ, so that its
 transconductance and not its overdrive sets Kvco. Their sum, about 420 µA at 1.0 GHz, runs through
 wide pfet and nfet diodes at l = 1 and 2 µm, and each starving device carries 0.7 of it. No filter
-sits at the starving gates, so the only delay in the VCTRL path is the ring's own lag, 1.3 to
-1.4 ns. The chain's noise referred to VCTRL was 1.80, 0.49 and 0.30 µV/√Hz at 0.1, 1 and 10 MHz
-before, about 27 ps rms through the tt loop, and is now 0.124, 0.044 and 0.037 µV/√Hz. The three
-attempts that led there are in doc/failures.rst (1.9 to 1.16).
+sits at the starving gates, so the only delay in the VCTRL path is the ring's own lag, 1.1 to
+1.3 ns. The chain's noise referred to VCTRL was 1.80, 0.49 and 0.30 µV/√Hz at 0.1, 1 and 10 MHz
+before, about 27 ps rms through the tt loop, and is now 0.113, 0.041 and 0.034 µV/√Hz in band 2 at
+1.04 V. The three attempts that led there are in doc/failures.rst (1.9 to 1.16).
 
-The estimate of random jitter from ISF and .noise at tt, on the schematic, is 6.73 ps rms from 10 kHz
+The estimate of random jitter from ISF and .noise at tt, on the schematic, is 6.08 ps rms from 10 kHz
 to 25 MHz against 12 ps. The sources and their shares of the jitter power are given in the table
 below.
 
 | Source | Transfer to the output | Share (%) | Alone (ps rms) |
 |---|---|---|---|
-| Ring devices, through their ISF | high-pass, 1 − H | 41.5 | 4.33 |
-| Pump output noise, on for 1.0 % of each cycle | low-pass, N·H | 38.7 | 4.18 |
-| Control chain, referred to VCTRL | Kvco/f and 1 − H | 17.3 | 2.80 |
-| R1 | band-pass, through the filter to VCTRL | 2.0 | 0.95 |
-| Divider edges | low-pass, N·H | 0.4 | 0.42 |
-| Detector edges | low-pass, N·H | 0.1 | 0.24 |
+| Ring devices, through their ISF | high-pass, 1 − H | 43.8 | 4.02 |
+| Pump output noise, on for 1.0 % of each cycle | low-pass, N·H | 39.1 | 3.80 |
+| Control chain, referred to VCTRL | Kvco/f and 1 − H | 14.6 | 2.32 |
+| R1 | band-pass, through the filter to VCTRL | 2.0 | 0.86 |
+| Divider edges | low-pass, N·H | 0.4 | 0.39 |
+| Detector edges | low-pass, N·H | 0.1 | 0.22 |
 
-L(f) is −97.1 dBc/Hz at 1 MHz and −109.6 dBc/Hz at 10 MHz. The ISFs from kicks of 1 and 2 fC agree
-within 3.6 % rms. These figures come from the CI run at ff2db8d (noise bench at tt). The same bench gives 6.50 ps
-at ss and 4.74 ps at ff_hot (`make noise-corners`, runs/noise-ss.txt and runs/noise-ff_hot.txt).
+L(f) is −97.2 dBc/Hz at 1 MHz and −111.7 dBc/Hz at 10 MHz. The ISFs from kicks of 1 and 2 fC agree
+within 1.3 % rms. These figures come from the CI run at 88b9a7f (noise bench at tt, band 2, Kvco
+374 MHz/V at lock). The same bench gives RJ_SS ps at ss and RJ_FF_HOT ps at ff_hot (`make
+noise-corners` on a fresh clone at NOISE_COMMIT, runs/noise-ss.txt and runs/noise-ff_hot.txt).
+The ISF is sampled at ten kick phases a node. The noise bench at tt with twenty (a copy of the
+project at c6d88f5 with that count changed, not committed) read the ring devices 3.7 % higher
+(4.49 against 4.33 ps) and the whole estimate 1.5 % higher (6.83 against 6.73 ps), so the grid of
+ten reads the estimate about 1.5 % low.
 
 ![Phase noise estimate at tt by source, from ISF and .noise on the schematic](doc/phase_noise.png)
 
@@ -172,9 +177,10 @@ and back. The supply pushing at each corner is given in the table below (informa
 
 | Corner | tt | ss | ff | ff_hot |
 |---|---|---|---|---|
-| Supply pushing at 1.0 GHz (MHz/V) | 189.8 | 442.2 | 34.6 | 406.7 |
+| Supply pushing at 1.0 GHz (MHz/V) | 232.8 | 431.1 | 33.1 | 404.1 |
 
-5 mV of supply ripple at 442 MHz/V (ss) moves the ring by 2.2 MHz, a sideband near −33 dBc at
+These come from the CI run at 88b9a7f. 5 mV of supply ripple at 431 MHz/V (ss) moves the ring by
+2.2 MHz, a sideband near −33 dBc at
 50 MHz, so the supply of the ring must be kept clean. A regulated ring supply is outside the
 specification and is not built.
 
@@ -239,22 +245,23 @@ cells netlist that signoff hands them, share no results and cache nothing.
 
 | Bench | Cells | Figures | Run time |
 |---|---|---|---|
-| vco | bias, vco, presc45, buf | span_lo_mhz, span_hi_mhz, overlap_pct (BAND 0 to 7 at VCTRL 0.5 to 1.3 V), pushing_mhz_per_v | a few minutes |
-| chain | bias, vco, presc45, buf | chain_nv_1mhz, with 100 kHz and 10 MHz beside it (control chain referred to VCTRL) | about 1 min |
-| presc | presc45, pscnt | miscounts, periods (1.3 GHz through a driver, S = 0 to 4) | a few minutes |
-| model | all nine | bw_mhz, pm_deg, f3db_mhz, peaking_db, icp_code and icp_clamped for each N, cold_start_us, lock_cycles_lead and lock_cycles_lag | 6.4 to 8.2 min |
-| loop | all nine | lock_cycles, power_mw, preset_error_pct, icp_clamped, model_error_pct | 565 to 648 s |
-| logic | rtl/, model/ | failures, cases, x_outputs | 207 s |
-| pump | bias, pfd, cp, lpf, vco, presc45, buf | spe_ps (ten mismatch samples), spe_systematic_ps (nominal run), band and code for N = 16 and 20 | about 50 s a run |
-| spur | the pump's cells and vforce | spur_dbc, with the ripple, lock voltage and local Kvco for N = 16 and 20 | about 4 min |
-| bias | bias, vforce, lpf, cp, vco | settle_us, current_error_pct, off_current_na | about 1 min |
-| vforce | bias, vforce, lpf, cp, vco | start_cycles, settle_cycles, error_mv, release_mv | about 30 s |
-| buf | bias, vco, presc45, buf | duty_pct, edge_ps, with the ring's own duty cycle | about 70 s |
-| noise | all nine | rj_ps, share_*_pct and rj_*_ps of each source, pn_1mhz_dbc, pn_10mhz_dbc, isf_mismatch_pct | about 6.5 min |
+| vco | bias, vco, presc45, buf | span_lo_mhz, span_hi_mhz, overlap_pct (BAND 0 to 7 at VCTRL 0.5 to 1.3 V), pushing_mhz_per_v | 138 to 152 s |
+| chain | bias, vco, presc45, buf | chain_nv_1mhz, with 100 kHz and 10 MHz beside it (control chain referred to VCTRL) | 84 s |
+| presc | presc45, pscnt | miscounts, periods (1.3 GHz through a driver, S = 0 to 4) | 159 s |
+| model | all nine | bw_mhz, pm_deg, f3db_mhz, peaking_db, icp_code and icp_clamped for each N, cold_start_us, lock_cycles_lead and lock_cycles_lag | 217 to 236 s |
+| loop | all nine | lock_cycles, power_mw, preset_error_pct, icp_clamped, model_error_pct | 460 to 524 s |
+| logic | rtl/, model/ | failures, cases, x_outputs | 258 s |
+| pump | bias, pfd, cp, lpf, vco, presc45, buf | spe_ps (ten mismatch samples), spe_systematic_ps (nominal run), band and code for N = 16 and 20 | 29 to 63 s a run |
+| spur | the pump's cells and vforce | spur_dbc, with the ripple, lock voltage and local Kvco for N = 16 and 20 | 242 to 320 s |
+| bias | bias, vforce, lpf, cp, vco | settle_us, current_error_pct, off_current_na | 11 to 14 s |
+| vforce | bias, vforce, lpf, cp, vco | start_cycles, settle_cycles, error_mv, release_mv | 36 to 46 s |
+| buf | bias, vco, presc45, buf | duty_pct, edge_ps, with the ring's own duty cycle | 69 to 79 s |
+| noise | all nine | rj_ps, share_*_pct and rj_*_ps of each source, pn_1mhz_dbc, pn_10mhz_dbc, isf_mismatch_pct | 321 s |
 | presc45 (signoff/presc45.toml) | presc45 | miscounts, periods, miscounts_2g0 | about 20 s |
 
-The run times are wall-clock times of single-threaded ngspice runs with four to eight benches
-sharing the machine's eight cores.
+The run times are the wall-clock times of each bench at each corner in the CI run at 88b9a7f, with
+eight benches sharing the machine's eight cores (each ngspice run single-threaded, the model, loop
+and noise benches with up to three runs side by side).
 
 model: the bench measures every block at its corner (the vco sweep of each band, the pump current
 of each code at the lock voltage with its up/down mismatch and its wake after enable, the filter
