@@ -85,7 +85,7 @@ every fault caught) and SIGNOFF PASS for signoff/presc45.toml.
 | Duty cycle at the pad, 1.0 GHz (%) | 45 to 55 | 50.1 | 49.1 | 53.6 | 52.5 | buf bench, schematic (ring's own CK: 51.4, 50.7, 54.2, 53.4) |
 | Slower pad edge, 20 to 80 % (ps) | ≤ 150 | 78.8 | 91.8 | 67.9 | 75.7 | buf bench, schematic |
 | Logic bench: unlisted failures, cases, unknown outputs | 0, ≥ 8, 0 | 0, 25, 0 | | | | logic bench, rtl/ around the model |
-| Random jitter, estimate from ISF and .noise, 10 kHz to 25 MHz (ps rms) | ≤ 12 | 6.08 | RJ_SS | | RJ_FF_HOT | noise bench, schematic (row at tt; ss and ff_hot by `make noise-corners`) |
+| Random jitter, estimate from ISF and .noise, 10 kHz to 25 MHz (ps rms) | ≤ 12 | 6.08 | 6.08 | | 4.91 | noise bench, schematic (row at tt; ss and ff_hot by `make noise-corners`) |
 | Control chain noise referred to VCTRL at 1 MHz (nV/√Hz) | ≤ 49 | 40.6 | | | | chain bench, schematic (row at tt) |
 | Supply pushing at 1.0 GHz, VCTRL held (MHz/V) | | 232.8 | 431.1 | 33.1 | 404.1 | vco bench, schematic |
 
@@ -161,8 +161,9 @@ below.
 
 L(f) is −97.2 dBc/Hz at 1 MHz and −111.7 dBc/Hz at 10 MHz. The ISFs from kicks of 1 and 2 fC agree
 within 1.3 % rms. These figures come from the CI run at 88b9a7f (noise bench at tt, band 2, Kvco
-374 MHz/V at lock). The same bench gives RJ_SS ps at ss and RJ_FF_HOT ps at ff_hot (`make
-noise-corners` on a fresh clone at NOISE_COMMIT, runs/noise-ss.txt and runs/noise-ff_hot.txt).
+374 MHz/V at lock). The same bench gives 6.08 ps at ss (band 0, where the ring devices take 48.5 % and the chain 7.9 %; it
+equals tt's figure only by chance) and 4.91 ps at ff_hot (`make
+noise-corners` on a fresh clone at 88b9a7f, runs/noise-ss.txt and runs/noise-ff_hot.txt).
 The ISF is sampled at ten kick phases a node. The noise bench at tt with twenty (a copy of the
 project at c6d88f5 with that count changed, not committed) read the ring devices 3.7 % higher
 (4.49 against 4.33 ps) and the whole estimate 1.5 % higher (6.83 against 6.73 ps), so the grid of
