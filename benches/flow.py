@@ -3,6 +3,7 @@
 # flow.py    flow bench: control logic through the stock flow
 # ------------------------------------------------------------------------------
 import json
+import math
 import os
 import re
 import subprocess
@@ -29,9 +30,13 @@ def read(path):
 
 def number(text, where):
     try:
-        return float(text)
+        value = float(text)
     except ValueError:
-        raise FlowBenchError(f"{where}: {text!r} is not a number") from None
+        value = math.nan
+    # OpenSTA prints INF for a check with no constrained path, which is no figure.
+    if not math.isfinite(value):
+        raise FlowBenchError(f"{where}: {text!r} is not a number")
+    return value
 
 
 # ------------------------------------------------------------------------------
@@ -89,7 +94,8 @@ def final_metrics(text):
     found = {}
     for check in ("setup", "hold"):
         key = f"finish__timing__{check}__ws"
-        if not isinstance(metrics, dict) or not isinstance(metrics.get(key), (int, float)):
+        if not isinstance(metrics, dict) or not isinstance(metrics.get(key), (int, float)) \
+                or not math.isfinite(metrics[key]):
             raise FlowBenchError(f"final metrics: no number under {key}")
         found[check] = float(metrics[key])
     return found
