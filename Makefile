@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM     := build/signoff/caylock.sim
 
-.PHONY: test unit signoff layout layout-plot loop vco noise noise-corners corners clean
+.PHONY: test unit signoff layout layout-plot loop vco noise noise-corners corners flow clean
 
 # tests and sign-off
 test: unit signoff
@@ -17,7 +17,7 @@ unit:
 # The configurations run side by side, because the prescaler's own checks fit
 # in the cores that the long loop benches leave idle. Each log is printed whole.
 signoff: layout
-	@echo "Open items (signoff/pending):"; grep -v '^#' signoff/pending | grep -v '^$$'
+	@echo "Open items (signoff/pending):"; grep -v '^#' signoff/pending | grep -v '^$$' || echo "  none"
 	@mkdir -p build; pids=""; for config in $(CONFIGS); do \
 	    signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
 	done; \
@@ -83,6 +83,10 @@ $(CORNER_RUNS): runs/%.txt: layout
 	@bench=$$(echo $* | cut -d- -f1); corner=$$(echo $* | cut -d- -f2-); \
 	signoff sim signoff/caylock.toml $$bench --corner $$corner --out build/corners/$* \
 	    > $@ 2>&1 || echo "$$bench at $$corner failed" >> $@
+
+# control logic through the stock flow, the flow bench alone
+flow:
+	signoff sim signoff/caylock.toml flow --out build/flow
 
 clean:
 	rm -rf build
