@@ -538,3 +538,17 @@ fix.
    budget. A trial with 8 kick phases and 16 bias points saved 11 s of the ISF run but read the
    ISF's rms 13 % low, because 8 samples miss its peaks, and the ring's part fell from 4.28 to
    3.11 ps (5.48 ps in all). The bench keeps 10 phases and 24 points.
+
+10. Flow
+========
+
+10.1 Worst slack of the final report holds setup alone
+   The flow bench first checked its per-corner slacks against the final report's worst slack
+   section, but the OpenSTA of this flow prints only the setup figure there, to two decimals. The
+   bench now checks the worse corner of each check against the final stage's metrics
+   (finish__timing__setup__ws and finish__timing__hold__ws), which hold both to full precision.
+
+10.2 Unconstrained check read as a figure
+   OpenSTA prints INF for a check with no constrained path, and Python reads that as a float, so a
+   corner report of INF would have passed as a huge slack. The bench now fails on any number that
+   is not finite, and a test case holds it to that.
