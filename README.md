@@ -251,6 +251,7 @@ cells netlist that signoff hands them, share no results and cache nothing.
 | vforce | bias, vforce, lpf, cp, vco | start_cycles, settle_cycles, error_mv, release_mv | about 30 s |
 | buf | bias, vco, presc45, buf | duty_pct, edge_ps, with the ring's own duty cycle | about 70 s |
 | noise | all nine | rj_ps, share_*_pct and rj_*_ps of each source, pn_1mhz_dbc, pn_10mhz_dbc, isf_mismatch_pct | about 6.5 min |
+| flow | rtl/ | setup_slack_ns, hold_slack_ns (the worse of the slow and fast corners), route_violations, derate_pct, with area_um2, power_mw, cells and each corner's slack beside them | 3.5 to 4 min |
 | presc45 (signoff/presc45.toml) | presc45 | miscounts, periods, miscounts_2g0 | about 20 s |
 
 The run times are wall-clock times of single-threaded ngspice runs with four to eight benches
@@ -396,6 +397,52 @@ The addresses are in the package caylock_addr (rtl/caylock_addr.sv), which the r
 the testbenches import. The reason codes are in the package caylock_reasons, which the sequencer and
 the trim import. Reading the low byte of a pair latches its high bits, so a pair read across a window edge does not
 tear.
+
+### 6.1 Flow
+
+caylock_ctrl is taken through the stock OpenROAD flow scripts on sky130hd by flow/run.sh, which
+runs synthesis (Yosys with read_slang), floorplan, placement, clock tree, routing and the final
+report into the work folder that it is given, with OpenROAD on three threads. flow/config.mk loads
+two corners from the PDK's Liberty into every step, slow (ss, 100 °C, 1.60 V) and fast (ff,
+−40 °C, 1.95 V), so that each repair and the final report see both. The core is sized from the
+cell area at 30 % utilisation, hold is repaired to a margin of 0.1 ns, and the limits are counts
+(50 repair iterations and 64 router iterations, with router seed 17). The stock timing repair after
+the clock tree is replaced by flow/post_cts.tcl, which reads the SDC again once the tree is built,
+so that the port delays count from the mean clock arrival at the registers, and then repairs and
+legalises. flow/corners.tcl writes each corner's worst setup and hold slack beside the final report.
+No file of the flow names a register or a state.
+
+The constraints of flow/caylock_ctrl.sdc and their reasons are given in the table below.
+
+| Constraint | Value | Reason |
+|---|---|---|
+| REF (ref_clk) | 20 ns | 50 MHz reference |
+| FB (fb) | 8 ns (125 MHz) | The vco bench's span reaches 1667.6 MHz at ff, about 1680 MHz from the ring's held-low start, so FB runs up to 105 MHz at N = 16 during the band search. 8 ns leaves 19 % |
+| Clock uncertainty | 0.2 ns setup, 0.05 ns hold | Reference jitter and tree estimate |
+| Derate | 5 %, early and late, on cell and net delays | On-chip variation |
+| Inputs (addr, wdata, we, re, rst_n) | 6.0 ns late, 0.5 ns early, from REF at the registers' mean arrival | A host on REF uses 30 % of the period for its clock-to-output and the wire, and 0.5 ns is its shortest clock-to-output |
+| Outputs | 6.0 ns late, 0 ns early, from REF alike | The host's setup time and wire, and its hold time. The analog controls are held to the same budget |
+| Port electrical | buf_2 drive on every input, 20 fF on every output, 1.0 ns maximum transition | A host's output stage and a few gates of load |
+| FB to REF | 8 ns maximum delay without clock latency, no hold check | The Gray count must reach the two-stage synchroniser within one FB period, so that its first stage sees at most one bit change |
+| REF to FB | 8 ns maximum delay without clock latency, no hold check | The reset release reaches the FB counter within one FB period |
+
+The figures of the flow bench are given in the table below. They come from `signoff sim
+signoff/caylock.toml flow --out build/flow/flow-2` at commit 161e977, on the routed layout with
+the flow's own extraction, and took 4.0 minutes beside the other work on the machine.
+
+| Figure | slow | fast |
+|---|---|---|
+| Worst setup slack (ns) | 2.741 | 6.289 |
+| Worst hold slack (ns) | 0.501 | 0.142 |
+| Power at the flow's default activity (mW) | 1.49 | 2.16 |
+
+The router leaves 0 violations and the flow's antenna check finds none. The derate in the final
+SDC is 5 %. The logic holds 1902 cells (333 flip-flops) in 21755 µm², 35 % of a 258 µm square
+die. Setup binds at slow in the FB counter's increment (5.4 ns of its 8 ns), and the worst REF
+path is the trim's divider, with 5.2 ns of slack. Hold binds at fast at the synchroniser's second
+stage. The power is OpenSTA's estimate at its default switching activity, not a simulation.
+signoff does not time the logic itself, because the configuration is of kind models, so these
+figures are the flow's own.
 
 ## 7. Loop model
 
