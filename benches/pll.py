@@ -263,10 +263,11 @@ def transistor_loop(folder, header, netlist, supply, band, code, preset):
 
     edges = loop.reference_edges(first_fb - loop.EDGE / 2, cycles=CLOSED_CYCLES)
     stop = edges[-1] + 0.5 * period
-    spice.run(loop.deck(header, netlist, supply, band, code, preset, edges, stop, True), folder, "closed")
-    before, errors, lock, power = loop.step_figures(spice.read_table(folder / "loop.txt"), supply)
+    spice.run(loop.deck(header, netlist, supply, band, code, preset, edges, stop, True, supplies=True), folder,
+              "closed")
+    before, errors, lock, power, shares = loop.step_figures(spice.read_table(folder / "loop.txt"), supply)
     return {"first_fb": first_fb, "hz": hz, "edges": edges, "stop": stop, "before": before, "errors": errors,
-            "lock": lock, "power": power}
+            "lock": lock, "power": power, "shares": shares}
 
 
 def loop_blocks(folder, header, netlist, supply, preset):
@@ -303,6 +304,8 @@ def loop_bench(folder, header, netlist, supply):
 
     print(f"lock_cycles = {lock}")
     print(f"power_mw = {power * 1e3:.3f}")
+    for block, share in transistors["shares"].items():
+        print(f"power_{block}_mw = {share * 1e3:.4f}")
     print(f"preset_error_pct = {preset_error:.4f}")
     print(f"preset_band = {band}")
     print(f"preset_vctrl = {preset:.4f}")

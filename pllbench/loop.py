@@ -22,6 +22,10 @@ REFINE_STEPS = 3
 STEP_TOLERANCE = 50e-12
 SETTLED_TOLERANCE = 100e-12
 
+# blocks whose supply current the closed run reads apart, and the sum's tolerance
+SUPPLY_BLOCKS = ("bias", "pfd", "cp", "vforce", "vco", "presc45", "pscnt", "buf")
+SUPPLY_SUM_TOLERANCE = 0.01
+
 # Trim constant: ICP code times Kvco (MHz/V) at N = 16, the rule that the trim logic applies.
 # With 150 mV of ICP*R1 per code it sets ICP*R1*Kvco/N = 2*pi*2.3 MHz.
 K0 = 1536.0
@@ -50,12 +54,76 @@ def reference_source(edges, vdd):
     return "pwl(" + " ".join(f"{time:.6e} {level:g}" for time, level in points) + ")"
 
 
-def deck(header, netlist, vdd, band, code, preset, ref_edges, stop, pump_on):
+def split_supplies(text, blocks=SUPPLY_BLOCKS):
+    """The caylock top netlist with the VDD pin of each block on its own port VDD_<block>.
+
+    The VDD port is replaced by one port a block in the order of blocks, and every instance of a
+    listed cell is moved to its cell's port. The text must hold the caylock subcircuit with VDD as
+    its first port, an instance of every listed cell, and no other element on
+    VDD, so that the block currents add up to the supply current.
+    """
+    logical = []
+    for line in text.splitlines():
+        if line.startswith("+") and logical:
+            logical[-1] += " " + line[1:].strip()
+        else:
+            logical.append(line)
+
+    ports = [f"VDD_{block.upper()}" for block in blocks]
+    found, opened, out = set(), False, []
+    for line in logical:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            if opened:
+                out.append(line)
+            continue
+        head = words[0].lower()
+        if head == ".subckt" and len(words) > 1 and words[1].lower() == "caylock":
+            if len(words) < 3 or words[2].upper() != "VDD":
+                raise MeasurementError("the caylock subcircuit does not begin its ports with VDD")
+            pins = [*ports, *words[3:]]
+            opened = True
+            out.append("* caylock with one supply port a block, for the block powers")
+            out.append(" ".join([".subckt", "caylock_supplies", *pins]))
+            continue
+        if not opened:
+            raise MeasurementError(f"a line before the caylock subcircuit: {line.strip()}")
+        if head == ".ends":
+            opened = False
+            out.append(".ends caylock_supplies")
+            continue
+        nodes = [word.upper() for word in words[1:]]
+        if "VDD" not in nodes:
+            out.append(line)
+            continue
+        cell = words[-1].lower()
+        if not head.startswith("x") or cell not in blocks:
+            raise MeasurementError(f"VDD reaches {words[0]} outside the listed blocks")
+        found.add(cell)
+        supply = f"VDD_{cell.upper()}"
+        out.append(" ".join([words[0], *(supply if word.upper() == "VDD" else word for word in words[1:-1]),
+                             words[-1]]))
+    if opened:
+        raise MeasurementError("the caylock subcircuit has no .ends")
+    missing = [block for block in blocks if block not in found]
+    if missing:
+        raise MeasurementError(f"no instance of {', '.join(missing)} in the caylock subcircuit")
+    return "\n".join(out) + "\n"
+
+
+def supply_sources(blocks=SUPPLY_BLOCKS):
+    """A 0 V source from vdd to each block's supply port, whose current is that block's."""
+    return [f"vsup_{block} vdd vdd_{block} 0" for block in blocks]
+
+
+def deck(header, netlist, vdd, band, code, preset, ref_edges, stop, pump_on, supplies=False):
     """The whole caylock deck at one corner, preset to `preset` volts in `band`.
 
     The detector has three stable DC states, so its two state nodes are set idle for the operating
     point. The pump is enabled from the start, because it takes about 150 ns to wake. The ring runs
     from its nodes held low, as in the tuning sweeps, so it does not creep away from the preset.
+    With supplies, the deck holds its own copy of the top netlist in which each block draws through
+    its own 0 V source from vdd.
     """
     levels = {"en": 1, "cp_en": int(pump_on), "force": 0}
     levels |= {f"fsel{bit}": 0 for bit in range(3)}
@@ -64,18 +132,26 @@ def deck(header, netlist, vdd, band, code, preset, ref_edges, stop, pump_on):
     levels |= {f"s{bit}": level for bit, level in enumerate(spice.bits(NRATIO - 16, 3))}
     sources = [spice.driven(name, level * vdd) for name, level in levels.items()]
     ref = reference_source(ref_edges, vdd) if len(ref_edges) else "0"
+    top = ROOT / "circuits" / "caylock.spice"
+    if supplies:
+        included = [split_supplies(top.read_text()), *supply_sources()]
+        instance = " ".join(["xpll", *(f"vdd_{block}" for block in SUPPLY_BLOCKS), "0"])
+        traced = " " + " ".join(f"i(vsup_{block})" for block in SUPPLY_BLOCKS)
+        cell = "caylock_supplies"
+    else:
+        included, instance, traced, cell = [f".include {top}"], "xpll vdd 0", "", "caylock"
     return "\n".join([
         "* caylock transistor loop",
         f".include {header}",
         f".include {netlist}",
-        f".include {ROOT / 'circuits' / 'caylock.spice'}",
+        *included,
         f"vdd vdd 0 {vdd}",
         *sources,
         spice.driven("vco_en", f"{vdd}"),
         spice.driven("rstb", f"pwl(0 0 {RESET_RELEASE:.3e} 0 {RESET_RELEASE + 1e-10:.3e} {vdd})"),
         spice.driven("ref", ref),
-        "xpll vdd 0 en vco_en cp_en ref rstb force fsel0 fsel1 fsel2 band0 band1 band2",
-        "+ icp0 icp1 icp2 icp3 s0 s1 s2 vctrl vc1 ck fb pad caylock",
+        f"{instance} en vco_en cp_en ref rstb force fsel0 fsel1 fsel2 band0 band1 band2",
+        f"+ icp0 icp1 icp2 icp3 s0 s1 s2 vctrl vc1 ck fb pad {cell}",
         "cpad pad 0 0.5p",
         f".ic v(vctrl) = {preset:.6f} v(vc1) = {preset:.6f} v(xpll.xcp.dum) = {preset:.6f}",
         f".ic v(xpll.xpfd.rb) = {vdd} v(xpll.xpfd.fbb) = {vdd}",
@@ -86,7 +162,7 @@ def deck(header, netlist, vdd, band, code, preset, ref_edges, stop, pump_on):
         "set wr_singlescale",
         "set wr_vecnames",
         f"tran {MAX_STEP / 2:g} {stop:.6e} 0 {MAX_STEP:g}",
-        "wrdata loop.txt v(ref) v(fb) v(ck) v(vctrl) i(vdd)",
+        f"wrdata loop.txt v(ref) v(fb) v(ck) v(vctrl) i(vdd){traced}",
         ".endc",
         ".end",
         ""])
@@ -122,9 +198,13 @@ def first_feedback_edge(data, vdd, after=RESET_RELEASE):
     return float(edges[0])
 
 
-def step_figures(data, vdd, settled=SETTLED_CYCLES):
-    """Phase errors before and after the step, the lock count from the step, and the power over
-    the last ten REF cycles."""
+def step_figures(data, vdd, settled=SETTLED_CYCLES, blocks=SUPPLY_BLOCKS):
+    """Phase errors before and after the step, the lock count from the step, the power over the
+    last ten REF cycles, and each block's share of it.
+
+    The block powers must add up to the supply's within SUPPLY_SUM_TOLERANCE, because a current
+    that bypasses every block source would otherwise go unseen.
+    """
     time = data["time"]
     ref = waveform.crossings(time, data["v(ref)"], vdd / 2, "rise")
     fb = waveform.crossings(time, data["v(fb)"], vdd / 2, "rise")
@@ -136,4 +216,16 @@ def step_figures(data, vdd, settled=SETTLED_CYCLES):
     before, errors = errors[:settled], errors[settled:]
     lock = waveform.lock_cycles(errors, ref.size - settled)
     power = waveform.average_power(time, -data["i(vdd)"], vdd, ref[-11], ref[-1])
-    return before, errors, lock, power
+
+    # power by block
+    shares = {}
+    for block in blocks:
+        name = f"i(vsup_{block})"
+        if name not in data:
+            raise MeasurementError(f"the run holds no supply current of {block} ({name})")
+        shares[block] = waveform.average_power(time, data[name], vdd, ref[-11], ref[-1])
+    total = sum(shares.values())
+    if blocks and not abs(total - power) <= SUPPLY_SUM_TOLERANCE * abs(power):
+        raise MeasurementError(f"the blocks draw {total * 1e3:.4f} mW together, "
+                               f"not the supply's {power * 1e3:.4f} mW")
+    return before, errors, lock, power, shares
