@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM     := build/signoff/caylock.sim
 
-.PHONY: test unit signoff layout layout-plot loop vco noise noise-corners corners clean
+.PHONY: test unit signoff layout layout-plot loop vco noise noise-corners corners datasheet clean
 
 # tests and sign-off
 test: unit signoff
@@ -83,6 +83,10 @@ $(CORNER_RUNS): runs/%.txt: layout
 	@bench=$$(echo $* | cut -d- -f1); corner=$$(echo $* | cut -d- -f2-); \
 	signoff sim signoff/caylock.toml $$bench --corner $$corner --out build/corners/$* \
 	    > $@ 2>&1 || echo "$$bench at $$corner failed" >> $@
+
+# electrical tables of doc/datasheet.rst from the run that `make test` leaves
+datasheet:
+	$(PYTHON) tools/datasheet.py build/signoff/caylock $(DATASHEET_FLAGS)
 
 clean:
 	rm -rf build

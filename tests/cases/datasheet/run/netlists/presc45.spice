@@ -1,0 +1,1 @@
+* presc45, extracted by Magic
