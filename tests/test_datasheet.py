@@ -20,7 +20,7 @@ def case(tmp_path):
 
 
 def load(case):
-    return datasheet.Run(case / "run", case / "signoff" / "caylock.toml")
+    return datasheet.Run(case / "caylock", case / "signoff" / "caylock.toml")
 
 
 def cells_of(text, heading):
@@ -106,7 +106,7 @@ def test_open_items_hold_pending_rows_and_listed_misses(case):
 
 
 def test_flow_table_reads_the_flow_bench_once_it_runs(case):
-    folder = case / "run" / "spec" / "flow" / "tt"
+    folder = case / "caylock" / "spec" / "flow" / "tt"
     folder.mkdir(parents=True)
     (folder / "command.log").write_text("setup_slack_ns = 2.5\nhold_slack_ns = 0.12\nroute_violations = 0\n"
                                         "derate_pct = 5\narea_um2 = 5100\npower_mw = 0.35\n")
@@ -121,81 +121,81 @@ def test_flow_table_reads_the_flow_bench_once_it_runs(case):
 # Missing and garbled inputs
 # ------------------------------------------------------------------------------
 def test_missing_command_log_fails(case):
-    (case / "run" / "spec" / "loop" / "ss" / "command.log").unlink()
+    (case / "caylock" / "spec" / "loop" / "ss" / "command.log").unlink()
     with pytest.raises(datasheet.DatasheetError, match="no command log"):
         datasheet.loop_table(load(case))
 
 
 def test_garbled_line_fails(case):
-    log = case / "run" / "spec" / "loop" / "tt" / "command.log"
+    log = case / "caylock" / "spec" / "loop" / "tt" / "command.log"
     log.write_text(log.read_text().replace("power_mw = 5.724", "power_mw = 5.7x24"))
     with pytest.raises(datasheet.DatasheetError, match="power_mw = 5.7x24"):
         datasheet.loop_table(load(case))
 
 
 def test_missing_figure_fails(case):
-    log = case / "run" / "spec" / "loop" / "tt" / "command.log"
+    log = case / "caylock" / "spec" / "loop" / "tt" / "command.log"
     log.write_text(log.read_text().replace("model_error_pct = 2.99\n", ""))
     with pytest.raises(datasheet.DatasheetError, match="model_error_pct"):
         datasheet.loop_table(load(case))
 
 
 def test_missing_block_power_fails(case):
-    log = case / "run" / "spec" / "loop" / "tt" / "command.log"
+    log = case / "caylock" / "spec" / "loop" / "tt" / "command.log"
     log.write_text(log.read_text().replace("power_pscnt_mw = 0.224\n", ""))
     with pytest.raises(datasheet.DatasheetError, match="pscnt"):
         datasheet.power_table(load(case))
 
 
 def test_block_powers_that_miss_the_supply_fail(case):
-    log = case / "run" / "spec" / "loop" / "tt" / "command.log"
+    log = case / "caylock" / "spec" / "loop" / "tt" / "command.log"
     log.write_text(log.read_text().replace("power_vco_mw = 3.0", "power_vco_mw = 2.9"))
     with pytest.raises(datasheet.DatasheetError, match="draw"):
         datasheet.power_table(load(case))
 
 
 def test_row_without_a_value_at_its_corner_fails(case):
-    values = case / "run" / "spec" / "values.csv"
+    values = case / "caylock" / "spec" / "values.csv"
     values.write_text("\n".join(line for line in values.read_text().splitlines() if not line.startswith("power,")))
     with pytest.raises(datasheet.DatasheetError, match="power"):
         datasheet.rows_table(load(case))
 
 
 def test_report_figure_that_values_do_not_hold_fails(case):
-    report = case / "run" / "report.json"
+    report = case / "caylock" / "report.json"
     report.write_text(report.read_text().replace('"spec.power": 5.724', '"spec.power": 6.1'))
     with pytest.raises(datasheet.DatasheetError, match="power"):
         datasheet.rows_table(load(case))
 
 
 def test_garbled_values_fail(case):
-    values = case / "run" / "spec" / "values.csv"
+    values = case / "caylock" / "spec" / "values.csv"
     values.write_text(values.read_text().replace("5.724", "five"))
     with pytest.raises(datasheet.DatasheetError, match="five"):
         load(case)
 
 
 def test_missing_report_fails(case):
-    (case / "run" / "report.json").unlink()
+    (case / "caylock" / "report.json").unlink()
     with pytest.raises(datasheet.DatasheetError, match="report.json"):
         load(case)
 
 
 def test_report_without_a_spec_section_fails(case):
-    (case / "run" / "report.json").write_text('{"verdict": "OPEN", "checks": {}}')
+    (case / "caylock" / "report.json").write_text('{"verdict": "OPEN", "checks": {}}')
     with pytest.raises(datasheet.DatasheetError, match="spec section"):
         load(case)
 
 
 def test_stretch_row_the_report_does_not_judge_fails(case):
-    report = case / "run" / "report.json"
+    report = case / "caylock" / "report.json"
     report.write_text(report.read_text().replace("stretch row lock_stretch", "stretch row other"))
     with pytest.raises(datasheet.DatasheetError, match="lock_stretch"):
         datasheet.rows_table(load(case))
 
 
 def test_layout_cell_without_its_extraction_fails(case):
-    (case / "run" / "netlists" / "presc45.spice").unlink()
+    (case / "caylock" / "netlists" / "presc45.spice").unlink()
     with pytest.raises(datasheet.DatasheetError, match="presc45"):
         datasheet.rows_table(load(case))
 
@@ -208,18 +208,35 @@ def test_blank_cell_fails():
 # ------------------------------------------------------------------------------
 # Datasheet text
 # ------------------------------------------------------------------------------
-def test_write_replaces_only_the_marked_section(tmp_path):
-    sheet = tmp_path / "sheet.rst"
-    sheet.write_text(f"Head\n\n{datasheet.BEGIN}\nold\n{datasheet.END}\n\nTail\n")
-    datasheet.write(sheet, f"{datasheet.BEGIN}\nnew\n{datasheet.END}")
-    assert sheet.read_text() == f"Head\n\n{datasheet.BEGIN}\nnew\n{datasheet.END}\n\nTail\n"
+def marked(name, body):
+    return f"{datasheet.BEGIN.format(name)}\n\n{body}\n\n{datasheet.END.format(name)}"
 
 
-def test_write_without_markers_fails(tmp_path):
+def test_write_replaces_only_the_marked_sections(tmp_path):
     sheet = tmp_path / "sheet.rst"
-    sheet.write_text("Head\n")
-    with pytest.raises(datasheet.DatasheetError, match="must hold"):
-        datasheet.write(sheet, "text")
+    sheet.write_text(f"Head\n\n{marked('one', 'old')}\n\nMiddle\n\n{marked('two', 'old')}\n\nTail\n")
+    datasheet.write(sheet, {"two": "second", "one": "first"})
+    assert sheet.read_text() == f"Head\n\n{marked('one', 'first')}\n\nMiddle\n\n{marked('two', 'second')}\n\nTail\n"
+
+
+def test_write_without_a_section_marker_fails(tmp_path):
+    sheet = tmp_path / "sheet.rst"
+    sheet.write_text(f"Head\n\n{marked('one', 'old')}\n")
+    with pytest.raises(datasheet.DatasheetError, match="two"):
+        datasheet.write(sheet, {"one": "first", "two": "second"})
+
+
+def test_presc45_table_reads_its_own_run(case):
+    text = datasheet.presc_table(case / "presc45")
+    assert cells_of(text, "LVS")[1:] == ["pass", "35 devices and 5 ports match"]
+    assert cells_of(text, "Area")[2] == "710.2 µm²"
+
+
+def test_presc45_run_without_its_area_fails(case):
+    report = case / "presc45" / "report.json"
+    report.write_text(report.read_text().replace("presc45.area_um2", "presc45.other"))
+    with pytest.raises(datasheet.DatasheetError, match="area"):
+        datasheet.presc_table(case / "presc45")
 
 
 def test_project_folder_comes_from_a_bench_command(case):
@@ -229,3 +246,29 @@ def test_project_folder_comes_from_a_bench_command(case):
 def test_main_fails_with_a_message_on_a_missing_folder(tmp_path, capsys):
     assert datasheet.main([str(tmp_path / "none"), "--commit", "abc1234"]) == 1
     assert "no run folder" in capsys.readouterr().err
+
+
+def test_noise_summary_of_a_make_target_run(case):
+    figures, row, named = datasheet.summary_run(case / "runs" / "noise-ss.txt")
+    assert figures["rj_ps"] == 6.495 and figures["share_ring_pct"] == 53.74
+    assert row == "met"
+    assert "runs/noise-ss.txt" in named and "not committed" in named
+
+
+def test_noise_summary_without_rj_fails(case):
+    summary = case / "runs" / "noise-ss.txt"
+    summary.write_text(summary.read_text().replace("rj_ps=6.495, ", ""))
+    with pytest.raises(datasheet.DatasheetError, match="rj_ps"):
+        datasheet.summary_run(summary)
+
+
+def test_garbled_noise_summary_fails(case):
+    summary = case / "runs" / "noise-ss.txt"
+    summary.write_text(summary.read_text().replace("rj_ps=6.495", "rj_ps=six"))
+    with pytest.raises(datasheet.DatasheetError, match="six"):
+        datasheet.summary_run(summary)
+
+
+def test_missing_noise_summary_fails(case):
+    with pytest.raises(datasheet.DatasheetError, match="noise-ff_hot"):
+        datasheet.summary_run(case / "runs" / "noise-ff_hot.txt")

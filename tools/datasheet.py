@@ -17,8 +17,8 @@ CONFIG = ROOT / "signoff" / "caylock.toml"
 DATASHEET = ROOT / "doc" / "datasheet.rst"
 RUNS = ROOT / "runs"
 
-BEGIN = ".. begin generated figures"
-END = ".. end generated figures"
+BEGIN = ".. begin generated {}"
+END = ".. end generated {}"
 
 FIGURE = re.compile(r"^([A-Za-z_]\w*) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)$")
 SUMMARY = re.compile(r"^(\w+) (\w+): (.*)$")
@@ -200,6 +200,17 @@ def load_config(path):
     layouts = {cell["name"] for cell in config.get("cell", []) if "layout" in cell}
     return {"rows": rows, "corners": corners, "benches": {bench["name"]: bench for bench in config.get("bench", [])},
             "layouts": layouts}
+
+
+def committed(path):
+    """The short commit and date of a file's last commit, or None if the file is not committed as
+    it stands."""
+    path = Path(path)
+    done = [subprocess.run(["git", "-C", str(path.parent), *args, "--", path.name], capture_output=True, text=True)
+            for args in (["log", "-1", "--format=%h %cs"], ["status", "--porcelain"])]
+    if any(step.returncode for step in done) or not done[0].stdout.strip() or done[1].stdout.strip():
+        return None
+    return tuple(done[0].stdout.split())
 
 
 def git(folder, *args):
@@ -473,12 +484,9 @@ def summary_run(path):
             row = match.group(2)
     if "rj_ps" not in figures or row is None:
         raise DatasheetError(f"{path} holds no rj_ps and rj row")
-    folder = path.parent
-    tracked = git(folder, "ls-files", path.name)
-    changed = git(folder, "status", "--porcelain", "--", path.name)
-    if tracked and not changed:
-        commit, date = git(folder, "log", "-1", "--format=%h %cs", "--", path.name).split()
-        named = f"`make noise-corners`, {path.parent.name}/{path.name} as committed at {commit} ({date})"
+    commit = committed(path)
+    if commit:
+        named = f"`make noise-corners`, {path.parent.name}/{path.name} as committed at {commit[0]} ({commit[1]})"
     else:
         stamp = datetime.datetime.fromtimestamp(path.stat().st_mtime, datetime.timezone.utc)
         named = f"`make noise-corners`, {path.parent.name}/{path.name} written {stamp:%Y-%m-%d} and not committed"
@@ -561,71 +569,89 @@ def open_items(run, pending):
 # ------------------------------------------------------------------------------
 # Datasheet
 # ------------------------------------------------------------------------------
-def generated(run, commit, command, runs=RUNS, power_folder=None):
+def presc_table(folder):
+    """Checks and rows of the drawn prescaler's own sign-off run."""
+    folder = Path(folder)
+    path = folder / "report.json"
+    if not path.is_file():
+        raise DatasheetError(f"no report.json in {folder}")
+    try:
+        report = json.loads(path.read_text())
+        checks, figures, verdict = report["checks"], report["figures"], report["verdict"]
+    except (json.JSONDecodeError, KeyError, TypeError):
+        raise DatasheetError(f"{path} is not a report with checks, figures and a verdict") from None
+    body = []
+    for name, text in (("drc", "DRC"), ("lvs", "LVS"), ("pex", "Extraction")):
+        items = checks.get(name, {}).get("items", [])
+        if not items:
+            raise DatasheetError(f"{path} has no {name} check")
+        body += [[text, item["status"], item["text"]] for item in items]
+    for name, text, unit in (("area_um2", "Area", "µm²"), ("wiring_fF", "Extracted wiring", "fF")):
+        key = f"presc45.{name}"
+        if key not in figures:
+            raise DatasheetError(f"{path} has no figure {key}")
+        body.append([text, "figure", f"{number(figures[key], 4)} {unit}"])
+    items = checks.get("spec", {}).get("items", [])
+    if not items:
+        raise DatasheetError(f"{path} has no spec rows")
+    body += [[f"Row {item['name']}", item["status"], item["text"]] for item in items]
+    title = f"Sign-off of the drawn prescaler alone (SIGNOFF {verdict}), on its extracted layout"
+    return table(title, ["Check", "Status", "Result"], body)
+
+
+def sections(run, commit, command, runs=RUNS, power_folder=None, presc_folder=None):
+    """The text of every generated section of the datasheet, by name."""
     rows, pending = rows_table(run)
     sources, point = noise_table(run)
-    verdict = run.report["verdict"]
     seconds = sum(check.get("seconds", 0) for check in run.report["checks"].values() if isinstance(check, dict))
-    parts = [
-        BEGIN,
-        "",
-        f"The figures below come from `{command}` at commit {commit}, finished {run.date()}, whose "
-        f"run folder holds signoff {run.report.get('version', 'of unknown version')}'s report "
-        f"(verdict SIGNOFF {verdict}, {seconds / 60:.1f} minutes of checks). "
-        "They are written into this section by tools/datasheet.py from that folder. A value at a corner "
-        "where its row is not held is read from the bench's own log at that corner.",
-        "",
-        "Every sign-off row of the configuration is given at each corner in the table below.",
-        "",
-        rows,
-        "The loop at each N, as the model sets it after band search and trim, is given in the table below.",
-        "",
-        model_table(run),
-        "The model's cold start and phase steps are given in the table below.",
-        "",
-        cold_table(run),
-        "The transistor loop at each corner is given in the table below.",
-        "",
-        loop_table(run),
-        "The lock point and the reference spur of the pump bench are given in the table below.",
-        "",
-        spur_table(run),
-        "The centre and gain of each band, and the supply pushing, are given in the table below.",
-        "",
-        band_table(run),
-        "The sources of the random jitter estimate at tt are given in the table below.",
-        "",
-        sources,
-        "The operating point of that estimate is given in the table below.",
-        "",
-        point,
-        "The estimate at the corners where it was run is given in the table below.",
-        "",
-        rj_table(run, runs),
-        "The power of each block is given in the table below.",
-        "",
-        power_table(run, power_folder),
-        "The control logic's figures after the flow are given in the table below.",
-        "",
-        flow_table(run),
-        "The open items of this run are listed below.",
-        "",
-        open_items(run, pending),
-        END,
-    ]
-    return "\n".join(parts)
+    named = (f"The figures of this datasheet come from `{command}` at commit {commit}, finished {run.date()} "
+             f"(signoff {run.report.get('version', 'of unknown version')}, verdict SIGNOFF "
+             f"{run.report['verdict']}, {seconds / 60:.1f} minutes of checks), unless a table names another "
+             "run. A value at a corner where its row is not held is read from the bench's own log at that "
+             "corner, and is information only.")
+
+    def joined(*parts):
+        return "\n".join(parts)
+
+    return {
+        "run": named + "\n",
+        "rows": joined("Every sign-off row is given at each corner in the table below.", "", rows),
+        "loop": joined(
+            "The loop at each N, as the model sets it after band search and trim, is given in the table below.",
+            "", model_table(run),
+            "The model's cold start and phase steps are given in the table below.", "", cold_table(run),
+            "The transistor loop at each corner is given in the table below.", "", loop_table(run),
+            "The lock point, ripple and reference spur of the pump's cells are given in the table below.", "",
+            spur_table(run)),
+        "tuning": joined("The centre and gain of each band, and the supply pushing, are given in the table below.",
+                         "", band_table(run)),
+        "noise": joined("The sources of the estimate at tt are given in the table below.", "", sources,
+                        "The operating point of that estimate is given in the table below.", "", point,
+                        "The estimate at each corner where it was run is given in the table below.", "",
+                        rj_table(run, runs)),
+        "power": joined("The power of each block is given in the table below.", "", power_table(run, power_folder)),
+        "presc45": joined("The checks of the drawn prescaler are given in the table below.", "",
+                          presc_table(presc_folder or run.folder.parent / "presc45")),
+        "flow": joined("The control logic's figures after the flow are given in the table below.", "",
+                       flow_table(run)),
+        "open": joined("The open items of the run are listed below.", "", open_items(run, pending)),
+    }
 
 
-def write(datasheet, text):
+def write(datasheet, parts):
+    """Replace the text between each section's markers; every marker must stand exactly once."""
     datasheet = Path(datasheet)
     if not datasheet.is_file():
         raise DatasheetError(f"no datasheet at {datasheet}")
-    old = datasheet.read_text()
-    if old.count(BEGIN) != 1 or old.count(END) != 1 or old.index(BEGIN) > old.index(END):
-        raise DatasheetError(f"{datasheet} must hold '{BEGIN}' once, and '{END}' once after it")
-    head, rest = old.split(BEGIN)
-    _, tail = rest.split(END)
-    datasheet.write_text(head + text + tail)
+    text = datasheet.read_text()
+    for name, body in parts.items():
+        begin, end = BEGIN.format(name), END.format(name)
+        if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
+            raise DatasheetError(f"{datasheet} must hold '{begin}' once, and '{end}' once after it")
+        head, rest = text.split(begin)
+        _, tail = rest.split(end)
+        text = f"{head}{begin}\n\n{body.rstrip()}\n\n{end}{tail}"
+    datasheet.write_text(text)
 
 
 def main(argv=None):
@@ -637,11 +663,12 @@ def main(argv=None):
     parser.add_argument("--command", default="make test", help="command that made the run")
     parser.add_argument("--runs", type=Path, default=RUNS, help="folder of the make-target run summaries")
     parser.add_argument("--power", type=Path, help="loop run folder at tt with the block powers, if not the run's")
+    parser.add_argument("--presc45", type=Path, help="the drawn prescaler's run folder, by default beside the run")
     args = parser.parse_args(argv)
     try:
         run = Run(args.folder, args.config)
         commit = args.commit or git(run.project(), "rev-parse", "--short", "HEAD")
-        write(args.datasheet, generated(run, commit, args.command, args.runs, args.power))
+        write(args.datasheet, sections(run, commit, args.command, args.runs, args.power, args.presc45))
     except DatasheetError as failure:
         print(f"datasheet: {failure}", file=sys.stderr)
         return 1
