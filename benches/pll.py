@@ -305,7 +305,7 @@ def loop_bench(folder, header, netlist, supply):
     print(f"lock_cycles = {lock}")
     print(f"power_mw = {power * 1e3:.3f}")
     for block, share in transistors["shares"].items():
-        print(f"power_{block}_mw = {share * 1e3:.4f}")
+        print(f"power_{block}_mw = {share * 1e3:.5g}")
     print(f"preset_error_pct = {preset_error:.4f}")
     print(f"preset_band = {band}")
     print(f"preset_vctrl = {preset:.4f}")

@@ -57,6 +57,7 @@ def test_numbers_keep_their_printed_digits_and_a_true_minus():
     assert datasheet.number(1359.13) == "1359.13"
     assert datasheet.number(-72.62) == "−72.62"
     assert datasheet.number((1.9878, 2.6105)) == "1.9878 to 2.6105"
+    assert datasheet.number(1.1841e-06) == "1.1841×10^−6"
 
 
 def test_each_corner_reads_its_own_figure(case):

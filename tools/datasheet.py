@@ -244,7 +244,8 @@ def number(value, digits=6):
         return low if low == high else f"{low} to {high}"
     text = f"{value:.{digits}g}"
     if "e" in text:
-        text = f"{value:.{digits}f}".rstrip("0").rstrip(".")
+        mantissa, exponent = text.split("e")
+        text = f"{mantissa}×10^{int(exponent)}"
     return text.replace("-", "−")
 
 
