@@ -440,7 +440,8 @@ def band_table(run):
         body.append([band, *(f"{number(logs[c].one(f'f_band{band}_mid_mhz'))}, "
                              f"{number(logs[c].one(f'kvco_band{band}_mhz_per_v'))}" for c in corners)])
     body.append(["Pushing (MHz/V)", *(number(logs[c].one("pushing_mhz_per_v")) for c in corners)])
-    return table("Band centre (MHz) and Kvco (MHz/V) at VCTRL 0.9 V, and supply pushing",
+    return table("Frequency at VCTRL 0.9 V (MHz) and trim gain from 0.7 to 1.1 V (MHz/V) of each band, "
+                 "and supply pushing",
                  ["Band", *corners], body)
 
 
@@ -512,12 +513,17 @@ def rj_table(run, runs=RUNS):
                  ["Corner", "Estimate (ps rms)", "Ring (%)", "Pump (%)", "Chain (%)", "Run, source"], body)
 
 
-def power_table(run, power_folder=None):
+def power_table(run, power_folder=None, power_commit=None):
+    """Power of each block from the loop bench at tt, and the run that it comes from."""
     if power_folder is None:
-        log, named = run.log("loop", "tt"), "loop bench of this run at tt"
+        log, named = run.log("loop", "tt"), "the loop bench of this run at tt"
     else:
         log = Log(Path(power_folder) / "command.log")
-        named = f"loop bench at tt, {power_folder}"
+        stamp = datetime.datetime.fromtimestamp(log.path.stat().st_mtime, datetime.timezone.utc)
+        if power_commit is None:
+            raise DatasheetError("a loop run given with --power needs its commit (--power-commit)")
+        named = (f"a separate loop run, `signoff sim signoff/caylock.toml loop --corner tt` at commit "
+                 f"{power_commit}, finished {stamp:%Y-%m-%d %H:%M} UTC")
     missing = [block for block in SUPPLY_BLOCKS if not log.has(f"power_{block}_mw")]
     if missing:
         raise DatasheetError(f"{log.path} has no power of {', '.join(missing)}; "
@@ -526,17 +532,18 @@ def power_table(run, power_folder=None):
     blocks = {block: log.one(f"power_{block}_mw") for block in SUPPLY_BLOCKS}
     if abs(sum(blocks.values()) - total) > 0.01 * total:
         raise DatasheetError(f"{log.path}: the blocks draw {sum(blocks.values()):.4f} mW, not {total:.4f} mW")
-    body = [[block, number(value, 3), number(100 * value / total, 3)] for block, value in blocks.items()]
-    body.append(["Sum of the blocks", number(sum(blocks.values()), 4), number(100 * sum(blocks.values()) / total, 4)])
-    body.append(["Supply (power_mw)", number(total, 4), "100"])
+    body = [[block, number(value), number(100 * value / total, 3)] for block, value in blocks.items()]
+    body.append(["Sum of the blocks", number(sum(blocks.values()), 5), number(100 * sum(blocks.values()) / total, 4)])
+    body.append(["Supply (power_mw)", number(total), "100"])
     if run.ran("flow", "tt"):
         flow = run.log("flow", "tt")
-        body.append(["Control logic (flow estimate, not in the supply)", number(flow.one("power_mw"), 3),
+        body.append(["Control logic (flow estimate, not in the supply)", number(flow.one("power_mw")),
                      number(100 * flow.one("power_mw") / total, 3)])
     else:
         body.append(["Control logic", f"not measured ({flow_pending(run)})", "not measured"])
-    return table(f"Power by block at 1.0 GHz in lock, tt, {named}, schematic with extracted presc45",
-                 ["Block", "Power (mW)", "Share of the supply (%)"], body)
+    intro = (f"The power of each block at 1.0 GHz in lock at tt, from {named}, on the schematic with the "
+             "extracted presc45, is given in the table below.")
+    return intro, table("Power by block", ["Block", "Power (mW)", "Share of the supply (%)"], body)
 
 
 def flow_pending(run):
@@ -595,15 +602,16 @@ def presc_table(folder):
     items = checks.get("spec", {}).get("items", [])
     if not items:
         raise DatasheetError(f"{path} has no spec rows")
-    body += [[f"Row {item['name']}", item["status"], item["text"]] for item in items]
+    body += [[item["name"], item["status"], item["text"]] for item in items]
     title = f"Sign-off of the drawn prescaler alone (SIGNOFF {verdict}), on its extracted layout"
     return table(title, ["Check", "Status", "Result"], body)
 
 
-def sections(run, commit, command, runs=RUNS, power_folder=None, presc_folder=None):
+def sections(run, commit, command, runs=RUNS, power_folder=None, presc_folder=None, power_commit=None):
     """The text of every generated section of the datasheet, by name."""
     rows, pending = rows_table(run)
     sources, point = noise_table(run)
+    power_intro, power = power_table(run, power_folder, power_commit)
     seconds = sum(check.get("seconds", 0) for check in run.report["checks"].values() if isinstance(check, dict))
     named = (f"The figures of this datasheet come from `{command}` at commit {commit}, finished {run.date()} "
              f"(signoff {run.report.get('version', 'of unknown version')}, verdict SIGNOFF "
@@ -624,13 +632,14 @@ def sections(run, commit, command, runs=RUNS, power_folder=None, presc_folder=No
             "The transistor loop at each corner is given in the table below.", "", loop_table(run),
             "The lock point, ripple and reference spur of the pump's cells are given in the table below.", "",
             spur_table(run)),
-        "tuning": joined("The centre and gain of each band, and the supply pushing, are given in the table below.",
+        "tuning": joined("The frequency and gain of each band, and the supply pushing, are given in the table "
+                         "below.",
                          "", band_table(run)),
         "noise": joined("The sources of the estimate at tt are given in the table below.", "", sources,
                         "The operating point of that estimate is given in the table below.", "", point,
                         "The estimate at each corner where it was run is given in the table below.", "",
                         rj_table(run, runs)),
-        "power": joined("The power of each block is given in the table below.", "", power_table(run, power_folder)),
+        "power": joined(power_intro, "", power),
         "presc45": joined("The checks of the drawn prescaler are given in the table below.", "",
                           presc_table(presc_folder or run.folder.parent / "presc45")),
         "flow": joined("The control logic's figures after the flow are given in the table below.", "",
@@ -664,12 +673,14 @@ def main(argv=None):
     parser.add_argument("--command", default="make test", help="command that made the run")
     parser.add_argument("--runs", type=Path, default=RUNS, help="folder of the make-target run summaries")
     parser.add_argument("--power", type=Path, help="loop run folder at tt with the block powers, if not the run's")
+    parser.add_argument("--power-commit", help="commit of the loop run given with --power")
     parser.add_argument("--presc45", type=Path, help="the drawn prescaler's run folder, by default beside the run")
     args = parser.parse_args(argv)
     try:
         run = Run(args.folder, args.config)
         commit = args.commit or git(run.project(), "rev-parse", "--short", "HEAD")
-        write(args.datasheet, sections(run, commit, args.command, args.runs, args.power, args.presc45))
+        write(args.datasheet, sections(run, commit, args.command, args.runs, args.power, args.presc45,
+                                             args.power_commit))
     except DatasheetError as failure:
         print(f"datasheet: {failure}", file=sys.stderr)
         return 1

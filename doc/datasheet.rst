@@ -1,0 +1,1568 @@
+=========================================
+caylock 800 to 1000 MHz PLL, datasheet
+=========================================
+
+.. begin generated run
+
+The figures of this datasheet come from `bash .ci/run` at commit 88b9a7f, finished 2026-12-23 08:53 UTC (signoff 1.6c, verdict SIGNOFF OPEN, 22.8 minutes of checks), unless a table names another run. A value at a corner where its row is not held is read from the bench's own log at that corner, and is information only.
+
+.. end generated run
+
+1. Description
+==============
+
+caylock is an integer-N charge-pump PLL in SKY130 at 1.8 V that makes the forwarded clock of a
+die-to-die link. It multiplies a 50 MHz reference by N = 16 + S (S = 0 to 4), for 800 to 1000 MHz
+in 50 MHz steps, and drives a 0.5 pF pad. A control block in the reference domain starts the
+analog blocks in order, picks the oscillator band, trims the pump current to the band's gain,
+closes the loop and watches lock through a frequency monitor that the host can read.
+
+The oscillator is a three-stage current-starved ring with a 3-bit switched-MIM band bank. Its
+output clocks an E-TSPC synchronous 4/5 prescaler directly, and TSPC program (÷4) and swallow
+counters complete the pulse-swallow divider. The tristate detector drives a current-steering pump
+with a buffered dummy branch and a 4-bit current code, into a second-order passive filter of
+res_high_po and MIM capacitors. A beta-multiplier bias with start-up feeds every block, and a
+buffered force path holds VCTRL and VC1 at ratiometric taps while the logic counts.
+
+1.1 Block diagram
+-----------------
+
+The blocks and their main signals are shown below.
+
+::
+
+   REF ──► pfd ──UP/DN──► cp ──┬──► VCTRL ──► vco ──CK──┬──► buf ──► PAD (0.5 pF)
+            ▲              ▲   │ lpf (VCTRL, VC1)  ▲ BAND │
+            │ FB           │ICP│    ▲              │      ▼
+            └──── pscnt ◄──┴───┼──PO── presc45 (E-TSPC 4/5) ◄── CK
+                   (÷4, S)  MOD┘   vforce (buffered tap onto VCTRL and VC1)
+   bias ──► NBIAS, PBIAS to vco, vforce and cp ──► NPUMP (k·VDD over a replica of R1) to cp
+   caylock_ctrl (REF domain) ◄── FB; ──► EN, RSTB, VCO_EN, CP_EN, FORCE, FSEL, BAND, ICP, S; host bus
+
+The function of each cell is given in the table below.
+
+.. list-table:: Cells
+   :header-rows: 1
+   :widths: 12 88
+
+   * - Cell
+     - Function
+   * - bias
+     - Beta multiplier with start-up (10 µA), and the pump reference (VDD/3) over a replica of R1
+   * - pfd
+     - Tristate detector with a delayed reset (160 to 280 ps)
+   * - cp
+     - Current steering with a buffered dummy node, ICP = code × 10 µA at tt, codes 1 to 15
+   * - lpf
+     - R1 = 15 kΩ, C1 = 54 pF, C2 = 0.5 pF at tt
+   * - vforce
+     - Ratiometric taps at 0.5 to 1.3 V, buffered onto VCTRL and VC1 by an amplifier of six output units
+   * - vco
+     - Three-stage current-starved ring, 3-bit MIM band bank, control chain of a filtered fixed current
+       and a degenerated V-to-I stage
+   * - presc45
+     - E-TSPC 4/5 counter, divides by 5 while MOD is high, drawn in Magic (section 10)
+   * - pscnt
+     - TSPC program (÷4) and swallow counters
+   * - buf
+     - Four tapered inverters into the 0.5 pF pad
+   * - caylock_ctrl
+     - Sequencer, band search, pump trim, frequency monitor, lock detector and register block (rtl/)
+
+The ring's current is the sum of a fixed part and a tuning part at one summing node. The fixed part
+is a 40 µA copy of the bias current, filtered on its own branch at 7.5 kHz and fed through eight
+degenerated sinks. The tuning part is a wide lvt V-to-I device over 2.7 kΩ, so that its
+transconductance sets Kvco. No filter sits at the starving gates, and the only delay in the VCTRL
+path is the ring's own lag.
+
+2. Ports
+========
+
+2.1 Analog top
+--------------
+
+The subcircuit caylock (circuits/caylock.spice) joins the analog blocks. Its ports are given in
+the table below. Every digital input is driven by the control logic at the 1.8 V supply.
+
+.. list-table:: Ports of the analog top
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Port
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.8 V supply and ground of every block
+   * - EN
+     - in
+     - Bias enable, high to run
+   * - VCO_EN
+     - in
+     - Oscillator enable. The bias filters of the ring are bypassed while it is low
+   * - CP_EN
+     - in
+     - Pump enable
+   * - REF
+     - in
+     - 50 MHz reference
+   * - RSTB
+     - in
+     - Divider reset, active low
+   * - FORCE
+     - in
+     - Force path onto VCTRL and VC1
+   * - FSEL0 to FSEL2
+     - in
+     - Force tap, 0 to 4 for 0.5, 0.7, 0.9, 1.1 and 1.3 V
+   * - BAND0 to BAND2
+     - in
+     - Oscillator band, 0 the fastest
+   * - ICP0 to ICP3
+     - in
+     - Pump current code
+   * - S0 to S2
+     - in
+     - Swallow count, N = 16 + S
+   * - VCTRL, VC1
+     - analog
+     - Control voltage and the node of C1 below R1
+   * - CK
+     - out
+     - Ring output, 800 to 1000 MHz in lock
+   * - FB
+     - out
+     - Divider output to the detector and the frequency monitor
+   * - PAD
+     - out
+     - Forwarded clock, rated for a 0.5 pF load
+
+2.2 Control logic
+-----------------
+
+caylock_ctrl is the top of rtl/. It runs on REF alone, and its reset is released through two
+flip-flops. Its ports are given in the table below.
+
+.. list-table:: Ports of caylock_ctrl
+   :header-rows: 1
+   :widths: 14 10 8 68
+
+   * - Port
+     - Direction
+     - Width
+     - Function
+   * - ref_clk
+     - in
+     - 1
+     - 50 MHz reference, the logic's clock
+   * - rst_n
+     - in
+     - 1
+     - Asynchronous reset, active low
+   * - fb
+     - in
+     - 1
+     - Divider output, counted by a 10-bit Gray counter and read through a two-stage synchroniser
+   * - addr
+     - in
+     - 4
+     - Register address
+   * - wdata
+     - in
+     - 8
+     - Write data
+   * - we
+     - in
+     - 1
+     - Write strobe, one REF cycle
+   * - re
+     - in
+     - 1
+     - Read strobe, one REF cycle
+   * - rdata
+     - out
+     - 8
+     - Read data, one cycle after re
+   * - en
+     - out
+     - 1
+     - Bias enable
+   * - rstb
+     - out
+     - 1
+     - Divider reset, active low
+   * - vco_en
+     - out
+     - 1
+     - Oscillator enable
+   * - cp_en
+     - out
+     - 1
+     - Pump enable, 16 REF cycles (320 ns) before the force is released
+   * - force_on
+     - out
+     - 1
+     - Force path onto VCTRL and VC1
+   * - fsel
+     - out
+     - 3
+     - Force tap
+   * - band
+     - out
+     - 3
+     - Band
+   * - icp
+     - out
+     - 4
+     - Pump code
+   * - s
+     - out
+     - 3
+     - Swallow count
+
+3. Register map and operation
+=============================
+
+3.1 Registers
+-------------
+
+The register block is 8 bits wide. The registers are given in the table below. Reading the low
+byte of a pair latches its high bits, so a pair read across a window edge does not tear.
+
+.. list-table:: Registers
+   :header-rows: 1
+   :widths: 10 12 12 66
+
+   * - Address
+     - Name
+     - Access
+     - Bits
+   * - 0x0
+     - CTRL
+     - write, read
+     - 0 START (write 1 to start or restart, reads 0), 1 AUTO (recalibrate after a loss), 2 ICP_OVR
+       (use the ICP register's code)
+   * - 0x1
+     - N
+     - write, read
+     - 4:0 N written, 16 to 20, 20 after reset
+   * - 0x2
+     - STATUS
+     - read
+     - 0 LOCKED, 1 LOSS (sticky), 2 CAL_FAIL, 3 CLAMP, 4 ERR (sticky), 5 BUSY
+   * - 0x3
+     - STATE
+     - read
+     - 3:0 state, 6:4 reason
+   * - 0x4
+     - BAND
+     - read
+     - 2:0 band picked
+   * - 0x5
+     - ICP
+     - write, read
+     - 3:0 reads the code applied, a write sets the code used with ICP_OVR
+   * - 0x6
+     - N_APPLIED
+     - read
+     - 4:0 N applied to the divider (16 + S)
+   * - 0x7, 0x8
+     - C07
+     - read
+     - Count at the 0.7 V tap, 10 bits, low byte then high bits
+   * - 0x9, 0xA
+     - C11
+     - read
+     - Count at the 1.1 V tap, 10 bits, low byte then high bits
+   * - 0xB, 0xC
+     - COUNT
+     - read
+     - Last window's count, 10 bits, low byte then high bits
+   * - 0xD to 0xF
+     -
+     - read
+     - 0
+
+The sticky flags are cleared by the read of STATUS. A flag raised in the cycle of the read stays
+raised.
+
+3.2 Start-up and calibration
+----------------------------
+
+A write of START runs the sequence below. The states and their codes in STATE are given in the
+table below.
+
+.. list-table:: Sequencer states
+   :header-rows: 1
+   :widths: 8 14 78
+
+   * - Code
+     - State
+     - Action
+   * - 0
+     - RESET
+     - Every block off, the divider held in reset
+   * - 1
+     - BIAS
+     - EN high and FORCE at the 0.9 V tap for 200 REF cycles (4 µs), while the bias filter settles
+   * - 2
+     - VCO_ON
+     - Ring enabled, divider released
+   * - 3
+     - SEARCH
+     - Binary search over BAND at the 0.9 V tap for the count nearest the 64-cycle window
+   * - 4
+     - TRIM
+     - Counts in 256-cycle windows at the 0.7 and 1.1 V taps, and the pump code from their difference
+   * - 5
+     - CLOSE
+     - FORCE at the 0.9 V tap for 80 REF cycles, the pump enabled for the last 16 of them
+   * - 6
+     - ACQUIRE
+     - Lock judged on 64-cycle windows, at most 16 windows
+   * - 7
+     - LOCKED
+     - Lock held and watched
+   * - 8
+     - CAL_FAIL
+     - Sequence stopped with a reason code, pump off and VCTRL forced at the 0.9 V tap
+
+Each change of the forced tap is followed by 64 REF cycles before a window is counted. The
+frequency monitor counts FB over W REF cycles, so a count of W is on frequency, and the counts of
+FB already carry N. The trim's code is round(197 / (C11 − C07)) on signed counts, which keeps
+the product of pump current and oscillator gain constant across bands and corners.
+
+N is taken from the N register when START or a write of N leads into SEARCH, and is shown in
+N_APPLIED. A recalibration after a loss keeps the N applied. A write of N before SEARCH only
+updates the written value. A write in SEARCH, TRIM, CLOSE or ACQUIRE restarts the sequence at
+SEARCH, and one in LOCKED or CAL_FAIL waits for the next START.
+
+3.3 Lock, loss of lock and failures
+-----------------------------------
+
+Lock is judged on the running sum of (count − W), which is the number of FB cycles slipped. The
+sum restarts from zero at the next window whenever it leaves ±2. Lock is declared after three
+windows within ±1, and again after a loss only after 16 windows within ±1. A loss is flagged in
+LOCKED when the sum leaves ±2. It clears LOCKED and sets the sticky LOSS flag, and the detector
+goes on judging every window. With AUTO set, a loss starts a new band search.
+
+The behaviour of each failure is given in the table below.
+
+.. list-table:: Failures and their behaviour
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Event
+     - Behaviour
+   * - The searched band's range, extrapolated from the trim counts to 0.5 and 1.3 V, does not
+       hold N·fref
+     - CAL_FAIL, reason 1
+   * - ACQUIRE ends after 16 windows without lock
+     - CAL_FAIL, reason 2
+   * - Trim gain too low (C11 − C07 of 8 counts or less)
+     - CAL_FAIL, reason 3
+   * - Trimmed code outside 1 to 15
+     - Code clamped to the range, CLAMP set, sequence goes on
+   * - N written outside 16 to 20
+     - Write refused, ERR set (sticky), old value kept
+   * - Loss of lock without AUTO
+     - LOSS set, LOCKED cleared, the loop stays closed and STATE stays 7. LOCKED is raised again
+       after 16 windows within ±1
+   * - Loss of lock with AUTO
+     - LOSS set, the sequence restarts at SEARCH with the N applied
+   * - A second loss within 64 windows of an AUTO recalibration
+     - CAL_FAIL, reason 2
+
+4. Operating conditions
+=======================
+
+The conditions under which the product is specified are given in the table below.
+
+.. list-table:: Operating conditions
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Condition
+     - Range
+     - Note
+   * - Supply VDD
+     - 1.71 to 1.89 V
+     - 1.8 V ±5 %, one supply for every block
+   * - Junction temperature
+     - −40 to 125 °C
+     -
+   * - Reference
+     - 50 MHz
+     - Square wave at the supply, through a source of 1 kΩ in the benches
+   * - Division ratio N
+     - 16 to 20
+     - Output 800 to 1000 MHz
+   * - Pad load
+     - 0.5 pF
+     -
+
+The sign-off corners are given in the table below. ff_hot holds the lowest oscillator gain and the
+highest leakage inside the ranges.
+
+.. list-table:: Sign-off corners
+   :header-rows: 1
+
+   * - Corner
+     - Devices
+     - Resistors and capacitors
+     - VDD (V)
+     - Temperature (°C)
+   * - tt
+     - tt
+     - typical
+     - 1.8
+     - 27
+   * - ss
+     - ss
+     - high
+     - 1.71
+     - 125
+   * - ff
+     - ff
+     - low
+     - 1.89
+     - −40
+   * - ff_hot
+     - ff
+     - low
+     - 1.71
+     - 125
+
+5. Electrical characteristics
+=============================
+
+The figures of sections 5, 6, 8, 9 and 11 are written by tools/datasheet.py from a finished
+sign-off run (`make datasheet` after `make test`). The prescaler presc45 is drawn, and every bench
+that holds it simulates its extracted layout. The other blocks are simulated from their schematics
+with junction areas and estimated wire loads. The model's figures are computed by the loop model
+at parameters that its bench measures on those circuits at the same corner.
+
+.. begin generated rows
+
+Every sign-off row is given at each corner in the table below.
+
+.. list-table:: Sign-off rows at each corner
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss
+     - ff
+     - ff_hot
+     - Status
+     - Run, source
+   * - Oscillator, lowest frequency of the covered span that holds 900 MHz, VCTRL 0.5 to 1.3 V (osc_span_lo)
+     - ≤ 800 MHz
+     - 501.28
+     - 416.88
+     - 600.17
+     - 709.48
+     - met
+     - vco bench, schematic with extracted presc45
+   * - Oscillator, highest frequency of the covered span that holds 900 MHz, VCTRL 0.5 to 1.3 V (osc_span_hi)
+     - ≥ 1000 MHz
+     - 1359.13
+     - 1073.31
+     - 1679.04
+     - 1355.02
+     - met
+     - vco bench, schematic with extracted presc45
+   * - Oscillator, overlap of each pair of adjacent bands as a share of their step (osc_overlap)
+     - ≥ 20 %
+     - 152.2
+     - 42.8
+     - 300.4
+     - 86.5
+     - met
+     - vco bench, schematic with extracted presc45
+   * - Prescaler at 1.3 GHz with the modulus switching, periods not divided as commanded (presc_1g3)
+     - ≤ 0
+     - not run
+     - 0
+     - not run
+     - not run
+     - met
+     - presc bench, schematic with extracted presc45 (row at ss)
+   * - Prescaler at 1.3 GHz, output periods judged, both moduli (presc_periods)
+     - ≥ 32
+     - not run
+     - 195
+     - not run
+     - not run
+     - met
+     - presc bench, schematic with extracted presc45 (row at ss)
+   * - Model after trim, loop bandwidth (open-loop unity-gain frequency) at each N (model_bw)
+     - 1.5 to 3 MHz
+     - 1.9878 to 2.6105
+     - 2.0037 to 2.4024
+     - 2.1239 to 2.2933
+     - 1.9985 to 2.4539
+     - met
+     - model bench, model, parameters from the schematic with extracted presc45
+   * - Model after trim, phase margin at each N (model_pm)
+     - ≥ 55 °
+     - 64.538
+     - 64.052
+     - 66.957
+     - 65.796
+     - met
+     - model bench, model, parameters from the schematic with extracted presc45
+   * - Model, cold start with band search and trim (cold_start)
+     - ≤ 40 µs (stretch)
+     - 31.89
+     - 34.45
+     - 31.89
+     - 31.89
+     - met (stretch)
+     - model bench, model, parameters from the schematic with extracted presc45
+   * - Transistor loop, REF cycles to 10 consecutive cycles within 250 ps, typical corner (loop_lock_tt)
+     - ≤ 40
+     - 16
+     - 17
+     - 17
+     - 16
+     - met
+     - loop bench, schematic with extracted presc45 (row at tt)
+   * - Transistor loop, REF cycles to 10 consecutive cycles within 250 ps (loop_lock)
+     - ≤ 40
+     - 16
+     - 17
+     - 17
+     - 16
+     - met
+     - loop bench, schematic with extracted presc45
+   * - Model against transistors, largest phase-error difference over 40 cycles, share of the 2 ns step (model_agreement)
+     - ≤ 20 %
+     - 2.99
+     - 2.9
+     - 5.72
+     - 4.51
+     - met
+     - loop bench, model against the schematic with extracted presc45
+   * - Power at 1.0 GHz in lock, buffer and 0.5 pF pad included (power)
+     - ≤ 20 mW
+     - 5.724
+     - 5.129
+     - 6.277
+     - 6.054
+     - met
+     - loop bench, schematic with extracted presc45 (row at tt)
+   * - Random jitter estimate from ISF and .noise, 10 kHz to 25 MHz, 1.0 GHz (rj)
+     - ≤ 12 ps
+     - 6.076
+     - not run
+     - not run
+     - not run
+     - met
+     - noise bench, schematic with extracted presc45 (row at tt)
+   * - Reference spur from the pump's ripple and the oscillator's gain (spur)
+     - ≤ −30 dBc
+     - −78.48
+     - −84.16
+     - −72.62
+     - −87.17
+     - met
+     - spur bench, schematic with extracted presc45
+   * - Reference spur, stretch (spur_stretch)
+     - ≤ −35 dBc (stretch)
+     - −78.48
+     - −84.16
+     - −72.62
+     - −87.17
+     - met (stretch)
+     - spur bench, schematic with extracted presc45
+   * - Static phase error with mismatch before trim, absolute, each control voltage (spe)
+     - ≤ 150 ps
+     - 60.85
+     - 58.24
+     - 60.5
+     - not measured
+     - met
+     - pump bench, schematic with extracted presc45 (row at tt, ss, ff)
+   * - Logic bench around the model, failed checks (logic_bench)
+     - ≤ 0
+     - 0
+     - no corner
+     - no corner
+     - no corner
+     - met
+     - logic bench, rtl/ around the model (row at tt)
+   * - Logic bench cases run, a calibration failure among them (logic_cases)
+     - ≥ 8
+     - 25
+     - no corner
+     - no corner
+     - no corner
+     - met
+     - logic bench, rtl/ around the model (row at tt)
+   * - Reset test in Icarus, outputs unknown after reset (logic_reset)
+     - ≤ 0
+     - 0
+     - no corner
+     - no corner
+     - no corner
+     - met
+     - logic bench, rtl/ around the model (row at tt)
+   * - Logic after the stock flow, worst setup slack (flow_setup)
+     - ≥ 0 ns
+     - not measured
+     - not measured
+     - not measured
+     - not measured
+     - pending
+     - flow bench, not built (row at tt)
+   * - Logic after the stock flow, worst hold slack (flow_hold)
+     - ≥ 0 ns
+     - not measured
+     - not measured
+     - not measured
+     - not measured
+     - pending
+     - flow bench, not built (row at tt)
+   * - Logic after the stock flow, router violations (flow_route)
+     - ≤ 0
+     - not measured
+     - not measured
+     - not measured
+     - not measured
+     - pending
+     - flow bench, not built (row at tt)
+   * - Logic after the stock flow, on-chip variation derate applied (flow_derate)
+     - ≥ 5 %
+     - not measured
+     - not measured
+     - not measured
+     - not measured
+     - pending
+     - flow bench, not built (row at tt)
+   * - Bias, NBIAS, PBIAS and NPUMP within 1 % of their operating point, from a 1 us supply ramp and from EN (bias_start)
+     - ≤ 4 µs
+     - 1.741
+     - 2.142
+     - 1.438
+     - 1.678
+     - met
+     - bias bench, schematic
+   * - Bias after start-up, NBIAS and PBIAS against their operating point, NPUMP against VDD/3 over four times R1 (bias_current)
+     - ≤ 5 %
+     - 0.947
+     - 1.172
+     - 1.115
+     - 1.049
+     - met
+     - bias bench, schematic
+   * - Bias with EN low, supply current of the cell (bias_off)
+     - ≤ 500 nA
+     - 0.35
+     - 3.96
+     - 0.26
+     - 69.13
+     - met
+     - bias bench, schematic
+   * - Force path from power-up, EN and FORCE together on a discharged filter, REF cycles to stay within 1 mV of the 0.9 V tap (vforce_start)
+     - ≤ 328 cycles
+     - 49.7
+     - 64.7
+     - 38.2
+     - 37.6
+     - met
+     - vforce bench, schematic
+   * - Force path, REF cycles to stay within 1 mV of the tap on VCTRL and VC1, the sequencer's steps and the longest step into each tap (vforce_settle)
+     - ≤ 64 cycles
+     - 35.8
+     - 43.1
+     - 28.3
+     - 24.6
+     - met
+     - vforce bench, schematic
+   * - Force path, largest error of VCTRL and VC1 from the tap while the sequencer counts, 32 REF cycles judged after each wait (vforce_error)
+     - ≤ 1 mV
+     - 0.005
+     - 0.02
+     - 0.003
+     - 0.002
+     - met
+     - vforce bench, schematic
+   * - Force path, step on VCTRL from before FORCE falls to 5 REF cycles after (vforce_release)
+     - ≤ 1 mV
+     - 0.363
+     - 0.371
+     - 0.388
+     - 0.509
+     - met
+     - vforce bench, schematic
+   * - Pad driver at 1.0 GHz from the ring, duty cycle at the 0.5 pF pad (buf_duty)
+     - 45 to 55 %
+     - 50.14
+     - 49.12
+     - 53.62
+     - 52.54
+     - met
+     - buf bench, schematic with extracted presc45
+   * - Pad driver at 1.0 GHz from the ring, slower of the 20 to 80 % rise and fall at the 0.5 pF pad (buf_edges)
+     - ≤ 150 ps
+     - 78.8
+     - 91.8
+     - 67.9
+     - 75.7
+     - met
+     - buf bench, schematic with extracted presc45
+   * - Ring control chain noise referred to VCTRL at 1 MHz, band nearest 1.0 GHz at 0.9 V, VCTRL for 1.0 GHz (chain_noise)
+     - ≤ 49 nV/√Hz
+     - 40.6
+     - not run
+     - not run
+     - not run
+     - met
+     - chain bench, schematic with extracted presc45 (row at tt)
+   * - Static phase error without mismatch, absolute, each control voltage and trimmed code (spe_systematic)
+     - ≤ 100 ps
+     - 36.62
+     - 34.25
+     - 35.52
+     - 23.19
+     - met
+     - pump bench, schematic with extracted presc45
+
+.. end generated rows
+
+5.1 Loop
+--------
+
+The loop bandwidth is the open-loop unity-gain frequency, and the phase margin includes the
+sampling delay and the ring's control lag. The transistor loop starts at N = 20 from a preset band,
+code and VCTRL, with REF advanced by 2 ns, and its lock count is the number of REF cycles to the
+tenth consecutive cycle within 250 ps.
+
+.. begin generated loop
+
+The loop at each N, as the model sets it after band search and trim, is given in the table below.
+
+.. list-table:: Loop after band search and trim at each N
+   :header-rows: 1
+
+   * - Corner
+     - N
+     - Band
+     - Code
+     - Clamped
+     - Lock VCTRL (V)
+     - Kvco at lock (MHz/V)
+     - Icp (µA)
+     - Bandwidth (MHz)
+     - Phase margin (°)
+     - −3 dB (MHz)
+     - Peaking (dB)
+   * - tt
+     - 16
+     - 4
+     - 4
+     - no
+     - 0.9904
+     - 335.69
+     - 40.395
+     - 1.9878
+     - 68.237
+     - 3.108
+     - 0.681
+   * - tt
+     - 17
+     - 3
+     - 4
+     - no
+     - 0.8744
+     - 381.34
+     - 40.34
+     - 2.1183
+     - 67.523
+     - 3.3908
+     - 0.649
+   * - tt
+     - 18
+     - 2
+     - 4
+     - no
+     - 0.7922
+     - 410.79
+     - 40.256
+     - 2.1495
+     - 67.346
+     - 3.4605
+     - 0.642
+   * - tt
+     - 19
+     - 2
+     - 5
+     - no
+     - 0.9153
+     - 396.16
+     - 50.431
+     - 2.4493
+     - 65.557
+     - 4.1626
+     - 0.584
+   * - tt
+     - 20
+     - 1
+     - 5
+     - no
+     - 0.7529
+     - 447.37
+     - 50.228
+     - 2.6105
+     - 64.538
+     - 4.5621
+     - 0.558
+   * - ss
+     - 16
+     - 1
+     - 7
+     - no
+     - 0.5953
+     - 220.49
+     - 56.888
+     - 2.1601
+     - 65.897
+     - 3.6371
+     - 0.501
+   * - ss
+     - 17
+     - 1
+     - 8
+     - no
+     - 0.811
+     - 227.75
+     - 65.413
+     - 2.4024
+     - 64.052
+     - 4.2242
+     - 0.464
+   * - ss
+     - 18
+     - 1
+     - 8
+     - no
+     - 1.0425
+     - 199.34
+     - 65.459
+     - 2.0037
+     - 67.044
+     - 3.2725
+     - 0.529
+   * - ss
+     - 19
+     - 0
+     - 8
+     - no
+     - 0.7315
+     - 248.14
+     - 65.301
+     - 2.341
+     - 64.525
+     - 4.0737
+     - 0.473
+   * - ss
+     - 20
+     - 0
+     - 9
+     - no
+     - 0.9406
+     - 228.22
+     - 73.609
+     - 2.3073
+     - 64.784
+     - 3.9914
+     - 0.478
+   * - ff
+     - 16
+     - 7
+     - 3
+     - no
+     - 0.931
+     - 493.52
+     - 37.587
+     - 2.2933
+     - 66.957
+     - 3.6723
+     - 0.789
+   * - ff
+     - 17
+     - 6
+     - 3
+     - no
+     - 0.9336
+     - 516.22
+     - 37.589
+     - 2.2589
+     - 67.107
+     - 3.5971
+     - 0.798
+   * - ff
+     - 18
+     - 5
+     - 3
+     - no
+     - 0.9087
+     - 550.63
+     - 37.568
+     - 2.2739
+     - 67.042
+     - 3.6298
+     - 0.794
+   * - ff
+     - 19
+     - 4
+     - 3
+     - no
+     - 0.8865
+     - 586.13
+     - 37.543
+     - 2.291
+     - 66.967
+     - 3.6672
+     - 0.79
+   * - ff
+     - 20
+     - 4
+     - 3
+     - no
+     - 0.9729
+     - 569.51
+     - 37.621
+     - 2.1239
+     - 67.663
+     - 3.311
+     - 0.835
+   * - ff_hot
+     - 16
+     - 6
+     - 9
+     - no
+     - 0.773
+     - 192.59
+     - 95.112
+     - 2.4451
+     - 65.842
+     - 4.0815
+     - 0.706
+   * - ff_hot
+     - 17
+     - 5
+     - 9
+     - no
+     - 0.761
+     - 201.97
+     - 95.088
+     - 2.4138
+     - 66.005
+     - 4.0075
+     - 0.712
+   * - ff_hot
+     - 18
+     - 4
+     - 9
+     - no
+     - 0.7594
+     - 213.52
+     - 95.084
+     - 2.4101
+     - 66.025
+     - 3.9988
+     - 0.713
+   * - ff_hot
+     - 19
+     - 4
+     - 9
+     - no
+     - 1.0098
+     - 185.45
+     - 95.279
+     - 1.9985
+     - 67.97
+     - 3.0941
+     - 0.817
+   * - ff_hot
+     - 20
+     - 3
+     - 10
+     - no
+     - 0.8489
+     - 217.33
+     - 105.745
+     - 2.4539
+     - 65.796
+     - 4.1023
+     - 0.704
+
+The model's cold start and phase steps are given in the table below.
+
+.. list-table:: Cold start and phase steps of the model
+   :header-rows: 1
+
+   * - Corner
+     - Cold start, worst N (µs)
+     - Lock after 2 ns lead (cycles)
+     - Lock after 2 ns lag (cycles)
+     - Slowest pump wake (ns)
+     - Ring control lag (ns)
+   * - tt
+     - 31.89
+     - 16
+     - 16
+     - 418.923
+     - 1.1732
+   * - ss
+     - 34.45
+     - 16
+     - 16
+     - 505.026
+     - 1.3342
+   * - ff
+     - 31.89
+     - 16
+     - 16
+     - 365.557
+     - 1.1227
+   * - ff_hot
+     - 31.89
+     - 16
+     - 15
+     - 357.692
+     - 1.317
+
+The transistor loop at each corner is given in the table below.
+
+.. list-table:: Transistor loop at N = 20 after a 2 ns step
+   :header-rows: 1
+
+   * - Corner
+     - Band
+     - Code
+     - Preset VCTRL (V)
+     - Trim gain (MHz/V)
+     - Preset error (%)
+     - Lock (cycles)
+     - Model lock (cycles)
+     - Model against transistors (%)
+     - Power (mW)
+   * - tt
+     - 2
+     - 5
+     - 1.0415
+     - 396.8
+     - −0.0493
+     - 16
+     - 16
+     - 2.99
+     - 5.724
+   * - ss
+     - 0
+     - 8
+     - 0.9388
+     - 231.3
+     - −0.0584
+     - 17
+     - 17
+     - 2.9
+     - 5.129
+   * - ff
+     - 4
+     - 3
+     - 0.9689
+     - 575.1
+     - −0.0266
+     - 17
+     - 16
+     - 5.72
+     - 6.277
+   * - ff_hot
+     - 3
+     - 9
+     - 0.8484
+     - 210.4
+     - −0.0553
+     - 16
+     - 16
+     - 4.51
+     - 6.054
+
+The lock point, ripple and reference spur of the pump's cells are given in the table below.
+
+.. list-table:: Lock point, ripple and reference spur on the pump's cells
+   :header-rows: 1
+
+   * - Corner
+     - N
+     - Band
+     - Code
+     - Lock VCTRL (V)
+     - Local Kvco (MHz/V)
+     - Ripple at fref (µV)
+     - Offset of no drift (ps)
+     - Spur (dBc)
+   * - tt
+     - 16
+     - 4
+     - 4
+     - 0.9844
+     - 334.52
+     - 35.596
+     - −20.87
+     - −78.48
+   * - tt
+     - 20
+     - 2
+     - 5
+     - 1.054
+     - 374.34
+     - 22.864
+     - −22.12
+     - −81.35
+   * - ss
+     - 16
+     - 2
+     - 8
+     - 1.1
+     - 178.02
+     - 17.826
+     - −19.43
+     - −89.97
+   * - ss
+     - 20
+     - 0
+     - 8
+     - 0.9515
+     - 228.88
+     - 27.057
+     - −11.04
+     - −84.16
+   * - ff
+     - 16
+     - 7
+     - 3
+     - 0.9302
+     - 494.13
+     - 45.062
+     - −6.66
+     - −73.05
+   * - ff
+     - 20
+     - 4
+     - 3
+     - 0.9723
+     - 569.81
+     - 41.025
+     - −14.96
+     - −72.62
+   * - ff_hot
+     - 16
+     - 7
+     - 9
+     - 1.0025
+     - 161.38
+     - 16.853
+     - −13.2
+     - −91.31
+   * - ff_hot
+     - 20
+     - 3
+     - 9
+     - 0.8634
+     - 218.96
+     - 19.995
+     - −3.79
+     - −87.17
+
+.. end generated loop
+
+6. Tuning curves
+================
+
+The tuning curves of the eight bands at tt are shown below.
+
+.. figure:: tuning_curves.png
+
+   Tuning curves of the eight bands at tt, schematic with extracted presc45. Drawn by `make vco`
+   on a clone at commit 28f9221, whose circuits are those of ff2db8d, before the ring start of the
+   sweeps was changed, so the curves are older than the tables.
+
+The search picks the band whose count at 0.9 V is nearest N·fref, and every band overlaps its
+neighbours, so the control voltage in lock stays well inside 0.5 to 1.3 V.
+
+.. begin generated tuning
+
+The frequency and gain of each band, and the supply pushing, are given in the table below.
+
+.. list-table:: Frequency at VCTRL 0.9 V (MHz) and trim gain from 0.7 to 1.1 V (MHz/V) of each band, and supply pushing
+   :header-rows: 1
+
+   * - Band
+     - tt
+     - ss
+     - ff
+     - ff_hot
+   * - 0
+     - 1196.2, 447.6
+     - 991.2, 231.3
+     - 1409, 733.6
+     - 1269, 245
+   * - 1
+     - 1064.7, 425.4
+     - 870.4, 217.4
+     - 1276.3, 697.8
+     - 1174.8, 232.7
+   * - 2
+     - 944.4, 396.8
+     - 761.3, 201.1
+     - 1148.9, 654.1
+     - 1080.2, 219.9
+   * - 3
+     - 860, 373.7
+     - 686.3, 187.1
+     - 1059.8, 620.7
+     - 1011, 210.4
+   * - 4
+     - 768.7, 345.5
+     - 607.7, 172.1
+     - 958.3, 575.1
+     - 928.9, 197.6
+   * - 5
+     - 712, 326.3
+     - 558.3, 160.8
+     - 895.6, 547
+     - 877.3, 188.6
+   * - 6
+     - 657, 306.8
+     - 511.7, 150.4
+     - 832.5, 516.8
+     - 823.8, 179.1
+   * - 7
+     - 614.6, 290.9
+     - 476.1, 141.8
+     - 784.8, 491.8
+     - 782.7, 171.2
+   * - Pushing (MHz/V)
+     - 232.8
+     - 431.1
+     - 33.1
+     - 404.1
+
+.. end generated tuning
+
+7. Lock transient
+=================
+
+The lock transient after a 2 ns phase step at tt is shown below, with the model's phase error
+beside the transistor loop's.
+
+.. figure:: lock_transient.png
+
+   VCTRL and the phase error at tt, N = 20, after a 2 ns step, schematic with extracted presc45
+   and the model at the parameters that the same bench measured. Drawn by `make loop` on a clone
+   at commit 28f9221, whose circuits are those of ff2db8d, so the trace is older than the tables.
+
+The model is compared with the transistors on the phase error over cycles 1 to 40, and the
+largest difference is given as a share of the step in section 5.1.
+
+8. Phase noise and random jitter
+================================
+
+ngspice has no periodic noise analysis, and its devices are silent in transient. The random jitter
+is therefore an estimate from ISF and .noise. The ISF of each ring node comes from charge kicks
+in one transient, .noise at 24 points of the settled cycle gives the current of each device, and
+the control chain and R1 are referred to VCTRL. Each source is shaped by the loop's transfer at
+its corner and integrated from 10 kHz to 25 MHz, and the sources add in power.
+
+.. figure:: phase_noise.png
+
+   Phase noise estimate at tt by source, from ISF and .noise on the schematic with extracted
+   presc45. Drawn by `make noise` at commit ff2db8d, in band 1 at the lock point of that run, so
+   the plot is older than the tables.
+
+.. begin generated noise
+
+The sources of the estimate at tt are given in the table below.
+
+.. list-table:: Random jitter estimate from ISF and .noise at tt by source, 10 kHz to 25 MHz
+   :header-rows: 1
+
+   * - Source
+     - Share of the jitter power (%)
+     - Alone (ps rms)
+   * - Ring devices, through their ISF
+     - 43.8
+     - 4.02
+   * - Pump output noise, weighted by its on-time
+     - 39.1
+     - 3.8
+   * - Control chain, referred to VCTRL
+     - 14.6
+     - 2.32
+   * - R1, through the filter to VCTRL
+     - 1.99
+     - 0.856
+   * - Divider edges
+     - 0.41
+     - 0.389
+   * - Detector edges
+     - 0.13
+     - 0.218
+   * - All sources in power
+     - 100
+     - 6.076
+
+The operating point of that estimate is given in the table below.
+
+.. list-table:: Operating point of the noise estimate
+   :header-rows: 1
+
+   * - Corner
+     - Band
+     - Code
+     - Lock VCTRL (V)
+     - Kvco (MHz/V)
+     - Bandwidth (MHz)
+     - L(1 MHz) (dBc/Hz)
+     - L(10 MHz) (dBc/Hz)
+     - ISF, 1 and 2 fC apart (% rms)
+   * - tt
+     - 2
+     - 5
+     - 1.0415
+     - 373.85
+     - 2.2049
+     - −97.23
+     - −111.7
+     - 1.33
+
+The estimate at each corner where it was run is given in the table below.
+
+.. list-table:: Random jitter estimate from ISF and .noise, 10 kHz to 25 MHz, at 1.0 GHz
+   :header-rows: 1
+
+   * - Corner
+     - Estimate (ps rms)
+     - Ring (%)
+     - Pump (%)
+     - Chain (%)
+     - Run, source
+   * - tt
+     - 6.076
+     - 43.8
+     - 39.1
+     - 14.6
+     - noise bench of this run, schematic with extracted presc45
+   * - ss
+     - 6.495
+     - 53.7
+     - 35.9
+     - 8.49
+     - `make noise-corners`, runs/noise-ss.txt as committed at 33eb302 (2026-12-23), schematic with extracted presc45
+   * - ff_hot
+     - 4.742
+     - 56.7
+     - 29.5
+     - 8.34
+     - `make noise-corners`, runs/noise-ff_hot.txt as committed at 33eb302 (2026-12-23), schematic with extracted presc45
+
+.. end generated noise
+
+9. Supply pushing
+=================
+
+The ring has no supply rejection of its own, and nothing in the design rejects supply noise above
+the loop bandwidth. The vco bench holds VCTRL at the lock point of 1.0 GHz and steps VDD by 30 mV
+and back. The pushing at each corner is the last row of the band table in section 6. At the
+pushing of ss, 5 mV of ripple at 50 MHz gives a sideband near −33 dBc, so the supply of the ring
+must be kept clean. A regulated ring supply is outside the specification and is not built.
+
+10. Prescaler layout
+====================
+
+presc45 is drawn by layout/presc45.tcl, a Magic script that places the PDK's device generators at
+the schematic's sizes and wires them by hand (`make layout` writes build/layout/presc45.gds). The
+pfets stand in one row over a shared n-well and the nfets in a row below, with the routing channel
+between them in metal2. CK runs on one 0.4 µm spine to every clocked device, and the state node QB
+has its own 0.6 µm track. VDD and VSS are metal1 rails over full-width tap strips.
+
+.. figure:: presc45_layout.png
+
+   presc45 layout, pfets above, nfets below, metal2 channel between. Drawn by `make layout-plot`
+   with KLayout.
+
+The drawn block is signed off alone by signoff/presc45.toml (kind analog). Its bench runs the
+extracted prescaler with CK at 1.3 GHz and at 2.0 GHz through a driver like the ring's output
+stage. Antenna and density rules are not run on the block.
+
+.. begin generated presc45
+
+The checks of the drawn prescaler are given in the table below.
+
+.. list-table:: Sign-off of the drawn prescaler alone (SIGNOFF PASS), on its extracted layout
+   :header-rows: 1
+
+   * - Check
+     - Status
+     - Result
+   * - DRC
+     - pass
+     - no violation
+   * - LVS
+     - pass
+     - 35 devices and 5 ports match
+   * - Extraction
+     - pass
+     - 109.3 fF and 0 resistors of wiring in build/signoff/presc45/netlists/presc45.spice
+   * - Area
+     - figure
+     - 710.2 µm²
+   * - Extracted wiring
+     - figure
+     - 109.3 fF
+   * - presc45_1g3
+     - pass
+     - 0 (at most 0) at ss
+   * - presc45_periods
+     - pass
+     - 60 (at least 32) at ss
+   * - corners
+     - pass
+     - tt, ss, ff
+
+.. end generated presc45
+
+11. Power
+=========
+
+Power is read in the transistor loop at tt, N = 20, in lock after the phase step, over the last ten
+REF cycles, with the buffer and the pad load. Each block draws through its own 0 V source from the
+supply in the bench's copy of the top netlist, and the sum of the blocks must agree with the supply
+within 1 %. The control logic is not in that run, and its share is the flow's estimate.
+
+.. begin generated power
+
+The power of each block at 1.0 GHz in lock at tt, from a separate loop run, `signoff sim signoff/caylock.toml loop --corner tt` at commit 02d288a, finished 2026-12-23 09:07 UTC, on the schematic with the extracted presc45, is given in the table below.
+
+.. list-table:: Power by block
+   :header-rows: 1
+
+   * - Block
+     - Power (mW)
+     - Share of the supply (%)
+   * - bias
+     - 0.1103
+     - 1.93
+   * - pfd
+     - 0.0434
+     - 0.758
+   * - cp
+     - 0.4739
+     - 8.28
+   * - vforce
+     - 0
+     - 0
+   * - vco
+     - 2.4595
+     - 43
+   * - presc45
+     - 0.1828
+     - 3.19
+   * - pscnt
+     - 0.0453
+     - 0.791
+   * - buf
+     - 2.4091
+     - 42.1
+   * - Sum of the blocks
+     - 5.7243
+     - 100
+   * - Supply (power_mw)
+     - 5.724
+     - 100
+   * - Control logic
+     - not measured (the flow script that takes the control logic through the stock flow is not built yet)
+     - not measured
+
+.. end generated power
+
+12. Control logic implementation
+================================
+
+The control logic is taken through the PDK's stock OpenROAD flow for sky130hd by one short script,
+and must route with no violation and show no negative slack at the flow's slow and fast corners
+with a 5 % derate.
+
+.. begin generated flow
+
+The control logic's figures after the flow are given in the table below.
+
+.. list-table:: Control logic after the stock OpenROAD flow (sky130hd)
+   :header-rows: 1
+
+   * - Figure
+     - Unit
+     - Value
+   * - Worst setup slack
+     - ns
+     - not measured, the flow script that takes the control logic through the stock flow is not built yet
+   * - Worst hold slack
+     - ns
+     - not measured, the flow script that takes the control logic through the stock flow is not built yet
+   * - Router violations
+     - count
+     - not measured, the flow script that takes the control logic through the stock flow is not built yet
+   * - On-chip variation derate applied
+     - %
+     - not measured, the flow script that takes the control logic through the stock flow is not built yet
+   * - Cell area
+     - µm²
+     - not measured, the flow script that takes the control logic through the stock flow is not built yet
+   * - Power
+     - mW
+     - not measured, the flow script that takes the control logic through the stock flow is not built yet
+
+.. end generated flow
+
+13. Open items
+==============
+
+The rows that are not met, with their reasons, and the logic bench's listed misses are listed
+below, as the run reports them.
+
+.. begin generated open
+
+The open items of the run are listed below.
+
+- flow_setup: the flow script that takes the control logic through the stock flow is not built yet
+- flow_hold: the flow script that takes the control logic through the stock flow is not built yet
+- flow_route: the flow script that takes the control logic through the stock flow is not built yet
+- flow_derate: the flow script that takes the control logic through the stock flow is not built yet
+- logic case slip, a listed miss: with the loop closed the pump's kick while the FB edges are missing wins the three edges back, so the running sum never leaves +-2 and no loss is flagged; slip_held holds the pump off while the edges are dropped
+
+.. end generated open
+
+The known differences below miss no row.
+
+- The pump's slowest wake after enable (section 5.1) is longer than the 320 ns by which the sequencer
+  enables the pump before it releases the force. The model's cold start carries the measured wake
+  and still meets its row (caylock design failures, section 5.2).
+- A three-cycle slip of the closed loop is not flagged as a loss, because the loop wins the edges
+  back before the running sum leaves ±2. A slip that is held is flagged.
+- The first lock is declared after three windows within ±1, so an open loop within about 0.6 % of
+  N·fref can read LOCKED until its phase has slipped.
+- STATE stays at LOCKED after a loss without AUTO, while STATUS.LOCKED is cleared. The 10-bit count
+  is modular, so FB near 17 times its target would read as on frequency.
+- After START from LOCKED, STATUS.LOCKED stays set until the sequence enters ACQUIRE.
+- The forwarded clock is not gated during calibration, so the far die sees every search step.
+- The logic bench's parameter file was written by the model bench at tt before the prescaler was
+  drawn and the force amplifier grew to six output units.
+- The crossing runs outside the sign-off corners have not been run on the present control chain.
+  The vco bench at ff, 1.89 V and 125 °C, where the slowest band's low end is highest, was run by
+  hand on the present chain and gives 751.7 MHz against the 800 MHz row (caylock design failures,
+  section 1.13).

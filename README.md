@@ -45,6 +45,11 @@ simulated from their schematics, with junction areas and estimated wire loads, a
 its parameters from those simulations. "Schematic" in the tables below therefore means the
 schematics with the extracted prescaler.
 
+The tables below are the short form. The datasheet (doc/datasheet.rst) gives every row at each
+corner with the figures that a PLL designer reads beside it, the register map, the operating
+conditions and the power by block. Its electrical tables are written by `make datasheet` from the
+run folder that `make test` leaves, and each names its run and source.
+
 Every figure in the tables comes from one run, `bash .ci/run` on a clean clone at commit ff2db8d, which runs
 `signoff run` on signoff/caylock.toml and signoff/presc45.toml. The random jitter at ss and ff_hot
 comes from `make noise-corners` on a fresh clone at the same commit. The run took 44.1 minutes on
