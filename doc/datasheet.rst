@@ -2,12 +2,6 @@
 caylock 800 to 1000 MHz PLL, datasheet
 =========================================
 
-.. begin generated run
-
-The figures of this datasheet come from `bash .ci/run` at commit 88b9a7f, finished 2026-12-23 08:53 UTC (signoff 1.6c, verdict SIGNOFF OPEN, 22.8 minutes of checks), unless a table names another run. A value at a corner where its row is not held is read from the bench's own log at that corner, and is information only.
-
-.. end generated run
-
 1. Description
 ==============
 
@@ -436,11 +430,20 @@ highest leakage inside the ranges.
 5. Electrical characteristics
 =============================
 
-The figures of sections 5, 6, 8, 9 and 11 are written by tools/datasheet.py from a finished
-sign-off run (`make datasheet` after `make test`). The prescaler presc45 is drawn, and every bench
-that holds it simulates its extracted layout. The other blocks are simulated from their schematics
-with junction areas and estimated wire loads. The model's figures are computed by the loop model
-at parameters that its bench measures on those circuits at the same corner.
+Every table of measured figures in sections 5 to 13 is written by tools/datasheet.py from a
+finished sign-off run (`make datasheet` after `make test`). The prescaler presc45 is drawn, and
+every bench that holds it simulates its extracted layout. The other blocks are simulated from their
+schematics with junction areas and estimated wire loads. The model's figures are computed by the
+loop model at parameters that its bench measures on those circuits at the same corner.
+
+.. begin generated run
+
+The figures of this datasheet come from `bash .ci/run` at commit 88b9a7f, finished 2026-12-23 08:53
+UTC (signoff 1.6c, verdict SIGNOFF OPEN, 22.8 minutes of checks), unless a table names another run.
+A value at a corner where its row is not held is read from the bench's own log at that corner, and
+is information only.
+
+.. end generated run
 
 .. begin generated rows
 
@@ -1447,7 +1450,9 @@ within 1 %. The control logic is not in that run, and its share is the flow's es
 
 .. begin generated power
 
-The power of each block at 1.0 GHz in lock at tt, from a separate loop run, `signoff sim signoff/caylock.toml loop --corner tt` at commit 02d288a, finished 2026-12-23 09:07 UTC, on the schematic with the extracted presc45, is given in the table below.
+The power of each block at 1.0 GHz in lock at tt, from a separate loop run, `signoff sim
+signoff/caylock.toml loop --corner tt` at commit 02d288a, finished 2026-12-23 09:07 UTC, on the
+schematic with the extracted presc45, is given in the table below.
 
 .. list-table:: Power by block
    :header-rows: 1
@@ -1552,8 +1557,6 @@ The known differences below miss no row.
 - The pump's slowest wake after enable (section 5.1) is longer than the 320 ns by which the sequencer
   enables the pump before it releases the force. The model's cold start carries the measured wake
   and still meets its row (caylock design failures, section 5.2).
-- A three-cycle slip of the closed loop is not flagged as a loss, because the loop wins the edges
-  back before the running sum leaves ±2. A slip that is held is flagged.
 - The first lock is declared after three windows within ±1, so an open loop within about 0.6 % of
   N·fref can read LOCKED until its phase has slipped.
 - STATE stays at LOCKED after a loss without AUTO, while STATUS.LOCKED is cleared. The 10-bit count

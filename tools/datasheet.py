@@ -9,6 +9,7 @@ import json
 import re
 import subprocess
 import sys
+import textwrap
 import tomllib
 from pathlib import Path
 
@@ -623,7 +624,7 @@ def sections(run, commit, command, runs=RUNS, power_folder=None, presc_folder=No
         return "\n".join(parts)
 
     return {
-        "run": named + "\n",
+        "run": textwrap.fill(named, 100) + "\n",
         "rows": joined("Every sign-off row is given at each corner in the table below.", "", rows),
         "loop": joined(
             "The loop at each N, as the model sets it after band search and trim, is given in the table below.",
@@ -639,7 +640,7 @@ def sections(run, commit, command, runs=RUNS, power_folder=None, presc_folder=No
                         "The operating point of that estimate is given in the table below.", "", point,
                         "The estimate at each corner where it was run is given in the table below.", "",
                         rj_table(run, runs)),
-        "power": joined(power_intro, "", power),
+        "power": joined(textwrap.fill(power_intro, 100), "", power),
         "presc45": joined("The checks of the drawn prescaler are given in the table below.", "",
                           presc_table(presc_folder or run.folder.parent / "presc45")),
         "flow": joined("The control logic's figures after the flow are given in the table below.", "",
