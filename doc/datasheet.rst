@@ -1451,7 +1451,7 @@ within 1 %. The control logic is not in that run, and its share is the flow's es
 .. begin generated power
 
 The power of each block at 1.0 GHz in lock at tt, from a separate loop run, `signoff sim
-signoff/caylock.toml loop --corner tt` at commit 02d288a, finished 2026-12-23 09:07 UTC, on the
+signoff/caylock.toml loop --corner tt` at commit a8f146c, finished 2026-12-23 09:16 UTC, on the
 schematic with the extracted presc45, is given in the table below.
 
 .. list-table:: Power by block
@@ -1461,31 +1461,31 @@ schematic with the extracted presc45, is given in the table below.
      - Power (mW)
      - Share of the supply (%)
    * - bias
-     - 0.1103
+     - 0.11033
      - 1.93
    * - pfd
-     - 0.0434
+     - 0.043389
      - 0.758
    * - cp
-     - 0.4739
+     - 0.47391
      - 8.28
    * - vforce
-     - 0
-     - 0
+     - 1.4783×10^−6
+     - 2.58×10^−5
    * - vco
      - 2.4595
      - 43
    * - presc45
-     - 0.1828
+     - 0.18276
      - 3.19
    * - pscnt
-     - 0.0453
+     - 0.045252
      - 0.791
    * - buf
      - 2.4091
      - 42.1
    * - Sum of the blocks
-     - 5.7243
+     - 5.7242
      - 100
    * - Supply (power_mw)
      - 5.724
