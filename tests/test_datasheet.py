@@ -92,8 +92,9 @@ def test_loop_table_reads_each_corner(case):
 
 
 def test_power_table_gives_each_block_and_their_sum(case):
-    text = datasheet.power_table(load(case))
+    text = datasheet.power_table(load(case))[1]
     assert cells_of(text, "vco")[1:] == ["3", "52.4"]
+    assert cells_of(text, "pscnt")[1:] == ["0.224", "3.91"]
     assert cells_of(text, "Sum of the blocks")[1] == "5.724"
     assert cells_of(text, "Control logic")[1] == "not measured (the flow script is not built yet)"
 
@@ -115,7 +116,7 @@ def test_flow_table_reads_the_flow_bench_once_it_runs(case):
     text = datasheet.flow_table(run)
     assert cells_of(text, "Worst hold slack")[1:] == ["ns", "0.12"]
     assert cells_of(text, "Worst setup slack")[2] == "2.5"
-    assert cells_of(datasheet.power_table(run), "Control logic (flow estimate, not in the supply)")[1] == "0.35"
+    assert cells_of(datasheet.power_table(run)[1], "Control logic (flow estimate, not in the supply)")[1] == "0.35"
 
 
 # ------------------------------------------------------------------------------
@@ -145,14 +146,14 @@ def test_missing_block_power_fails(case):
     log = case / "caylock" / "spec" / "loop" / "tt" / "command.log"
     log.write_text(log.read_text().replace("power_pscnt_mw = 0.224\n", ""))
     with pytest.raises(datasheet.DatasheetError, match="pscnt"):
-        datasheet.power_table(load(case))
+        datasheet.power_table(load(case))[1]
 
 
 def test_block_powers_that_miss_the_supply_fail(case):
     log = case / "caylock" / "spec" / "loop" / "tt" / "command.log"
     log.write_text(log.read_text().replace("power_vco_mw = 3.0", "power_vco_mw = 2.9"))
     with pytest.raises(datasheet.DatasheetError, match="draw"):
-        datasheet.power_table(load(case))
+        datasheet.power_table(load(case))[1]
 
 
 def test_row_without_a_value_at_its_corner_fails(case):
@@ -273,3 +274,13 @@ def test_garbled_noise_summary_fails(case):
 def test_missing_noise_summary_fails(case):
     with pytest.raises(datasheet.DatasheetError, match="noise-ff_hot"):
         datasheet.summary_run(case / "runs" / "noise-ff_hot.txt")
+
+
+def test_power_from_a_separate_run_needs_its_commit(case):
+    with pytest.raises(datasheet.DatasheetError, match="power-commit"):
+        datasheet.power_table(load(case), case / "caylock" / "spec" / "loop" / "tt")
+
+
+def test_power_from_a_separate_run_is_named(case):
+    intro, _ = datasheet.power_table(load(case), case / "caylock" / "spec" / "loop" / "tt", "abc1234")
+    assert "separate loop run" in intro and "abc1234" in intro
