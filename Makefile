@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM     := build/signoff/caylock.sim
 
-.PHONY: test unit signoff layout layout-plot loop vco noise noise-corners corners flow clean
+.PHONY: test unit signoff layout layout-plot loop vco noise noise-corners corners flow datasheet clean
 
 # tests and sign-off
 test: unit signoff
@@ -87,6 +87,10 @@ $(CORNER_RUNS): runs/%.txt: layout
 # control logic through the stock flow, the flow bench alone
 flow:
 	signoff sim signoff/caylock.toml flow --out build/flow
+
+# electrical tables of doc/datasheet.rst from the run that `make test` leaves
+datasheet:
+	$(PYTHON) tools/datasheet.py build/signoff/caylock $(DATASHEET_FLAGS)
 
 clean:
 	rm -rf build

@@ -45,6 +45,11 @@ simulated from their schematics, with junction areas and estimated wire loads, a
 its parameters from those simulations. "Schematic" in the tables below therefore means the
 schematics with the extracted prescaler.
 
+The tables below are the short form. The datasheet (doc/datasheet.rst) gives every row at each
+corner with the figures that a PLL designer reads beside it, the register map, the operating
+conditions and the power by block. Its electrical tables are written by `make datasheet` from the
+run folder that `make test` leaves, and each names its run and source.
+
 Every figure in the tables comes from one run, `bash .ci/run` on a clean clone with an empty HOME at
 commit 88b9a7f, which runs `signoff run` on signoff/caylock.toml and signoff/presc45.toml. The random
 jitter at ss and ff_hot comes from `make noise-corners` (section 2.1 names its run). The run took
