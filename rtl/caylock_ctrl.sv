@@ -48,8 +48,10 @@ module caylock_ctrl (
 
     logic       window_run;
     logic       window_long;
+    logic       window_check;
     logic       window_done;
     logic [9:0] count;
+    logic       overflow;
 
     logic       search_clear;
     logic       search_step;
@@ -79,7 +81,9 @@ module caylock_ctrl (
         .auto_recal   (auto_recal),
         .window_run   (window_run),
         .window_long  (window_long),
+        .window_check (window_check),
         .window_done  (window_done),
+        .count        (count),
         .search_clear (search_clear),
         .search_step  (search_step),
         .search_found (search_found),
@@ -123,8 +127,9 @@ module caylock_ctrl (
         .reason     (reason),
         .busy       (busy),
         .cal_fail   (cal_fail),
-        .locked     (locked),
+        .locked     (in_locked),
         .loss       (loss),
+        .overflow   (overflow),
         .clamp      (clamp),
         .band       (band),
         .trim_code  (trim_code),
@@ -136,13 +141,15 @@ module caylock_ctrl (
     );
 
     caylock_monitor monitor (
-        .ref_clk     (ref_clk),
-        .rst_n       (reset_n),
-        .fb          (fb),
-        .run         (window_run),
-        .long_window (window_long),
-        .done        (window_done),
-        .count       (count)
+        .ref_clk      (ref_clk),
+        .rst_n        (reset_n),
+        .fb           (fb),
+        .run          (window_run),
+        .long_window  (window_long),
+        .check_window (window_check),
+        .done         (window_done),
+        .count        (count),
+        .overflow     (overflow)
     );
 
     caylock_search search (
@@ -176,6 +183,7 @@ module caylock_ctrl (
         .judge     (lock_judge),
         .in_locked (in_locked),
         .count     (count),
+        .overflow  (overflow),
         .locked    (locked),
         .loss      (loss)
     );

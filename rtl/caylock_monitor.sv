@@ -7,12 +7,16 @@ module caylock_monitor (
     input  logic       fb,
     input  logic       run,
     input  logic       long_window,
+    input  logic       check_window,
     output logic       done,
-    output logic [9:0] count
+    output logic [9:0] count,
+    output logic       overflow
 );
 
+    localparam logic [8:0] CHECK_LAST = 9'd15;
     localparam logic [8:0] SHORT_LAST = 9'd63;
     localparam logic [8:0] LONG_LAST  = 9'd255;
+    localparam logic [9:0] COUNT_TOP  = 10'd1023;
 
     // FB domain
     logic [9:0] fb_binary;
@@ -57,30 +61,52 @@ module caylock_monitor (
     // windows
     logic       active;
     logic [8:0] remaining;
+    logic [8:0] window_last;
     logic [9:0] base;
+    logic [9:0] progress;
+    logic [9:0] progress_last;
+    logic       wrapped;
+    logic       wraps_now;
+
+    assign window_last = check_window ? CHECK_LAST : long_window ? LONG_LAST : SHORT_LAST;
+    assign progress    = reading - base;
+
+    // The count is modular, so a window that passes 1023 is caught as a fall of its progress. FB
+    // gains far less than 1024 cycles in one REF cycle, so no wrap is missed.
+    assign wraps_now = progress < progress_last;
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
-            active    <= 1'b0;
-            remaining <= '0;
-            base      <= '0;
-            count     <= '0;
-            done      <= 1'b0;
+            active        <= 1'b0;
+            remaining     <= '0;
+            base          <= '0;
+            progress_last <= '0;
+            wrapped       <= 1'b0;
+            count         <= '0;
+            overflow      <= 1'b0;
+            done          <= 1'b0;
         end else begin
             done <= 1'b0;
             if (!run) begin
                 active <= 1'b0;
             end else if (!active) begin
-                active    <= 1'b1;
-                base      <= reading;
-                remaining <= long_window ? LONG_LAST : SHORT_LAST;
+                active        <= 1'b1;
+                base          <= reading;
+                progress_last <= '0;
+                wrapped       <= 1'b0;
+                remaining     <= window_last;
             end else if (remaining == '0) begin
-                count     <= reading - base;
-                done      <= 1'b1;
-                base      <= reading;
-                remaining <= long_window ? LONG_LAST : SHORT_LAST;
+                count         <= wrapped || wraps_now ? COUNT_TOP : progress;
+                overflow      <= wrapped || wraps_now;
+                done          <= 1'b1;
+                base          <= reading;
+                progress_last <= '0;
+                wrapped       <= 1'b0;
+                remaining     <= window_last;
             end else begin
-                remaining <= remaining - 9'd1;
+                progress_last <= progress;
+                wrapped       <= wrapped || wraps_now;
+                remaining     <= remaining - 9'd1;
             end
         end
     end

@@ -28,6 +28,7 @@ module caylock_regs
     input  logic       cal_fail,
     input  logic       locked,
     input  logic       loss,
+    input  logic       overflow,
     input  logic       clamp,
     input  logic [2:0] band,
     input  logic [3:0] trim_code,
@@ -54,13 +55,21 @@ module caylock_regs
     // bus decode
     logic write_ctrl;
     logic write_n;
+    logic write_icp;
     logic n_in_range;
+    logic icp_refused;
+    logic override_refused;
     logic read_status;
 
-    assign write_ctrl  = we && addr == ADDR_CTRL;
-    assign write_n     = we && addr == ADDR_N;
-    assign n_in_range  = wdata >= 8'd16 && wdata <= 8'd20;
-    assign read_status = re && addr == ADDR_STATUS;
+    assign write_ctrl       = we && addr == ADDR_CTRL;
+    assign write_n          = we && addr == ADDR_N;
+    assign write_icp        = we && addr == ADDR_ICP;
+    assign n_in_range       = wdata >= 8'd16 && wdata <= 8'd20;
+    assign read_status      = re && addr == ADDR_STATUS;
+
+    // Code 0 would leave the loop open, so it is never taken for the override.
+    assign icp_refused      = write_icp && wdata[3:0] == 4'd0;
+    assign override_refused = write_ctrl && wdata[2] && icp_set == 4'd0;
 
     // writes and flags
     always_ff @(posedge clk or negedge rst_n) begin
@@ -81,11 +90,11 @@ module caylock_regs
 
             if (write_ctrl) begin
                 auto_recal   <= wdata[1];
-                icp_override <= wdata[2];
+                icp_override <= wdata[2] && !override_refused;
             end
             if (write_n && n_in_range)
                 n_value <= wdata[4:0];
-            if (we && addr == ADDR_ICP)
+            if (write_icp && !icp_refused)
                 icp_set <= wdata[3:0];
             if (apply_n)
                 s <= 3'(n_value - 5'd16);
@@ -97,7 +106,7 @@ module caylock_regs
                 loss_flag <= 1'b1;
             else if (read_status)
                 loss_flag <= 1'b0;
-            if (write_n && !n_in_range)
+            if ((write_n && !n_in_range) || icp_refused || override_refused)
                 error_flag <= 1'b1;
             else if (read_status)
                 error_flag <= 1'b0;
@@ -115,7 +124,7 @@ module caylock_regs
             case (addr)
                 ADDR_CTRL:       rdata <= {5'b0, icp_override, auto_recal, 1'b0};
                 ADDR_N:          rdata <= {3'b0, n_value};
-                ADDR_STATUS:     rdata <= {2'b0, busy, error_flag, clamp, cal_fail, loss_flag, locked};
+                ADDR_STATUS:     rdata <= {1'b0, overflow, busy, error_flag, clamp, cal_fail, loss_flag, locked};
                 ADDR_STATE:      rdata <= {1'b0, reason, state};
                 ADDR_BAND:       rdata <= {5'b0, band};
                 ADDR_ICP:        rdata <= {4'b0, icp};

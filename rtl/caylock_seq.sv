@@ -15,7 +15,9 @@ module caylock_seq
     // frequency monitor
     output logic       window_run,
     output logic       window_long,
+    output logic       window_check,
     input  logic       window_done,
+    input  logic [9:0] count,
 
     // band search
     output logic       search_clear,
@@ -64,6 +66,8 @@ module caylock_seq
     localparam logic [3:0] ACQUIRE  = 4'd6;
     localparam logic [3:0] LOCKED   = 4'd7;
     localparam logic [3:0] CAL_FAIL = 4'd8;
+    localparam logic [3:0] FB_WAIT  = 4'd9;
+    localparam logic [3:0] LOST     = 4'd10;
 
     localparam logic [2:0] SETTLE       = 3'd0;
     localparam logic [2:0] MEASURE      = 3'd1;
@@ -71,11 +75,18 @@ module caylock_seq
     localparam logic [2:0] HIGH_MEASURE = 3'd3;
     localparam logic [2:0] DIVIDE       = 3'd4;
 
-    localparam logic [7:0] BIAS_LAST   = 8'd199;
-    localparam logic [7:0] SETTLE_LAST = 8'd63;
-    localparam logic [7:0] CLOSE_LAST  = 8'd79;
-    localparam logic [7:0] PUMP_LEAD   = 8'd16;
-    localparam logic [4:0] ACQUIRE_WINDOWS = 5'd16;
+    // The bias settles within 1 % in 2.14 us at worst (ss), so 3 us leaves 0.86 us. A force step
+    // settles within 1 mV in 43.1 cycles at worst (ss), so 52 leaves 20 %. The pump's slowest wake
+    // is 0.71 us (code 15), so a lead of 48 cycles (0.96 us) leaves 0.25 us.
+    localparam logic [7:0] BIAS_LAST   = 8'd149;
+    localparam logic [7:0] SETTLE_LAST = 8'd51;
+    localparam logic [7:0] PUMP_LEAD   = 8'd48;
+    localparam logic [7:0] CLOSE_LAST  = SETTLE_LAST + PUMP_LEAD;
+
+    localparam logic [6:0] ACQUIRE_WINDOWS = 7'd24;
+    localparam logic [6:0] FB_WINDOWS      = 7'd64;
+    localparam logic [9:0] FB_COUNTING     = 10'd4;
+    localparam logic [1:0] RETRY_LAST      = 2'd3;
     localparam logic [6:0] GUARD_LAST      = 7'd63;
 
     localparam logic [2:0] TAP_0V5 = 3'd0;
@@ -88,27 +99,31 @@ module caylock_seq
     // ------------------------------------------------------------------------------
     logic [2:0] step;
     logic [7:0] timer;
-    logic [4:0] windows;
+    logic [6:0] windows;
     logic       recal;
+    logic [1:0] attempts;
     logic       guarding;
     logic [6:0] guard;
 
     logic [3:0] state_next;
     logic [2:0] step_next;
     logic [7:0] timer_next;
-    logic [4:0] windows_next;
+    logic [6:0] windows_next;
     logic [2:0] reason_next;
     logic       recal_next;
+    logic [1:0] attempts_next;
     logic       guarding_next;
     logic [6:0] guard_next;
 
-    logic       enter_search;
-    logic       search_by_auto;
+    logic       enter_check;
+    logic       check_by_auto;
+    logic       retry;
     logic       enter_fail;
     logic [2:0] fail_reason;
     logic       restartable;
 
-    assign restartable = state == SEARCH || state == TRIM || state == CLOSE || state == ACQUIRE;
+    assign restartable = state == FB_WAIT || state == SEARCH || state == TRIM || state == CLOSE
+                      || state == ACQUIRE || state == LOST;
 
     always_comb begin
         state_next    = state;
@@ -117,6 +132,7 @@ module caylock_seq
         windows_next  = windows;
         reason_next   = reason;
         recal_next    = recal;
+        attempts_next = attempts;
         guarding_next = guarding;
         guard_next    = guard;
 
@@ -127,8 +143,9 @@ module caylock_seq
         load_code      = 1'b0;
         lock_clear     = 1'b0;
         apply_n        = 1'b0;
-        enter_search   = 1'b0;
-        search_by_auto = 1'b0;
+        enter_check    = 1'b0;
+        check_by_auto  = 1'b0;
+        retry          = 1'b0;
         enter_fail     = 1'b0;
         fail_reason    = REASON_NONE;
 
@@ -142,7 +159,25 @@ module caylock_seq
 
             VCO_ON: begin
                 if (timer == '0)
-                    enter_search = 1'b1;
+                    enter_check = 1'b1;
+            end
+
+            // One cycle with the monitor stopped opens a fresh check window.
+            FB_WAIT: begin
+                if (step == SETTLE) begin
+                    step_next = MEASURE;
+                end else if (window_done) begin
+                    windows_next = windows + 7'd1;
+                    if (count >= FB_COUNTING) begin
+                        state_next   = SEARCH;
+                        step_next    = SETTLE;
+                        timer_next   = SETTLE_LAST;
+                        search_clear = 1'b1;
+                    end else if (windows + 7'd1 == FB_WINDOWS) begin
+                        enter_fail  = 1'b1;
+                        fail_reason = REASON_NO_FB;
+                    end
+                end
             end
 
             SEARCH: begin
@@ -210,7 +245,7 @@ module caylock_seq
 
             ACQUIRE: begin
                 if (window_done)
-                    windows_next = windows + 5'd1;
+                    windows_next = windows + 7'd1;
                 if (locked) begin
                     state_next    = LOCKED;
                     guarding_next = recal;
@@ -235,10 +270,17 @@ module caylock_seq
                         enter_fail  = 1'b1;
                         fail_reason = REASON_TIMEOUT;
                     end else begin
-                        enter_search   = 1'b1;
-                        search_by_auto = 1'b1;
+                        enter_check   = 1'b1;
+                        check_by_auto = 1'b1;
                     end
+                end else if (loss) begin
+                    state_next = LOST;
                 end
+            end
+
+            LOST: begin
+                if (locked)
+                    state_next = LOCKED;
             end
 
             CAL_FAIL: begin
@@ -249,9 +291,20 @@ module caylock_seq
             default: ;
         endcase
 
-        // N written while calibrating
-        if (n_written && restartable)
-            enter_search = 1'b1;
+        // A failed automatic recalibration starts again from the FB wait, a bounded number of times.
+        if (enter_fail && recal && attempts != RETRY_LAST) begin
+            enter_fail    = 1'b0;
+            enter_check   = 1'b1;
+            check_by_auto = 1'b1;
+            retry         = 1'b1;
+        end
+
+        // N written while calibrating or in LOST
+        if (n_written && restartable) begin
+            enter_check   = 1'b1;
+            check_by_auto = 1'b0;
+            retry         = 1'b0;
+        end
 
         if (enter_fail) begin
             state_next    = CAL_FAIL;
@@ -263,19 +316,23 @@ module caylock_seq
         end
 
         // A window that ends as the sequence restarts is dropped, so no stale count reaches the trim.
-        if (enter_search || start) begin
+        if (enter_check || start) begin
             search_step  = 1'b0;
             capture_low  = 1'b0;
             capture_high = 1'b0;
+            load_code    = 1'b0;
+            lock_clear   = 1'b1;
         end
 
-        if (enter_search) begin
-            state_next    = SEARCH;
+        if (enter_check) begin
+            state_next    = FB_WAIT;
             step_next     = SETTLE;
-            timer_next    = SETTLE_LAST;
-            search_clear  = 1'b1;
-            apply_n       = !search_by_auto;
-            recal_next    = search_by_auto;
+            timer_next    = '0;
+            windows_next  = '0;
+            search_clear  = 1'b0;
+            apply_n       = !check_by_auto;
+            recal_next    = check_by_auto;
+            attempts_next = retry ? attempts + 2'd1 : '0;
             guarding_next = 1'b0;
         end
 
@@ -285,11 +342,10 @@ module caylock_seq
             timer_next    = BIAS_LAST;
             reason_next   = REASON_NONE;
             recal_next    = 1'b0;
+            attempts_next = '0;
             guarding_next = 1'b0;
             search_clear  = 1'b0;
             apply_n       = 1'b0;
-            load_code     = 1'b0;
-            lock_clear    = 1'b0;
         end
     end
 
@@ -301,6 +357,7 @@ module caylock_seq
             windows  <= '0;
             reason   <= REASON_NONE;
             recal    <= 1'b0;
+            attempts <= '0;
             guarding <= 1'b0;
             guard    <= '0;
         end else begin
@@ -310,6 +367,7 @@ module caylock_seq
             windows  <= windows_next;
             reason   <= reason_next;
             recal    <= recal_next;
+            attempts <= attempts_next;
             guarding <= guarding_next;
             guard    <= guard_next;
         end
@@ -320,19 +378,21 @@ module caylock_seq
     // ------------------------------------------------------------------------------
     always_comb begin
         case (state)
-            SEARCH:            window_run = step == MEASURE;
-            TRIM:              window_run = step == MEASURE || step == HIGH_MEASURE;
-            ACQUIRE, LOCKED:   window_run = 1'b1;
-            CAL_FAIL:          window_run = step == MEASURE;
-            default:           window_run = 1'b0;
+            FB_WAIT:                window_run = step == MEASURE;
+            SEARCH:                 window_run = step == MEASURE;
+            TRIM:                   window_run = step == MEASURE || step == HIGH_MEASURE;
+            ACQUIRE, LOCKED, LOST:  window_run = 1'b1;
+            CAL_FAIL:               window_run = step == MEASURE;
+            default:                window_run = 1'b0;
         endcase
     end
 
-    assign window_long = state == TRIM;
-    assign in_locked   = state == LOCKED;
-    assign lock_judge  = window_done && (state == ACQUIRE || state == LOCKED);
-    assign busy        = state >= BIAS && state <= ACQUIRE;
-    assign cal_fail    = state == CAL_FAIL;
+    assign window_long  = state == TRIM;
+    assign window_check = state == FB_WAIT;
+    assign in_locked    = state == LOCKED;
+    assign lock_judge   = window_done && (state == ACQUIRE || state == LOCKED || state == LOST);
+    assign busy         = (state >= BIAS && state <= ACQUIRE) || state == FB_WAIT;
+    assign cal_fail     = state == CAL_FAIL;
 
     // ------------------------------------------------------------------------------
     // Loop controls, registered from the next state so that they never glitch
@@ -348,8 +408,9 @@ module caylock_seq
         en_next     = state_next != RESET;
         vco_en_next = state_next != RESET && state_next != BIAS;
         rstb_next   = vco_en_next;
-        force_next  = state_next != RESET && state_next != ACQUIRE && state_next != LOCKED;
-        cp_en_next  = state_next == ACQUIRE || state_next == LOCKED
+        force_next  = state_next != RESET && state_next != ACQUIRE && state_next != LOCKED
+                   && state_next != LOST;
+        cp_en_next  = state_next == ACQUIRE || state_next == LOCKED || state_next == LOST
                    || (state_next == CLOSE && timer_next < PUMP_LEAD);
 
         case (state_next)
