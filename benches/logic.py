@@ -27,11 +27,17 @@ CASES = [
     "n_in_trim", "n_in_bias", "n_in_locked", "bad_n",
     "auto_recal", "repeat_loss", "start_busy",
     "clamp_edge_low", "clamp_edge_high", "difference_neg",
+    "restart_locked", "fb_stop_10us", "fb_stop_60us", "fb_gone", "fb_absent_start", "n_in_fb_wait",
+    "lost", "n_in_lost", "open_0p3pct", "open_0p6pct", "pull_in", "icp_zero", "overflow",
 ]
 RESET_CASE = "reset"
 
 # Cases are independent runs of one image, so a few run at once.
 WORKERS = 4
+
+# The ring is stepped twice a cycle, as in the model bench's cold starts, where the counts and the
+# lock voltage agree with eight steps and the runs take a third of the time.
+STEPS_PER_CYCLE = 2
 
 # Cases that fail and cannot be mended now, each with its reason.
 MISSES = {
@@ -214,7 +220,8 @@ def compile_bench(folder, model_folder):
 
 
 def run_case(folder, image, name, params, tuning):
-    done = subprocess.run(["vvp", "-n", str(image), f"+case={name}", f"+params={params}", f"+tuning={tuning}"],
+    done = subprocess.run(["vvp", "-n", str(image), f"+case={name}", f"+params={params}", f"+tuning={tuning}",
+                           f"+steps_per_cycle={STEPS_PER_CYCLE}"],
                           cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     text = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(text)

@@ -116,3 +116,25 @@ def test_packages_compile_first(tmp_path):
     (tmp_path / "caylock_model.sv").write_text("module caylock_model; endmodule\n")
     (tmp_path / "zz_params.sv").write_text("// reader\npackage zz_params;\nendpackage\n")
     assert [path.name for path in bench.model_sources(tmp_path)] == ["zz_params.sv", "caylock_model.sv"]
+
+
+def test_a_case_runs_with_the_bench_step_count(monkeypatch, tmp_path):
+    seen = {}
+
+    def fake_run(command, **options):
+        seen["command"] = command
+        return bench.subprocess.CompletedProcess(command, 0, GOOD, "")
+
+    monkeypatch.setattr(bench.subprocess, "run", fake_run)
+    result = bench.run_case(tmp_path, tmp_path / "logic.vvp", "lock_n20", "model.params", "tuning.txt")
+    assert result.cycles == 1618
+    assert "+case=lock_n20" in seen["command"]
+    assert f"+steps_per_cycle={bench.STEPS_PER_CYCLE}" in seen["command"]
+    assert bench.STEPS_PER_CYCLE == 2
+
+
+def test_a_case_whose_simulator_fails_raises(monkeypatch, tmp_path):
+    monkeypatch.setattr(bench.subprocess, "run",
+                        lambda command, **options: bench.subprocess.CompletedProcess(command, 1, GOOD, ""))
+    with pytest.raises(bench.LogicBenchError, match="vvp exited"):
+        bench.run_case(tmp_path, tmp_path / "logic.vvp", "lock_n20", "model.params", "tuning.txt")

@@ -13,6 +13,11 @@ module tb_logic;
     localparam real REF_HALF_NS = 10.0;
     localparam int  TRIM_GAIN   = 197;
 
+    // sequencer timing: the force settle and the pump's slowest wake (code 15, ss)
+    localparam int  SETTLE_CYCLES = 52;
+    localparam real PUMP_WAKE_NS  = 710.0;
+    localparam int  FIRST_RUN     = 16;
+    localparam int  FB_WAIT_CYCLES = 64 * 16;
 
     localparam int RESET_STATE = 0;
     localparam int BIAS        = 1;
@@ -23,6 +28,8 @@ module tb_logic;
     localparam int ACQUIRE     = 6;
     localparam int LOCKED      = 7;
     localparam int CAL_FAIL    = 8;
+    localparam int FB_WAIT     = 9;
+    localparam int LOST        = 10;
 
     localparam int STATUS_LOCK     = 0;
     localparam int STATUS_LOSS     = 1;
@@ -30,6 +37,7 @@ module tb_logic;
     localparam int STATUS_CLAMP    = 3;
     localparam int STATUS_ERR      = 4;
     localparam int STATUS_BUSY     = 5;
+    localparam int STATUS_OVERFLOW = 6;
 
     // ------------------------------------------------------------------------------
     // Clock, host bus and the loop
@@ -41,6 +49,8 @@ module tb_logic;
     logic       we      = 1'b0;
     logic       re      = 1'b0;
     logic       fb_idle = 1'b0;
+    logic       fb_fast = 1'b0;
+    logic       fb_pulses = 1'b0;
 
     logic [7:0] rdata;
     logic       en, rstb, vco_en, cp_en, force_on;
@@ -51,7 +61,17 @@ module tb_logic;
 
     always #(REF_HALF_NS) ref_clk = ~ref_clk;
 
-    assign fb = fb_idle ? 1'b0 : fb_model;
+    assign fb = fb_idle ? 1'b0 : fb_fast ? fb_pulses : fb_model;
+
+    // 17 FB pulses in each REF cycle, for a count far beyond the 10-bit range
+    always @(posedge ref_clk)
+        if (fb_fast)
+            for (int pulse = 0; pulse < 17; pulse++) begin
+                fb_pulses = 1'b1;
+                #(0.5);
+                fb_pulses = 1'b0;
+                #(20.0 / 17.0 - 0.5);
+            end
 
     // Icarus misreads $isunknown of a concatenation, so the outputs are gathered on a net first.
     logic [25:0] outputs_now;
@@ -320,6 +340,8 @@ module tb_logic;
     int   force_releases     = 0;
     int   short_pump_leads   = 0;
     int   unknown_cycles     = 0;
+    int   stale_locked       = 0;
+    int   locked_state_clear = 0;
     int   search_entries     = 0;
     int   since_change       = 0;
     int   pump_lead          = 0;
@@ -344,23 +366,29 @@ module tb_logic;
             if (state_now() == SEARCH && last_state != SEARCH)
                 search_entries++;
 
-            // 64 cycles from a band or tap change to the next window
+            // settle time from a band or tap change to the next window
             if (band !== last_band || fsel !== last_fsel || force_on !== last_force)
                 since_change = 0;
             else
                 since_change++;
             if (dut.monitor.active && !last_active && (state_now() == SEARCH || state_now() == TRIM)) begin
                 windows_opened++;
-                if (since_change < 64)
+                if (since_change < SETTLE_CYCLES)
                     early_windows++;
             end
 
-            // pump enabled at least 16 cycles before the force is released
+            // pump enabled for longer than its slowest wake before the force is released
             if (last_force && !force_on) begin
                 force_releases++;
-                if (pump_lead < 16)
+                if (pump_lead * 2.0 * REF_HALF_NS <= PUMP_WAKE_NS)
                     short_pump_leads++;
             end
+
+            // STATUS.LOCKED only in ACQUIRE and LOCKED, never beside CAL_FAIL, and set in LOCKED
+            if (dut.registers.locked && !(state_now() == ACQUIRE || state_now() == LOCKED))
+                stale_locked++;
+            if (state_now() == LOCKED && !dut.registers.locked)
+                locked_state_clear++;
             pump_lead = cp_en ? pump_lead + 1 : 0;
 
             last_band   = band;
@@ -378,11 +406,15 @@ module tb_logic;
               $sformatf("cp_en low and force_on high in every SEARCH and TRIM cycle (%0d of %0d cycles wrong)",
                         pump_while_forced, calibrating_cycles));
         check(early_windows == 0,
-              $sformatf("64 cycles from each band or tap change to the next window (%0d of %0d windows early)",
-                        early_windows, windows_opened));
+              $sformatf("%0d cycles from each band or tap change to the next window (%0d of %0d windows early)",
+                        SETTLE_CYCLES, early_windows, windows_opened));
         check(short_pump_leads == 0,
-              $sformatf("cp_en high 16 cycles before each force release (%0d of %0d releases short)",
-                        short_pump_leads, force_releases));
+              $sformatf("cp_en high over %.0f ns before each force release (%0d of %0d releases short)",
+                        PUMP_WAKE_NS, short_pump_leads, force_releases));
+        check(stale_locked == 0,
+              $sformatf("STATUS.LOCKED clear outside ACQUIRE and LOCKED (%0d cycles set)", stale_locked));
+        check(locked_state_clear == 0,
+              $sformatf("STATUS.LOCKED set in every LOCKED cycle (%0d cycles clear)", locked_state_clear));
     endtask
 
     // ------------------------------------------------------------------------------
@@ -619,7 +651,7 @@ module tb_logic;
         finish_case();
     endtask
 
-    // N = 20 written during TRIM at N = 16 restarts at SEARCH with N = 20.
+    // N = 20 written during TRIM at N = 16 restarts at the FB wait with N = 20.
     task automatic case_n_in_trim;
         bit reached, locked;
         logic [7:0] value;
@@ -632,7 +664,7 @@ module tb_logic;
         cycles(100);
         write_reg(ADDR_N, 8'd20);
         cycles(2);
-        check(state_now() == SEARCH, $sformatf("write in TRIM restarts at SEARCH (state %0d)", state_now()));
+        check(state_now() == FB_WAIT, $sformatf("write in TRIM restarts at the FB wait (state %0d)", state_now()));
         read_reg(ADDR_N_APPLIED, value);
         check(value == 20 && s == 3'd4, $sformatf("N_APPLIED %0d, s %0d", value, s));
         wait_state(LOCKED, CAL_FAIL, 4000, locked);
@@ -904,6 +936,416 @@ module tb_logic;
         finish_case();
     endtask
 
+    // ------------------------------------------------------------------------------
+    // Cases after lock and of the FB check
+    // ------------------------------------------------------------------------------
+    int status_reads  [11];
+    int status_locked [11];
+    int status_both;
+
+    task automatic clear_status_log;
+        for (int index = 0; index < 11; index++) begin
+            status_reads[index]  = 0;
+            status_locked[index] = 0;
+        end
+        status_both = 0;
+    endtask
+
+    // STATUS read over the bus, logged against the state that the read sampled
+    task automatic logged_status(output logic [7:0] value);
+        int state;
+        @(negedge ref_clk);
+        addr  = ADDR_STATUS;
+        re    = 1'b1;
+        state = state_now();
+        @(negedge ref_clk);
+        re    = 1'b0;
+        value = rdata;
+        status_reads[state]++;
+        if (value[STATUS_LOCK])
+            status_locked[state]++;
+        if (value[STATUS_LOCK] && value[STATUS_CAL_FAIL])
+            status_both++;
+    endtask
+
+    task automatic poll_status(input int budget, output bit ended);
+        logic [7:0] value;
+        int spent;
+        spent = 0;
+        ended = 1'b0;
+        while (spent < budget && !ended) begin
+            logged_status(value);
+            spent += 2;
+            ended = state_now() == LOCKED || state_now() == CAL_FAIL;
+        end
+    endtask
+
+    // START from LOCKED with STATUS read in every state, then a restart that fails.
+    task automatic case_restart_locked;
+        bit locked, ended;
+        int state;
+        string names [11];
+        logic [7:0] value;
+        names = '{"RESET", "BIAS", "VCO_ON", "SEARCH", "TRIM", "CLOSE", "ACQUIRE", "LOCKED", "CAL_FAIL",
+                  "FB_WAIT", "LOST"};
+        limit = 9000;
+        power_up();
+        lock_at(20, 1'b0, locked);
+        check(locked, "LOCKED at N = 20");
+
+        clear_status_log();
+        start_sequence(1'b0);
+        poll_status(4000, ended);
+        check(ended && state_now() == LOCKED, "LOCKED again after START");
+        for (state = BIAS; state <= FB_WAIT; state++)
+            if (state != LOCKED && state != CAL_FAIL)
+                check(status_reads[state] > 0 && status_locked[state] == 0,
+                      $sformatf("%s: LOCK set in %0d of %0d STATUS reads", names[state], status_locked[state],
+                                status_reads[state]));
+        read_reg(ADDR_STATUS, value);
+        check(value[STATUS_LOCK], $sformatf("STATUS 0x%02h in LOCKED", value));
+
+        clear_status_log();
+        start_sequence(1'b0);
+        wait_state(BIAS, BIAS, 4, ended);
+        plant.freq_scale = 0.5;
+        poll_status(4000, ended);
+        check(ended && state_now() == CAL_FAIL, "a restart with no band ends in CAL_FAIL");
+        logged_status(value);
+        check(status_both == 0 && !value[STATUS_LOCK] && value[STATUS_CAL_FAIL],
+              $sformatf("LOCK and CAL_FAIL together in %0d reads, last STATUS 0x%02h", status_both, value));
+        for (state = BIAS; state <= FB_WAIT; state++)
+            if (state != LOCKED)
+                check(status_locked[state] == 0, $sformatf("%s: LOCK set in %0d of %0d STATUS reads of the failed restart",
+                                                            names[state], status_locked[state], status_reads[state]));
+        finish_case();
+    endtask
+
+    // The ring stopped for a while with AUTO set: FB wait, no search on absent FB, then lock again.
+    task automatic case_fb_stop(input int stop_cycles);
+        bit locked;
+        int entries, blind_searches, waits, failures, state, reason;
+        real scale;
+        limit = 4000 + stop_cycles + 4000;
+        power_up();
+        lock_at(20, 1'b1, locked);
+        check(locked, "LOCKED at N = 20 with AUTO");
+        cycles(100);
+
+        entries          = search_entries;
+        blind_searches   = 0;
+        waits            = 0;
+        failures         = 0;
+        scale            = plant.freq_scale;
+        plant.freq_scale = 0.0;
+        repeat (stop_cycles) begin
+            @(posedge ref_clk);
+            #1;
+            if (state_now() == SEARCH || state_now() == TRIM)
+                blind_searches++;
+            if (state_now() == FB_WAIT && dut.sequencer.step == 3'd0)
+                waits++;
+            if (state_now() == CAL_FAIL)
+                failures++;
+        end
+        plant.freq_scale = scale;
+        note($sformatf("ring stopped %0d cycles: %0d FB waits, state %0d", stop_cycles, waits, state_now()));
+        check(waits >= 1 && blind_searches == 0 && failures == 0,
+              $sformatf("FB wait with no search while FB is absent (%0d waits, %0d search cycles, %0d CAL_FAIL cycles)",
+                        waits, blind_searches, failures));
+        check(waits == (stop_cycles + FB_WAIT_CYCLES - 1) / FB_WAIT_CYCLES,
+              $sformatf("%0d FB waits, one for each %0d cycles of absent FB", waits, FB_WAIT_CYCLES));
+
+        wait_state(LOCKED, CAL_FAIL, 4000, locked);
+        read_state(state, reason);
+        check(locked && state == LOCKED && reason == 0,
+              $sformatf("LOCKED again once FB returns (state %0d, reason %0d)", state, reason));
+        check(search_entries - entries == 1, $sformatf("one search after FB returns (%0d)", search_entries - entries));
+        if (state == LOCKED)
+            check_calibration(20);
+        finish_case();
+    endtask
+
+    // FB gone for good with AUTO set: the bounded retries end in CAL_FAIL with reason 4.
+    task automatic case_fb_gone;
+        bit locked, reached;
+        int entries, waits, state, reason;
+        limit = 9000;
+        power_up();
+        lock_at(20, 1'b1, locked);
+        check(locked, "LOCKED at N = 20 with AUTO");
+        entries          = search_entries;
+        waits            = 0;
+        plant.freq_scale = 0.0;
+        reached          = 1'b0;
+        while (!reached) begin
+            @(posedge ref_clk);
+            #1;
+            if (state_now() == FB_WAIT && dut.sequencer.step == 3'd0)
+                waits++;
+            reached  = state_now() == CAL_FAIL || state_now() == SEARCH;
+        end
+        read_state(state, reason);
+        check(state == CAL_FAIL && reason == 4, $sformatf("ends in CAL_FAIL, reason %0d (FB absent is 4)", reason));
+        check(waits == 4, $sformatf("%0d FB waits, the first and three retries", waits));
+        check(search_entries == entries, "no search while FB is absent");
+        finish_case();
+    endtask
+
+    // START with the ring never running ends in CAL_FAIL with reason 4 after one FB wait.
+    task automatic case_fb_absent_start;
+        bit reached;
+        int state, reason, started;
+        limit = 4000;
+        plant.freq_scale = 0.0;
+        power_up();
+        write_reg(ADDR_N, 8'd20);
+        start_sequence(1'b1);
+        started = cycle;
+        wait_state(CAL_FAIL, SEARCH, 3000, reached);
+        read_state(state, reason);
+        check(state == CAL_FAIL && reason == 4, $sformatf("START ends in CAL_FAIL, reason %0d (FB absent is 4)", reason));
+        check(search_entries == 0, $sformatf("%0d SEARCH entries without FB", search_entries));
+        check(cycle - started < 150 + SETTLE_CYCLES + FB_WAIT_CYCLES + 40,
+              $sformatf("CAL_FAIL %0d cycles after START, one FB wait", cycle - started));
+        finish_case();
+    endtask
+
+    // N written during the FB wait restarts the wait and applies the new N.
+    task automatic case_n_in_fb_wait;
+        bit reached, locked;
+        real scale;
+        logic [7:0] value;
+        limit = 7000;
+        scale            = plant.freq_scale;
+        plant.freq_scale = 0.0;
+        power_up();
+        write_reg(ADDR_N, 8'd16);
+        start_sequence(1'b0);
+        wait_state(FB_WAIT, FB_WAIT, 1000, reached);
+        check(reached, "reaches the FB wait with the ring stopped");
+        cycles(600);
+        write_reg(ADDR_N, 8'd18);
+        cycles(2);
+        check(state_now() == FB_WAIT && dut.sequencer.windows == 0,
+              $sformatf("write in the FB wait restarts it (state %0d, %0d windows)", state_now(), dut.sequencer.windows));
+        read_reg(ADDR_N_APPLIED, value);
+        check(value == 18 && s == 3'd2, $sformatf("N_APPLIED %0d, s %0d", value, s));
+        cycles(600);
+        check(state_now() == FB_WAIT, $sformatf("still in the FB wait 600 cycles on (state %0d)", state_now()));
+        plant.freq_scale = scale;
+        wait_state(LOCKED, CAL_FAIL, 4000, locked);
+        check(locked && state_now() == LOCKED, "LOCKED at N = 18 once the ring runs");
+        if (state_now() == LOCKED)
+            check_calibration(18);
+        finish_case();
+    endtask
+
+    // A loss without AUTO in its own state, which judges on and returns to LOCKED.
+    task automatic case_lost;
+        bit locked;
+        int state, reason, windows;
+        real scale;
+        logic [7:0] value;
+        limit = 9000;
+        power_up();
+        lock_at(20, 1'b0, locked);
+        check(locked, "LOCKED at N = 20");
+        cycles(200);
+
+        scale            = plant.freq_scale;
+        plant.pump_off   = 1'b1;
+        plant.freq_scale = scale * 1.03;
+        while (!dut.detector.loss)
+            @(posedge ref_clk);
+        plant.pump_off   = 1'b0;
+        plant.freq_scale = scale;
+        cycles(2);
+        read_state(state, reason);
+        read_reg(ADDR_STATUS, value);
+        check(state == LOST && !value[STATUS_LOCK] && value[STATUS_LOSS],
+              $sformatf("after the loss STATE %0d, STATUS 0x%02h (LOST, LOCK clear, LOSS set)", state, value));
+        check(cp_en && !force_on, "the loop stays closed in LOST");
+
+        windows = 0;
+        while (state_now() == LOST && windows < 40) begin
+            @(posedge ref_clk);
+            if (dut.monitor.done)
+                windows++;
+        end
+        check(state_now() == LOCKED && windows >= FIRST_RUN && windows <= FIRST_RUN + 8,
+              $sformatf("LOCKED again after %0d windows in LOST (state %0d)", windows, state_now()));
+        read_reg(ADDR_STATUS, value);
+        check(value[STATUS_LOCK], $sformatf("STATUS 0x%02h: LOCK set again", value));
+        finish_case();
+    endtask
+
+    // N written in LOST restarts at the FB wait with the new N.
+    task automatic case_n_in_lost;
+        bit locked, reached;
+        real scale;
+        logic [7:0] value;
+        limit = 10000;
+        power_up();
+        lock_at(20, 1'b0, locked);
+        check(locked, "LOCKED at N = 20");
+        scale            = plant.freq_scale;
+        plant.pump_off   = 1'b1;
+        plant.freq_scale = scale * 1.03;
+        wait_state(LOST, LOST, 1000, reached);
+        check(reached, "loss without AUTO enters LOST");
+        plant.pump_off   = 1'b0;
+        plant.freq_scale = scale;
+        cycles(100);
+        write_reg(ADDR_N, 8'd18);
+        cycles(2);
+        check(state_now() == FB_WAIT, $sformatf("write in LOST restarts at the FB wait (state %0d)", state_now()));
+        wait_state(LOCKED, CAL_FAIL, 4000, locked);
+        read_reg(ADDR_N_APPLIED, value);
+        check(locked && state_now() == LOCKED && value == 18, $sformatf("LOCKED at N_APPLIED %0d", value));
+        if (state_now() == LOCKED)
+            check_calibration(18);
+        finish_case();
+    endtask
+
+    // The pump held off with the ring a little off target after the release must never read LOCKED.
+    task automatic case_open_loop(input real offset);
+        bit reached;
+        int locked_cycles, state, reason;
+        limit = 6000;
+        plant.pump_off = 1'b1;
+        power_up();
+        write_reg(ADDR_N, 8'd20);
+        start_sequence(1'b0);
+        wait_state(CLOSE, CAL_FAIL, 4000, reached);
+        check(reached && state_now() == CLOSE, "reaches CLOSE");
+        cycles(40);
+        plant.freq_scale = plant.freq_scale * (1.0 + offset) * 20.0 * REF_HZ / plant.freq_hz;
+        cycles(1);
+        note($sformatf("ring %.4f MHz against %.1f MHz", plant.freq_hz / 1.0e6, 20.0 * REF_HZ / 1.0e6));
+
+        locked_cycles = 0;
+        reached       = 1'b0;
+        while (!reached) begin
+            @(posedge ref_clk);
+            #1;
+            if (dut.registers.locked || dut.detector.locked || state_now() == LOCKED)
+                locked_cycles++;
+            reached = state_now() == CAL_FAIL;
+        end
+        read_state(state, reason);
+        check(locked_cycles == 0, $sformatf("open loop %.1f %% off never reads LOCKED (%0d cycles)",
+                                            100.0 * offset, locked_cycles));
+        check(state == CAL_FAIL && reason == 2, $sformatf("ACQUIRE ends in CAL_FAIL, reason %0d", reason));
+        finish_case();
+    endtask
+
+    // Three FB edges dropped late in the first ACQUIRE window with the pump on: it reads -2, the
+    // loop wins two edges back, and lock must follow a run of 16 windows from the second window.
+    task automatic case_pull_in;
+        bit reached;
+        int judged, first_sum, lock_window;
+        limit = 6000;
+        power_up();
+        write_reg(ADDR_N, 8'd20);
+        start_sequence(1'b0);
+        wait_state(ACQUIRE, CAL_FAIL, 4000, reached);
+        check(reached && state_now() == ACQUIRE, "reaches ACQUIRE");
+        while (!(dut.monitor.active && dut.monitor.remaining == 9'd6))
+            @(posedge ref_clk);
+        plant.drop_feedback(3);
+
+        judged      = 0;
+        first_sum   = 0;
+        lock_window = 0;
+        reached     = 1'b0;
+        while (!reached) begin
+            @(posedge ref_clk);
+            if (dut.lock_judge) begin
+                judged++;
+                if (judged == 1)
+                    first_sum = dut.detector.sum_next;
+                note($sformatf("window %0d: count %0d, sum %0d", judged, dut.count, dut.detector.sum_next));
+            end
+            #1;
+            if (state_now() == LOCKED && lock_window == 0)
+                lock_window = judged;
+            reached = state_now() == LOCKED || state_now() == CAL_FAIL;
+        end
+        check(first_sum == -2 || first_sum == 2, $sformatf("first window's sum %0d", first_sum));
+        check(state_now() == LOCKED, $sformatf("LOCKED, not CAL_FAIL (state %0d)", state_now()));
+        check(lock_window >= FIRST_RUN + 1 && lock_window <= FIRST_RUN + 3,
+              $sformatf("LOCKED at window %0d, after a run of %0d from the second", lock_window, FIRST_RUN));
+        finish_case();
+    endtask
+
+    // ICP_OVR with code 0 is refused with ERR; a nonzero code is taken at CLOSE.
+    task automatic case_icp_zero;
+        bit reached;
+        logic [7:0] value;
+        limit = 4000;
+        power_up();
+        read_reg(ADDR_STATUS, value);
+        write_reg(ADDR_ICP, 8'd0);
+        read_reg(ADDR_STATUS, value);
+        check(value[STATUS_ERR], $sformatf("ICP = 0 sets ERR (STATUS 0x%02h)", value));
+        write_reg(ADDR_CTRL, 8'h04);
+        read_reg(ADDR_CTRL, value);
+        check(!value[2], "ICP_OVR refused while the ICP register holds 0");
+        read_reg(ADDR_STATUS, value);
+        check(value[STATUS_ERR], $sformatf("ICP_OVR on code 0 sets ERR (STATUS 0x%02h)", value));
+
+        write_reg(ADDR_ICP, 8'd6);
+        write_reg(ADDR_CTRL, 8'h04);
+        write_reg(ADDR_ICP, 8'd0);
+        read_reg(ADDR_CTRL, value);
+        check(value[2], "ICP_OVR taken on code 6");
+        read_reg(ADDR_STATUS, value);
+        check(value[STATUS_ERR], "a later ICP = 0 sets ERR");
+        read_reg(ADDR_STATUS, value);
+        check(!value[STATUS_ERR], "ERR cleared by the read");
+
+        write_reg(ADDR_N, 8'd20);
+        write_reg(ADDR_CTRL, 8'h05);
+        wait_state(CLOSE, CAL_FAIL, 3000, reached);
+        cycles(2);
+        check(reached && icp == 4'd6, $sformatf("override code at CLOSE %0d, 6 written", icp));
+        finish_case();
+    endtask
+
+    // FB at 17 pulses a REF cycle counts 1088 a window, 64 modulo 1024, and must never read LOCKED.
+    task automatic case_overflow;
+        bit reached;
+        int locked_cycles, state, reason, count;
+        logic [7:0] value;
+        limit = 6000;
+        power_up();
+        write_reg(ADDR_N, 8'd20);
+        start_sequence(1'b0);
+        wait_state(CLOSE, CAL_FAIL, 4000, reached);
+        check(reached && state_now() == CLOSE, "reaches CLOSE");
+        fb_fast = 1'b1;
+
+        locked_cycles = 0;
+        reached       = 1'b0;
+        while (!reached) begin
+            @(posedge ref_clk);
+            #1;
+            if (dut.registers.locked || dut.detector.locked || state_now() == LOCKED)
+                locked_cycles++;
+            reached = state_now() == CAL_FAIL;
+        end
+        read_state(state, reason);
+        check(locked_cycles == 0, $sformatf("FB at 17 times its target never reads LOCKED (%0d cycles)", locked_cycles));
+        check(state == CAL_FAIL && reason == 2, $sformatf("ends in CAL_FAIL, reason %0d", reason));
+        wait_windows(2);
+        read_reg(ADDR_STATUS, value);
+        read_pair(ADDR_COUNT_LOW, count);
+        check(value[STATUS_OVERFLOW] && count == 1023,
+              $sformatf("STATUS 0x%02h with OVERFLOW, COUNT %0d (1023)", value, count));
+        finish_case();
+    endtask
+
     // Every output known from the first REF edge with reset asserted, FB idle.
     task automatic case_reset;
         int unknown_bits;
@@ -976,6 +1418,19 @@ module tb_logic;
         else if (case_name == "clamp_edge_high") case_difference(clamp_edge());
         else if (case_name == "difference_neg")  case_difference(-20);
         else if (case_name == "start_busy")      case_start_busy();
+        else if (case_name == "restart_locked")  case_restart_locked();
+        else if (case_name == "fb_stop_10us")    case_fb_stop(500);
+        else if (case_name == "fb_stop_60us")    case_fb_stop(3000);
+        else if (case_name == "fb_gone")         case_fb_gone();
+        else if (case_name == "fb_absent_start") case_fb_absent_start();
+        else if (case_name == "n_in_fb_wait")    case_n_in_fb_wait();
+        else if (case_name == "lost")            case_lost();
+        else if (case_name == "n_in_lost")       case_n_in_lost();
+        else if (case_name == "open_0p3pct")     case_open_loop(0.003);
+        else if (case_name == "open_0p6pct")     case_open_loop(-0.006);
+        else if (case_name == "pull_in")         case_pull_in();
+        else if (case_name == "icp_zero")        case_icp_zero();
+        else if (case_name == "overflow")        case_overflow();
         else if (case_name == "reset")           case_reset();
         else begin
             $display("error unknown case %s", case_name);
