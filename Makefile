@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM     := build/signoff/caylock.sim
 
-.PHONY: test unit signoff layout layout-plot loop vco noise noise-corners corners clean
+.PHONY: test unit signoff layout layout-plot loop vco noise noise-corners corners plant clean
 
 # tests and sign-off
 test: unit signoff
@@ -83,6 +83,18 @@ $(CORNER_RUNS): runs/%.txt: layout
 	@bench=$$(echo $* | cut -d- -f1); corner=$$(echo $* | cut -d- -f2-); \
 	signoff sim signoff/caylock.toml $$bench --corner $$corner --out build/corners/$* \
 	    > $@ 2>&1 || echo "$$bench at $$corner failed" >> $@
+
+# logic bench plant: the model bench's parameter file at tt, its title naming the commit
+PLANT_RUN    ?= build/plant/model-tt
+PLANT_PARAMS := $(PLANT_RUN)/spec/model/tt/caylock.params
+
+plant: layout
+	signoff sim signoff/caylock.toml model --corner tt --out $(PLANT_RUN)
+	@test -s $(PLANT_PARAMS)
+	@commit=$$(git rev-parse --short HEAD); \
+	git diff --quiet HEAD -- rtl model circuits benches pllbench || commit="$$commit with uncommitted changes"; \
+	{ sed -n "1s/\$$/, commit $$commit/p" $(PLANT_PARAMS); sed 1d $(PLANT_PARAMS); } > tests/cases/model_tt.params
+	@head -1 tests/cases/model_tt.params
 
 clean:
 	rm -rf build

@@ -1211,7 +1211,7 @@ module tb_logic;
     // The pump held off with the ring a little off target after the release must never read LOCKED.
     task automatic case_open_loop(input real offset);
         bit reached;
-        int locked_cycles, state, reason;
+        int locked_cycles, state, reason, spent;
         limit = 6000;
         plant.pump_off = 1'b1;
         power_up();
@@ -1226,9 +1226,11 @@ module tb_logic;
 
         locked_cycles = 0;
         reached       = 1'b0;
-        while (!reached) begin
+        spent         = 0;
+        while (!reached && spent < 2000) begin
             @(posedge ref_clk);
             #1;
+            spent++;
             if (dut.registers.locked || dut.detector.locked || state_now() == LOCKED)
                 locked_cycles++;
             reached = state_now() == CAL_FAIL;
@@ -1316,7 +1318,7 @@ module tb_logic;
     // FB at 17 pulses a REF cycle counts 1088 a window, 64 modulo 1024, and must never read LOCKED.
     task automatic case_overflow;
         bit reached;
-        int locked_cycles, state, reason, count;
+        int locked_cycles, state, reason, count, spent;
         logic [7:0] value;
         limit = 6000;
         power_up();
@@ -1328,9 +1330,11 @@ module tb_logic;
 
         locked_cycles = 0;
         reached       = 1'b0;
-        while (!reached) begin
+        spent         = 0;
+        while (!reached && spent < 2000) begin
             @(posedge ref_clk);
             #1;
+            spent++;
             if (dut.registers.locked || dut.detector.locked || state_now() == LOCKED)
                 locked_cycles++;
             reached = state_now() == CAL_FAIL;
