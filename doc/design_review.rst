@@ -315,8 +315,7 @@ Findings that the project's own benches showed after the reviews, with the run t
 The calibrated loop (logic, model, four corners, the drawn prescaler and the block benches) was read
 as netlists, waveforms and RTL after its sign-off run. The control logic was run against an
 independent plant, the ring's control chain in .noise and with supply steps, and the vco bench at a
-crossing outside the corners. The findings on the ring are in the table below. T9 to T13, on the
-control logic, are not fixed yet and are not in this table.
+crossing outside the corners. The findings are in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -354,6 +353,49 @@ control logic, are not fixed yet and are not in this table.
      - Beyond the specification: a glitch-free gate retimed on CK and opened on LOCKED, with a
        clock-valid output. Not built, because the specification has no such port or row.
      - Not covered. Listed here as a known limitation of the forwarded clock.
+   * - T9
+     - After START from LOCKED, STATUS.LOCKED stayed set through BIAS to CLOSE, and a restart that
+       failed read LOCKED and CAL_FAIL together.
+     - high
+     - STATUS.LOCKED is set in LOCKED alone, and the detector is cleared at every restart.
+     - Logic bench, case restart_locked (STATUS read in every state of a restart and of a failed
+       restart), and the bench's own check in every case that LOCKED is never set outside ACQUIRE
+       and LOCKED.
+   * - T10
+     - With AUTO set the search started at once after a loss. With the ring stopped for 10 or
+       60 µs it searched and trimmed on zero counts and ended in CAL_FAIL with reason 1 or 3.
+     - high
+     - FB_WAIT comes before every search. It needs a 16-cycle window with 4 counts or more, and
+       ends in CAL_FAIL with reason 4 (FB absent) after 64 windows. A failed recalibration is
+       retried three times.
+     - Logic bench, cases fb_stop_10us, fb_stop_60us (relock after three FB waits), fb_gone
+       (reason 4 after four waits) and fb_absent_start.
+   * - T11
+     - The first lock needed three windows within ±1, so with the pump dead a ring within about
+       0.6 % of N·fref read LOCKED in 3.9 µs. ICP_OVR took code 0 silently.
+     - high
+     - The first lock needs 16 windows within ±1 (drift under 0.2 %). A write of code 0 to ICP,
+       and ICP_OVR while the ICP register holds 0, are refused with ERR.
+     - Logic bench, cases open_0p3pct and open_0p6pct (pump held off at +0.3 and −0.6 %, never
+       LOCKED) and icp_zero.
+   * - T12
+     - After a loss without AUTO, STATE stayed 7 while STATUS.LOCKED was 0. A count near 17 times
+       its target wrapped to 64 and read LOCKED. The pump's top code wakes in up to 0.71 µs,
+       longer than the 320 ns by which CP_EN led the release.
+     - medium
+     - A state of its own (LOST) that judges on and returns to LOCKED after 16 windows within ±1.
+       The monitor flags a window that passes 1023, and such a window is judged as outside ±2.
+       CP_EN leads the release by 48 REF cycles (960 ns).
+     - Logic bench, cases lost, n_in_lost and overflow, and the bench's own check in every case
+       that CP_EN leads each release by more than 710 ns. The model bench's cold start with the
+       measured wake.
+   * - T13
+     - The README gave "200 ns (16 REF cycles)" for a 320 ns lead, said nothing of an N write
+       during SEARCH to ACQUIRE, and the logic bench's plant file predated the drawn prescaler.
+     - low
+     - README section 6 follows the repaired logic. `make plant` writes the plant file from the
+       model bench at tt, with the commit in its title.
+     - README section 6, tests/cases/model_tt.params.
    * - T14
      - The ring speeds up with its supply, so the slowest band's low end is highest with fast
        devices at 1.89 V and 125 °C, a point outside the four corners: 791.5 MHz against 800.
@@ -366,9 +408,7 @@ control logic, are not fixed yet and are not in this table.
 =============================
 
 The plan as changed for T6 to T13 was given, with the specification, to one reviewer who had no part
-in it and ran no simulation. The three findings on the ring, the noise bench and CI time are in the
-table below. P1 and P4, on the control logic, are not fixed yet and
-are not in this table.
+in it and ran no simulation. The findings are in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -379,6 +419,26 @@ are not in this table.
      - Severity
      - Fix
      - Covered by
+   * - P1
+     - With a first run of 16 windows and ACQUIRE still capped at 16, a pull-in whose first window
+       reads ±2 never reaches window 17 and ends in CAL_FAIL with reason 2. The cold start grows
+       by about 17 µs.
+     - high
+     - ACQUIRE allows 24 windows. Outside LOCKED a window outside ±1 restarts the sum, so a net
+       slip of one cycle left by the pull-in does not block the run. BIAS is 3 µs (bias settles
+       in 2.14 µs at ss) and the settling wait 52 cycles (force steps settle in 43.1 at ss). The
+       cold start is over its 40 µs stretch row (README section 2).
+     - Logic bench, case pull_in (first window −2, LOCKED at window 17). Model bench,
+       cold_start_us.
+   * - P4
+     - A loss without AUTO in a state of its own would never relock, because the detector judged
+       only in ACQUIRE and LOCKED. The FB check applied only under AUTO, so START or an N write
+       with FB absent still searched on zero counts.
+     - medium to high
+     - The state table of README section 6. LOST judges every window, the FB wait comes before
+       every search, and an N write in FB_WAIT or LOST restarts at the FB wait.
+     - Logic bench, cases lost, n_in_lost, fb_absent_start, n_in_fb_wait, fb_stop_60us and
+       fb_gone, with n_in_trim for a write during SEARCH to ACQUIRE.
    * - P2
      - The fixed and V-to-I currents meet in one diode that drives all six starving devices, so an
        RC there filters VCTRL too. With 59° of margin at ss against 55°, a pole must stay above

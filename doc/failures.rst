@@ -383,6 +383,23 @@ fix.
    statement over strings, crashed on dynamic arrays as task outputs, and has no unpacked structs.
    The testbenches gather the outputs on one net, use if chains and plain arrays.
 
+6.5 Sixteen-window run blocked by a count of ±1 in lock
+   With the first run grown to 16 windows, the logic-bench case pull_in (three FB edges dropped late
+   in the first ACQUIRE window, two won back by the loop) ended in CAL_FAIL with reason 2. The loop
+   was locked, but its FB edges met the REF samples, so counts read 63 and 65 in turn, and the sum
+   left at −1 by the net slip touched −2 every few windows. Outside LOCKED a window outside ±1 now
+   restarts the sum, and the case locks at window 17.
+
+6.6 Written N not applied at a cold start
+   When the FB wait was first placed after VCO_ON, the cold start reached it without the step that
+   applies the written N, so lock_n16 and lock_n18 locked at N = 20. VCO_ON now enters the FB wait
+   through the same step as every other entry.
+
+6.7 FB wait retries counted as one
+   The first fb_stop_60us and fb_gone counted one FB wait where the sequencer had made three and
+   four, because a retry enters FB_WAIT from FB_WAIT and the bench counted changes of state. Every
+   entry opens the wait with one cycle of the monitor stopped, and the bench counts those cycles.
+
 7. Model
 ========
 

@@ -348,7 +348,7 @@ trim constant.
 ## 6. Control logic
 
 caylock_ctrl is the top of rtl/. It runs on REF alone, and its reset is released through two
-flip-flops.
+flip-flops. Its ports are given in the table below.
 
 | Port | Direction | Width | Function |
 |---|---|---|---|
@@ -363,39 +363,97 @@ flip-flops.
 | en | out | 1 | Bias enable |
 | rstb | out | 1 | Divider reset, active low |
 | vco_en | out | 1 | Oscillator enable |
-| cp_en | out | 1 | Pump enable, at least 200 ns (16 REF cycles) before the force is released |
+| cp_en | out | 1 | Pump enable, 48 REF cycles (960 ns) before the force is released |
 | force_on | out | 1 | Force path onto VCTRL and VC1 |
 | fsel | out | 3 | Force tap: 0 to 4 for 0.5, 0.7, 0.9, 1.1 and 1.3 V |
 | band | out | 3 | Band, 0 the fastest |
 | icp | out | 4 | Pump code, ICP = code × 10 µA at tt |
 | s | out | 3 | Swallow count, N = 16 + S |
 
-The sequencer runs RESET, BIAS (4 µs), VCO_ON, SEARCH (64-cycle windows, each band at 0.9 V),
-TRIM (256-cycle windows at 0.7 and 1.1 V), CLOSE (FORCE at the 0.9 V tap, the pump enabled 16
-cycles before release), ACQUIRE and LOCKED, or CAL_FAIL. Each force change is followed by 64 REF cycles
-before a window. Lock is judged on the running sum of window errors with its restart, and 16 windows
-after a loss; only the loss flag is sticky. The trim's code is round(197 / (C11 − C07)) on
-signed counts, where the counts of FB already carry N, and the clamp flag is set when the code
-falls outside 1 to 15.
+### 6.1 Sequence
+
+START runs BIAS, VCO_ON, FB_WAIT, SEARCH (64-cycle windows, each band at 0.9 V), TRIM (256-cycle
+windows at 0.7 and 1.1 V), CLOSE (FORCE at the 0.9 V tap, the pump enabled before the release),
+ACQUIRE and LOCKED, or CAL_FAIL with a reason. Every force or band change is followed by a settling
+wait before the next window. FB_WAIT counts FB in windows of 16 REF cycles and goes on to SEARCH at
+the first window with 4 counts or more, so no search or trim ever runs on absent FB. The trim's code
+is round(197 / (C11 − C07)) on signed counts, where the counts of FB already carry N, and the clamp
+flag is set when the code falls outside 1 to 15. The waits and limits are given in the table below,
+with the bench figure that each one must exceed.
+
+| Wait or limit | REF cycles | Time | Bound |
+|---|---|---|---|
+| BIAS | 150 | 3.0 µs | Bias within 1 % in 2.14 µs at ss (bias bench) |
+| Settling after a force or band change | 52 | 1.04 µs | Force steps within 1 mV in 43.1 cycles at ss (vforce bench) |
+| Pump enabled before the release | 48 | 960 ns | Slowest pump wake 0.71 µs, code 15 |
+| CLOSE | 100 | 2.0 µs | Settling, then the pump lead |
+| FB check window | 16 | 320 ns | |
+| FB wait | 64 windows | 20.5 µs | |
+| ACQUIRE | 24 windows of 64 | 30.7 µs | First run of 16 windows, with 8 windows for the pull-in |
+| Retries of an automatic recalibration | 3 | | |
+
+Lock is judged on the running sum of (count − 64) over 64-cycle windows, which is the number of
+cycles slipped. The first lock, and every lock after a loss, needs 16 consecutive windows within
+±1. This bounds the drift to 0.2 %, so an open loop near the target (a dead pump, for example) is
+never reported locked. Outside LOCKED a window outside ±1 restarts the sum, because the FB edges of a
+locked loop meet the REF samples and a count can read one high or low. In LOCKED the sum restarts
+only when it leaves ±2, which is a loss. A window whose count passes 1023 sets OVERFLOW, reads
+1023 and is judged as outside ±2, so a count that wraps is never taken for lock.
+
+The state after lock follows the events in the table below. STATUS.LOCKED is set in LOCKED alone,
+so it falls in the cycle in which the sequence leaves LOCKED.
+
+| Event | Sequence |
+|---|---|
+| START in any state | BIAS, with the written N applied at the FB wait |
+| N written in FB_WAIT, SEARCH, TRIM, CLOSE, ACQUIRE or LOST | FB_WAIT at once, with the new N applied, so a search in progress starts again |
+| N written in RESET, BIAS or VCO_ON | The written value is kept and applied at the FB wait |
+| N written in LOCKED or CAL_FAIL | The written value waits for the next START |
+| Loss in LOCKED without AUTO | LOST. The loop stays closed and is judged on every window, and LOCKED returns after 16 windows within ±1 |
+| Loss in LOCKED with AUTO | FB_WAIT, a recalibration at the applied N |
+| Loss within 64 windows of a recalibration's lock | CAL_FAIL, reason 2 |
+| A recalibration that fails (any reason) | FB_WAIT again, at most 3 times, then CAL_FAIL with the last reason |
+| No window of the FB wait with 4 counts | CAL_FAIL, reason 4 |
+
+### 6.2 Registers
+
+The register map is given in the table below. Only LOSS and ERR are sticky until read.
 
 | Address | Name | Access | Bits |
 |---|---|---|---|
-| 0x0 | CTRL | write, read | 0 START (write 1 to start or restart; reads 0), 1 AUTO (recalibrate after a loss), 2 ICP_OVR (use the ICP register's code) |
+| 0x0 | CTRL | write, read | 0 START (write 1 to start or restart; reads 0), 1 AUTO (recalibrate after a loss), 2 ICP_OVR (use the ICP register's code). ICP_OVR is refused, and ERR set, while the ICP register holds 0 |
 | 0x1 | N | write, read | 4:0 N written, 16 to 20, 20 after reset. A value outside 16 to 20 is refused, sets ERR and keeps the old value |
-| 0x2 | STATUS | read | 0 LOCKED, 1 LOSS (sticky, cleared by the read), 2 CAL_FAIL, 3 CLAMP, 4 ERR (sticky, cleared by the read), 5 BUSY. A flag raised in the cycle of the read stays raised |
-| 0x3 | STATE | read | 3:0 state (0 RESET, 1 BIAS, 2 VCO_ON, 3 SEARCH, 4 TRIM, 5 CLOSE, 6 ACQUIRE, 7 LOCKED, 8 CAL_FAIL), 6:4 reason (0 none, 1 no band reaches the target, 2 acquisition timeout, 3 trim gain out of range) |
+| 0x2 | STATUS | read | 0 LOCKED, 1 LOSS (sticky, cleared by the read), 2 CAL_FAIL, 3 CLAMP, 4 ERR (sticky, cleared by the read), 5 BUSY, 6 OVERFLOW (the last window passed 1023). A flag raised in the cycle of the read stays raised |
+| 0x3 | STATE | read | 3:0 state, 6:4 reason (codes below) |
 | 0x4 | BAND | read | 2:0 band picked |
-| 0x5 | ICP | write, read | 3:0 reads the code applied; a write sets the code used with ICP_OVR |
-| 0x6 | N_APPLIED | read | 4:0 N applied to the divider (16 + S), taken at each SEARCH entry |
+| 0x5 | ICP | write, read | 3:0 reads the code applied; a write sets the code used with ICP_OVR. A write of 0 is refused, sets ERR and keeps the old code |
+| 0x6 | N_APPLIED | read | 4:0 N applied to the divider (16 + S), taken at each FB wait that START or an N write begins. A recalibration after a loss keeps it |
 | 0x7, 0x8 | C07 | read | Count at the 0.7 V tap, 10 bits, low byte then high bits |
 | 0x9, 0xA | C11 | read | Count at the 1.1 V tap, 10 bits, low byte then high bits |
 | 0xB, 0xC | COUNT | read | Last window's count, 10 bits, low byte then high bits |
 | 0xD to 0xF | | read | 0 |
 
+The codes of STATE and of its reason field are given in the table below. BUSY is set from BIAS
+to ACQUIRE and in FB_WAIT.
+
+| Code | State | Reason |
+|---|---|---|
+| 0 | RESET | none |
+| 1 | BIAS | no band reaches the target |
+| 2 | VCO_ON | acquisition timeout |
+| 3 | SEARCH | trim gain out of range |
+| 4 | TRIM | FB absent |
+| 5 | CLOSE | |
+| 6 | ACQUIRE | |
+| 7 | LOCKED | |
+| 8 | CAL_FAIL | |
+| 9 | FB_WAIT | |
+| 10 | LOST | |
+
 The addresses are in the package caylock_addr (rtl/caylock_addr.sv), which the register block and
 the testbenches import. The reason codes are in the package caylock_reasons, which the sequencer and
-the trim import. Reading the low byte of a pair latches its high bits, so a pair read across a window edge does not
-tear.
+the trim import. Reading the low byte of a pair latches its high bits, so a pair read across a
+window edge does not tear.
 
 ## 7. Loop model
 
