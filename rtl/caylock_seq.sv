@@ -301,6 +301,7 @@ module caylock_seq
 
         // N written while calibrating or in LOST
         if (n_written && restartable) begin
+            enter_fail    = 1'b0;
             enter_check   = 1'b1;
             check_by_auto = 1'b0;
             retry         = 1'b0;
