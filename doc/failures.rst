@@ -400,6 +400,15 @@ fix.
    four, because a retry enters FB_WAIT from FB_WAIT and the bench counted changes of state. Every
    entry opens the wait with one cycle of the monitor stopped, and the bench counts those cycles.
 
+6.8 Cold start over its stretch row
+   The first lock now needs 16 windows within ±1 instead of three, which adds 13 windows (16.6 µs)
+   to ACQUIRE, and the FB wait adds one 16-cycle window. BIAS was cut from 4 to 3 µs and the
+   settling wait from 64 to 52 cycles, each with a stated margin over its bench figure, and the
+   pump lead grew from 16 to 48 cycles. The model bench at tt gives 46.85 µs at every N against
+   the 40 µs stretch row (31.89 µs before). No fix is made within the frequency count, because any
+   run that rejects an open loop 0.3 % off needs about 1000 REF cycles. A width check of UP and DN
+   would need a port on pfd, a cell and its bench.
+
 7. Model
 ========
 
