@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM     := build/signoff/caylock.sim
 
-.PHONY: test unit signoff layout layout-plot loop vco noise noise-corners corners flow datasheet clean
+.PHONY: test unit signoff layout layout-plot loop vco noise noise-corners corners flow datasheet plant clean
 
 # tests and sign-off
 test: unit signoff
@@ -91,6 +91,18 @@ flow:
 # electrical tables of doc/datasheet.rst from the run that `make test` leaves
 datasheet:
 	$(PYTHON) tools/datasheet.py build/signoff/caylock $(DATASHEET_FLAGS)
+
+# logic bench plant: the model bench's parameter file at tt, its title naming the commit
+PLANT_RUN    ?= build/plant/model-tt
+PLANT_PARAMS := $(PLANT_RUN)/spec/model/tt/caylock.params
+
+plant: layout
+	signoff sim signoff/caylock.toml model --corner tt --out $(PLANT_RUN)
+	@test -s $(PLANT_PARAMS)
+	@commit=$$(git rev-parse --short HEAD); \
+	git diff --quiet HEAD -- rtl model circuits benches pllbench || commit="$$commit with uncommitted changes"; \
+	{ sed -n "1s/\$$/, commit $$commit/p" $(PLANT_PARAMS); sed 1d $(PLANT_PARAMS); } > tests/cases/model_tt.params
+	@head -1 tests/cases/model_tt.params
 
 clean:
 	rm -rf build
