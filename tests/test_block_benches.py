@@ -192,7 +192,7 @@ def test_force_figures_of_a_known_amplifier():
     assert found["settle_cycles"] == pytest.approx(5 * np.log(800), rel=0.01)
     assert found["start_cycles"] == pytest.approx(5 * np.log(900), rel=0.01)
     assert found["release_mv"] == pytest.approx(0.25, rel=1e-3)
-    assert found["error_mv"] == pytest.approx(800 * np.exp(-64 / 5), rel=0.01)
+    assert found["error_mv"] == pytest.approx(800 * np.exp(-vforce.WAIT / 5), rel=0.01)
 
 
 @pytest.mark.parametrize("slow", ["worst_2", "trim_low"])

@@ -175,7 +175,7 @@ def test_force_figures_of_a_known_amplifier():
     # the last step, 1.1 to 0.9 V with 140 ns: 50 mV of slewing, then 150 mV decaying
     width = 60e-6 * 140e-9 / 56e-12
     ramp = (0.2 - width) / (60e-6 / 56e-12)
-    assert found["sequencer_error"] == pytest.approx(width * np.exp(-(64 * 20e-9 - ramp) / 140e-9), rel=0.01)
+    assert found["sequencer_error"] == pytest.approx(width * np.exp(-(blocks.FORCE_SEQUENCER * 20e-9 - ramp) / 140e-9), rel=0.01)
 
 
 def test_force_figures_fail_when_the_trim_steps_disagree():
