@@ -14,10 +14,10 @@ TAPS = range(5)
 
 # sequencer timing in REF cycles
 FORCE_ON   = 20e-9
-FIRST_WAIT = 271
-WAIT       = 52
+FIRST_WAIT = 295
+WAIT       = 64
 COUNTED    = 32
-CLOSE      = 100
+CLOSE      = 112
 AFTER      = 5
 GAP        = 10
 

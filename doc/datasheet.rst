@@ -192,7 +192,7 @@ flip-flops. Its ports are given in the table below.
    * - cp_en
      - out
      - 1
-     - Pump enable, 16 REF cycles (320 ns) before the force is released
+     - Pump enable, 48 REF cycles (960 ns) before the force is released
    * - force_on
      - out
      - 1
@@ -220,8 +220,7 @@ flip-flops. Its ports are given in the table below.
 3.1 Registers
 -------------
 
-The register block is 8 bits wide. The registers are given in the table below. Reading the low
-byte of a pair latches its high bits, so a pair read across a window edge does not tear.
+The register map is given in the table below. Only LOSS and ERR are sticky until read.
 
 .. list-table:: Registers
    :header-rows: 1
@@ -234,20 +233,19 @@ byte of a pair latches its high bits, so a pair read across a window edge does n
    * - 0x0
      - CTRL
      - write, read
-     - 0 START (write 1 to start or restart, reads 0), 1 AUTO (recalibrate after a loss), 2 ICP_OVR
-       (use the ICP register's code)
+     - 0 START (write 1 to start or restart; reads 0), 1 AUTO (recalibrate after a loss), 2 ICP_OVR (use the ICP register's code). ICP_OVR is refused, and ERR set, while the ICP register holds 0
    * - 0x1
      - N
      - write, read
-     - 4:0 N written, 16 to 20, 20 after reset
+     - 4:0 N written, 16 to 20, 20 after reset. A value outside 16 to 20 is refused, sets ERR and keeps the old value
    * - 0x2
      - STATUS
      - read
-     - 0 LOCKED, 1 LOSS (sticky), 2 CAL_FAIL, 3 CLAMP, 4 ERR (sticky), 5 BUSY
+     - 0 LOCKED, 1 LOSS (sticky, cleared by the read), 2 CAL_FAIL, 3 CLAMP, 4 ERR (sticky, cleared by the read), 5 BUSY, 6 OVERFLOW (the last window passed 1023). A flag raised in the cycle of the read stays raised
    * - 0x3
      - STATE
      - read
-     - 3:0 state, 6:4 reason
+     - 3:0 state, 6:4 reason (codes below)
    * - 0x4
      - BAND
      - read
@@ -255,11 +253,11 @@ byte of a pair latches its high bits, so a pair read across a window edge does n
    * - 0x5
      - ICP
      - write, read
-     - 3:0 reads the code applied, a write sets the code used with ICP_OVR
+     - 3:0 reads the code applied; a write sets the code used with ICP_OVR. A write of 0 is refused, sets ERR and keeps the old code
    * - 0x6
      - N_APPLIED
      - read
-     - 4:0 N applied to the divider (16 + S)
+     - 4:0 N applied to the divider (16 + S), taken at each FB wait that START or an N write begins. A recalibration after a loss keeps it
    * - 0x7, 0x8
      - C07
      - read
@@ -273,99 +271,150 @@ byte of a pair latches its high bits, so a pair read across a window edge does n
      - read
      - Last window's count, 10 bits, low byte then high bits
    * - 0xD to 0xF
-     -
+     - 
      - read
      - 0
 
-The sticky flags are cleared by the read of STATUS. A flag raised in the cycle of the read stays
-raised.
+The codes of STATE and of its reason field are given in the table below. BUSY is set from BIAS
+to ACQUIRE and in FB_WAIT.
+
+.. list-table:: State and reason codes
+   :header-rows: 1
+   :widths: 10 16 74
+
+   * - Code
+     - State
+     - Reason
+   * - 0
+     - RESET
+     - none
+   * - 1
+     - BIAS
+     - no band reaches the target
+   * - 2
+     - VCO_ON
+     - acquisition timeout
+   * - 3
+     - SEARCH
+     - trim gain out of range
+   * - 4
+     - TRIM
+     - FB absent
+   * - 5
+     - CLOSE
+     - 
+   * - 6
+     - ACQUIRE
+     - 
+   * - 7
+     - LOCKED
+     - 
+   * - 8
+     - CAL_FAIL
+     - 
+   * - 9
+     - FB_WAIT
+     - 
+   * - 10
+     - LOST
+     - 
+
+The addresses are in the package caylock_addr (rtl/caylock_addr.sv), which the register block and
+the testbenches import. The reason codes are in the package caylock_reasons, which the sequencer and
+the trim import. Reading the low byte of a pair latches its high bits, so a pair read across a
+window edge does not tear.
 
 3.2 Start-up and calibration
 ----------------------------
 
-A write of START runs the sequence below. The states and their codes in STATE are given in the
-table below.
+START runs BIAS, VCO_ON, FB_WAIT, SEARCH (64-cycle windows, each band at 0.9 V), TRIM (256-cycle
+windows at 0.7 and 1.1 V), CLOSE (FORCE at the 0.9 V tap, the pump enabled before the release),
+ACQUIRE and LOCKED, or CAL_FAIL with a reason. Every force or band change is followed by a settling
+wait before the next window. FB_WAIT counts FB in windows of 16 REF cycles and goes on to SEARCH at
+the first window with 4 counts or more, so no search or trim ever runs on absent FB. The trim's code
+is round(197 / (C11 − C07)) on signed counts, where the counts of FB already carry N, and the clamp
+flag is set when the code falls outside 1 to 15. The waits and limits are given in the table below,
+with the bench figure that each one must exceed.
 
-.. list-table:: Sequencer states
+.. list-table:: Waits and limits of the sequencer
    :header-rows: 1
-   :widths: 8 14 78
+   :widths: 30 12 12 46
 
-   * - Code
-     - State
-     - Action
-   * - 0
-     - RESET
-     - Every block off, the divider held in reset
-   * - 1
-     - BIAS
-     - EN high and FORCE at the 0.9 V tap for 200 REF cycles (4 µs), while the bias filter settles
-   * - 2
-     - VCO_ON
-     - Ring enabled, divider released
-   * - 3
-     - SEARCH
-     - Binary search over BAND at the 0.9 V tap for the count nearest the 64-cycle window
-   * - 4
-     - TRIM
-     - Counts in 256-cycle windows at the 0.7 and 1.1 V taps, and the pump code from their difference
-   * - 5
-     - CLOSE
-     - FORCE at the 0.9 V tap for 80 REF cycles, the pump enabled for the last 16 of them
-   * - 6
-     - ACQUIRE
-     - Lock judged on 64-cycle windows, at most 16 windows
-   * - 7
-     - LOCKED
-     - Lock held and watched
-   * - 8
-     - CAL_FAIL
-     - Sequence stopped with a reason code, pump off and VCTRL forced at the 0.9 V tap
-
-Each change of the forced tap is followed by 64 REF cycles before a window is counted. The
-frequency monitor counts FB over W REF cycles, so a count of W is on frequency, and the counts of
-FB already carry N. The trim's code is round(197 / (C11 − C07)) on signed counts, which keeps
-the product of pump current and oscillator gain constant across bands and corners.
-
-N is taken from the N register when START or a write of N leads into SEARCH, and is shown in
-N_APPLIED. A recalibration after a loss keeps the N applied. A write of N before SEARCH only
-updates the written value. A write in SEARCH, TRIM, CLOSE or ACQUIRE restarts the sequence at
-SEARCH, and one in LOCKED or CAL_FAIL waits for the next START.
+   * - Wait or limit
+     - REF cycles
+     - Time
+     - Bound
+   * - BIAS
+     - 150
+     - 3.0 µs
+     - Bias within 1 % in 2.14 µs at ss (bias bench)
+   * - Settling after a force or band change
+     - 64
+     - 1.28 µs
+     - Force steps within 1 mV in 43.1 cycles at ss, and in 61.9 at ss, −40 °C and 1.71 V (vforce bench)
+   * - Pump enabled before the release
+     - 48
+     - 960 ns
+     - Slowest pump wake 0.71 µs, code 15
+   * - CLOSE
+     - 112
+     - 2.24 µs
+     - Settling, then the pump lead
+   * - FB check window
+     - 16
+     - 320 ns
+     - 
+   * - FB wait
+     - 64 windows
+     - 20.5 µs
+     - 
+   * - ACQUIRE
+     - 24 windows of 64
+     - 30.7 µs
+     - First run of 16 windows, with 8 windows for the pull-in
+   * - Retries of an automatic recalibration
+     - 3
+     - 
+     - 
 
 3.3 Lock, loss of lock and failures
 -----------------------------------
 
-Lock is judged on the running sum of (count − W), which is the number of FB cycles slipped. The
-sum restarts from zero at the next window whenever it leaves ±2. Lock is declared after three
-windows within ±1, and again after a loss only after 16 windows within ±1. A loss is flagged in
-LOCKED when the sum leaves ±2. It clears LOCKED and sets the sticky LOSS flag, and the detector
-goes on judging every window. With AUTO set, a loss starts a new band search.
+Lock is judged on the running sum of (count − 64) over 64-cycle windows, which is the number of
+cycles slipped. The first lock, and every lock after a loss, needs 16 consecutive windows within
+±1. This bounds the drift to 0.2 %, so an open loop near the target (a dead pump, for example) is
+never reported locked. Outside LOCKED a window outside ±1 restarts the sum, because the FB edges of a
+locked loop meet the REF samples and a count can read one high or low. In LOCKED the sum restarts
+only when it leaves ±2, which is a loss. A window whose count passes 1023 sets OVERFLOW, reads
+1023 and is judged as outside ±2, so a count that wraps is never taken for lock.
 
-The behaviour of each failure is given in the table below.
+The state after lock follows the events in the table below. STATUS.LOCKED is set in LOCKED alone,
+so it falls in the cycle in which the sequence leaves LOCKED.
 
-.. list-table:: Failures and their behaviour
+.. list-table:: State after lock
    :header-rows: 1
-   :widths: 30 70
+   :widths: 36 64
 
    * - Event
-     - Behaviour
-   * - The searched band's range, extrapolated from the trim counts to 0.5 and 1.3 V, does not
-       hold N·fref
-     - CAL_FAIL, reason 1
-   * - ACQUIRE ends after 16 windows without lock
+     - Sequence
+   * - START in any state
+     - BIAS, with the written N applied at the FB wait
+   * - N written in FB_WAIT, SEARCH, TRIM, CLOSE, ACQUIRE or LOST
+     - FB_WAIT at once, with the new N applied, so a search in progress starts again
+   * - N written in RESET, BIAS or VCO_ON
+     - The written value is kept and applied at the FB wait
+   * - N written in LOCKED or CAL_FAIL
+     - The written value waits for the next START
+   * - Loss in LOCKED without AUTO
+     - LOST. The loop stays closed and is judged on every window, and LOCKED returns after 16 windows within ±1
+   * - Loss in LOCKED with AUTO
+     - FB_WAIT, a recalibration at the applied N
+   * - Loss within 64 windows of a recalibration's lock
      - CAL_FAIL, reason 2
-   * - Trim gain too low (C11 − C07 of 8 counts or less)
-     - CAL_FAIL, reason 3
-   * - Trimmed code outside 1 to 15
-     - Code clamped to the range, CLAMP set, sequence goes on
-   * - N written outside 16 to 20
-     - Write refused, ERR set (sticky), old value kept
-   * - Loss of lock without AUTO
-     - LOSS set, LOCKED cleared, the loop stays closed and STATE stays 7. LOCKED is raised again
-       after 16 windows within ±1
-   * - Loss of lock with AUTO
-     - LOSS set, the sequence restarts at SEARCH with the N applied
-   * - A second loss within 64 windows of an AUTO recalibration
-     - CAL_FAIL, reason 2
+   * - A recalibration that fails (any reason)
+     - FB_WAIT again, at most 3 times, then CAL_FAIL with the last reason
+   * - No window of the FB wait with 4 counts
+     - CAL_FAIL, reason 4
 
 4. Operating conditions
 =======================
@@ -1552,20 +1601,12 @@ The open items of the run are listed below.
 
 .. end generated open
 
-The known differences below miss no row.
+The known differences and the stretch row below miss no binding row.
 
-- The pump's slowest wake after enable (section 5.1) is longer than the 320 ns by which the sequencer
-  enables the pump before it releases the force. The model's cold start carries the measured wake
-  and still meets its row (caylock design failures, section 5.2).
-- The first lock is declared after three windows within ±1, so an open loop within about 0.6 % of
-  N·fref can read LOCKED until its phase has slipped.
-- STATE stays at LOCKED after a loss without AUTO, while STATUS.LOCKED is cleared. The 10-bit count
-  is modular, so FB near 17 times its target would read as on frequency.
-- After START from LOCKED, STATUS.LOCKED stays set until the sequence enters ACQUIRE.
+- The cold start of the model with rtl/ takes COLD_START_FIGURE, over the 40 µs stretch row, which
+  gates nothing. The first lock needs 16 windows within ±1 (20.5 µs), so that an open loop near
+  the target is never reported locked, and the waits are already shortened to the bench figures
+  with their margins (section 3.2). A width check of UP and DN would lock sooner, but it needs a
+  port on pfd and is not built.
 - The forwarded clock is not gated during calibration, so the far die sees every search step.
-- The logic bench's parameter file was written by the model bench at tt before the prescaler was
-  drawn and the force amplifier grew to six output units.
-- The crossing runs outside the sign-off corners have not been run on the present control chain.
-  The vco bench at ff, 1.89 V and 125 °C, where the slowest band's low end is highest, was run by
-  hand on the present chain and gives 751.7 MHz against the 800 MHz row (caylock design failures,
-  section 1.13).
+- The ring has no supply rejection of its own (section 9).

@@ -426,9 +426,9 @@ in it and ran no simulation. The findings are in the table below.
      - high
      - ACQUIRE allows 24 windows. Outside LOCKED a window outside ±1 restarts the sum, so a net
        slip of one cycle left by the pull-in does not block the run. BIAS is 3 µs (bias settles
-       in 2.14 µs at ss) and the settling wait 52 cycles (force steps settle in 43.1 at ss). The
-       cold start at tt is 46.85 µs at every N, over its 40 µs stretch row (model bench at tt,
-       commit 3a74072, doc/failures.rst 6.8).
+       in 2.14 µs at ss), and the settling wait stays at 64 cycles, because a force step settles in
+       61.9 cycles at ss, −40 °C and 1.71 V. The cold start is over its 40 µs stretch row
+       (COLD_START_FIGURE, doc/failures.rst 6.8 and 6.9).
      - Logic bench, case pull_in (first window −2, LOCKED at window 17). Model bench,
        cold_start_us.
    * - P4

@@ -409,6 +409,15 @@ fix.
    run that rejects an open loop 0.3 % off needs about 1000 REF cycles. A width check of UP and DN
    would need a port on pfd, a cell and its bench.
 
+6.9 Settling wait shorter than a cold force step
+   The settling wait of 52 cycles in 6.8 was set against the worst force step at the four corners
+   (43.1 cycles at ss). At ss, −40 °C and 1.71 V the worst step settles within 1 mV in 61.9 cycles
+   (3.8), so a count there would start while the force still sat above 1 mV off, and the vforce
+   bench at the ss corner already read 0.19 mV at the count start against 0.02 mV with 64 cycles.
+   The wait is back at 64 cycles, BIAS stays at 3 µs, and the force rows and the vforce bench follow
+   the sequence: the first count at 295 cycles and CLOSE of 112 cycles. The cold start grows by
+   about 1.7 µs.
+
 7. Model
 ========
 

@@ -119,24 +119,18 @@ with the transistor loop improved from 6.22 to 2.99 % at tt and from 6.77 to 2.9
 band overlap at ss fell from 46.5 to 42.8 %, and the rj estimate at tt fell from 6.73 to 6.08 ps.
 Every lock count is 16 or 17 cycles.
 
-The crossing runs outside the sign-off corners (slow and cold at both supply limits, and passives
-against transistors) are in doc/crossings.rst, made by `make crossings CROSSING_BENCHES="vco presc
-model loop"`. Every row was met there, on the schematic prescaler and the four-unit force
-amplifier; the crossings have not been run again since the prescaler was drawn and the amplifier
-changed, nor with the redesigned control chain. The crossing of fast devices at 1.89 V and
-125 °C, where the slowest band's low end is highest, is now one of `make crossings` and has not
-been run by it yet. The vco bench run there by hand on the redesigned chain gives 751.7 MHz against
-the 800 MHz row (doc/failures.rst 1.13). The vforce bench alone was run at ss, −40 °C and 1.71 V with six units, and meets its rows
-there (61.9 cycles, 0.73 mV, doc/failures.rst 3.8).
+The crossing runs outside the sign-off corners (slow and cold at both supply limits, fast and hot at
+the high supply, and passives against transistors) are in doc/crossings.rst, made by `make
+crossings` (the vco, presc and model benches at five crossings) on a fresh clone at 88b9a7f. Every
+row is met at every crossing. The slowest band's low end is highest at fast devices, 1.89 V and
+125 °C, where it reads 752.0 MHz against the 800 MHz row. The model runs of the crossings ran the
+control logic as it was at 88b9a7f, before the repairs of section 6, which change the sequence and
+its waits but not the trim or the loop. The vforce bench alone was run at ss, −40 °C and 1.71 V with
+six units, and meets its rows there (61.9 cycles, 0.73 mV, doc/failures.rst 3.8).
 
-The rows of the logic's flow (setup, hold, routing and derate)
-are not met yet, because their bench is not built. They stand in signoff/pending, so the verdict of
-signoff/caylock.toml is SIGNOFF OPEN. Known differences, none of them a missed row: the
-pump's top codes wake in 0.4 to 0.7 µs, longer than the 320 ns by which the sequencer enables the
-pump before releasing the force, and the model's cold start carries it (doc/failures.rst 5.2); the
-logic case `slip` is a listed miss (6.3). The logic bench's parameter file (tests/cases/model_tt.params) was written by the model
-bench at tt before the prescaler was drawn and the force amplifier grew to six output units, and has
-not been written again since.
+FLOW_VERDICT The logic case `slip` is a listed miss (doc/failures.rst 6.3). The cold start of the
+model with the repaired logic is over its 40 µs stretch row, which gates nothing (section 6.1 and the
+datasheet's open items).
 
 ### 2.1 Ring control chain, random jitter and supply pushing
 
@@ -295,12 +289,17 @@ parameter file leaves out the force path, the pump wake and the bias filter, and
 with a message if a bench asserts what the file lacks.
 
 logic: Icarus runs benches/logic/tb_logic.sv, which closes the loops of rtl/ around the model with
-the parameters of tests/cases/model_tt.params (written by the model bench at tt, and regenerated
-when the circuits change). Its cases are lock at each N, every CAL_FAIL reason, offsets of 1 % and
-3 % after lock, counts above 255, N written in BIAS, TRIM and LOCKED, a held slip and relock, an N
-out of range, a window edge during a two-byte read, and a reset test that fails on any unknown
-output. The case `slip` (a three-cycle slip of the closed loop) is a listed miss, because the loop
-wins the edges back before the detector sees a loss; `slip_held` holds the slip and passes.
+the parameters of tests/cases/model_tt.params (written by `make plant` from the model bench at tt,
+whose first line names the run and commit), the ring stepped twice a cycle. Its 38 cases are lock
+at each N, every CAL_FAIL reason including FB absent, offsets of 1 % and 3 % after lock, counts
+above 255 and above 1023, N written in every state that the state table of section 6.1 names, a
+restart from LOCKED with STATUS read in every state, FB stopped for 10 and 60 µs under AUTO, open
+loops at 0.3 and 0.6 % from the target with the pump held off, a pull-in from a first window at −2,
+LOST and its relock, ICP_OVR with code 0, a held slip and relock, an N out of range, a window edge
+during a two-byte read, and a reset test that fails on any unknown output. Checks at the end of
+every case hold STATUS.LOCKED clear outside LOCKED and every force release to the pump lead. The
+case `slip` (a three-cycle slip of the closed loop) is a listed miss, because the loop wins the
+edges back before the detector sees a loss; `slip_held` holds the slip and passes.
 
 pump: the bench searches the band and trims the code for N = 16 and N = 20 on the ring as the
 logic would (band nearest N·fref at 0.9 V, secant gain between 0.7 and 1.1 V), then holds VCTRL and
@@ -398,9 +397,9 @@ with the bench figure that each one must exceed.
 | Wait or limit | REF cycles | Time | Bound |
 |---|---|---|---|
 | BIAS | 150 | 3.0 µs | Bias within 1 % in 2.14 µs at ss (bias bench) |
-| Settling after a force or band change | 52 | 1.04 µs | Force steps within 1 mV in 43.1 cycles at ss (vforce bench) |
+| Settling after a force or band change | 64 | 1.28 µs | Force steps within 1 mV in 43.1 cycles at ss, and in 61.9 at ss, −40 °C and 1.71 V (vforce bench) |
 | Pump enabled before the release | 48 | 960 ns | Slowest pump wake 0.71 µs, code 15 |
-| CLOSE | 100 | 2.0 µs | Settling, then the pump lead |
+| CLOSE | 112 | 2.24 µs | Settling, then the pump lead |
 | FB check window | 16 | 320 ns | |
 | FB wait | 64 windows | 20.5 µs | |
 | ACQUIRE | 24 windows of 64 | 30.7 µs | First run of 16 windows, with 8 windows for the pull-in |
@@ -469,7 +468,7 @@ the testbenches import. The reason codes are in the package caylock_reasons, whi
 the trim import. Reading the low byte of a pair latches its high bits, so a pair read across a
 window edge does not tear.
 
-### 6.1 Flow
+### 6.3 Flow
 
 caylock_ctrl is taken through the stock OpenROAD flow scripts on sky130hd by flow/run.sh, which
 runs synthesis (Yosys with read_slang), floorplan, placement, clock tree, routing and the final
