@@ -1603,7 +1603,7 @@ The open items of the run are listed below.
 
 The known differences and the stretch row below miss no binding row.
 
-- The cold start of the model with rtl/ takes COLD_START_FIGURE, over the 40 µs stretch row, which
+- The cold start of the model with rtl/ takes 48.53 µs at tt and 51.17 µs at ss, model bench with the repaired logic, over the 40 µs stretch row, which
   gates nothing. The first lock needs 16 windows within ±1 (20.5 µs), so that an open loop near
   the target is never reported locked, and the waits are already shortened to the bench figures
   with their margins (section 3.2). A width check of UP and DN would lock sooner, but it needs a

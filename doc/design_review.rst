@@ -428,7 +428,7 @@ in it and ran no simulation. The findings are in the table below.
        slip of one cycle left by the pull-in does not block the run. BIAS is 3 µs (bias settles
        in 2.14 µs at ss), and the settling wait stays at 64 cycles, because a force step settles in
        61.9 cycles at ss, −40 °C and 1.71 V. The cold start is over its 40 µs stretch row
-       (COLD_START_FIGURE, doc/failures.rst 6.8 and 6.9).
+       (48.53 µs at tt and 51.17 µs at ss, model bench with the repaired logic, doc/failures.rst 6.8 and 6.9).
      - Logic bench, case pull_in (first window −2, LOCKED at window 17). Model bench,
        cold_start_us.
    * - P4

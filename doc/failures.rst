@@ -415,8 +415,8 @@ fix.
    (3.8), so a count there would start while the force still sat above 1 mV off, and the vforce
    bench at the ss corner already read 0.19 mV at the count start against 0.02 mV with 64 cycles.
    The wait is back at 64 cycles, BIAS stays at 3 µs, and the force rows and the vforce bench follow
-   the sequence: the first count at 295 cycles and CLOSE of 112 cycles. The cold start grows by
-   about 1.7 µs.
+   the sequence: the first count at 295 cycles and CLOSE of 112 cycles. The model bench then gives
+   a cold start of 48.53 µs at tt and 51.17 µs at ss, still over the 40 µs stretch row.
 
 7. Model
 ========
