@@ -487,8 +487,8 @@ loop model at parameters that its bench measures on those circuits at the same c
 
 .. begin generated run
 
-The figures of this datasheet come from `bash .ci/run` at commit 88b9a7f, finished 2026-12-23 08:53
-UTC (signoff 1.6c, verdict SIGNOFF OPEN, 22.8 minutes of checks), unless a table names another run.
+The figures of this datasheet come from `bash .ci/run` at commit 7b3c030, finished 2026-12-23 10:08
+UTC (signoff 1.6c, verdict SIGNOFF PASS, 27.1 minutes of checks), unless a table names another run.
 A value at a corner where its row is not held is read from the bench's own log at that corner, and
 is information only.
 
@@ -551,27 +551,27 @@ Every sign-off row is given at each corner in the table below.
      - presc bench, schematic with extracted presc45 (row at ss)
    * - Model after trim, loop bandwidth (open-loop unity-gain frequency) at each N (model_bw)
      - 1.5 to 3 MHz
-     - 1.9878 to 2.6105
-     - 2.0037 to 2.4024
+     - 1.8946 to 2.4492
+     - 1.9966 to 2.4024
      - 2.1239 to 2.2933
      - 1.9985 to 2.4539
      - met
      - model bench, model, parameters from the schematic with extracted presc45
    * - Model after trim, phase margin at each N (model_pm)
      - ≥ 55 °
-     - 64.538
-     - 64.052
+     - 65.557
+     - 64.051
      - 66.957
      - 65.796
      - met
      - model bench, model, parameters from the schematic with extracted presc45
    * - Model, cold start with band search and trim (cold_start)
      - ≤ 40 µs (stretch)
-     - 31.89
-     - 34.45
-     - 31.89
-     - 31.89
-     - met (stretch)
+     - 48.53
+     - 51.17
+     - 48.53
+     - 48.53
+     - missed (stretch)
      - model bench, model, parameters from the schematic with extracted presc45
    * - Transistor loop, REF cycles to 10 consecutive cycles within 250 ps, typical corner (loop_lock_tt)
      - ≤ 40
@@ -593,7 +593,7 @@ Every sign-off row is given at each corner in the table below.
      - ≤ 20 %
      - 2.99
      - 2.9
-     - 5.72
+     - 5.74
      - 4.51
      - met
      - loop bench, model against the schematic with extracted presc45
@@ -601,7 +601,7 @@ Every sign-off row is given at each corner in the table below.
      - ≤ 20 mW
      - 5.724
      - 5.129
-     - 6.277
+     - 6.278
      - 6.054
      - met
      - loop bench, schematic with extracted presc45 (row at tt)
@@ -647,7 +647,7 @@ Every sign-off row is given at each corner in the table below.
      - logic bench, rtl/ around the model (row at tt)
    * - Logic bench cases run, a calibration failure among them (logic_cases)
      - ≥ 8
-     - 25
+     - 38
      - no corner
      - no corner
      - no corner
@@ -663,38 +663,38 @@ Every sign-off row is given at each corner in the table below.
      - logic bench, rtl/ around the model (row at tt)
    * - Logic after the stock flow, worst setup slack (flow_setup)
      - ≥ 0 ns
-     - not measured
-     - not measured
-     - not measured
-     - not measured
-     - pending
-     - flow bench, not built (row at tt)
+     - 2.7904
+     - no corner
+     - no corner
+     - no corner
+     - met
+     - flow bench, rtl/ around the model (row at tt)
    * - Logic after the stock flow, worst hold slack (flow_hold)
      - ≥ 0 ns
-     - not measured
-     - not measured
-     - not measured
-     - not measured
-     - pending
-     - flow bench, not built (row at tt)
+     - 0.1473
+     - no corner
+     - no corner
+     - no corner
+     - met
+     - flow bench, rtl/ around the model (row at tt)
    * - Logic after the stock flow, router violations (flow_route)
      - ≤ 0
-     - not measured
-     - not measured
-     - not measured
-     - not measured
-     - pending
-     - flow bench, not built (row at tt)
+     - 0
+     - no corner
+     - no corner
+     - no corner
+     - met
+     - flow bench, rtl/ around the model (row at tt)
    * - Logic after the stock flow, on-chip variation derate applied (flow_derate)
      - ≥ 5 %
-     - not measured
-     - not measured
-     - not measured
-     - not measured
-     - pending
-     - flow bench, not built (row at tt)
+     - 5
+     - no corner
+     - no corner
+     - no corner
+     - met
+     - flow bench, rtl/ around the model (row at tt)
    * - Bias, NBIAS, PBIAS and NPUMP within 1 % of their operating point, from a 1 us supply ramp and from EN (bias_start)
-     - ≤ 4 µs
+     - ≤ 3 µs
      - 1.741
      - 2.142
      - 1.438
@@ -718,7 +718,7 @@ Every sign-off row is given at each corner in the table below.
      - met
      - bias bench, schematic
    * - Force path from power-up, EN and FORCE together on a discharged filter, REF cycles to stay within 1 mV of the 0.9 V tap (vforce_start)
-     - ≤ 328 cycles
+     - ≤ 295 cycles
      - 49.7
      - 64.7
      - 38.2
@@ -828,7 +828,7 @@ The loop at each N, as the model sets it after band search and trim, is given in
      - 3
      - 4
      - no
-     - 0.8744
+     - 0.8745
      - 381.34
      - 40.34
      - 2.1183
@@ -837,99 +837,99 @@ The loop at each N, as the model sets it after band search and trim, is given in
      - 0.649
    * - tt
      - 18
-     - 2
+     - 3
      - 4
      - no
-     - 0.7922
-     - 410.79
-     - 40.256
-     - 2.1495
-     - 67.346
-     - 3.4605
-     - 0.642
+     - 1.0089
+     - 359.42
+     - 40.396
+     - 1.8946
+     - 68.72
+     - 2.9137
+     - 0.706
    * - tt
      - 19
      - 2
      - 5
      - no
      - 0.9153
-     - 396.16
+     - 396.15
      - 50.431
-     - 2.4493
+     - 2.4492
      - 65.557
      - 4.1626
      - 0.584
    * - tt
      - 20
-     - 1
+     - 2
      - 5
      - no
-     - 0.7529
-     - 447.37
-     - 50.228
-     - 2.6105
-     - 64.538
-     - 4.5621
-     - 0.558
+     - 1.0452
+     - 373.91
+     - 50.451
+     - 2.2051
+     - 67.027
+     - 3.5861
+     - 0.63
    * - ss
      - 16
-     - 1
-     - 7
+     - 2
+     - 8
      - no
-     - 0.5953
-     - 220.49
-     - 56.888
-     - 2.1601
-     - 65.897
-     - 3.6371
-     - 0.501
+     - 1.1039
+     - 176.62
+     - 65.427
+     - 1.9966
+     - 67.096
+     - 3.2562
+     - 0.531
    * - ss
      - 17
      - 1
      - 8
      - no
-     - 0.811
-     - 227.75
+     - 0.8108
+     - 227.76
      - 65.413
      - 2.4024
-     - 64.052
-     - 4.2242
+     - 64.051
+     - 4.2243
      - 0.464
    * - ss
      - 18
      - 1
      - 8
      - no
-     - 1.0425
-     - 199.34
+     - 1.0431
+     - 199.27
      - 65.459
-     - 2.0037
-     - 67.044
-     - 3.2725
-     - 0.529
+     - 2.003
+     - 67.049
+     - 3.2709
+     - 0.53
    * - ss
      - 19
      - 0
      - 8
      - no
-     - 0.7315
+     - 0.7312
      - 248.14
-     - 65.301
+     - 65.3
      - 2.341
-     - 64.525
-     - 4.0737
+     - 64.526
+     - 4.0735
      - 0.473
    * - ss
      - 20
      - 0
      - 9
      - no
-     - 0.9406
-     - 228.22
+     - 0.9407
+     - 228.21
      - 73.609
-     - 2.3073
-     - 64.784
-     - 3.9914
+     - 2.3072
+     - 64.785
+     - 3.9911
      - 0.478
    * - ff
      - 16
@@ -973,7 +973,7 @@ The loop at each N, as the model sets it after band search and trim, is given in
      - 3
      - no
      - 0.8865
-     - 586.13
+     - 586.12
      - 37.543
      - 2.291
      - 66.967
@@ -996,7 +996,7 @@ The loop at each N, as the model sets it after band search and trim, is given in
      - 6
      - 9
      - no
-     - 0.773
+     - 0.7731
      - 192.59
      - 95.112
      - 2.4451
@@ -1013,7 +1013,7 @@ The loop at each N, as the model sets it after band search and trim, is given in
      - 95.088
      - 2.4138
      - 66.005
-     - 4.0075
+     - 4.0076
      - 0.712
    * - ff_hot
      - 18
@@ -1064,25 +1064,25 @@ The model's cold start and phase steps are given in the table below.
      - Slowest pump wake (ns)
      - Ring control lag (ns)
    * - tt
-     - 31.89
+     - 48.53
      - 16
      - 16
      - 418.923
      - 1.1732
    * - ss
-     - 34.45
+     - 51.17
      - 16
      - 16
      - 505.026
      - 1.3342
    * - ff
-     - 31.89
+     - 48.53
      - 16
      - 16
      - 365.557
      - 1.1227
    * - ff_hot
-     - 31.89
+     - 48.53
      - 16
      - 15
      - 357.692
@@ -1131,8 +1131,8 @@ The transistor loop at each corner is given in the table below.
      - −0.0266
      - 17
      - 16
-     - 5.72
-     - 6.277
+     - 5.74
+     - 6.278
    * - ff_hot
      - 3
      - 9
@@ -1411,17 +1411,17 @@ The estimate at each corner where it was run is given in the table below.
      - 14.6
      - noise bench of this run, schematic with extracted presc45
    * - ss
-     - 6.495
-     - 53.7
-     - 35.9
-     - 8.49
-     - `make noise-corners`, runs/noise-ss.txt as committed at 33eb302 (2026-12-23), schematic with extracted presc45
+     - 6.076
+     - 48.5
+     - 41.5
+     - 7.85
+     - `make noise-corners`, runs/noise-ss.txt as committed at 7ada596 (2026-12-23), schematic with extracted presc45
    * - ff_hot
-     - 4.742
-     - 56.7
-     - 29.5
-     - 8.34
-     - `make noise-corners`, runs/noise-ff_hot.txt as committed at 33eb302 (2026-12-23), schematic with extracted presc45
+     - 4.907
+     - 60.2
+     - 27.5
+     - 7.13
+     - `make noise-corners`, runs/noise-ff_hot.txt as committed at 7ada596 (2026-12-23), schematic with extracted presc45
 
 .. end generated noise
 
@@ -1499,8 +1499,7 @@ within 1 %. The control logic is not in that run, and its share is the flow's es
 
 .. begin generated power
 
-The power of each block at 1.0 GHz in lock at tt, from a separate loop run, `signoff sim
-signoff/caylock.toml loop --corner tt` at commit a8f146c, finished 2026-12-23 09:16 UTC, on the
+The power of each block at 1.0 GHz in lock at tt, from the loop bench of this run at tt, on the
 schematic with the extracted presc45, is given in the table below.
 
 .. list-table:: Power by block
@@ -1539,9 +1538,9 @@ schematic with the extracted presc45, is given in the table below.
    * - Supply (power_mw)
      - 5.724
      - 100
-   * - Control logic
-     - not measured (the flow script that takes the control logic through the stock flow is not built yet)
-     - not measured
+   * - Control logic (flow estimate, not in the supply)
+     - 2.29
+     - 40
 
 .. end generated power
 
@@ -1564,22 +1563,22 @@ The control logic's figures after the flow are given in the table below.
      - Value
    * - Worst setup slack
      - ns
-     - not measured, the flow script that takes the control logic through the stock flow is not built yet
+     - 2.7904
    * - Worst hold slack
      - ns
-     - not measured, the flow script that takes the control logic through the stock flow is not built yet
+     - 0.1473
    * - Router violations
      - count
-     - not measured, the flow script that takes the control logic through the stock flow is not built yet
+     - 0
    * - On-chip variation derate applied
      - %
-     - not measured, the flow script that takes the control logic through the stock flow is not built yet
+     - 5
    * - Cell area
      - µm²
-     - not measured, the flow script that takes the control logic through the stock flow is not built yet
+     - 22884
    * - Power
      - mW
-     - not measured, the flow script that takes the control logic through the stock flow is not built yet
+     - 2.29
 
 .. end generated flow
 
@@ -1593,10 +1592,6 @@ below, as the run reports them.
 
 The open items of the run are listed below.
 
-- flow_setup: the flow script that takes the control logic through the stock flow is not built yet
-- flow_hold: the flow script that takes the control logic through the stock flow is not built yet
-- flow_route: the flow script that takes the control logic through the stock flow is not built yet
-- flow_derate: the flow script that takes the control logic through the stock flow is not built yet
 - logic case slip, a listed miss: with the loop closed the pump's kick while the FB edges are missing wins the three edges back, so the running sum never leaves +-2 and no loss is flagged; slip_held holds the pump off while the edges are dropped
 
 .. end generated open

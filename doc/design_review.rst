@@ -394,8 +394,11 @@ crossing outside the corners. The findings are in the table below.
        during SEARCH to ACQUIRE, and the logic bench's plant file predated the drawn prescaler.
      - low
      - README section 6 follows the repaired logic. `make plant` writes the plant file from the
-       model bench at tt, with the commit in its title.
-     - README section 6, tests/cases/model_tt.params.
+       model bench at tt, with the commit in its title. `make crossings`, `make vco` and `make
+       loop` were run again on fresh clones at 88b9a7f, with the drawn prescaler, the six-unit
+       force amplifier and the redesigned ring.
+     - README section 6, tests/cases/model_tt.params, doc/crossings.rst, doc/tuning_curves.png,
+       doc/lock_transient.png.
    * - T14
      - The ring speeds up with its supply, so the slowest band's low end is highest with fast
        devices at 1.89 V and 125 °C, a point outside the four corners: 791.5 MHz against 800.
@@ -475,6 +478,8 @@ in it and ran no simulation. The findings are in the table below.
        ngspice each), and the loop bench measures only what its phase step reads and ends its
        closed run at the last compared cycle. At tt the model bench fell from 530 to 258 s of CPU
        and the loop bench from 1010 to 493 s. The CI run at 88b9a7f took 23.1 minutes on eight
-       cores (16.8 for the benches, 6.0 for the faults, fault_circuit_model 361 s), within the
-       30-minute aim, before the logic's flow is added.
+       cores (16.8 for the benches, 6.0 for the faults, fault_circuit_model 361 s) before the
+       logic's flow was added, and the run at 7b3c030, with the flow bench and the repaired logic
+       bench (38 cases, the ring stepped twice a cycle), took 27.5 minutes (20.1 and 7.0), within
+       the 30-minute aim.
      - The CI run's own timing, recorded in the README.

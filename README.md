@@ -51,11 +51,12 @@ conditions and the power by block. Its electrical tables are written by `make da
 run folder that `make test` leaves, and each names its run and source.
 
 Every figure in the tables comes from one run, `bash .ci/run` on a clean clone with an empty HOME at
-commit 88b9a7f, which runs `signoff run` on signoff/caylock.toml and signoff/presc45.toml. The random
+commit 7b3c030, which runs `signoff run` on signoff/caylock.toml and signoff/presc45.toml. The random
 jitter at ss and ff_hot comes from `make noise-corners` (section 2.1 names its run). The run took
-23.1 minutes on eight cores, 16.8 for the benches and 6.0 for the faults, within CI's 30-minute aim.
-The verdict is SIGNOFF OPEN for signoff/caylock.toml (28 of 32 rows met, the four flow rows pending,
-every fault caught) and SIGNOFF PASS for signoff/presc45.toml.
+27.5 minutes on eight cores, 20.1 for the benches (the logic's flow among them) and 7.0 for the
+faults, within CI's 30-minute aim. The verdict is SIGNOFF PASS for signoff/caylock.toml (32 of 32
+rows met, every fault caught) and for signoff/presc45.toml. The cold start, a stretch row that gates
+nothing, is missed (section 6.1). RELEASE_SENTENCE
 
 | Row | Limit | tt | ss | ff | ff_hot | Run, source |
 |---|---|---|---|---|---|---|
@@ -64,13 +65,13 @@ every fault caught) and SIGNOFF PASS for signoff/presc45.toml.
 | Adjacent band overlap, worst pair (% of step) | ≥ 20 | 152.2 | 42.8 | 300.4 | 86.5 | vco bench, schematic |
 | Prescaler miscounts at 1.3 GHz, S = 0 to 4 | 0 | | 0 | | | presc bench, extracted presc45 with schematic pscnt (row at ss) |
 | Prescaler periods judged | ≥ 32 | | 195 | | | presc bench, extracted presc45 with schematic pscnt (row at ss) |
-| Bandwidth after trim, N = 16 to 20 (MHz) | 1.5 to 3 | 1.99 to 2.61 | 2.00 to 2.40 | 2.12 to 2.29 | 2.00 to 2.45 | model bench, model |
-| Phase margin after trim, N = 16 to 20 (°) | ≥ 55 | 64.5 | 64.1 | 67.0 | 65.8 | model bench, model (lowest) |
-| −3 dB frequency (MHz), peaking (dB) | | 3.11 to 4.56, ≤ 0.68 | 3.27 to 4.22, ≤ 0.53 | 3.31 to 3.67, ≤ 0.84 | 3.09 to 4.10, ≤ 0.82 | model bench, model |
-| Cold start to lock, worst N (µs) | ≤ 40 | 31.89 | 34.45 | 31.89 | 31.89 | model bench, model with rtl/ |
-| Pump code after trim, N = 16 and 20; clamped | | 4, 5; none | 7, 9; none | 3, 3; none | 9, 10; none | model bench, model with parameters from the schematic |
+| Bandwidth after trim, N = 16 to 20 (MHz) | 1.5 to 3 | 1.89 to 2.45 | 2.00 to 2.40 | 2.12 to 2.29 | 2.00 to 2.45 | model bench, model |
+| Phase margin after trim, N = 16 to 20 (°) | ≥ 55 | 65.6 | 64.1 | 67.0 | 65.8 | model bench, model (lowest) |
+| −3 dB frequency (MHz), peaking (dB) | | 2.91 to 4.16, ≤ 0.71 | 3.26 to 4.22, ≤ 0.53 | 3.31 to 3.67, ≤ 0.84 | 3.09 to 4.10, ≤ 0.82 | model bench, model |
+| Cold start to lock, worst N (µs) | ≤ 40 (stretch) | 48.53 | 51.17 | 48.53 | 48.53 | model bench, model with rtl/ (missed, gates nothing) |
+| Pump code after trim, N = 16 and 20; clamped | | 4, 5; none | 8, 9; none | 3, 3; none | 9, 10; none | model bench, model with parameters from the schematic |
 | Lock after a 2 ns step, N = 20 (REF cycles) | ≤ 40 | 16 | 17 | 17 | 16 | loop bench, schematic |
-| Model against transistors, cycles 1 to 40 (%) | ≤ 20 | 2.99 | 2.90 | 5.72 | 4.51 | loop bench, model and schematic |
+| Model against transistors, cycles 1 to 40 (%) | ≤ 20 | 2.99 | 2.90 | 5.74 | 4.51 | loop bench, model and schematic |
 | Power at 1.0 GHz in lock, pad included (mW) | ≤ 20 | 5.724 | 5.129 | 6.277 | 6.054 | loop bench, schematic (row at tt) |
 | Preset frequency error (%) | | −0.049 | −0.058 | −0.027 | −0.055 | loop bench, schematic |
 | Band, pump code, clamp at the step (N = 20) | | 2, 5, 0 | 0, 8, 0 | 4, 3, 0 | 3, 9, 0 | loop bench, schematic |
@@ -80,16 +81,17 @@ every fault caught) and SIGNOFF PASS for signoff/presc45.toml.
 | Reference spur, worse of N = 16 and 20 (dBc) | ≤ −30 (stretch ≤ −35) | −78.48 | −84.16 | −72.62 | −87.17 | spur bench, schematic |
 | VCTRL ripple at fref, N = 16 and 20 (µV) | | 35.6, 22.9 | 17.8, 27.1 | 45.1, 41.0 | 16.9, 20.0 | spur bench, schematic |
 | Local Kvco at lock, N = 16 and 20 (MHz/V) | | 335, 374 | 178, 229 | 494, 570 | 161, 219 | spur bench, schematic |
-| Bias start-up within 1 % (µs) | ≤ 4 | 1.74 | 2.14 | 1.44 | 1.68 | bias bench, schematic |
+| Bias start-up within 1 % (µs) | ≤ 3 | 1.74 | 2.14 | 1.44 | 1.68 | bias bench, schematic |
 | Bias currents against intended (%) | ≤ 5 | 0.95 | 1.17 | 1.12 | 1.05 | bias bench, schematic |
 | Bias supply current with EN low (nA) | ≤ 500 | 0.35 | 3.96 | 0.26 | 69.1 | bias bench, schematic |
-| Force from power-up, within 1 mV (REF cycles) | ≤ 328 | 49.7 | 64.7 | 38.2 | 37.6 | vforce bench, schematic |
+| Force from power-up, within 1 mV (REF cycles) | ≤ 295 | 49.7 | 64.7 | 38.2 | 37.6 | vforce bench, schematic |
 | Force steps, within 1 mV (REF cycles) | ≤ 64 | 35.8 | 43.1 | 28.3 | 24.6 | vforce bench, schematic |
 | Force error while counting (mV) | ≤ 1 | 0.005 | 0.020 | 0.003 | 0.002 | vforce bench, schematic |
 | Step on VCTRL at release (mV) | ≤ 1 | 0.36 | 0.37 | 0.39 | 0.51 | vforce bench, schematic |
 | Duty cycle at the pad, 1.0 GHz (%) | 45 to 55 | 50.1 | 49.1 | 53.6 | 52.5 | buf bench, schematic (ring's own CK: 51.4, 50.7, 54.2, 53.4) |
 | Slower pad edge, 20 to 80 % (ps) | ≤ 150 | 78.8 | 91.8 | 67.9 | 75.7 | buf bench, schematic |
-| Logic bench: unlisted failures, cases, unknown outputs | 0, ≥ 8, 0 | 0, 25, 0 | | | | logic bench, rtl/ around the model |
+| Logic bench: unlisted failures, cases, unknown outputs | 0, ≥ 8, 0 | 0, 38, 0 | | | | logic bench, rtl/ around the model |
+| Logic after the flow: setup, hold slack (ns), route violations, derate (%) | ≥ 0, ≥ 0, 0, ≥ 5 | 2.790, 0.147, 0, 5 | | | | flow bench, worse of the flow's slow and fast corners, routed with the flow's extraction (row at tt) |
 | Random jitter, estimate from ISF and .noise, 10 kHz to 25 MHz (ps rms) | ≤ 12 | 6.08 | 6.08 | | 4.91 | noise bench, schematic (row at tt; ss and ff_hot by `make noise-corners`) |
 | Control chain noise referred to VCTRL at 1 MHz (nV/√Hz) | ≤ 49 | 40.6 | | | | chain bench, schematic (row at tt) |
 | Supply pushing at 1.0 GHz, VCTRL held (MHz/V) | | 232.8 | 431.1 | 33.1 | 404.1 | vco bench, schematic |
@@ -111,13 +113,15 @@ code that rtl/'s trim reaches from simulated counts, so the two can differ by on
 the model bench at N = 20, the step in both signs, are 15 to 17 cycles.
 
 Figures that moved since the CI run at ff2db8d, when every ring deck began to start the ring from
-its nodes held low (doc/failures.rst 1.17): the tuning tables read 0.4 to 0.9 % faster, so the band
+its nodes held low (doc/failures.rst 1.17), and then with the repaired logic (section 6): the tuning tables read 0.4 to 0.9 % faster, so the band
 nearest 1.0 GHz at tt is band 2 again (local Kvco at lock 374 MHz/V at N = 20, 446 MHz/V in band 1
-before), and the model at ss picks band 1 at N = 16. Power at tt rose from 5.38 to 5.72 mW at the
+before). Power at tt rose from 5.38 to 5.72 mW at the
 higher lock voltage, the reference spur at tt fell from −69.74 to −78.48 dBc, the model's agreement
 with the transistor loop improved from 6.22 to 2.99 % at tt and from 6.77 to 2.90 % at ss, the worst
 band overlap at ss fell from 46.5 to 42.8 %, and the rj estimate at tt fell from 6.73 to 6.08 ps.
-Every lock count is 16 or 17 cycles.
+Every lock count is 16 or 17 cycles. With the repaired logic the cold start grew from 31.89 to
+48.53 µs at tt (section 6.1), and the model's lowest bandwidth at tt fell from 1.99 to 1.89 MHz,
+where the search now picks band 3 instead of 2 at N = 18 (the cause was not traced).
 
 The crossing runs outside the sign-off corners (slow and cold at both supply limits, fast and hot at
 the high supply, and passives against transistors) are in doc/crossings.rst, made by `make
@@ -128,9 +132,11 @@ control logic as it was at 88b9a7f, before the repairs of section 6, which chang
 its waits but not the trim or the loop. The vforce bench alone was run at ss, −40 °C and 1.71 V with
 six units, and meets its rows there (61.9 cycles, 0.73 mV, doc/failures.rst 3.8).
 
-FLOW_VERDICT The logic case `slip` is a listed miss (doc/failures.rst 6.3). The cold start of the
-model with the repaired logic is over its 40 µs stretch row, which gates nothing (section 6.1 and the
-datasheet's open items).
+The logic case `slip` is a listed miss (doc/failures.rst 6.3). The cold start of the model with the
+repaired logic is 48.53 µs at tt and 51.17 µs at ss, over its 40 µs stretch row, because the first
+lock needs 16 windows within ±1 (section 6.1), and it stands in signoff/pending under a key of the
+project's own. The datasheet, doc/datasheet.rst, gives every row at each corner from the same run
+and the power by block (written by `make datasheet`).
 
 ### 2.1 Ring control chain, random jitter and supply pushing
 
@@ -250,17 +256,18 @@ cells netlist that signoff hands them, share no results and cache nothing.
 | presc | presc45, pscnt | miscounts, periods (1.3 GHz through a driver, S = 0 to 4) | 159 s |
 | model | all nine | bw_mhz, pm_deg, f3db_mhz, peaking_db, icp_code and icp_clamped for each N, cold_start_us, lock_cycles_lead and lock_cycles_lag | 217 to 236 s |
 | loop | all nine | lock_cycles, power_mw, preset_error_pct, icp_clamped, model_error_pct | 460 to 524 s |
-| logic | rtl/, model/ | failures, cases, x_outputs | 258 s |
+| logic | rtl/, model/ | failures, cases, x_outputs | 176 s |
 | pump | bias, pfd, cp, lpf, vco, presc45, buf | spe_ps (ten mismatch samples), spe_systematic_ps (nominal run), band and code for N = 16 and 20 | 29 to 63 s a run |
 | spur | the pump's cells and vforce | spur_dbc, with the ripple, lock voltage and local Kvco for N = 16 and 20 | 242 to 320 s |
 | bias | bias, vforce, lpf, cp, vco | settle_us, current_error_pct, off_current_na | 11 to 14 s |
 | vforce | bias, vforce, lpf, cp, vco | start_cycles, settle_cycles, error_mv, release_mv | 36 to 46 s |
 | buf | bias, vco, presc45, buf | duty_pct, edge_ps, with the ring's own duty cycle | 69 to 79 s |
 | noise | all nine | rj_ps, share_*_pct and rj_*_ps of each source, pn_1mhz_dbc, pn_10mhz_dbc, isf_mismatch_pct | 321 s |
-| flow | rtl/ | setup_slack_ns, hold_slack_ns (the worse of the slow and fast corners), route_violations, derate_pct, with area_um2, power_mw, cells and each corner's slack beside them | 3.5 to 4 min |
+| flow | rtl/ | setup_slack_ns, hold_slack_ns (the worse of the slow and fast corners), route_violations, derate_pct, with area_um2, power_mw, cells and each corner's slack beside them | 340 s |
 | presc45 (signoff/presc45.toml) | presc45 | miscounts, periods, miscounts_2g0 | about 20 s |
 
-The run times are the wall-clock times of each bench at each corner in the CI run at 88b9a7f, with
+The run times are the wall-clock times of each bench at each corner in the CI run at 88b9a7f (the
+logic and flow benches in the run at 7b3c030), with
 eight benches sharing the machine's eight cores (each ngspice run single-threaded, the model, loop
 and noise benches with up to three runs side by side).
 
@@ -496,21 +503,21 @@ The constraints of flow/caylock_ctrl.sdc and their reasons are given in the tabl
 | FB to REF | 8 ns maximum delay without clock latency, no hold check | The Gray count must reach the two-stage synchroniser within one FB period, so that its first stage sees at most one bit change |
 | REF to FB | 8 ns maximum delay without clock latency, no hold check | The reset release reaches the FB counter within one FB period |
 
-The figures of the flow bench are given in the table below. They come from `signoff sim
-signoff/caylock.toml flow --out build/flow/flow-2` at commit 161e977, on the routed layout with
-the flow's own extraction, and took 4.0 minutes beside the other work on the machine.
+The figures of the flow bench are given in the table below. They come from the CI run at 7b3c030
+(the repaired logic), on the routed layout with the flow's own extraction, where the bench took
+340 s beside the other benches.
 
 | Figure | slow | fast |
 |---|---|---|
-| Worst setup slack (ns) | 2.741 | 6.289 |
-| Worst hold slack (ns) | 0.501 | 0.142 |
-| Power at the flow's default activity (mW) | 1.49 | 2.16 |
+| Worst setup slack (ns) | 2.790 | 6.308 |
+| Worst hold slack (ns) | 0.606 | 0.147 |
+| Power at the flow's default activity (mW) | 1.57 | 2.29 |
 
 The router leaves 0 violations and the flow's antenna check finds none. The derate in the final
-SDC is 5 %. The logic holds 1902 cells (333 flip-flops) in 21755 µm², 35 % of a 258 µm square
-die. Setup binds at slow in the FB counter's increment (5.4 ns of its 8 ns), and the worst REF
-path is the trim's divider, with 5.2 ns of slack. Hold binds at fast at the synchroniser's second
-stage. The power is OpenSTA's estimate at its default switching activity, not a simulation.
+SDC is 5 %. The logic holds 2041 cells in 22884 µm² (1902 cells and 21755 µm² before the repairs,
+in a run at 161e977). In that earlier run, setup bound at slow in the FB counter's increment
+(5.4 ns of its 8 ns), the worst REF path was the trim's divider with 5.2 ns of slack, and hold
+bound at fast at the synchroniser's second stage; the paths of the CI run were not read. The power is OpenSTA's estimate at its default switching activity, not a simulation.
 signoff does not time the logic itself, because the configuration is of kind models, so these
 figures are the flow's own.
 
