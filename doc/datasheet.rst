@@ -1241,8 +1241,7 @@ The tuning curves of the eight bands at tt are shown below.
 .. figure:: tuning_curves.png
 
    Tuning curves of the eight bands at tt, schematic with extracted presc45. Drawn by `make vco`
-   on a clone at commit 28f9221, whose circuits are those of ff2db8d, before the ring start of the
-   sweeps was changed, so the curves are older than the tables.
+   on a fresh clone at commit 88b9a7f, whose circuits and ring start are those of the tables' run.
 
 The search picks the band whose count at 0.9 V is nearest N·fref, and every band overlaps its
 neighbours, so the control voltage in lock stays well inside 0.5 to 1.3 V.
@@ -1317,7 +1316,7 @@ beside the transistor loop's.
 
    VCTRL and the phase error at tt, N = 20, after a 2 ns step, schematic with extracted presc45
    and the model at the parameters that the same bench measured. Drawn by `make loop` on a clone
-   at commit 28f9221, whose circuits are those of ff2db8d, so the trace is older than the tables.
+   on a fresh clone at commit 88b9a7f, whose circuits and loop bench are those of the tables' run.
 
 The model is compared with the transistors on the phase error over cycles 1 to 40, and the
 largest difference is given as a share of the step in section 5.1.
@@ -1334,8 +1333,7 @@ its corner and integrated from 10 kHz to 25 MHz, and the sources add in power.
 .. figure:: phase_noise.png
 
    Phase noise estimate at tt by source, from ISF and .noise on the schematic with extracted
-   presc45. Drawn by `make noise` at commit ff2db8d, in band 1 at the lock point of that run, so
-   the plot is older than the tables.
+   presc45. Drawn by benches/noise.py --plot from the noise bench of the tables' run at 7b3c030.
 
 .. begin generated noise
 

@@ -56,7 +56,8 @@ jitter at ss and ff_hot comes from `make noise-corners` (section 2.1 names its r
 27.5 minutes on eight cores, 20.1 for the benches (the logic's flow among them) and 7.0 for the
 faults, within CI's 30-minute aim. The verdict is SIGNOFF PASS for signoff/caylock.toml (32 of 32
 rows met, every fault caught) and for signoff/presc45.toml. The cold start, a stretch row that gates
-nothing, is missed (section 6.1). RELEASE_SENTENCE
+nothing, is missed (section 6.1). `signoff run --release` was run once on each configuration outside CI, on the clone of that run, and
+says SIGNOFF PASS for both.
 
 | Row | Limit | tt | ss | ff | ff_hot | Run, source |
 |---|---|---|---|---|---|---|
