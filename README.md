@@ -135,8 +135,8 @@ six units, and meets its rows there (61.9 cycles, 0.73 mV, doc/failures.rst 3.8)
 
 The logic case `slip` is a listed miss (doc/failures.rst 6.3). The cold start of the model with the
 repaired logic is 48.53 µs at tt and 51.17 µs at ss, over its 40 µs stretch row, because the first
-lock needs 16 windows within ±1 (section 6.1), and it stands in signoff/pending under a key of the
-project's own. The datasheet, doc/datasheet.rst, gives every row at each corner from the same run
+lock needs 16 windows within ±1 (section 6.1). A stretch row gates nothing, so nothing fails
+under it and it has no row in signoff/pending; signoff prints it as missed in every run. The datasheet, doc/datasheet.rst, gives every row at each corner from the same run
 and the power by block (written by `make datasheet`).
 
 ### 2.1 Ring control chain, random jitter and supply pushing
