@@ -200,6 +200,20 @@ module tb_logic;
         end
     endtask
 
+    // Cycles in which any lock flag or the LOCKED state is seen, up to CAL_FAIL or `budget` cycles.
+    task automatic watch_locked(input int budget, output int locked_cycles);
+        int spent;
+        locked_cycles = 0;
+        spent         = 0;
+        while (state_now() != CAL_FAIL && spent < budget) begin
+            @(posedge ref_clk);
+            #1;
+            spent++;
+            if (dut.registers.locked || dut.detector.locked || state_now() == LOCKED)
+                locked_cycles++;
+        end
+    endtask
+
     task automatic wait_windows(input int count);
         repeat (count) @(posedge dut.monitor.done);
         @(posedge ref_clk);
@@ -1211,7 +1225,7 @@ module tb_logic;
     // The pump held off with the ring a little off target after the release must never read LOCKED.
     task automatic case_open_loop(input real offset);
         bit reached;
-        int locked_cycles, state, reason, spent;
+        int locked_cycles, state, reason;
         limit = 6000;
         plant.pump_off = 1'b1;
         power_up();
@@ -1224,17 +1238,7 @@ module tb_logic;
         cycles(1);
         note($sformatf("ring %.4f MHz against %.1f MHz", plant.freq_hz / 1.0e6, 20.0 * REF_HZ / 1.0e6));
 
-        locked_cycles = 0;
-        reached       = 1'b0;
-        spent         = 0;
-        while (!reached && spent < 2000) begin
-            @(posedge ref_clk);
-            #1;
-            spent++;
-            if (dut.registers.locked || dut.detector.locked || state_now() == LOCKED)
-                locked_cycles++;
-            reached = state_now() == CAL_FAIL;
-        end
+        watch_locked(2000, locked_cycles);
         read_state(state, reason);
         check(locked_cycles == 0, $sformatf("open loop %.1f %% off never reads LOCKED (%0d cycles)",
                                             100.0 * offset, locked_cycles));
@@ -1318,7 +1322,7 @@ module tb_logic;
     // FB at 17 pulses a REF cycle counts 1088 a window, 64 modulo 1024, and must never read LOCKED.
     task automatic case_overflow;
         bit reached;
-        int locked_cycles, state, reason, count, spent;
+        int locked_cycles, state, reason, count;
         logic [7:0] value;
         limit = 6000;
         power_up();
@@ -1328,17 +1332,7 @@ module tb_logic;
         check(reached && state_now() == CLOSE, "reaches CLOSE");
         fb_fast = 1'b1;
 
-        locked_cycles = 0;
-        reached       = 1'b0;
-        spent         = 0;
-        while (!reached && spent < 2000) begin
-            @(posedge ref_clk);
-            #1;
-            spent++;
-            if (dut.registers.locked || dut.detector.locked || state_now() == LOCKED)
-                locked_cycles++;
-            reached = state_now() == CAL_FAIL;
-        end
+        watch_locked(2000, locked_cycles);
         read_state(state, reason);
         check(locked_cycles == 0, $sformatf("FB at 17 times its target never reads LOCKED (%0d cycles)", locked_cycles));
         check(state == CAL_FAIL && reason == 2, $sformatf("ends in CAL_FAIL, reason %0d", reason));
