@@ -18,7 +18,7 @@ TUNING    = [0.5, 0.7, 0.9, 1.1, 1.3]
 # runs at twice the usual step, which reads about 0.1 % low.
 RANK_STEP = 20e-12
 
-# ring started at 1 ns, measured over whole periods after the creep of its start
+# ring started from its nodes held low, measured over whole periods after WARM
 WARM      = 100e-9
 PERIODS   = 40
 MAX_STEP  = 5e-12

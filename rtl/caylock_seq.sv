@@ -76,9 +76,9 @@ module caylock_seq
     localparam logic [2:0] DIVIDE       = 3'd4;
 
     // The bias settles within 1 % in 2.14 us at worst (ss), so 3 us leaves 0.86 us. A force step
-    // settles within 1 mV in 43.1 cycles at ss and in 61.9 at ss, -40 C and 1.71 V, so the wait stays
-    // at 64 cycles. The pump's slowest wake
-    // is 0.71 us (code 15), so a lead of 48 cycles (0.96 us) leaves 0.25 us.
+    // settles within 1 mV in 43.1 cycles at ss and in 61.9 at ss, -40 C and 1.71 V, so the wait
+    // stays at 64 cycles. The pump's slowest wake is 0.71 us (code 15), so a lead of 48 cycles
+    // (0.96 us) leaves 0.25 us.
     localparam logic [7:0] BIAS_LAST   = 8'd149;
     localparam logic [7:0] SETTLE_LAST = 8'd63;
     localparam logic [7:0] PUMP_LEAD   = 8'd48;
