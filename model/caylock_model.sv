@@ -14,7 +14,8 @@ module caylock_model (
   input  logic [2:0] band,
   input  logic [3:0] icp,
   input  logic [2:0] s,
-  output logic       fb
+  output logic       fb,
+  output logic       wide
 );
   import caylock_params::*;
   import caylock_loop_gain::figures;
@@ -40,8 +41,10 @@ module caylock_model (
   caylock_detector detector (
     .ref_clk (ref_clk),
     .fb      (fb),
+    .en      (en),
     .up      (up),
-    .dn      (dn)
+    .dn      (dn),
+    .wide    (wide)
   );
 
   caylock_pump pump (

@@ -17,7 +17,7 @@ module tb_cold_start;
   logic       we = 1'b0;
   logic       re = 1'b0;
   logic [7:0] rdata;
-  logic       en, rstb, vco_en, cp_en, force_on, fb;
+  logic       en, rstb, vco_en, cp_en, force_on, fb, wide;
   logic [2:0] fsel, band, s;
   logic [3:0] icp;
 

@@ -17,6 +17,7 @@ module tb_phase_step;
   logic [3:0] icp;
   logic [2:0] s;
   logic       fb;
+  logic       wide;
 
   caylock_model dut (.*);
 

@@ -18,6 +18,7 @@ module tb_sequence;
   logic [7:0] rdata;
   logic       en, rstb, vco_en, cp_en, force_on;
   logic       fb = 1'b0;
+  logic       wide = 1'b1;
   logic [2:0] fsel, band, s;
   logic [3:0] icp;
 

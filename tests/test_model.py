@@ -11,6 +11,7 @@ from pllbench.spice import SimulationError
 
 R1, C1, C2 = 15e3, 36e-12, 1e-12
 RESET = 200e-12
+WIDTH = 850e-12
 WAKE = 100e-9
 LAG = 6e-9
 TAPS = [5 / 18, 7 / 18, 9 / 18, 11 / 18, 13 / 18]
@@ -26,7 +27,7 @@ def write_params(path, drop=(), curve=CURVE_HZ, pump=constant_pump, pump_volts=(
     """A parameter file with every value and table; names in drop, values or tables, are left out."""
     out = params.ParameterFile("test parameters")
     values = {"vdd_v": 1.8, "lpf_r1_ohm": R1, "loop_c1_f": C1, "loop_c2_f": C2, "pfd_reset_delay_s": RESET,
-              "force_tau_s": 80e-9, "force_limit_up_a": 70e-6, "force_limit_dn_a": 70e-6,
+              "pfd_width_threshold_s": WIDTH,              "force_tau_s": 80e-9, "force_limit_up_a": 70e-6, "force_limit_dn_a": 70e-6,
               "force_release_vctrl_v": 0.0, "force_release_vc1_v": 0.0, "bias_filter_tau_s": 2e-6,
               "bias_release_step": 0.0, "vco_lag_s": LAG}
     for name, value in values.items():
@@ -56,7 +57,7 @@ def printed(text, name):
 
 
 PORTS = """
-  logic ref_clk = 0, en = 1, rstb = 0, vco_en = 0, cp_en = 0, force_on = 0, fb;
+  logic ref_clk = 0, en = 1, rstb = 0, vco_en = 0, cp_en = 0, force_on = 0, fb, wide;
   logic [2:0] fsel = 0, band = 0, s = 4;
   logic [3:0] icp = 10;
   caylock_model dut (.*);
@@ -72,7 +73,8 @@ def test_a_missing_parameter_file_stops_the_model(tmp_path):
         run_bench(tmp_path, bench, ["+params=nowhere.params"])
 
 
-@pytest.mark.parametrize("name", ["loop_c2_f", "pfd_reset_delay_s", "force_limit_dn_a", "vco_lag_s"])
+@pytest.mark.parametrize("name", ["loop_c2_f", "pfd_reset_delay_s", "pfd_width_threshold_s", "force_limit_dn_a",
+                                  "vco_lag_s"])
 def test_a_missing_value_stops_the_model(tmp_path, name):
     path = write_params(tmp_path / "p.params", drop=(name,))
     bench = f"`timescale 1ns/1fs\nmodule tb;{PORTS}initial #10 $finish;\nendmodule\n"
@@ -85,7 +87,7 @@ STEP_ONLY = ("force_tau_s", "force_limit_up_a", "force_limit_dn_a", "force_relea
 
 UNUSED_PARTS = """`timescale 1ns/1fs
 module tb;
-  logic ref_clk = 0, en = 1, rstb = 0, vco_en = 1, cp_en = 1, force_on = 0, fb;
+  logic ref_clk = 0, en = 1, rstb = 0, vco_en = 1, cp_en = 1, force_on = 0, fb, wide;
   logic [2:0] fsel = 0, band = 0, s = 4;
   logic [3:0] icp = 10;
   caylock_model dut (.*);
@@ -286,7 +288,7 @@ def falling_pump(code, volts):
 
 HELD = """`timescale 1ns/1fs
 module tb;
-  logic ref_clk = 0, en = 1, rstb = 0, vco_en = 0, cp_en = 1, force_on = 0, fb;
+  logic ref_clk = 0, en = 1, rstb = 0, vco_en = 0, cp_en = 1, force_on = 0, fb, wide;
   logic [2:0] fsel = 0, band = 0, s = 4;
   logic [3:0] icp = 10;
   caylock_model dut (.*);
@@ -356,7 +358,7 @@ def test_detector_pulses_end_a_reset_delay_after_both(tmp_path):
     path = write_params(tmp_path / "p.params")
     bench = """`timescale 1ns/1fs
 module tb;
-  logic ref_clk = 0, fb = 0, up, dn;
+  logic ref_clk = 0, fb = 0, en = 1, up, dn, wide;
   caylock_detector detector (.*);
   always @(up) $display("up %.6f %0d", $realtime, up);
   always @(dn) $display("dn %.6f %0d", $realtime, dn);
@@ -372,7 +374,48 @@ endmodule
     assert printed(text, "dn") == pytest.approx([0.0, 11.0, 11.2], abs=1e-6)
 
 
+def width_bench(leads):
+    """Detector pulses 20 ns apart, a positive lead with REF first; EN falls after the last."""
+    steps = []
+    for lead in leads:
+        first, second = ("ref_clk", "fb") if lead > 0 else ("fb", "ref_clk")
+        steps.append(f"#10 {first} = 1; #{abs(lead)} {second} = 1; #{10 - abs(lead)} ref_clk = 0; fb = 0;")
+    steps.append("#10 en = 0;")
+    body = "\n    ".join(steps)
+    return f"""`timescale 1ns/1fs
+module tb;
+  logic ref_clk = 0, fb = 0, en = 1, up, dn, wide;
+  caylock_detector detector (.*);
+  always @(wide) $display("wide %.6f %0d", $realtime, wide);
+  initial begin
+    {body}
+    #10 $finish;
+  end
+endmodule
+"""
+
+
+@pytest.mark.parametrize("leads", [(1.0, 0.3, -1.0, -0.3), (-0.3, -1.0, 0.3, 1.0)])
+def test_wide_takes_the_pulse_a_threshold_after_it_starts(tmp_path, leads):
+    # pulses of |lead| + 0.2 ns: 1.2 ns reads 1 and 0.5 ns reads 0 at 0.85 ns, with either edge first
+    path = write_params(tmp_path / "p.params")
+    text = run_bench(tmp_path, width_bench(leads), [f"+params={path}"])
+    changes = [(float(line.split()[1]), int(line.split()[2])) for line in text.splitlines()
+               if line.startswith("wide ")]
+    expected, level = [(0.0, 1)], 1
+    for index, lead in enumerate(leads):
+        reads = int(abs(lead) * 1e-9 + RESET > WIDTH)
+        if reads != level:
+            expected.append((10 + 20 * index + WIDTH * 1e9, reads))
+            level = reads
+    if level == 0:
+        expected.append((20 * len(leads) + 10, 1))
+    assert len(changes) == len(expected) >= 4
+    assert np.allclose(changes, expected, rtol=0, atol=1e-6)
+
+
 def test_pump_gives_nothing_until_its_wake_time(tmp_path):
+
     path = write_params(tmp_path / "p.params")
     bench = """`timescale 1ns/1fs
 module tb;
