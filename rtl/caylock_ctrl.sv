@@ -5,6 +5,7 @@ module caylock_ctrl (
     input  logic       ref_clk,
     input  logic       rst_n,
     input  logic       fb,
+    input  logic       wide,
     input  logic [3:0] addr,
     input  logic [7:0] wdata,
     input  logic       we,
@@ -32,6 +33,21 @@ module caylock_ctrl (
         end else begin
             reset_meta <= 1'b1;
             reset_n    <= reset_meta;
+        end
+    end
+
+    // WIDE into REF
+    // Both stages reset to 1, so no window counts as phase-good before WIDE has read 0.
+    logic wide_meta;
+    logic wide_sync;
+
+    always_ff @(posedge ref_clk or negedge reset_n) begin
+        if (!reset_n) begin
+            wide_meta <= 1'b1;
+            wide_sync <= 1'b1;
+        end else begin
+            wide_meta <= wide;
+            wide_sync <= wide_meta;
         end
     end
 
@@ -69,6 +85,7 @@ module caylock_ctrl (
     logic       lock_clear;
     logic       lock_judge;
     logic       in_locked;
+    logic       in_lost;
     logic       locked;
     logic       loss;
 
@@ -95,6 +112,7 @@ module caylock_ctrl (
         .lock_clear   (lock_clear),
         .lock_judge   (lock_judge),
         .in_locked    (in_locked),
+        .in_lost      (in_lost),
         .locked       (locked),
         .loss         (loss),
         .apply_n      (apply_n),
@@ -182,8 +200,10 @@ module caylock_ctrl (
         .clear     (lock_clear),
         .judge     (lock_judge),
         .in_locked (in_locked),
+        .in_lost   (in_lost),
         .count     (count),
         .overflow  (overflow),
+        .wide      (wide_sync),
         .locked    (locked),
         .loss      (loss)
     );

@@ -35,6 +35,7 @@ module caylock_seq
     output logic       lock_clear,
     output logic       lock_judge,
     output logic       in_locked,
+    output logic       in_lost,
     input  logic       locked,
     input  logic       loss,
 
@@ -392,6 +393,7 @@ module caylock_seq
     assign window_long  = state == TRIM;
     assign window_check = state == FB_WAIT;
     assign in_locked    = state == LOCKED;
+    assign in_lost      = state == LOST;
     assign lock_judge   = window_done && (state == ACQUIRE || state == LOCKED || state == LOST);
     assign busy         = (state >= BIAS && state <= ACQUIRE) || state == FB_WAIT;
     assign cal_fail     = state == CAL_FAIL;
