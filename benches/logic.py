@@ -29,6 +29,7 @@ CASES = [
     "clamp_edge_low", "clamp_edge_high", "difference_neg",
     "restart_locked", "fb_stop_10us", "fb_stop_60us", "fb_gone", "fb_absent_start", "n_in_fb_wait",
     "lost", "n_in_lost", "open_0p3pct", "open_0p6pct", "pull_in", "icp_zero", "overflow",
+    "open_0p1pct", "lost_open_0p15pct", "open_locked_0p05pct", "wide_stuck", "first_lock", "offset_narrow",
 ]
 RESET_CASE = "reset"
 
@@ -40,11 +41,7 @@ WORKERS = 4
 STEPS_PER_CYCLE = 2
 
 # Cases that fail and cannot be mended now, each with its reason.
-MISSES = {
-    "slip": "with the loop closed the pump's kick while the FB edges are missing wins the three "
-            "edges back, so the running sum never leaves +-2 and no loss is flagged; slip_held holds "
-            "the pump off while the edges are dropped",
-}
+MISSES = {}
 
 
 class LogicBenchError(RuntimeError):

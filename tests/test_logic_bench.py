@@ -56,6 +56,7 @@ def test_the_reset_test_gives_its_unknown_bits():
     GOOD.replace("cycles 1618", "cycles many"),
     "case lock_n20\nend lock_n20 cycles 10\n",
     "caylock_model: the parameter file lacks pfd_reset_delay_s\n",
+    "case lock_n20\nFATAL: caylock_model: model_tt.params lacks pfd_width_threshold_s\n",
 ])
 def test_garbled_or_missing_output_fails(text):
     with pytest.raises(bench.LogicBenchError):
@@ -138,3 +139,21 @@ def test_a_case_whose_simulator_fails_raises(monkeypatch, tmp_path):
                         lambda command, **options: bench.subprocess.CompletedProcess(command, 1, GOOD, ""))
     with pytest.raises(bench.LogicBenchError, match="vvp exited"):
         bench.run_case(tmp_path, tmp_path / "logic.vvp", "lock_n20", "model.params", "tuning.txt")
+
+
+def test_the_width_check_cases_are_run_and_none_is_a_miss():
+    for name in ("open_0p1pct", "lost_open_0p15pct", "open_locked_0p05pct", "wide_stuck", "first_lock",
+                 "offset_narrow", "slip"):
+        assert bench.CASES.count(name) == 1
+    assert bench.MISSES == {}
+
+
+def test_a_parameter_file_without_the_width_threshold_fails(tmp_path):
+    lines = bench.PARAMS.read_text().splitlines(keepends=True)
+    kept = [line for line in lines if not line.startswith("pfd_width_threshold_s")]
+    assert len(kept) == len(lines) - 1
+    params = tmp_path / "model.params"
+    params.write_text("".join(kept))
+    image = bench.compile_bench(tmp_path, bench.MODEL)
+    with pytest.raises(bench.LogicBenchError, match="vvp exited"):
+        bench.run_case(tmp_path, image, "first_lock", params, tmp_path / "tuning.txt")

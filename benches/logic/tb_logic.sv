@@ -13,10 +13,11 @@ module tb_logic;
     localparam real REF_HALF_NS = 10.0;
     localparam int  TRIM_GAIN   = 197;
 
-    // sequencer timing: the force settle and the pump's slowest wake (code 15, ss)
-    localparam int  SETTLE_CYCLES = 52;
-    localparam real PUMP_WAKE_NS  = 710.0;
-    localparam int  FIRST_RUN     = 16;
+    // sequencer timing: the force settle, the pump's slowest wake (code 15, ss) and the lock runs
+    localparam int  SETTLE_CYCLES  = 64;
+    localparam real PUMP_WAKE_NS   = 710.0;
+    localparam int  FIRST_RUN      = 3;
+    localparam int  RETURN_RUN     = 16;
     localparam int  FB_WAIT_CYCLES = 64 * 16;
 
     localparam int RESET_STATE = 0;
@@ -51,6 +52,8 @@ module tb_logic;
     logic       fb_idle = 1'b0;
     logic       fb_fast = 1'b0;
     logic       fb_pulses = 1'b0;
+    logic       wide_held = 1'b0;
+    logic       wide_level = 1'b0;
 
     logic [7:0] rdata;
     logic       en, rstb, vco_en, cp_en, force_on;
@@ -58,10 +61,13 @@ module tb_logic;
     logic [3:0] icp;
     logic       fb_model;
     logic       fb;
+    logic       wide_model;
+    logic       wide;
 
     always #(REF_HALF_NS) ref_clk = ~ref_clk;
 
-    assign fb = fb_idle ? 1'b0 : fb_fast ? fb_pulses : fb_model;
+    assign fb   = fb_idle ? 1'b0 : fb_fast ? fb_pulses : fb_model;
+    assign wide = wide_held ? wide_level : wide_model;
 
     // 17 FB pulses in each REF cycle, for a count far beyond the 10-bit range
     always @(posedge ref_clk)
@@ -82,6 +88,7 @@ module tb_logic;
         .ref_clk  (ref_clk),
         .rst_n    (rst_n),
         .fb       (fb),
+        .wide     (wide),
         .addr     (addr),
         .wdata    (wdata),
         .we       (we),
@@ -109,7 +116,8 @@ module tb_logic;
         .band     (band),
         .icp      (icp),
         .s        (s),
-        .fb       (fb_model)
+        .fb       (fb_model),
+        .wide     (wide_model)
     );
 
     // ------------------------------------------------------------------------------
@@ -567,12 +575,18 @@ module tb_logic;
         finish_case();
     endtask
 
-    // Offset after lock with the pump off, flagged within the windows that the sum allows.
-    task automatic case_offset(input real offset);
+    // Leaving +-2 needs |sum| >= 3; one window more for the window in progress and one for quantisation.
+    function automatic int sum_allowance(input real offset);
+        return int'($ceil(3.0 / (64.0 * offset))) + 2;
+    endfunction
+
+    // Offset after lock with the pump off, flagged within `allowed` windows. With narrow set the bench
+    // holds WIDE low from the offset on, so that the running sum alone must flag the loss.
+    task automatic case_offset(input real offset, input int allowed, input bit narrow);
         bit locked, flagged;
-        int allowed, windows;
+        int windows;
         logic [7:0] value;
-        limit = 8000;
+        limit = 8000 + 64 * allowed;
         power_up();
         lock_at(20, 1'b0, locked);
         check(locked, "LOCKED at N = 20");
@@ -582,15 +596,15 @@ module tb_logic;
 
         plant.pump_off   = 1'b1;
         plant.freq_scale = plant.freq_scale * (1.0 + offset);
-        // Leaving +-2 needs |sum| >= 3; one window more for the window in progress and one for quantisation.
-        allowed = int'($ceil(3.0 / (64.0 * offset))) + 2;
+        wide_held        = narrow;
+        wide_level       = 1'b0;
         windows = 0;
         flagged = 1'b0;
         while (!flagged && windows < allowed + 4) begin
             @(negedge ref_clk);
             if (dut.monitor.done) begin
                 windows++;
-                flagged = dut.detector.outside_two;
+                flagged = dut.detector.loss_now;
             end
         end
 
@@ -602,7 +616,7 @@ module tb_logic;
         check(dut.detector.loss, "STATUS read in the cycle that raises LOSS");
         read_reg(ADDR_STATUS, value);
         check(value[STATUS_LOSS] && windows <= allowed,
-              $sformatf("loss flagged after %0d windows at %.0f %% (allowed %0d), kept over that read",
+              $sformatf("loss flagged after %0d windows at %.2f %% (allowed %0d), kept over that read",
                         windows, 100.0 * offset, allowed));
         check(!value[STATUS_LOCK], "LOCK clear after the loss");
         read_reg(ADDR_STATUS, value);
@@ -746,11 +760,13 @@ module tb_logic;
         finish_case();
     endtask
 
-    // Three-cycle slip: loss flagged, lock declared again only after 16 windows. With hold set the
-    // pump is held off while the three FB edges are dropped, so the loop can't win them back.
+    // Three-cycle slip: loss flagged, lock declared again only after 16 windows. With the pump on
+    // the loop wins the three edges back and the sum stays within +-2, so the loss is the width
+    // check's, from two windows in a row with WIDE high. With hold set the pump is held off while
+    // the edges are dropped, so the sum leaves +-2 as well.
     task automatic case_slip(input bit hold);
         bit locked;
-        int windows;
+        int windows, wide_count;
         logic [7:0] value;
         limit = 9000;
         power_up();
@@ -764,12 +780,16 @@ module tb_logic;
             cycles(8);
             plant.pump_off = 1'b0;
         end
-        windows = 0;
+        windows    = 0;
+        wide_count = 0;
         while (!dut.detector.loss && windows < 6) begin
             @(posedge ref_clk);
             if (dut.monitor.done)
                 windows++;
+            if (dut.wide_sync)
+                wide_count++;
         end
+        note($sformatf("WIDE read high in %0d cycles up to the loss", wide_count));
         check(dut.detector.loss, $sformatf("slip flagged as a loss within %0d windows", windows));
         @(posedge ref_clk);
         windows = 0;
@@ -1187,7 +1207,7 @@ module tb_logic;
             if (dut.monitor.done)
                 windows++;
         end
-        check(state_now() == LOCKED && windows >= FIRST_RUN && windows <= FIRST_RUN + 8,
+        check(state_now() == LOCKED && windows >= RETURN_RUN && windows <= RETURN_RUN + 8,
               $sformatf("LOCKED again after %0d windows in LOST (state %0d)", windows, state_now()));
         read_reg(ADDR_STATUS, value);
         check(value[STATUS_LOCK], $sformatf("STATUS 0x%02h: LOCK set again", value));
@@ -1243,6 +1263,102 @@ module tb_logic;
         check(locked_cycles == 0, $sformatf("open loop %.1f %% off never reads LOCKED (%0d cycles)",
                                             100.0 * offset, locked_cycles));
         check(state == CAL_FAIL && reason == 2, $sformatf("ACQUIRE ends in CAL_FAIL, reason %0d", reason));
+        finish_case();
+    endtask
+
+    // From LOCKED without AUTO, the pump held off with the ring a little off target: LOST must never
+    // return to LOCKED.
+    task automatic case_lost_open(input real offset);
+        bit locked, reached;
+        int locked_cycles;
+        limit = 4000 + 3000 + 64 * 48 + 200;
+        power_up();
+        lock_at(20, 1'b0, locked);
+        check(locked, "LOCKED at N = 20");
+        cycles(200);
+        plant.pump_off   = 1'b1;
+        plant.freq_scale = plant.freq_scale * (1.0 + offset);
+        wait_state(LOST, LOST, 3000, reached);
+        check(reached, $sformatf("open loop %.2f %% off enters LOST", 100.0 * offset));
+
+        locked_cycles = 0;
+        repeat (64 * 48) begin
+            @(posedge ref_clk);
+            #1;
+            if (dut.registers.locked || dut.detector.locked || state_now() == LOCKED)
+                locked_cycles++;
+        end
+        check(locked_cycles == 0 && state_now() == LOST,
+              $sformatf("open loop %.2f %% off never reads LOCKED over 48 windows in LOST (%0d cycles, state %0d)",
+                        100.0 * offset, locked_cycles, state_now()));
+        finish_case();
+    endtask
+
+    // WIDE held high by the bench while the loop locks: the first lock must wait for it, up to the
+    // acquisition timeout.
+    task automatic case_wide_stuck;
+        bit reached;
+        int locked_cycles, model_wide, last_wide, judged, run, state, reason;
+        limit = 6000;
+        wide_held  = 1'b1;
+        wide_level = 1'b1;
+        power_up();
+        write_reg(ADDR_N, 8'd20);
+        start_sequence(1'b0);
+        wait_state(ACQUIRE, CAL_FAIL, 4000, reached);
+        check(reached && state_now() == ACQUIRE, "reaches ACQUIRE");
+
+        locked_cycles = 0;
+        judged        = 0;
+        run           = 0;
+        model_wide    = 0;
+        last_wide     = -1;
+        while (state_now() == ACQUIRE) begin
+            @(posedge ref_clk);
+            if (dut.lock_judge) begin
+                judged++;
+                run        = dut.detector.inside_one ? run + 1 : 0;
+                last_wide  = model_wide;
+                model_wide = 0;
+            end
+            if (wide_model)
+                model_wide++;
+            #1;
+            if (dut.registers.locked || dut.detector.locked || state_now() == LOCKED)
+                locked_cycles++;
+        end
+        read_state(state, reason);
+        check(run >= FIRST_RUN && last_wide == 0,
+              $sformatf("the loop locks: last %0d windows within +-1, the model's WIDE high in %0d cycles of the last",
+                        run, last_wide));
+        check(locked_cycles == 0, $sformatf("WIDE held high never reads LOCKED (%0d cycles)", locked_cycles));
+        check(state == CAL_FAIL && reason == 2,
+              $sformatf("ACQUIRE ends in CAL_FAIL after %0d windows, reason %0d", judged, reason));
+        finish_case();
+    endtask
+
+    // First lock of the tt plant at N = 20, counted in windows from ACQUIRE.
+    task automatic case_first_lock;
+        bit reached;
+        int judged;
+        limit = 6000;
+        power_up();
+        write_reg(ADDR_N, 8'd20);
+        start_sequence(1'b0);
+        wait_state(ACQUIRE, CAL_FAIL, 4000, reached);
+        check(reached && state_now() == ACQUIRE, "reaches ACQUIRE");
+        judged = 0;
+        while (state_now() == ACQUIRE) begin
+            @(posedge ref_clk);
+            if (dut.lock_judge) begin
+                judged++;
+                note($sformatf("window %0d: count %0d, sum %0d, phase-good %0d", judged, dut.count,
+                               dut.detector.sum_next, dut.detector.phase_good));
+            end
+            #1;
+        end
+        check(state_now() == LOCKED && judged <= 6,
+              $sformatf("LOCKED after %0d windows of ACQUIRE (state %0d), 6 allowed", judged, state_now()));
         finish_case();
     endtask
 
@@ -1398,8 +1514,10 @@ module tb_logic;
         else if (case_name == "lock_n20")        case_lock(20);
         else if (case_name == "no_band")         case_no_band();
         else if (case_name == "gain_low")        case_gain_low();
-        else if (case_name == "offset_1pct")     case_offset(0.01);
-        else if (case_name == "offset_3pct")     case_offset(0.03);
+        else if (case_name == "offset_1pct")     case_offset(0.01, sum_allowance(0.01), 1'b0);
+        else if (case_name == "offset_3pct")     case_offset(0.03, sum_allowance(0.03), 1'b0);
+        else if (case_name == "offset_narrow")   case_offset(0.01, sum_allowance(0.01), 1'b1);
+        else if (case_name == "open_locked_0p05pct") case_offset(0.0005, 4, 1'b0);
         else if (case_name == "byte_pairs")      case_byte_pairs();
         else if (case_name == "pair_edge")       case_pair_edge();
         else if (case_name == "n_in_trim")       case_n_in_trim();
@@ -1426,6 +1544,10 @@ module tb_logic;
         else if (case_name == "n_in_lost")       case_n_in_lost();
         else if (case_name == "open_0p3pct")     case_open_loop(0.003);
         else if (case_name == "open_0p6pct")     case_open_loop(-0.006);
+        else if (case_name == "open_0p1pct")     case_open_loop(0.001);
+        else if (case_name == "lost_open_0p15pct") case_lost_open(0.0015);
+        else if (case_name == "wide_stuck")      case_wide_stuck();
+        else if (case_name == "first_lock")      case_first_lock();
         else if (case_name == "pull_in")         case_pull_in();
         else if (case_name == "icp_zero")        case_icp_zero();
         else if (case_name == "overflow")        case_overflow();
