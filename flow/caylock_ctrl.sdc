@@ -62,3 +62,8 @@ set_false_path -hold -from [get_clocks fb] -to [get_clocks ref]
 # REF to FB is the reset release into the FB counter, bounded alike.
 set_max_delay -ignore_clock_latency -from [get_clocks ref] -to [get_clocks fb] $fb_period
 set_false_path -hold -from [get_clocks ref] -to [get_clocks fb]
+
+# WIDE comes from the width check with no relation to REF, into a two-stage
+# synchroniser that takes the metastability. The input delay above keeps its
+# wire to the first stage short, and hold has no meaning for it.
+set_false_path -hold -from [get_ports wide]
