@@ -157,6 +157,10 @@ flip-flops. Its ports are given in the table below.
      - in
      - 1
      - Divider output, counted by a 10-bit Gray counter and read through a two-stage synchroniser
+   * - wide
+     - in
+     - 1
+     - Width check of the detector's pulses, 1 when the last UP or DN pulse outlasted its threshold. Read through a two-stage synchroniser whose flip-flops reset to 1
    * - addr
      - in
      - 4
@@ -371,7 +375,7 @@ with the bench figure that each one must exceed.
    * - ACQUIRE
      - 24 windows of 64
      - 30.7 µs
-     - First run of 16 windows, with 8 windows for the pull-in
+     - First run of 3 windows, with 21 windows for the pull-in
    * - Retries of an automatic recalibration
      - 3
      - 
@@ -381,12 +385,24 @@ with the bench figure that each one must exceed.
 -----------------------------------
 
 Lock is judged on the running sum of (count − 64) over 64-cycle windows, which is the number of
-cycles slipped. The first lock, and every lock after a loss, needs 16 consecutive windows within
-±1. This bounds the drift to 0.2 %, so an open loop near the target (a dead pump, for example) is
-never reported locked. Outside LOCKED a window outside ±1 restarts the sum, because the FB edges of a
-locked loop meet the REF samples and a count can read one high or low. In LOCKED the sum restarts
-only when it leaves ±2, which is a loss. A window whose count passes 1023 sets OVERFLOW, reads
-1023 and is judged as outside ±2, so a count that wraps is never taken for lock.
+cycles slipped, and on WIDE. A window is phase-good when the synchronised WIDE read 0 in every REF
+cycle of the window, that is, when every UP and DN pulse was shorter than the width check's
+threshold. The first lock needs three consecutive windows that are each within ±1 and phase-good.
+The width check reads 1 for a phase error above its threshold, which lies between 0.4 and 1.4 ns, so
+an open loop near the target (a dead pump, for example) can stay phase-good for 192 cycles only
+within 0.073 % of it, and is never reported locked. After a loss, LOCKED returns after 16
+consecutive windows within ±1, a drift of 0.2 % at most, of which the last three are phase-good.
+Outside LOCKED a window outside ±1 restarts the sum, because the FB edges of a locked loop meet the
+REF samples and a count can read one high or low. In LOCKED the sum restarts only when it leaves ±2,
+which is a loss, and two consecutive windows that are not phase-good are a loss as well. The second
+test flags an open loop 0.05 % off within four windows, where the sum alone would take about 100 µs.
+A window whose count passes 1023 sets OVERFLOW, reads 1023 and is judged as outside ±2, so a count
+that wraps is never taken for lock.
+
+With these rules the cold start of the model, from START to STATUS.LOCKED at the worst N, is
+34.45 µs at tt and 35.81 µs at ss, within the 40 µs stretch row. These figures come from tb_cold_start run
+through the model bench's own code at e0a4211, on the parameter files of the CI run at 7b3c030 with
+a width threshold of 0.85 ns at tt and 1.3 ns at ss in place of a measured one.
 
 The state after lock follows the events in the table below. STATUS.LOCKED is set in LOCKED alone,
 so it falls in the cycle in which the sequence leaves LOCKED.
@@ -405,8 +421,8 @@ so it falls in the cycle in which the sequence leaves LOCKED.
      - The written value is kept and applied at the FB wait
    * - N written in LOCKED or CAL_FAIL
      - The written value waits for the next START
-   * - Loss in LOCKED without AUTO
-     - LOST. The loop stays closed and is judged on every window, and LOCKED returns after 16 windows within ±1
+   * - Loss in LOCKED without AUTO (the sum outside ±2, or two windows in a row not phase-good)
+     - LOST. The loop stays closed and is judged on every window, and LOCKED returns after 16 windows within ±1 of which the last three are phase-good
    * - Loss in LOCKED with AUTO
      - FB_WAIT, a recalibration at the applied N
    * - Loss within 64 windows of a recalibration's lock

@@ -418,6 +418,26 @@ fix.
    the sequence: the first count at 295 cycles and CLOSE of 112 cycles. The model bench then gives
    a cold start of 48.53 µs at tt and 51.17 µs at ss, still over the 40 µs stretch row.
 
+6.10 Window-count fault hidden by the width check
+   Once the width check flagged a loss after two windows not phase-good, offset_1pct and
+   offset_3pct flagged their loss through WIDE in two windows, and with the deliberate fault of
+   the window count (each count judged on its own) offset_1pct still passed. No other case rests on
+   the running sum after lock. The case offset_narrow holds WIDE low from a 1 % offset, so the sum
+   alone must flag the loss, and with the fault it takes 11 windows against the 7 allowed.
+
+6.11 Closed-loop slip caught by the width check
+   The three-cycle slip of 6.3 drives WIDE high for 50 REF cycles while the loop wins the edges
+   back. At the place where the case drops them, those cycles span two windows, so the slip is a
+   loss and the case leaves the list of misses. A slip whose recovery fits within one window would
+   still not be flagged, since neither the sum nor the width test sees it.
+
+6.12 Cold start within its stretch row
+   The first lock on three phase-good windows replaces the run of sixteen in 6.8. The tt model
+   shows its first phase-good window as the third of ACQUIRE and locks at the fifth. The model
+   bench's cold start path, on the parameter files of the CI run at 7b3c030 with a width threshold
+   of 0.85 ns at tt and 1.3 ns at ss, gives 33.17 to 34.45 µs at tt and 33.17 to 35.81 µs at ss
+   over N = 16 to 20, within the 40 µs row (48.53 and 51.17 µs before).
+
 7. Model
 ========
 

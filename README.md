@@ -298,16 +298,19 @@ with a message if a bench asserts what the file lacks.
 
 logic: Icarus runs benches/logic/tb_logic.sv, which closes the loops of rtl/ around the model with
 the parameters of tests/cases/model_tt.params (written by `make plant` from the model bench at tt,
-whose first line names the run and commit), the ring stepped twice a cycle. Its 38 cases are lock
-at each N, every CAL_FAIL reason including FB absent, offsets of 1 % and 3 % after lock, counts
-above 255 and above 1023, N written in every state that the state table of section 6.1 names, a
-restart from LOCKED with STATUS read in every state, FB stopped for 10 and 60 µs under AUTO, open
-loops at 0.3 and 0.6 % from the target with the pump held off, a pull-in from a first window at −2,
-LOST and its relock, ICP_OVR with code 0, a held slip and relock, an N out of range, a window edge
-during a two-byte read, and a reset test that fails on any unknown output. Checks at the end of
-every case hold STATUS.LOCKED clear outside LOCKED and every force release to the pump lead. The
-case `slip` (a three-cycle slip of the closed loop) is a listed miss, because the loop wins the
-edges back before the detector sees a loss; `slip_held` holds the slip and passes.
+whose first line names the run and commit), the ring stepped twice a cycle. The file's width
+threshold of 0.85 ns is a placeholder until the model bench measures it. Its 44 cases are lock at
+each N, the first lock within 6 windows of ACQUIRE, every CAL_FAIL reason including FB absent,
+offsets of 1 % and 3 % after lock, the 1 % offset again with WIDE held low by the bench so that the
+running sum alone must flag it, counts above 255 and above 1023, N written in every state that the
+state table of section 6.1 names, a restart from LOCKED with STATUS read in every state, FB stopped
+for 10 and 60 µs under AUTO, open loops at 0.1, 0.3 and 0.6 % from the target with the pump held
+off, an open loop 0.05 % off after lock (a loss within 4 windows) and 0.15 % off in LOST (never
+LOCKED again), WIDE held high through ACQUIRE, a pull-in from a first window at −2, LOST and its
+relock, ICP_OVR with code 0, a three-cycle slip with the loop closed and with the pump held off,
+each with its relock, an N out of range, a window edge during a two-byte read, and a reset test
+that fails on any unknown output. Checks at the end of every case hold STATUS.LOCKED clear outside
+LOCKED and every force release to the pump lead. No case is a listed miss.
 
 pump: the bench searches the band and trims the code for N = 16 and N = 20 on the ring as the
 logic would (band nearest N·fref at 0.9 V, secant gain between 0.7 and 1.1 V), then holds VCTRL and
@@ -376,6 +379,7 @@ flip-flops. Its ports are given in the table below.
 | ref_clk | in | 1 | 50 MHz reference, the logic's clock |
 | rst_n | in | 1 | Asynchronous reset, active low |
 | fb | in | 1 | Divider output, counted by a 10-bit Gray counter and read through a two-stage synchroniser |
+| wide | in | 1 | Width check of the detector's pulses, 1 when the last UP or DN pulse outlasted its threshold. Read through a two-stage synchroniser whose flip-flops reset to 1 |
 | addr | in | 4 | Register address |
 | wdata | in | 8 | Write data |
 | we | in | 1 | Write strobe, one REF cycle |
@@ -410,16 +414,28 @@ with the bench figure that each one must exceed.
 | CLOSE | 112 | 2.24 µs | Settling, then the pump lead |
 | FB check window | 16 | 320 ns | |
 | FB wait | 64 windows | 20.5 µs | |
-| ACQUIRE | 24 windows of 64 | 30.7 µs | First run of 16 windows, with 8 windows for the pull-in |
+| ACQUIRE | 24 windows of 64 | 30.7 µs | First run of 3 windows, with 21 windows for the pull-in |
 | Retries of an automatic recalibration | 3 | | |
 
 Lock is judged on the running sum of (count − 64) over 64-cycle windows, which is the number of
-cycles slipped. The first lock, and every lock after a loss, needs 16 consecutive windows within
-±1. This bounds the drift to 0.2 %, so an open loop near the target (a dead pump, for example) is
-never reported locked. Outside LOCKED a window outside ±1 restarts the sum, because the FB edges of a
-locked loop meet the REF samples and a count can read one high or low. In LOCKED the sum restarts
-only when it leaves ±2, which is a loss. A window whose count passes 1023 sets OVERFLOW, reads
-1023 and is judged as outside ±2, so a count that wraps is never taken for lock.
+cycles slipped, and on WIDE. A window is phase-good when the synchronised WIDE read 0 in every REF
+cycle of the window, that is, when every UP and DN pulse was shorter than the width check's
+threshold. The first lock needs three consecutive windows that are each within ±1 and phase-good.
+The width check reads 1 for a phase error above its threshold, which lies between 0.4 and 1.4 ns, so
+an open loop near the target (a dead pump, for example) can stay phase-good for 192 cycles only
+within 0.073 % of it, and is never reported locked. After a loss, LOCKED returns after 16
+consecutive windows within ±1, a drift of 0.2 % at most, of which the last three are phase-good.
+Outside LOCKED a window outside ±1 restarts the sum, because the FB edges of a locked loop meet the
+REF samples and a count can read one high or low. In LOCKED the sum restarts only when it leaves ±2,
+which is a loss, and two consecutive windows that are not phase-good are a loss as well. The second
+test flags an open loop 0.05 % off within four windows, where the sum alone would take about 100 µs.
+A window whose count passes 1023 sets OVERFLOW, reads 1023 and is judged as outside ±2, so a count
+that wraps is never taken for lock.
+
+With these rules the cold start of the model, from START to STATUS.LOCKED at the worst N, is
+34.45 µs at tt and 35.81 µs at ss, within the 40 µs stretch row. These figures come from tb_cold_start run
+through the model bench's own code at e0a4211, on the parameter files of the CI run at 7b3c030 with
+a width threshold of 0.85 ns at tt and 1.3 ns at ss in place of a measured one.
 
 The state after lock follows the events in the table below. STATUS.LOCKED is set in LOCKED alone,
 so it falls in the cycle in which the sequence leaves LOCKED.
@@ -430,7 +446,7 @@ so it falls in the cycle in which the sequence leaves LOCKED.
 | N written in FB_WAIT, SEARCH, TRIM, CLOSE, ACQUIRE or LOST | FB_WAIT at once, with the new N applied, so a search in progress starts again |
 | N written in RESET, BIAS or VCO_ON | The written value is kept and applied at the FB wait |
 | N written in LOCKED or CAL_FAIL | The written value waits for the next START |
-| Loss in LOCKED without AUTO | LOST. The loop stays closed and is judged on every window, and LOCKED returns after 16 windows within ±1 |
+| Loss in LOCKED without AUTO (the sum outside ±2, or two windows in a row not phase-good) | LOST. The loop stays closed and is judged on every window, and LOCKED returns after 16 windows within ±1 of which the last three are phase-good |
 | Loss in LOCKED with AUTO | FB_WAIT, a recalibration at the applied N |
 | Loss within 64 windows of a recalibration's lock | CAL_FAIL, reason 2 |
 | A recalibration that fails (any reason) | FB_WAIT again, at most 3 times, then CAL_FAIL with the last reason |
@@ -498,29 +514,31 @@ The constraints of flow/caylock_ctrl.sdc and their reasons are given in the tabl
 | FB (fb) | 8 ns (125 MHz) | The vco bench's span reaches 1667.6 MHz at ff, about 1680 MHz from the ring's held-low start, so FB runs up to 105 MHz at N = 16 during the band search. 8 ns leaves 19 % |
 | Clock uncertainty | 0.2 ns setup, 0.05 ns hold | Reference jitter and tree estimate |
 | Derate | 5 %, early and late, on cell and net delays | On-chip variation |
-| Inputs (addr, wdata, we, re, rst_n) | 6.0 ns late, 0.5 ns early, from REF at the registers' mean arrival | A host on REF uses 30 % of the period for its clock-to-output and the wire, and 0.5 ns is its shortest clock-to-output |
+| Inputs (addr, wdata, we, re, rst_n, wide) | 6.0 ns late, 0.5 ns early, from REF at the registers' mean arrival | A host on REF uses 30 % of the period for its clock-to-output and the wire, and 0.5 ns is its shortest clock-to-output |
+| WIDE (wide) | No hold check | WIDE is asynchronous to REF and enters a two-stage synchroniser. The input delay above only keeps its wire to the first stage short |
 | Outputs | 6.0 ns late, 0 ns early, from REF alike | The host's setup time and wire, and its hold time. The analog controls are held to the same budget |
 | Port electrical | buf_2 drive on every input, 20 fF on every output, 1.0 ns maximum transition | A host's output stage and a few gates of load |
 | FB to REF | 8 ns maximum delay without clock latency, no hold check | The Gray count must reach the two-stage synchroniser within one FB period, so that its first stage sees at most one bit change |
 | REF to FB | 8 ns maximum delay without clock latency, no hold check | The reset release reaches the FB counter within one FB period |
 
-The figures of the flow bench are given in the table below. They come from the CI run at 7b3c030
-(the repaired logic), on the routed layout with the flow's own extraction, where the bench took
-340 s beside the other benches.
+The figures of the flow bench are given in the table below. They come from `signoff sim
+signoff/caylock.toml flow` at e0a4211 (the logic with its WIDE input), on the routed layout with the
+flow's own extraction.
 
 | Figure | slow | fast |
 |---|---|---|
-| Worst setup slack (ns) | 2.790 | 6.308 |
-| Worst hold slack (ns) | 0.606 | 0.147 |
-| Power at the flow's default activity (mW) | 1.57 | 2.29 |
+| Worst setup slack (ns) | 2.678 | 6.268 |
+| Worst hold slack (ns) | 0.441 | 0.129 |
+| Power at the flow's default activity (mW) | 1.68 | 2.44 |
 
-The router leaves 0 violations and the flow's antenna check finds none. The derate in the final
-SDC is 5 %. The logic holds 2041 cells in 22884 µm² (1902 cells and 21755 µm² before the repairs,
-in a run at 161e977). In that earlier run, setup bound at slow in the FB counter's increment
-(5.4 ns of its 8 ns), the worst REF path was the trim's divider with 5.2 ns of slack, and hold
-bound at fast at the synchroniser's second stage; the paths of the CI run were not read. The power is OpenSTA's estimate at its default switching activity, not a simulation.
-signoff does not time the logic itself, because the configuration is of kind models, so these
-figures are the flow's own.
+The router leaves 0 violations, and the detailed router reports no net over the antenna rules
+after it has placed one diode, while the check that follows it still counts one violation, as it
+did in the CI run at 7b3c030. The derate in the final SDC is 5 %. The logic holds 2084 cells in
+23146 µm² (2041 cells and 22884 µm² in the CI run at 7b3c030). Setup binds at slow in the FB
+counter's increment (2.68 ns left of its 8 ns), and hold binds at fast at the removal check of the
+released reset on the monitor's window base. The power is OpenSTA's estimate at its default
+switching activity, not a simulation. signoff does not time the logic itself, because the
+configuration is of kind models, so these figures are the flow's own.
 
 ## 7. Loop model
 
