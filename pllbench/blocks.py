@@ -228,20 +228,20 @@ def filter_values(folder, header, netlist, vdd):
 
 def without_detector(text, name="caylock_open"):
     """The top-level subcircuit renamed to `name`, its pfd instance removed and the pfd's outputs
-    UP, UPB, DN and DNB made ports."""
+    UP, UPB, DN, DNB and ACT made ports."""
     lines = text.splitlines()
     heads = [index for index, line in enumerate(lines) if line.lower().startswith(".subckt caylock ")]
     detectors = [index for index, line in enumerate(lines) if line.split()[:1] and line.split()[0].lower() == "xpfd"]
     if len(heads) != 1 or len(detectors) != 1:
         raise MeasurementError(f"the top level holds {len(heads)} caylock subcircuits and {len(detectors)} pfd instances, not one each")
     outputs = [word.lower() for word in lines[detectors[0]].split()[1:-1]]
-    if outputs[-4:] != ["up", "upb", "dn", "dnb"] or lines[detectors[0]].split()[-1].lower() != "pfd":
-        raise MeasurementError(f"the pfd instance does not end in UP UPB DN DNB pfd: {lines[detectors[0]]!r}")
+    if outputs[-5:] != ["up", "upb", "dn", "dnb", "act"] or lines[detectors[0]].split()[-1].lower() != "pfd":
+        raise MeasurementError(f"the pfd instance does not end in UP UPB DN DNB ACT pfd: {lines[detectors[0]]!r}")
     last = heads[0]
     while last + 1 < len(lines) and lines[last + 1].startswith("+"):
         last += 1
     lines[heads[0]] = lines[heads[0]].replace(lines[heads[0]].split()[1], name, 1)
-    lines[last] += " UP UPB DN DNB"
+    lines[last] += " UP UPB DN DNB ACT"
     del lines[detectors[0]]
     lines = [line for line in lines if not line.lower().startswith(".ends")] + [f".ends {name}"]
     return "\n".join(lines)
@@ -253,9 +253,11 @@ def loaded_deck(header, netlist, vdd, band, code, volts, freqs=FILTER_FREQS, top
 
     The detector has three stable DC states, and in one the pump runs at full current into
     VCTRL. It is left out and the pump's UP, UPB, DN and DNB are driven at their idle levels, so
-    the operating point is unique. Its only load on VCTRL is through the pump's switches.
+    the operating point is unique. Its only load on VCTRL is through the pump's switches. ACT is
+    held low, the detector's idle level, on the width check that it feeds.
     """
-    levels = {"en": 1, "cp_en": 1, "force": 0, "vco_en": 1, "rstb": 1, "ref": 0, "up": 0, "upb": 1, "dn": 0, "dnb": 1}
+    levels = {"en": 1, "cp_en": 1, "force": 0, "vco_en": 1, "rstb": 1, "ref": 0,
+              "up": 0, "upb": 1, "dn": 0, "dnb": 1, "act": 0}
     levels |= _code_levels("fsel", 0, 3) | _code_levels("band", band, 3) | _code_levels("icp", code, 4)
     levels |= _code_levels("s", 4, 3)
     lines = _header("caylock filter nodes as loaded in the loop", header, netlist, vdd)
@@ -264,8 +266,8 @@ def loaded_deck(header, netlist, vdd, band, code, volts, freqs=FILTER_FREQS, top
     for copy, (drive, hold) in {"a": ("vctrl", "vc1"), "b": ("vc1", "vctrl")}.items():
         lines += [f"vs{copy} {drive}_{copy} 0 dc {volts} ac 1", f"vh{copy} {hold}_{copy} 0 dc {volts}",
                   f"xpll_{copy} vdd 0 en vco_en cp_en ref rstb force fsel0 fsel1 fsel2 band0 band1 band2",
-                  f"+ icp0 icp1 icp2 icp3 s0 s1 s2 vctrl_{copy} vc1_{copy} ck_{copy} fb_{copy} pad_{copy}",
-                  "+ up upb dn dnb caylock_open",
+                  f"+ icp0 icp1 icp2 icp3 s0 s1 s2 vctrl_{copy} vc1_{copy} ck_{copy} fb_{copy} pad_{copy} wide_{copy}",
+                  "+ up upb dn dnb act caylock_open",
                   f"cpad_{copy} pad_{copy} 0 0.5p"]
     commands = []
     for index, f in enumerate(freqs):

@@ -21,9 +21,11 @@ RESET_RELEASE = 60e-9
 REFINE_STEPS = 3
 STEP_TOLERANCE = 50e-12
 SETTLED_TOLERANCE = 100e-12
+LOCK_WINDOW = 250e-12
+LOCK_RUN = 10
 
 # blocks whose supply current the closed run reads apart, and the sum's tolerance
-SUPPLY_BLOCKS = ("bias", "pfd", "cp", "vforce", "vco", "presc45", "pscnt", "buf")
+SUPPLY_BLOCKS = ("bias", "pfd", "pwchk", "cp", "vforce", "vco", "presc45", "pscnt", "buf")
 SUPPLY_SUM_TOLERANCE = 0.01
 
 # Trim constant: ICP code times Kvco (MHz/V) at N = 16, the rule that the trim logic applies.
@@ -151,7 +153,7 @@ def deck(header, netlist, vdd, band, code, preset, ref_edges, stop, pump_on, sup
         spice.driven("rstb", f"pwl(0 0 {RESET_RELEASE:.3e} 0 {RESET_RELEASE + 1e-10:.3e} {vdd})"),
         spice.driven("ref", ref),
         f"{instance} en vco_en cp_en ref rstb force fsel0 fsel1 fsel2 band0 band1 band2",
-        f"+ icp0 icp1 icp2 icp3 s0 s1 s2 vctrl vc1 ck fb pad {cell}",
+        f"+ icp0 icp1 icp2 icp3 s0 s1 s2 vctrl vc1 ck fb pad wide {cell}",
         "cpad pad 0 0.5p",
         f".ic v(vctrl) = {preset:.6f} v(vc1) = {preset:.6f} v(xpll.xcp.dum) = {preset:.6f}",
         f".ic v(xpll.xpfd.rb) = {vdd} v(xpll.xpfd.fbb) = {vdd}",
@@ -162,7 +164,7 @@ def deck(header, netlist, vdd, band, code, preset, ref_edges, stop, pump_on, sup
         "set wr_singlescale",
         "set wr_vecnames",
         f"tran {MAX_STEP / 2:g} {stop:.6e} 0 {MAX_STEP:g}",
-        f"wrdata loop.txt v(ref) v(fb) v(ck) v(vctrl) i(vdd){traced}",
+        f"wrdata loop.txt v(ref) v(fb) v(ck) v(vctrl) v(wide) v(xpll.act) i(vdd){traced}",
         ".endc",
         ".end",
         ""])

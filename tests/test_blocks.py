@@ -374,13 +374,15 @@ def test_top_level_without_the_detector():
     assert text.splitlines()[-1] == ".ends caylock_open"
     assert not [line for line in text.splitlines() if line.lower().startswith("xpfd") or line.rstrip().endswith(" pfd")]
     ports = " ".join(line for line in text.splitlines() if line.startswith(("+", ".subckt"))).split()
-    assert ports[-4:] == ["UP", "UPB", "DN", "DNB"]
-    for instance in ("xbias", "xvforce", "xcp", "xlpf", "xvco", "xpresc", "xcount", "xbuf", "cw_vctrl", "cw_vc1"):
+    assert ports[-6:] == ["WIDE", "UP", "UPB", "DN", "DNB", "ACT"]
+    for instance in ("xbias", "xvforce", "xpwchk", "xcp", "xlpf", "xvco", "xpresc", "xcount", "xbuf", "cw_vctrl",
+                     "cw_vc1"):
         assert any(line.startswith(instance + " ") for line in text.splitlines())
 
 
 @pytest.mark.parametrize("change", [lambda text: text.replace("xpfd", "* xpfd"),
-                                    lambda text: text.replace("xcp ", "xpfd VDD VSS REF FB UP UPB DN DNB pfd\nxcp "),
+                                    lambda text: text.replace("xcp ", "xpfd VDD VSS REF FB UP UPB DN DNB ACT pfd\nxcp "),
+                                    lambda text: text.replace("DNB ACT ", "DNB "),
                                     lambda text: text.replace(".subckt caylock ", ".subckt top ")])
 def test_a_garbled_top_level_fails(change):
     with pytest.raises(MeasurementError):
@@ -392,10 +394,11 @@ def test_loaded_deck_drives_the_pump_idle_without_the_detector():
     lines = deck.splitlines()
     assert not [line for line in lines if line.lower().startswith(".ic")]
     assert not [line for line in lines if line.split()[-1:] == ["pfd"]]
-    for name, level in (("up", 0), ("upb", 1), ("dn", 0), ("dnb", 1)):
+    for name, level in (("up", 0), ("upb", 1), ("dn", 0), ("dnb", 1), ("act", 0)):
         assert f"v{name} {name}_src 0 {level * 1.71}" in lines
         assert f"r{name} {name}_src {name} 1k" in lines
-    assert lines.count("+ up upb dn dnb caylock_open") == 2
+    assert lines.count("+ up upb dn dnb act caylock_open") == 2
+    assert sum(line.endswith(" pad_a wide_a") or line.endswith(" pad_b wide_b") for line in lines) == 2
 
 
 def test_lag_deck_starts_the_ring_from_all_nodes_low():

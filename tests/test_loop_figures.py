@@ -112,7 +112,7 @@ def test_block_powers_of_a_known_run():
     assert power == pytest.approx(9e-3, rel=1e-6)
     for block, share in shares.items():
         assert blocks[block] == pytest.approx(9e-3 * share, rel=1e-6)
-    assert blocks["buf"] == pytest.approx(8 * blocks["bias"], rel=1e-6)
+    assert blocks["buf"] == pytest.approx(len(loop.SUPPLY_BLOCKS) * blocks["bias"], rel=1e-6)
 
 
 def test_block_powers_that_miss_the_supply_fail():

@@ -31,7 +31,7 @@ CD = re.compile(r"^cd (\S+) &&")
 RATIOS = range(16, 21)
 SPUR_RATIOS = (16, 20)
 BANDS = range(8)
-SUPPLY_BLOCKS = ("bias", "pfd", "cp", "vforce", "vco", "presc45", "pscnt", "buf")
+SUPPLY_BLOCKS = ("bias", "pfd", "pwchk", "cp", "vforce", "vco", "presc45", "pscnt", "buf")
 NOISE_SOURCES = (
     ("ring", "Ring devices, through their ISF"),
     ("pump", "Pump output noise, weighted by its on-time"),
