@@ -216,7 +216,7 @@ def step_figures(data, vdd, settled=SETTLED_CYCLES, blocks=SUPPLY_BLOCKS):
     if errors.size <= settled:
         raise MeasurementError(f"the loop slipped before the step, after {errors.size} cycles")
     before, errors = errors[:settled], errors[settled:]
-    lock = waveform.lock_cycles(errors, ref.size - settled)
+    lock = waveform.lock_cycles(errors, ref.size - settled, LOCK_WINDOW, LOCK_RUN)
     power = waveform.average_power(time, -data["i(vdd)"], vdd, ref[-11], ref[-1])
 
     # power by block
@@ -231,3 +231,54 @@ def step_figures(data, vdd, settled=SETTLED_CYCLES, blocks=SUPPLY_BLOCKS):
         raise MeasurementError(f"the blocks draw {total * 1e3:.4f} mW together, "
                                f"not the supply's {power * 1e3:.4f} mW")
     return before, errors, lock, power, shares
+
+
+def act_pulse(rises, falls, start, stop):
+    """Width of the one ACT pulse that rises between start and stop."""
+    inside = rises[(rises >= start) & (rises <= stop)]
+    if inside.size != 1:
+        raise MeasurementError(f"{inside.size} ACT pulses rise between {start:g} and {stop:g} s, not one")
+    after = falls[falls > inside[0]]
+    if after.size == 0 or after[0] > stop:
+        raise MeasurementError(f"the ACT pulse from {inside[0]:g} s does not end by {stop:g} s")
+    return float(after[0] - inside[0])
+
+
+def width_figures(data, vdd, settled=SETTLED_CYCLES, window=LOCK_WINDOW, consecutive=LOCK_RUN):
+    """WIDE against the cycles that the lock count judges as locked, and the ACT pulses there.
+
+    The locked cycles run from the first cycle of the run that the lock count ends on to the end of
+    the run, each within the window. The width check's verdict on a cycle's pulse is read at the
+    next REF edge, as the control logic's synchroniser samples it, so the last REF edge of the run
+    judges nothing. WIDE after the step's first cycle, which is far wider than the check's
+    threshold, is returned beside them to show that the check is awake.
+    """
+    time = data["time"]
+    for name in ("v(wide)", "v(xpll.act)"):
+        if name not in data:
+            raise MeasurementError(f"the run holds no {name}")
+    ref = waveform.crossings(time, data["v(ref)"], vdd / 2, "rise")
+    fb = waveform.crossings(time, data["v(fb)"], vdd / 2, "rise")
+    errors = waveform.phase_errors(ref, fb, 1 / FREF)[settled:]
+    if errors.size < 2:
+        raise MeasurementError(f"only {errors.size} phase errors after the step")
+    lock = waveform.lock_cycles(errors, ref.size - settled, window, consecutive)
+    if lock > errors.size:
+        raise MeasurementError("the loop never locked, so no cycle is judged")
+
+    rises = waveform.crossings(time, data["v(xpll.act)"], vdd / 2, "rise")
+    falls = waveform.crossings(time, data["v(xpll.act)"], vdd / 2, "fall")
+    wide = waveform._checked(time, data["v(wide)"])[1]
+    judged, high, widest = 0, 0, 0.0
+    for cycle in range(lock - consecutive, errors.size):
+        edge = settled + cycle
+        if abs(errors[cycle]) > window or edge + 1 >= ref.size:
+            continue
+        start = min(ref[edge], ref[edge] + errors[cycle])
+        widest = max(widest, act_pulse(rises, falls, start - 0.25 / FREF, start + 0.25 / FREF))
+        judged += 1
+        high += int(np.interp(ref[edge + 1], time, wide) > vdd / 2)
+    if judged == 0:
+        raise MeasurementError("no locked cycle is followed by a REF edge")
+    after_step = bool(np.interp(ref[settled + 1], time, wide) > vdd / 2)
+    return {"judged": judged, "wide": high, "act_widest": widest, "wide_at_step": after_step}
