@@ -1,7 +1,7 @@
 * ------------------------------------------------------------------------------
 * pfd.spice    tristate phase-frequency detector
 * ------------------------------------------------------------------------------
-.subckt pfd VDD VSS REF FB UP UPB DN DNB
+.subckt pfd VDD VSS REF FB UP UPB DN DNB ACT
 
 * ------------------------------------------------------------------------------
 * REF flip-flop
@@ -90,6 +90,16 @@ XMn4a DNB NT  VDD VDD sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87   as=0.87   
 XMn4b DNB NT  VSS VSS sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58 ps=3.58
 
 * ------------------------------------------------------------------------------
+* ACT, UP or DN
+* ------------------------------------------------------------------------------
+* The NAND reads UI and NI, not UP and DN, so the pump's switch drivers carry no
+* extra load, and its two inputs put one gate pair on each side alike.
+XMa1a ACT  UI  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, light load on UI and NI
+XMa1b ACT  NI  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMa1c ACT  UI  ACTM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMa1d ACTM NI  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ------------------------------------------------------------------------------
 * Wire load
 * ------------------------------------------------------------------------------
 Cw_VDD VDD VSS 10f
@@ -99,6 +109,7 @@ Cw_UP  UP  VSS 5f
 Cw_UPB UPB VSS 5f
 Cw_DN  DN  VSS 5f
 Cw_DNB DNB VSS 5f
+Cw_ACT ACT VSS 5f
 Cw_RA1 RA1 VSS 0.8f
 Cw_RA  RA  VSS 1.7f
 Cw_RB  RB  VSS 2f
@@ -116,5 +127,6 @@ Cw_UI  UI  VSS 2.9f
 Cw_UT  UT  VSS 3.2f
 Cw_NI  NI  VSS 2.9f
 Cw_NT  NT  VSS 3.2f
+Cw_ACTM ACTM VSS 0.5f
 
 .ends pfd

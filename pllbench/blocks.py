@@ -322,9 +322,9 @@ def detector_deck(header, netlist, vdd, cases=RESET_CASES):
               spice.driven("fb", clock_source([fb for _, fb in cases], vdd)),
               "vctrl vctrl_src 0 0.9", "rctrl vctrl_src vctrl 100",
               "xbias vdd 0 en nbias pbias npump bias",
-              "xpfd vdd 0 ref fb up upb dn dnb pfd",
+              "xpfd vdd 0 ref fb up upb dn dnb act pfd",
               "xcp vdd 0 en up upb dn dnb icp0 icp1 icp2 icp3 nbias pbias npump vctrl cp",
-              *[f"cw_{net} {net} 0 3f" for net in ("up", "upb", "dn", "dnb")],
+              *[f"cw_{net} {net} 0 3f" for net in ("up", "upb", "dn", "dnb", "act")],
               f".ic v(xpfd.rb) = {vdd} v(xpfd.fbb) = {vdd}"]
     return "\n".join(lines + _control(f"tran 2p {RESET_STOP:g} 0 5p", "wrdata pfd.txt v(up) v(dn)"))
 
