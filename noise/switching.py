@@ -213,9 +213,9 @@ def detector_lines(header, netlist, vdd, edge):
             spice.driven("ref", clock), spice.driven("fb", clock),
             "vctrl vctrl_src 0 0.9", "rctrl vctrl_src vctrl 100",
             "xbias vdd 0 en nbias pbias npump bias",
-            "xpfd vdd 0 ref fb up upb dn dnb pfd",
+            "xpfd vdd 0 ref fb up upb dn dnb act pfd",
             "xcp vdd 0 en up upb dn dnb icp0 icp1 icp2 icp3 nbias pbias npump vctrl cp",
-            *[f"cw_{net} {net} 0 3f" for net in ("up", "upb", "dn", "dnb")]]
+            *[f"cw_{net} {net} 0 3f" for net in ("up", "upb", "dn", "dnb", "act")]]
 
 
 def divider_lines(header, netlist, vdd, ratio):
