@@ -93,11 +93,18 @@ XMn4b DNB NT  VSS VSS sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  
 * ACT, UP or DN
 * ------------------------------------------------------------------------------
 * The NAND reads UI and NI, not UP and DN, so the pump's switch drivers carry no
-* extra load, and its two inputs put one gate pair on each side alike.
-XMa1a ACT  UI  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, light load on UI and NI
-XMa1b ACT  NI  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMa1c ACT  UI  ACTM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMa1d ACTM NI  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* extra load, and its two inputs put one gate pair on each side alike. Two
+* inverters drive the ACT wire, because the NAND alone gave a runt of 0.96 V for
+* a 270 ps pulse at ss and -40 C.
+XMa1a AOR  UI  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, light load on UI and NI
+XMa1b AOR  NI  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMa1c AOR  UI  AORM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMa1d AORM NI  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+XMa2a ANOR AOR VDD  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ 2:1 p/n, minimum n
+XMa2b ANOR AOR VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMa3a ACT  ANOR VDD VDD sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58 ps=3.58  $ drives the wire to pwchk
+XMa3b ACT  ANOR VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * ------------------------------------------------------------------------------
 * Wire load
@@ -127,6 +134,8 @@ Cw_UI  UI  VSS 2.9f
 Cw_UT  UT  VSS 3.2f
 Cw_NI  NI  VSS 2.9f
 Cw_NT  NT  VSS 3.2f
-Cw_ACTM ACTM VSS 0.5f
+Cw_AOR  AOR  VSS 0.8f
+Cw_AORM AORM VSS 0.5f
+Cw_ANOR ANOR VSS 0.8f
 
 .ends pfd

@@ -30,19 +30,19 @@ XMls2 LS  LB  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 * oxide, so the delay follows the detector's reset path over the corners.
 XMd1a T1  LS  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ 2:1 p/n, minimum n
 XMd1b T1  LS  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMd1c VSS T1  VSS VSS sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29   as=0.29   pd=2.58 ps=2.58  $ gate load, sets tau
+XMd1c VSS T1  VSS VSS sky130_fd_pr__nfet_01v8 w=1.7  l=1    ad=0.493  as=0.493  pd=3.98 ps=3.98  $ gate load, sets tau
 XMd2a T2  T1  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMd2b T2  T1  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMd2c VSS T2  VSS VSS sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29   as=0.29   pd=2.58 ps=2.58
+XMd2c VSS T2  VSS VSS sky130_fd_pr__nfet_01v8 w=1.7  l=1    ad=0.493  as=0.493  pd=3.98 ps=3.98
 XMd3a T3  T2  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMd3b T3  T2  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMd3c VSS T3  VSS VSS sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29   as=0.29   pd=2.58 ps=2.58
+XMd3c VSS T3  VSS VSS sky130_fd_pr__nfet_01v8 w=1.7  l=1    ad=0.493  as=0.493  pd=3.98 ps=3.98
 XMd4a T4  T3  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMd4b T4  T3  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMd4c VSS T4  VSS VSS sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29   as=0.29   pd=2.58 ps=2.58
+XMd4c VSS T4  VSS VSS sky130_fd_pr__nfet_01v8 w=1.7  l=1    ad=0.493  as=0.493  pd=3.98 ps=3.98
 XMd5a T5  T4  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMd5b T5  T4  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMd5c VSS T5  VSS VSS sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29   as=0.29   pd=2.58 ps=2.58
+XMd5c VSS T5  VSS VSS sky130_fd_pr__nfet_01v8 w=1.7  l=1    ad=0.493  as=0.493  pd=3.98 ps=3.98
 
 XMd6a DEL T5  VDD VDD sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58 ps=3.58  $ drives the clear and the clock
 XMd6b DEL T5  VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
