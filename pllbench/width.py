@@ -17,7 +17,7 @@ CYCLE      = 10e-9
 EN_CYCLES  = 2
 EDGE_AT    = 3e-9
 READ_AT    = 9.5e-9
-MAX_STEP   = 10e-12
+MAX_STEP   = 20e-12
 HIGH, LOW  = 0.8, 0.2
 WIRE_LOAD  = 3e-15
 WIDE_LOAD  = 5e-15
@@ -178,3 +178,15 @@ def measure(folder, header, netlist, vdd):
             "reset_delay_s": reset, "narrow_after_wide": narrow_after_wide,
             "wide_after_narrow": wide_after_narrow,
             "enabled_wide": bool(first["enabled_wide"] and second["enabled_wide"])}
+
+
+def figures(found):
+    """The bench's figures from measure's dict, in ns and ps, with the count of failed toggle checks."""
+    leads = (found["ref_lead_s"], found["fb_lead_s"])
+    return {"ref_lead_ns": 1e9 * found["ref_lead_s"], "fb_lead_ns": 1e9 * found["fb_lead_s"],
+            "lead_min_ns": 1e9 * min(leads), "lead_max_ns": 1e9 * max(leads),
+            "act_threshold_ns": 1e9 * found["act_threshold_s"],
+            "act_ref_lead_ns": 1e9 * found["act_ref_lead_s"], "act_fb_lead_ns": 1e9 * found["act_fb_lead_s"],
+            "reset_delay_ps": 1e12 * found["reset_delay_s"],
+            "toggle_errors": sum(not found[name] for name in ("narrow_after_wide", "wide_after_narrow")),
+            "enable_errors": 0 if found["enabled_wide"] else 1}
