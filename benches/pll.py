@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from pllbench import blocks, loop, model, params, pump, spice, vco, waveform  # noqa: E402
+from pllbench import blocks, loop, model, params, pump, spice, vco, waveform, width  # noqa: E402
 
 RATIOS          = range(16, 21)
 
@@ -51,9 +51,11 @@ def pump_blocks(folder, header, netlist, supply, wake=True):
 
 
 def filter_blocks(folder, header, netlist, supply, force=True, release_delay=None):
-    """Filter, detector and, when asked, the force path and the ring's bias filter and release."""
+    """Filter, detector, width check and, when asked, the force path and the ring's bias filter and
+    release."""
     r1, c1, c2 = blocks.filter_values(folder, header, netlist, supply)
-    found = {"r1": r1, "c1": c1, "c2": c2, "reset": blocks.detector_reset(folder, header, netlist, supply)}
+    found = {"r1": r1, "c1": c1, "c2": c2, "reset": blocks.detector_reset(folder, header, netlist, supply),
+             "width": width.measure(folder, header, netlist, supply)}
     if force:
         found["taps"] = blocks.force_taps(folder, header, netlist, supply)
         found["force"] = blocks.force_path(folder, header, netlist, supply, c1 + c2 + FORCE_WIRES, found["taps"])
@@ -77,7 +79,7 @@ def write_parameters(folder, supply, tuning, title, found, release_delay=None):
     dict of the figures to print. The force path, pump wake and bias filter are written when found
     holds them."""
     r1, c1, c2, loop_c1, loop_c2 = (found[name] for name in ("r1", "c1", "c2", "loop_c1", "loop_c2"))
-    reset, lag, pump = found["reset"], found["lag"], found["pump"]
+    reset, lag, pump, check = found["reset"], found["lag"], found["pump"], found["width"]
 
     out = params.ParameterFile(title)
     out.comment(f"corner {os.environ.get('SIGNOFF_CORNER', '?')}, process {os.environ.get('SIGNOFF_PROCESS', '?')}, "
@@ -88,9 +90,13 @@ def write_parameters(folder, supply, tuning, title, found, release_delay=None):
     out.value("loop_c1_f", loop_c1)
     out.value("loop_c2_f", loop_c2)
     out.value("pfd_reset_delay_s", reset)
+    out.comment(f"width check: WIDE from a phase error of {check['ref_lead_s'] * 1e9:.3f} ns with REF leading, "
+                f"{check['fb_lead_s'] * 1e9:.3f} ns with FB leading; below, the ACT pulse width")
+    out.value("pfd_width_threshold_s", check["act_threshold_s"])
     out.value("vco_lag_s", lag)
     figures = {"r1_kohm": r1 / 1e3, "c1_pf": c1 * 1e12, "c2_pf": c2 * 1e12, "loop_c1_pf": loop_c1 * 1e12,
-               "loop_c2_pf": loop_c2 * 1e12, "reset_delay_ps": reset * 1e12, "ring_lag_ns": lag * 1e9}
+               "loop_c2_pf": loop_c2 * 1e12, "reset_delay_ps": reset * 1e12,
+               "width_threshold_ns": check["act_threshold_s"] * 1e9, "ring_lag_ns": lag * 1e9}
 
     # force path and bias filter
     if "force" in found:
@@ -265,14 +271,22 @@ def transistor_loop(folder, header, netlist, supply, band, code, preset):
     stop = edges[-1] + 0.5 * period
     spice.run(loop.deck(header, netlist, supply, band, code, preset, edges, stop, True, supplies=True), folder,
               "closed")
-    before, errors, lock, power, shares = loop.step_figures(spice.read_table(folder / "loop.txt"), supply)
+    closed = spice.read_table(folder / "loop.txt")
+    before, errors, lock, power, shares = loop.step_figures(closed, supply)
+
+    # A width check that can't be read fails the bench once every other figure is printed.
+    try:
+        check = loop.width_figures(closed, supply)
+    except waveform.MeasurementError as failure:
+        check = str(failure)
     return {"first_fb": first_fb, "hz": hz, "edges": edges, "stop": stop, "before": before, "errors": errors,
-            "lock": lock, "power": power, "shares": shares}
+            "lock": lock, "power": power, "shares": shares, "check": check}
 
 
 def loop_blocks(folder, header, netlist, supply, preset):
     """The blocks that the model's phase step reads. FORCE stays low and the pump and ring are
-    enabled from the start, so the force path, pump wake and bias filter are left out."""
+    enabled from the start, so the force path, pump wake and bias filter are left out. The width
+    check is measured for the model's detector, though the step does not read WIDE."""
     band, code, volts = preset
     found = filter_blocks(folder, header, netlist, supply, force=False)
     found["loop_c1"], found["loop_c2"] = blocks.loaded_filter(folder, header, netlist, supply, found["r1"],
@@ -314,6 +328,12 @@ def loop_bench(folder, header, netlist, supply):
     print(f"icp_clamped = {int(clamped)}")
     print(f"first_error_ps = {errors[0] * 1e12:.1f}")
     print(f"largest_late_error_ps = {np.max(np.abs(errors[10:])) * 1e12:.1f}")
+    check = transistors["check"]
+    if isinstance(check, dict):
+        print(f"wide_locked_cycles = {check['wide']}")
+        print(f"wide_judged_cycles = {check['judged']}")
+        print(f"act_locked_ps = {check['act_widest'] * 1e12:.1f}")
+        print(f"wide_at_step = {int(check['wide_at_step'])}")
 
     # model at this corner's parameters: the picked band finely, the others from the coarse sweep
     tuning = {b: dict(curve) for b, curve in coarse.items()}
@@ -348,6 +368,8 @@ def loop_bench(folder, header, netlist, supply):
     print(f"# largest difference at cycle {int(np.argmax(np.abs(difference))) + 1}: "
           f"model {model_errors[np.argmax(np.abs(difference))] * 1e12:.1f} ps, "
           f"transistors {errors[np.argmax(np.abs(difference))] * 1e12:.1f} ps", file=sys.stderr)
+    if not isinstance(check, dict):
+        sys.exit(f"the width check in the closed loop could not be read: {check}")
 
 
 # ------------------------------------------------------------------------------

@@ -47,6 +47,8 @@ def test_tuning_points_are_read_after_settling():
 
 def measured(force):
     found = {"r1": 15e3, "c1": 54e-12, "c2": 0.5e-12, "loop_c1": 55e-12, "loop_c2": 1.2e-12, "reset": 250e-12,
+             "width": {"act_threshold_s": 0.85e-9, "ref_lead_s": 0.7e-9, "fb_lead_s": 0.68e-9,
+                       "narrow_after_wide": True, "wide_after_narrow": True},
              "lag": 1.3e-9, "pump": {code: (np.array([0.0, 0.9, 1.8]), np.full(3, 1e-5 * code), np.full(3, 1e-5 * code))
                                      for code in range(16)}}
     if force:
@@ -63,6 +65,9 @@ def test_parameter_file_holds_the_force_path_and_wake_only_when_measured(tmp_pat
     values, rows = params.read(path.read_text())
     assert values["vco_lag_s"] == pytest.approx(1.3e-9)
     assert figures["ring_lag_ns"] == pytest.approx(1.3)
+    assert values["pfd_width_threshold_s"] == pytest.approx(0.85e-9)
+    assert values["pfd_reset_delay_s"] == pytest.approx(250e-12)
+    assert figures["width_threshold_ns"] == pytest.approx(0.85)
     assert ("force_tau_s" in values) == force and ("bias_filter_tau_s" in values) == force
     assert ("force_fsel_ratio" in rows) == force and ("pump_wake_code_up_s_dn_s" in rows) == force
     assert len(rows["pump_code_vctrl_v_up_a_dn_a"]) == 48

@@ -31,6 +31,26 @@ Each block is one hand-written SPICE subcircuit in circuits/, and circuits/caylo
 | pscnt | VDD VSS PO RSTB S0 S1 S2 MOD FB | TSPC program (÷4) and swallow counters |
 | buf | VDD VSS IN OUT | Four tapered inverters into the 0.5 pF pad |
 
+The top level, caylock, has the ports given in the table below, in the order of its subcircuit.
+
+| Port | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.8 V supply and ground |
+| EN | in | Bias enable. While it is low, the width check holds WIDE high |
+| VCO_EN | in | Oscillator enable |
+| CP_EN | in | Pump enable |
+| REF | in | 50 MHz reference |
+| RSTB | in | Divider reset, active low |
+| FORCE, FSEL0 to FSEL2 | in | Force path on, and its tap |
+| BAND0 to BAND2 | in | Band, 0 the fastest |
+| ICP0 to ICP3 | in | Pump code |
+| S0 to S2 | in | Swallow count, N = 16 + S |
+| VCTRL, VC1 | analog | Control voltage and the node of C1 |
+| CK | out | Ring output |
+| FB | out | Divider output, to the control logic |
+| PAD | out | Forwarded clock at the 0.5 pF pad |
+| WIDE | out | Width check of the detector's pulse, to the control logic. High when the last UP or DN pulse was still high 0.85 ns (tt) after it began, held until the next pulse |
+
 The control logic (rtl/, in the REF domain) starts the blocks in order, searches the band, trims the
 pump current, closes the loop and watches lock. Its model (model/) is a real-valued SystemVerilog
 loop whose parameters all come from block simulations at one corner.
@@ -255,15 +275,15 @@ cells netlist that signoff hands them, share no results and cache nothing.
 | vco | bias, vco, presc45, buf | span_lo_mhz, span_hi_mhz, overlap_pct (BAND 0 to 7 at VCTRL 0.5 to 1.3 V), pushing_mhz_per_v | 138 to 152 s |
 | chain | bias, vco, presc45, buf | chain_nv_1mhz, with 100 kHz and 10 MHz beside it (control chain referred to VCTRL) | 84 s |
 | presc | presc45, pscnt | miscounts, periods (1.3 GHz through a driver, S = 0 to 4) | 159 s |
-| model | all nine | bw_mhz, pm_deg, f3db_mhz, peaking_db, icp_code and icp_clamped for each N, cold_start_us, lock_cycles_lead and lock_cycles_lag | 217 to 236 s |
-| loop | all nine | lock_cycles, power_mw, preset_error_pct, icp_clamped, model_error_pct | 460 to 524 s |
+| model | all ten | bw_mhz, pm_deg, f3db_mhz, peaking_db, icp_code and icp_clamped for each N, cold_start_us, lock_cycles_lead and lock_cycles_lag, width_threshold_ns | 217 to 236 s |
+| loop | all ten | lock_cycles, power_mw, preset_error_pct, icp_clamped, model_error_pct, wide_locked_cycles, act_locked_ps | 460 to 524 s |
 | logic | rtl/, model/ | failures, cases, x_outputs | 176 s |
 | pump | bias, pfd, cp, lpf, vco, presc45, buf | spe_ps (ten mismatch samples), spe_systematic_ps (nominal run), band and code for N = 16 and 20 | 29 to 63 s a run |
 | spur | the pump's cells and vforce | spur_dbc, with the ripple, lock voltage and local Kvco for N = 16 and 20 | 242 to 320 s |
 | bias | bias, vforce, lpf, cp, vco | settle_us, current_error_pct, off_current_na | 11 to 14 s |
 | vforce | bias, vforce, lpf, cp, vco | start_cycles, settle_cycles, error_mv, release_mv | 36 to 46 s |
 | buf | bias, vco, presc45, buf | duty_pct, edge_ps, with the ring's own duty cycle | 69 to 79 s |
-| noise | all nine | rj_ps, share_*_pct and rj_*_ps of each source, pn_1mhz_dbc, pn_10mhz_dbc, isf_mismatch_pct | 321 s |
+| noise | all but pwchk | rj_ps, share_*_pct and rj_*_ps of each source, pn_1mhz_dbc, pn_10mhz_dbc, isf_mismatch_pct | 321 s |
 | flow | rtl/ | setup_slack_ns, hold_slack_ns (the worse of the slow and fast corners), route_violations, derate_pct, with area_um2, power_mw, cells and each corner's slack beside them | 340 s |
 | presc45 (signoff/presc45.toml) | presc45 | miscounts, periods, miscounts_2g0 | about 20 s |
 
@@ -275,8 +295,8 @@ and noise benches with up to three runs side by side).
 model: the bench measures every block at its corner (the vco sweep of each band, the pump current
 of each code at the lock voltage with its up/down mismatch and its wake after enable, the filter
 values with every block loaded on its nodes, the force path's settling and current limit, the bias
-filter's settling after release, the detector's reset delay and the ring's control lag), writes
-them to one parameter file, and runs rtl/ around the model: the band search and the trim on
+filter's settling after release, the detector's reset delay, the width check's threshold and the
+ring's control lag), writes them to one parameter file, and runs rtl/ around the model: the band search and the trim on
 simulated counts, then the loop gain at each N from 16 to 20 and the cold start. Bandwidth is the
 open-loop unity-gain frequency; the phase margin includes the sampling delay and the ring's lag.
 The block runs that do not need the tuning sweep run beside it, and the loaded filter and the lag
@@ -295,6 +315,14 @@ and the closed run ends at cycle 40. The model's parameters are measured beside 
 The phase step keeps FORCE low and enables the pump and ring from the start, so the loop bench's
 parameter file leaves out the force path, the pump wake and the bias filter, and the model stops
 with a message if a bench asserts what the file lacks.
+
+The closed run also records WIDE and ACT (UP or DN, inside the top level). The cycles judged
+locked are those within 250 ps from the first of the ten that end the lock count. The width check's
+verdict on each of their pulses is read at the next REF edge, where the control logic samples it.
+wide_locked_cycles counts the verdicts that read high (0 expected), act_locked_ps is the widest ACT
+pulse among those cycles, and wide_judged_cycles gives their number. wide_at_step is WIDE after the
+step's first cycle, whose 2 ns pulse must read 1. The bench fails when WIDE or ACT can't be read or
+no cycle is judged locked.
 
 logic: Icarus runs benches/logic/tb_logic.sv, which closes the loops of rtl/ around the model with
 the parameters of tests/cases/model_tt.params (written by `make plant` from the model bench at tt,
@@ -350,7 +378,7 @@ pump's output noise with both sides on is weighted by its on-time, and R1 is tak
 The project's own rows of these benches are in signoff/caylock.toml beside the locked ones, each
 with its reason: bias_start (4 µs), bias_current (5 %), bias_off (500 nA), vforce_start (328
 cycles), vforce_settle (64 cycles), vforce_error and vforce_release (1 mV), buf_duty (45 to 55 %),
-buf_edges (150 ps, 20 to 80 %) and spe_systematic (100 ps).
+buf_edges (150 ps, 20 to 80 %), spe_systematic (100 ps) and loop_wide (0 cycles).
 
 Five planted faults are [[fault]] entries, each a patch in tests/faults/ that signoff applies to a
 copy of the project:
