@@ -9,7 +9,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from pllbench import spice, width  # noqa: E402
 
-DIGITS = {"reset_delay_ps": 1, "toggle_errors": 0, "enable_errors": 0}
+DIGITS = {"reset_delay_ps": 1, "toggle_errors": 0, "enable_errors": 0, "narrow_errors": 0}
 
 
 def main():

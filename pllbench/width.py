@@ -25,13 +25,17 @@ WIDE_LOAD  = 5e-15
 # narrow and wide pulses of both signs in turn, each judged against the one before
 TOGGLES = [0.0, WIDE_OFFSET, 0.0, -WIDE_OFFSET, 0.0, WIDE_OFFSET, -WIDE_OFFSET, 0.0]
 
+# ACT pulses from a source, each 100 ps one after a wide one, which it must clear
+NARROW = 100e-12
+PULSES = [WIDE_OFFSET, NARROW, WIDE_OFFSET, NARROW]
+
 
 # ------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------
-def edges(offsets):
-    """REF and FB rise times of one cycle per offset, after the EN cycles."""
-    starts = (EN_CYCLES + np.arange(len(offsets))) * CYCLE
+def edges(offsets, first=EN_CYCLES):
+    """Cycle starts and REF and FB rise times of one cycle per offset, from cycle `first`."""
+    starts = (first + np.arange(len(offsets))) * CYCLE
     ref = starts + EDGE_AT
     return starts, ref, ref + np.asarray(offsets, float)
 
@@ -42,10 +46,7 @@ def deck(header, netlist, vdd, offsets, data):
     The check's EN has a source of its own, so the bias and pump are settled from the start. The
     EN cycles run with FB in step with REF, so WIDE must read 1 there from EN alone.
     """
-    offsets = [0.0] * EN_CYCLES + list(offsets)
-    starts = np.arange(len(offsets)) * CYCLE
-    ref = starts + EDGE_AT
-    fb = ref + np.asarray(offsets, float)
+    starts, ref, fb = edges([0.0] * EN_CYCLES + list(offsets), first=0)
     stop = starts[-1] + CYCLE
     lines = blocks._header("caylock width check", header, netlist, vdd)
     lines += blocks._sources({"en": 1} | blocks._code_levels("icp", 8, 4), vdd)
@@ -61,6 +62,23 @@ def deck(header, netlist, vdd, offsets, data):
               f"cw_act act 0 {WIRE_LOAD:g}", f"cw_wide wide 0 {WIDE_LOAD:g}",
               f".ic v(xpfd.rb) = {vdd} v(xpfd.fbb) = {vdd}"]
     commands = [f"tran {MAX_STEP / 2:g} {stop:.6e} 0 {MAX_STEP:g}", f"wrdata {data} v(up) v(dn) v(act) v(wide)"]
+    return "\n".join(lines + blocks._control(*commands))
+
+
+def pulse_deck(header, netlist, vdd, widths, data):
+    """pwchk alone, ACT from a source through 1 kohm with 50 ps edges, one pulse of each width a
+    cycle after the EN cycles."""
+    starts, rises, _ = edges(widths)
+    stop = starts[-1] + CYCLE
+    changes = [(0.0, 0.0)]
+    for rise, length in zip(rises, widths):
+        changes += [(rise - blocks.EDGE / 2, vdd), (rise + length - blocks.EDGE / 2, 0.0)]
+    lines = blocks._header("caylock width check, narrow pulses", header, netlist, vdd)
+    lines += [spice.driven("check_en", blocks.staircase([(0.0, 0.0), (EN_CYCLES * CYCLE, vdd)], edge=blocks.EDGE)),
+              spice.driven("act", blocks.staircase(changes, edge=blocks.EDGE)),
+              "xpwchk vdd 0 check_en act wide pwchk",
+              f"cw_act act 0 {WIRE_LOAD:g}", f"cw_wide wide 0 {WIDE_LOAD:g}"]
+    commands = [f"tran {MAX_STEP / 2:g} {stop:.6e} 0 {MAX_STEP:g}", f"wrdata {data} v(act) v(wide)"]
     return "\n".join(lines + blocks._control(*commands))
 
 
@@ -133,6 +151,18 @@ def toggles(offsets, wide):
     return all(narrow_after_wide), all(wide_after_narrow)
 
 
+def narrow_errors(widths, wide):
+    """Narrow pulses after a wide one that left WIDE high, or that followed a wide one that left
+    it low."""
+    errors = 0
+    for index in range(1, len(widths)):
+        if widths[index] == NARROW and widths[index - 1] != NARROW:
+            errors += int(wide[index] != 0 or wide[index - 1] != 1)
+    if not any(width == NARROW for width in widths[1:]):
+        raise MeasurementError("no narrow pulse follows a wide one")
+    return errors
+
+
 def threshold(offsets, wide, act):
     """Midpoint of the change in offset, and the ACT width there, of one sign's sweep."""
     low, high = bracket(offsets, wide)
@@ -150,11 +180,21 @@ def _run(folder, header, netlist, vdd, offsets, name):
     return cycles(spice.read_table(folder / data), offsets, vdd)
 
 
+def _pulses(folder, header, netlist, vdd):
+    spice.run(pulse_deck(header, netlist, vdd, PULSES, "width_pulse.txt"), folder, "width_pulse")
+    data = spice.read_table(folder / "width_pulse.txt")
+    if "v(wide)" not in data:
+        raise MeasurementError("the pulse table has no column v(wide)")
+    starts, _, _ = edges(PULSES)
+    return levels(data["time"], data["v(wide)"], vdd, starts + READ_AT)
+
+
 def measure(folder, header, netlist, vdd):
     """Thresholds of the width check on pfd's pulses, the ACT width at the change and the toggles.
 
     A coarse run holds the toggle cycles and a sweep of each sign in steps of 100 ps, and a fine
-    run steps 10 ps across each sign's change.
+    run steps 10 ps across each sign's change. A third run drives ACT from a source, where each
+    100 ps pulse must clear the WIDE of the wide pulse before it.
     """
     coarse_offsets = [*TOGGLES, *COARSE, *(-COARSE)]
     first = _run(folder, header, netlist, vdd, coarse_offsets, "width_coarse")
@@ -169,6 +209,8 @@ def measure(folder, header, netlist, vdd):
     fine_offsets = [*sweeps[1], *(-sweeps[-1])]
     second = _run(folder, header, netlist, vdd, fine_offsets, "width_fine")
 
+    narrow = narrow_errors(PULSES, _pulses(folder, header, netlist, vdd))
+
     found = {}
     for sign, part, name in ((1, slice(0, sweeps[1].size), "ref_lead"), (-1, slice(sweeps[1].size, None), "fb_lead")):
         found[name] = threshold(sign * sweeps[sign], second["wide"][part], second["act"][part])
@@ -177,7 +219,7 @@ def measure(folder, header, netlist, vdd):
             "act_ref_lead_s": found["ref_lead"][1], "act_fb_lead_s": found["fb_lead"][1],
             "reset_delay_s": reset, "narrow_after_wide": narrow_after_wide,
             "wide_after_narrow": wide_after_narrow,
-            "enabled_wide": bool(first["enabled_wide"] and second["enabled_wide"])}
+            "enabled_wide": bool(first["enabled_wide"] and second["enabled_wide"]), "narrow_errors": narrow}
 
 
 def figures(found):
@@ -189,4 +231,4 @@ def figures(found):
             "act_ref_lead_ns": 1e9 * found["act_ref_lead_s"], "act_fb_lead_ns": 1e9 * found["act_fb_lead_s"],
             "reset_delay_ps": 1e12 * found["reset_delay_s"],
             "toggle_errors": sum(not found[name] for name in ("narrow_after_wide", "wide_after_narrow")),
-            "enable_errors": 0 if found["enabled_wide"] else 1}
+            "enable_errors": 0 if found["enabled_wide"] else 1, "narrow_errors": found["narrow_errors"]}

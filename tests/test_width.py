@@ -49,6 +49,7 @@ def fake_runs(monkeypatch, ref_lead, fb_lead, **options):
         return width.cycles(data, offsets, vdd)
 
     monkeypatch.setattr(width, "_run", run)
+    monkeypatch.setattr(width, "_pulses", lambda *arguments: [1, 0, 1, 0])
     return runs
 
 
@@ -71,7 +72,7 @@ def test_thresholds_of_both_signs_in_both_orders(monkeypatch, ref_lead, fb_lead)
     assert figures["lead_min_ns"] == pytest.approx(min(ref_lead, fb_lead) * 1e9, abs=0.005)
     assert figures["lead_max_ns"] == pytest.approx(max(ref_lead, fb_lead) * 1e9, abs=0.005)
     assert figures["ref_lead_ns"] == pytest.approx(ref_lead * 1e9, abs=0.005)
-    assert figures["toggle_errors"] == 0 and figures["enable_errors"] == 0
+    assert figures["toggle_errors"] == 0 and figures["enable_errors"] == 0 and figures["narrow_errors"] == 0
 
 
 def test_fine_run_steps_across_each_coarse_change(monkeypatch):
@@ -109,10 +110,24 @@ def test_toggles_of_a_check_that_holds_its_level():
 
 def test_toggle_errors_count_each_failed_check():
     found = {"ref_lead_s": 0.7e-9, "fb_lead_s": 0.8e-9, "act_threshold_s": 0.9e-9, "act_ref_lead_s": 0.9e-9,
-             "act_fb_lead_s": 0.9e-9, "reset_delay_s": 0.2e-9, "enabled_wide": False}
+             "act_fb_lead_s": 0.9e-9, "reset_delay_s": 0.2e-9, "enabled_wide": False, "narrow_errors": 0}
     assert width.figures(found | {"narrow_after_wide": False, "wide_after_narrow": True})["toggle_errors"] == 1
     assert width.figures(found | {"narrow_after_wide": False, "wide_after_narrow": False})["toggle_errors"] == 2
     assert width.figures(found | {"narrow_after_wide": True, "wide_after_narrow": True})["enable_errors"] == 1
+
+
+def test_narrow_pulses_that_clear_wide():
+    assert width.narrow_errors(width.PULSES, [1, 0, 1, 0]) == 0
+
+
+@pytest.mark.parametrize("reads, errors", [([1, 1, 1, 1], 2), ([1, 0, 1, 1], 1), ([0, 0, 0, 0], 2), ([1, 0, 0, 0], 1)])
+def test_narrow_pulses_that_leave_wide_or_follow_a_low_wide_count(reads, errors):
+    assert width.narrow_errors(width.PULSES, reads) == errors
+
+
+def test_narrow_pulses_need_a_wide_one_before():
+    with pytest.raises(MeasurementError):
+        width.narrow_errors([width.NARROW, 2e-9, 2e-9], [0, 1, 1])
 
 
 def test_toggles_need_both_patterns():
