@@ -326,6 +326,20 @@ fix.
    fifth of the ten cycles (spur bench at ff, N = 16 and 20). It repeats from the sixth at tt and
    ff_hot and from the seventh at ss, so the free runs now last nine cycles.
 
+4.21 Threshold off centre after the first delay line
+   The first delay line of pwchk, five stages each loaded by a 1 µm² gate, put the smallest
+   REF-to-FB offset that gives WIDE at 0.43 ns at ff against the 0.4 ns floor, 0.54 ns at tt and
+   0.68 ns at ss (width deck on the schematic, REF leading). The gate loads grew to 1.5 µm² and then,
+   after 4.22, to 1.7 µm². The thresholds are now 0.545 ns at ff, 125 °C and 1.89 V, 0.725 ns at tt
+   and 1.045 ns at ss, −40 °C and 1.71 V, about the same margin in ratio to either limit.
+
+4.22 Runt ACT pulse from a minimum NAND
+   ACT was at first the minimum NAND of UI and NI, driving the port's wire, the bench's wire and
+   pwchk's inputs, about 14 fF. In the width deck at ss, −40 °C and 1.71 V (schematic), ACT for
+   REF and FB in step peaked at 0.96 V, so pwchk's latch was never set and WIDE stayed high after
+   every narrow pulse, which the toggle check caught. The NAND stays minimum on UI and NI and now
+   drives two inverters, the second of which drives the ACT wire.
+
 5. Loop
 =======
 

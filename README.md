@@ -22,7 +22,8 @@ Each block is one hand-written SPICE subcircuit in circuits/, and circuits/caylo
 | Cell | Ports | Function |
 |---|---|---|
 | bias | VDD VSS EN NBIAS PBIAS NPUMP | Beta multiplier with start-up (10 µA), pump reference (VDD/3)/Rrep with Rrep a replica of R1 |
-| pfd | VDD VSS REF FB UP UPB DN DNB | Tristate detector, reset pulse 160 to 280 ps |
+| pfd | VDD VSS REF FB UP UPB DN DNB ACT | Tristate detector, reset pulse 160 to 280 ps, ACT = UP or DN from a minimum NAND of the drivers' inputs, buffered |
+| pwchk | VDD VSS EN ACT WIDE | Width check. Each ACT pulse sets a latch whose delayed edge (0.92 ns at tt) samples ACT into a static flip-flop, so WIDE is 1 when the last pulse outlasted the delay. EN low sets WIDE |
 | cp | VDD VSS EN UP UPB DN DNB ICP0 ICP1 ICP2 ICP3 NBIAS PBIAS NPUMP VCTRL | Current steering with a buffered dummy node, ICP = code × 10 µA at tt (codes 1 to 15) |
 | lpf | VCTRL VC1 VSS | R1 = 15 kΩ, C1 = 54 pF, C2 = 0.5 pF at tt |
 | vforce | VDD VSS FORCE FSEL0 FSEL1 FSEL2 NBIAS VCTRL VC1 | Ratiometric taps at 0.5 to 1.3 V, buffered onto VCTRL and VC1 by an amplifier of six output units |
@@ -262,6 +263,7 @@ cells netlist that signoff hands them, share no results and cache nothing.
 | spur | the pump's cells and vforce | spur_dbc, with the ripple, lock voltage and local Kvco for N = 16 and 20 | 242 to 320 s |
 | bias | bias, vforce, lpf, cp, vco | settle_us, current_error_pct, off_current_na | 11 to 14 s |
 | vforce | bias, vforce, lpf, cp, vco | start_cycles, settle_cycles, error_mv, release_mv | 36 to 46 s |
+| pwchk | bias, pfd, cp, pwchk | ref_lead_ns, fb_lead_ns, lead_min_ns, lead_max_ns (smallest REF-to-FB offset that gives WIDE), act_threshold_ns, reset_delay_ps, toggle_errors | 54 to 58 s |
 | buf | bias, vco, presc45, buf | duty_pct, edge_ps, with the ring's own duty cycle | 69 to 79 s |
 | noise | all nine | rj_ps, share_*_pct and rj_*_ps of each source, pn_1mhz_dbc, pn_10mhz_dbc, isf_mismatch_pct | 321 s |
 | flow | rtl/ | setup_slack_ns, hold_slack_ns (the worse of the slow and fast corners), route_violations, derate_pct, with area_um2, power_mw, cells and each corner's slack beside them | 340 s |
@@ -329,6 +331,27 @@ onto lpf, the disabled pump and the ring's input, and judges VCTRL and VC1 after
 at the release. buf runs from the ring's own CK at 1.0 GHz (band and VCTRL picked at that
 corner), with presc45 on the same node and the 0.5 pF pad.
 
+pwchk: the bench runs pfd, loaded by the pump's switches and 3 fF wires, with pwchk on
+ACT, and REF and FB through 1 kΩ with 50 ps edges in cycles of 10 ns (the check settles within 4 ns
+of a pulse at ss). A first run holds narrow pulses (REF and FB in step) and 2 ns pulses of both
+signs in turn, then REF-to-FB offsets of 0.1 to 2.0 ns in steps of 100 ps with REF leading and with
+FB leading. A second run steps 10 ps across each sign's change, and the threshold is the midpoint of
+that step. act_threshold_ns is the ACT width there, and reset_delay_ps is the width of UP and DN for
+edges in step. WIDE must also read 1 while EN is low (enable_errors). A third run drives pwchk
+alone from a source, where each 100 ps pulse after a 2 ns one must clear WIDE (narrow_errors).
+
+The bench's figures at each corner and at two crossings are given in the table below. They come
+from `signoff sim signoff/caylock.toml pwchk` on the schematic at commit d5bc432, two runs side by
+side, with `--at temp=-40 --at vdd=1.71` at ss and `--at temp=125 --at vdd=1.89` at ff.
+
+| Figure | tt | ss | ff | ff_hot | ss, −40 °C, 1.71 V | ff, 125 °C, 1.89 V |
+|---|---|---|---|---|---|---|
+| Threshold, REF leading (ns) | 0.725 | 0.985 | 0.555 | 0.615 | 1.025 | 0.545 |
+| Threshold, FB leading (ns) | 0.745 | 1.005 | 0.565 | 0.625 | 1.045 | 0.565 |
+| ACT width at the change (ns) | 0.918 | 1.246 | 0.703 | 0.815 | 1.250 | 0.727 |
+| Reset delay (ps) | 210.9 | 274.0 | 167.2 | 211.0 | 265.8 | 188.2 |
+| Toggle, enable and narrow-pulse errors | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
+
 noise: the bench finds the band, code and lock voltage at 1.0 GHz by the pump bench's search and
 trim, and measures the loop there (Icp, local Kvco, R1 and the loaded C1 and C2, the ring's lag and
 half a REF cycle of sampling delay). The ISF of each ring node comes from one transient of 10
@@ -350,7 +373,8 @@ pump's output noise with both sides on is weighted by its on-time, and R1 is tak
 The project's own rows of these benches are in signoff/caylock.toml beside the locked ones, each
 with its reason: bias_start (4 µs), bias_current (5 %), bias_off (500 nA), vforce_start (328
 cycles), vforce_settle (64 cycles), vforce_error and vforce_release (1 mV), buf_duty (45 to 55 %),
-buf_edges (150 ps, 20 to 80 %) and spe_systematic (100 ps).
+buf_edges (150 ps, 20 to 80 %), spe_systematic (100 ps), pwchk_lead_min (0.4 ns),
+pwchk_lead_max (1.4 ns) and pwchk_toggle (none failed).
 
 Five planted faults are [[fault]] entries, each a patch in tests/faults/ that signoff applies to a
 copy of the project:
