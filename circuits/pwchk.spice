@@ -26,8 +26,8 @@ XMls2 LS  LB  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 * ------------------------------------------------------------------------------
 * Delay line
 * ------------------------------------------------------------------------------
-* Six inverters of the detector's device types, each loaded by a gate of the same
-* oxide, so the delay follows the detector's reset path over the corners.
+* Six inverters of the detector's device types, the first five loaded by a gate
+* of the same oxide, so the delay follows the detector's reset path over the corners.
 XMd1a T1  LS  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ 2:1 p/n, minimum n
 XMd1b T1  LS  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMd1c VSS T1  VSS VSS sky130_fd_pr__nfet_01v8 w=1.7  l=1    ad=0.493  as=0.493  pd=3.98 ps=3.98  $ gate load, sets tau
