@@ -50,7 +50,7 @@ The top level, caylock, has the ports given in the table below, in the order of 
 | CK | out | Ring output |
 | FB | out | Divider output, to the control logic |
 | PAD | out | Forwarded clock at the 0.5 pF pad |
-| WIDE | out | Width check of the detector's pulse, to the control logic. High when the last UP or DN pulse was still high 0.85 ns (tt) after it began, held until the next pulse |
+| WIDE | out | Width check of the detector's pulse, to the control logic. High when the last UP or DN pulse outlasted the check's delay (0.92 ns at tt), held until the next pulse |
 
 The control logic (rtl/, in the REF domain) starts the blocks in order, searches the band, trims the
 pump current, closes the loop and watches lock. Its model (model/) is a real-valued SystemVerilog
