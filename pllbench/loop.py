@@ -21,9 +21,11 @@ RESET_RELEASE = 60e-9
 REFINE_STEPS = 3
 STEP_TOLERANCE = 50e-12
 SETTLED_TOLERANCE = 100e-12
+LOCK_WINDOW = 250e-12
+LOCK_RUN = 10
 
 # blocks whose supply current the closed run reads apart, and the sum's tolerance
-SUPPLY_BLOCKS = ("bias", "pfd", "cp", "vforce", "vco", "presc45", "pscnt", "buf")
+SUPPLY_BLOCKS = ("bias", "pfd", "pwchk", "cp", "vforce", "vco", "presc45", "pscnt", "buf")
 SUPPLY_SUM_TOLERANCE = 0.01
 
 # Trim constant: ICP code times Kvco (MHz/V) at N = 16, the rule that the trim logic applies.
@@ -151,7 +153,7 @@ def deck(header, netlist, vdd, band, code, preset, ref_edges, stop, pump_on, sup
         spice.driven("rstb", f"pwl(0 0 {RESET_RELEASE:.3e} 0 {RESET_RELEASE + 1e-10:.3e} {vdd})"),
         spice.driven("ref", ref),
         f"{instance} en vco_en cp_en ref rstb force fsel0 fsel1 fsel2 band0 band1 band2",
-        f"+ icp0 icp1 icp2 icp3 s0 s1 s2 vctrl vc1 ck fb pad {cell}",
+        f"+ icp0 icp1 icp2 icp3 s0 s1 s2 vctrl vc1 ck fb pad wide {cell}",
         "cpad pad 0 0.5p",
         f".ic v(vctrl) = {preset:.6f} v(vc1) = {preset:.6f} v(xpll.xcp.dum) = {preset:.6f}",
         f".ic v(xpll.xpfd.rb) = {vdd} v(xpll.xpfd.fbb) = {vdd}",
@@ -162,7 +164,7 @@ def deck(header, netlist, vdd, band, code, preset, ref_edges, stop, pump_on, sup
         "set wr_singlescale",
         "set wr_vecnames",
         f"tran {MAX_STEP / 2:g} {stop:.6e} 0 {MAX_STEP:g}",
-        f"wrdata loop.txt v(ref) v(fb) v(ck) v(vctrl) i(vdd){traced}",
+        f"wrdata loop.txt v(ref) v(fb) v(ck) v(vctrl) v(wide) v(xpll.act) i(vdd){traced}",
         ".endc",
         ".end",
         ""])
@@ -214,7 +216,7 @@ def step_figures(data, vdd, settled=SETTLED_CYCLES, blocks=SUPPLY_BLOCKS):
     if errors.size <= settled:
         raise MeasurementError(f"the loop slipped before the step, after {errors.size} cycles")
     before, errors = errors[:settled], errors[settled:]
-    lock = waveform.lock_cycles(errors, ref.size - settled)
+    lock = waveform.lock_cycles(errors, ref.size - settled, LOCK_WINDOW, LOCK_RUN)
     power = waveform.average_power(time, -data["i(vdd)"], vdd, ref[-11], ref[-1])
 
     # power by block
@@ -229,3 +231,54 @@ def step_figures(data, vdd, settled=SETTLED_CYCLES, blocks=SUPPLY_BLOCKS):
         raise MeasurementError(f"the blocks draw {total * 1e3:.4f} mW together, "
                                f"not the supply's {power * 1e3:.4f} mW")
     return before, errors, lock, power, shares
+
+
+def act_pulse(rises, falls, start, stop):
+    """Width of the one ACT pulse that rises between start and stop."""
+    inside = rises[(rises >= start) & (rises <= stop)]
+    if inside.size != 1:
+        raise MeasurementError(f"{inside.size} ACT pulses rise between {start:g} and {stop:g} s, not one")
+    after = falls[falls > inside[0]]
+    if after.size == 0 or after[0] > stop:
+        raise MeasurementError(f"the ACT pulse from {inside[0]:g} s does not end by {stop:g} s")
+    return float(after[0] - inside[0])
+
+
+def width_figures(data, vdd, settled=SETTLED_CYCLES, window=LOCK_WINDOW, consecutive=LOCK_RUN):
+    """WIDE against the cycles that the lock count judges as locked, and the ACT pulses there.
+
+    The locked cycles run from the first cycle of the run that the lock count ends on to the end of
+    the run, each within the window. The width check's verdict on a cycle's pulse is read at the
+    next REF edge, as the control logic's synchroniser samples it, so the last REF edge of the run
+    judges nothing. WIDE after the step's first cycle, which is far wider than the check's
+    threshold, is returned beside them to show that the check is awake.
+    """
+    time = data["time"]
+    for name in ("v(wide)", "v(xpll.act)"):
+        if name not in data:
+            raise MeasurementError(f"the run holds no {name}")
+    ref = waveform.crossings(time, data["v(ref)"], vdd / 2, "rise")
+    fb = waveform.crossings(time, data["v(fb)"], vdd / 2, "rise")
+    errors = waveform.phase_errors(ref, fb, 1 / FREF)[settled:]
+    if errors.size < 2:
+        raise MeasurementError(f"only {errors.size} phase errors after the step")
+    lock = waveform.lock_cycles(errors, ref.size - settled, window, consecutive)
+    if lock > errors.size:
+        raise MeasurementError("the loop never locked, so no cycle is judged")
+
+    rises = waveform.crossings(time, data["v(xpll.act)"], vdd / 2, "rise")
+    falls = waveform.crossings(time, data["v(xpll.act)"], vdd / 2, "fall")
+    wide = waveform._checked(time, data["v(wide)"])[1]
+    judged, high, widest = 0, 0, 0.0
+    for cycle in range(lock - consecutive, errors.size):
+        edge = settled + cycle
+        if abs(errors[cycle]) > window or edge + 1 >= ref.size:
+            continue
+        start = min(ref[edge], ref[edge] + errors[cycle])
+        widest = max(widest, act_pulse(rises, falls, start - 0.25 / FREF, start + 0.25 / FREF))
+        judged += 1
+        high += int(np.interp(ref[edge + 1], time, wide) > vdd / 2)
+    if judged == 0:
+        raise MeasurementError("no locked cycle is followed by a REF edge")
+    after_step = bool(np.interp(ref[settled + 1], time, wide) > vdd / 2)
+    return {"judged": judged, "wide": high, "act_widest": widest, "wide_at_step": after_step}
