@@ -326,6 +326,19 @@ pulse among those cycles, and wide_judged_cycles gives their number. wide_at_ste
 step's first cycle, whose 2 ns pulse must read 1. The bench fails when WIDE or ACT can't be read or
 no cycle is judged locked.
 
+The width figures of the loop bench at each corner are given in the table below, on the schematic
+with the extracted presc45. They come from `signoff sim signoff/caylock.toml loop` at commit c83eb0a
+(tt and ss) and at 097c468 (ff and ff_hot), which differ only in comments and in the width bench's
+third run. The ACT threshold is the model bench's width_threshold_ns from the same run.
+
+| Figure | tt | ss | ff | ff_hot |
+|---|---|---|---|---|
+| wide_locked_cycles | 0 | 0 | 0 | 0 |
+| wide_judged_cycles | 33 | 32 | 32 | 33 |
+| act_locked_ps | 422.8 | 440.2 | 309.7 | 467.8 |
+| ACT threshold of the width check (ns) | 0.918 | 1.246 | 0.703 | 0.815 |
+| wide_at_step | 1 | 1 | 1 | 1 |
+
 logic: Icarus runs benches/logic/tb_logic.sv, which closes the loops of rtl/ around the model with
 the parameters of tests/cases/model_tt.params (written by `make plant` from the model bench at tt,
 whose first line names the run and commit), the ring stepped twice a cycle. Its 38 cases are lock
