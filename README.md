@@ -329,7 +329,7 @@ no cycle is judged locked.
 The width figures of the loop bench at each corner are given in the table below, on the schematic
 with the extracted presc45. They come from `signoff sim signoff/caylock.toml loop` at commit c83eb0a
 (tt and ss) and at 097c468 (ff and ff_hot), which differ only in comments and in the width bench's
-third run. The ACT threshold is the model bench's width_threshold_ns from the same run.
+third run. The ACT threshold is width_threshold_ns, which the same runs print beside them.
 
 | Figure | tt | ss | ff | ff_hot |
 |---|---|---|---|---|
