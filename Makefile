@@ -109,7 +109,7 @@ clean:
 
 # crossings outside the sign-off corners, run by hand and never by CI
 # The table is written even when a run fails, and make then exits with 1.
-CROSSING_BENCHES ?= vco presc model
+CROSSING_BENCHES ?= vco presc model pwchk
 CROSSING_JOBS    ?= 4
 
 .PHONY: crossings

@@ -107,8 +107,9 @@ benches, cases and faults named are those of signoff/caylock.toml.
      - high
      - The sum restarts from zero at the next window whenever it leaves ±2. Only the loss flag is
        sticky.
-     - Logic bench, case slip_held. The case slip, with the loop closed, is a listed miss
-       because the loop wins the dropped edges back (doc/failures.rst 6.3).
+     - Logic bench, case slip_held. The case slip, with the loop closed, was a listed miss
+       because the loop wins the dropped edges back (doc/failures.rst 6.3), and is flagged
+       through the width check since W2 (6.11).
    * - R13
      - With that restart, a loop held at the pump's compliance with a residual error of 0.2 to
        0.75 % declares lock again three windows after every restart.
@@ -374,8 +375,9 @@ crossing outside the corners. The findings are in the table below.
      - The first lock needed three windows within ±1, so with the pump dead a ring within about
        0.6 % of N·fref read LOCKED in 3.9 µs. ICP_OVR took code 0 silently.
      - high
-     - The first lock needs 16 windows within ±1 (drift under 0.2 %). A write of code 0 to ICP,
-       and ICP_OVR while the ICP register holds 0, are refused with ERR.
+     - The first lock needed 16 windows within ±1 (drift under 0.2 %), and since the width check
+       (section 7) needs three windows within ±1 that are also phase-good. A write of code 0 to
+       ICP, and ICP_OVR while the ICP register holds 0, are refused with ERR.
      - Logic bench, cases open_0p3pct and open_0p6pct (pump held off at +0.3 and −0.6 %, never
        LOCKED) and icp_zero.
    * - T12
@@ -430,10 +432,11 @@ in it and ran no simulation. The findings are in the table below.
      - ACQUIRE allows 24 windows. Outside LOCKED a window outside ±1 restarts the sum, so a net
        slip of one cycle left by the pull-in does not block the run. BIAS is 3 µs (bias settles
        in 2.14 µs at ss), and the settling wait stays at 64 cycles, because a force step settles in
-       61.9 cycles at ss, −40 °C and 1.71 V. The cold start is over its 40 µs stretch row
-       (48.53 µs at tt and 51.17 µs at ss, model bench with the repaired logic, doc/failures.rst 6.8 and 6.9).
-     - Logic bench, case pull_in (first window −2, LOCKED at window 17). Model bench,
-       cold_start_us.
+       61.9 cycles at ss, −40 °C and 1.71 V. The cold start was then over its 40 µs stretch row
+       (48.53 µs at tt and 51.17 µs at ss, doc/failures.rst 6.8 and 6.9), and is within it with the
+       width check of section 7 (33.17 µs at tt and 35.81 µs at ss, doc/failures.rst 6.12).
+     - Logic bench, case pull_in (first window −2, LOCKED at window 5 with the width check). Model
+       bench, cold_start_us.
    * - P4
      - A loss without AUTO in a state of its own would never relock, because the detector judged
        only in ACQUIRE and LOCKED. The FB check applied only under AUTO, so START or an N write
@@ -483,3 +486,65 @@ in it and ran no simulation. The findings are in the table below.
        bench (38 cases, the ring stepped twice a cycle), took 27.5 minutes (20.1 and 7.0), within
        the 30-minute aim.
      - The CI run's own timing, recorded in the README.
+
+7. Review of the width check
+============================
+
+The lock detector's change to a width check of UP and DN (the pwchk cell, and a first lock on three
+windows that are within ±1 and phase-good) was given as a plan, with the specification, to one
+reviewer who had no part in it. The reviewer ran no circuit simulation, and worked the cases by hand
+and with short scripts of an open loop through a tristate detector, the width check, the
+synchroniser and the 64-cycle windows. The findings are in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - LOST returned to LOCKED on 16 windows within ±1, which an open loop 0.08 to 0.2 % off can
+       pass. At 0.15 % the script's loop, started at 40 phases, went back to LOCKED every time and
+       read LOCKED for 36 % of the run.
+     - medium
+     - LOST returns after 16 windows within ±1 of which the last three are phase-good.
+     - Logic bench, case lost_open_0p15pct (pump held off at 0.15 % from LOCKED with AUTO off).
+   * - W2
+     - LOCKED judged the running sum alone, so a loop opened at 0.05 % read LOCKED for 81 to
+       119 µs, and at 0.02 % for 201 to 296 µs, while its phase swept the whole cycle.
+     - low to medium
+     - Two consecutive windows that are not phase-good are a loss in LOCKED, beside the ±2 test.
+       The three-cycle slip of the logic case slip is now flagged through it (doc/failures.rst
+       6.11). The window-count fault no longer showed in the cases that the width test flags
+       first, so a case holds WIDE low (doc/failures.rst 6.10).
+     - Logic bench, cases open_locked_0p05pct, slip and offset_narrow.
+   * - W3
+     - The cases with the pump held off at 0.3 and 0.6 % would pass with a threshold of 6 and 12 ns,
+       so a threshold four to eight times too large would not show. A pump held off through EN
+       would also force WIDE and pass whatever the logic did.
+     - medium
+     - A case with the pump held off at 0.10 %, which a 1.4 ns threshold must reject. The model's
+       pump_off hook leaves EN and the detector running.
+     - Logic bench, case open_0p1pct. Model bench, the threshold measured at each corner.
+   * - W4
+     - With tau at 1.0 ns at tt and tracking the reset path, the phase threshold at ss came to
+       1.32 ns, 80 ps under the 1.4 ns ceiling before the crossings.
+     - low to medium
+     - tau was aimed at 0.85 ns at tt. The drawn sizes give 0.918 ns at tt, and phase thresholds of
+       0.545 ns (ff, 125 °C, 1.89 V) to 1.045 ns (ss, −40 °C, 1.71 V), with about a third of
+       margin to either limit.
+     - pwchk bench, rows pwchk_lead_min and pwchk_lead_max at every corner, and at the two
+       crossings by hand (README section 5).
+   * - W5
+     - A floor of 0.4 ns on tau itself would pass a cell whose tau (0.42 ns) lies under the locked
+       pulse at ss (0.28 ns reset plus 0.15 ns static phase error), so the loop would never lock.
+       ACT alone has no sign, so a bench that drives ACT from a source cannot tell REF leading from
+       FB leading.
+     - low
+     - The rows are on the smallest REF-to-FB offset of each sign that sets WIDE, on pfd and pwchk
+       driven by REF and FB. The loop bench reads WIDE in every locked cycle on transistors.
+     - pwchk bench (ref_lead_ns and fb_lead_ns). Loop bench, row loop_wide (0 cycles with WIDE at
+       every corner, widest locked pulse 310 to 468 ps).

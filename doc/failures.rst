@@ -445,12 +445,13 @@ fix.
    loss and the case leaves the list of misses. A slip whose recovery fits within one window would
    still not be flagged, since neither the sum nor the width test sees it.
 
-6.12 Cold start within its stretch row
-   The first lock on three phase-good windows replaces the run of sixteen in 6.8. The tt model
-   shows its first phase-good window as the third of ACQUIRE and locks at the fifth. The model
-   bench's cold start path, on the parameter files of the CI run at 7b3c030 with a width threshold
-   of 0.85 ns at tt and 1.3 ns at ss, gives 33.17 to 34.45 µs at tt and 33.17 to 35.81 µs at ss
-   over N = 16 to 20, within the 40 µs row (48.53 and 51.17 µs before).
+6.12 Cold start over its stretch row, third attempt
+   After 6.8 and 6.9 the first lock takes three windows within ±1 that are also phase-good, a
+   test of the detector's pulse width by the pwchk cell, in place of the run of sixteen. In the tt
+   model the first phase-good window is the third of ACQUIRE and lock comes at the fifth. The model
+   bench at 802b7a5, with the threshold that it measures (0.918 ns at tt, 1.246 ns at ss), gives a
+   cold start of 33.17 µs at every N at tt and 33.17 to 35.81 µs at ss, within the 40 µs row
+   (48.53 and 51.17 µs before).
 
 7. Model
 ========

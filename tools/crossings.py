@@ -17,7 +17,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build/crossings"
 DOC = Path("doc/crossings.rst")
-BENCHES = ("vco", "presc", "model")
+BENCHES = ("vco", "presc", "model", "pwchk")
 READ_PATHS = ("circuits", "benches", "pllbench", "model", "rtl", "signoff", "crossings")
 
 
@@ -49,6 +49,7 @@ COVERS = {
     "vco":   "bias, vco, buf",
     "presc": "presc45, pscnt",
     "model": "pfd, cp, lpf, vforce",
+    "pwchk": "pfd, pwchk",
     "loop":  "every block, closed",
 }
 
