@@ -9,7 +9,8 @@ caylock is an integer-N charge-pump PLL in SKY130 at 1.8 V that makes the forwar
 die-to-die link. It multiplies a 50 MHz reference by N = 16 + S (S = 0 to 4), for 800 to 1000 MHz
 in 50 MHz steps, and drives a 0.5 pF pad. A control block in the reference domain starts the
 analog blocks in order, picks the oscillator band, trims the pump current to the band's gain,
-closes the loop and watches lock through a frequency monitor that the host can read.
+closes the loop and watches lock through a frequency monitor that the host can read, with a check
+of the detector's pulse width as the evidence of phase lock.
 
 The oscillator is a three-stage current-starved ring with a 3-bit switched-MIM band bank. Its
 output clocks an E-TSPC synchronous 4/5 prescaler directly, and TSPC program (÷4) and swallow
@@ -31,7 +32,8 @@ The blocks and their main signals are shown below.
             └──── pscnt ◄──┴───┼──PO── presc45 (E-TSPC 4/5) ◄── CK
                    (÷4, S)  MOD┘   vforce (buffered tap onto VCTRL and VC1)
    bias ──► NBIAS, PBIAS to vco, vforce and cp ──► NPUMP (k·VDD over a replica of R1) to cp
-   caylock_ctrl (REF domain) ◄── FB; ──► EN, RSTB, VCO_EN, CP_EN, FORCE, FSEL, BAND, ICP, S; host bus
+   pfd ──ACT (UP or DN)──► pwchk ──WIDE (last pulse longer than its delay)──► caylock_ctrl
+   caylock_ctrl (REF domain) ◄── FB, WIDE; ──► EN, RSTB, VCO_EN, CP_EN, FORCE, FSEL, BAND, ICP, S; host bus
 
 The function of each cell is given in the table below.
 
@@ -44,7 +46,10 @@ The function of each cell is given in the table below.
    * - bias
      - Beta multiplier with start-up (10 µA), and the pump reference (VDD/3) over a replica of R1
    * - pfd
-     - Tristate detector with a delayed reset (160 to 280 ps)
+     - Tristate detector with a delayed reset (160 to 280 ps), and ACT, the OR of UP and DN
+   * - pwchk
+     - Width check of ACT. Each pulse sets a latch whose delayed edge (0.92 ns at tt) samples ACT
+       into a static flip-flop, so WIDE is 1 when the last pulse outlasted the delay
    * - cp
      - Current steering with a buffered dummy node, ICP = code × 10 µA at tt, codes 1 to 15
    * - lpf

@@ -340,6 +340,18 @@ fix.
    every narrow pulse, which the toggle check caught. The NAND stays minimum on UI and NI and now
    drives two inverters, the second of which drives the ACT wire.
 
+4.23 Static phase error read on one line through a kink
+   The pump bench took the static phase error from one straight line through the net charge at
+   FB offsets of −100, 0 and +100 ps, and failed a run whose points lay more than 5 % of the span
+   off that line. The charge follows the sink's current while FB leads and the source's while it
+   lags, so the curve bends at zero offset by the pump's up/down difference. At ff, 1.3 V, the
+   source's 38 µA against the sink's 53 µA put the middle point 4.6 % off the line in the CI run at
+   7b3c030, and 5.3 % once the width check's devices changed the mismatch draws, so every ff
+   sample from 1 to 5 gave no value in the CI run at 0eeed6c. The crossing is now interpolated on
+   the segment that holds it, every segment must rise, and the two slopes may differ by no more
+   than 2 to 1. On that run's tables the worst sample reads 70.6 ps at tt, 79.7 ps at ss and
+   62.6 ps at ff, and the line fit had read the systematic error up to 9.5 ps low.
+
 5. Loop
 =======
 

@@ -33,7 +33,7 @@ FIRST_EDGE     = 5e-9
 SPE_MAX_STEP   = 100e-12
 SPE_OPTIONS    = "trtol=1 reltol=1e-4"
 REPEAT_TIME    = 2e-12
-LINEARITY      = 0.05
+SLOPE_RATIO    = 2.0
 
 # spur: VCTRL free at the offset of zero net charge
 SPUR_START     = 40e-9
@@ -69,11 +69,14 @@ def cycle_charges(time, current, edges, period=PERIOD):
     return np.array(charges)
 
 
-def zero_crossing(offsets, charges, linearity=LINEARITY):
-    """Offset at which the net charge per cycle crosses zero, from a straight-line fit.
+def zero_crossing(offsets, charges, ratio=SLOPE_RATIO):
+    """Offset at which the net charge per cycle crosses zero, and the slope there.
 
-    More charge must flow into VCTRL as FB lags further, so a falling line means swapped UP and
-    DN and fails. Every point must lie within `linearity` of the fitted span from the line.
+    On each side of zero offset one output outlasts the other, so the charge follows the source's
+    current as FB lags and the sink's as FB leads. The curve is two lines that meet at zero offset,
+    and the crossing is interpolated on the segment that holds it, or extrapolated along the outer
+    segment on its side. Every segment must rise (a falling one means swapped UP and DN), and no two
+    segments may differ in slope by more than `ratio`.
     """
     offsets = np.asarray(offsets, float)
     charges = np.asarray(charges, float)
@@ -81,17 +84,17 @@ def zero_crossing(offsets, charges, linearity=LINEARITY):
         raise MeasurementError("each offset needs one charge")
     if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charges))):
         raise MeasurementError("an offset or a charge is not finite")
-    if np.unique(offsets).size < 2:
-        raise MeasurementError("the crossing needs at least two different offsets")
-    slope, intercept = np.polyfit(offsets, charges, 1)
-    if not slope > 0:
-        raise MeasurementError(f"the net charge falls as FB lags ({slope:.3g} C/s): check UP and DN")
-    span = slope * (offsets.max() - offsets.min())
-    residual = np.max(np.abs(charges - (slope * offsets + intercept)))
-    if residual > linearity * span:
-        raise MeasurementError(f"the charges lie up to {residual:.3g} C off their line, more than "
-                               f"{linearity:g} of its span {span:.3g} C")
-    return float(-intercept / slope), float(slope)
+    if offsets.size < 2 or np.any(np.diff(offsets) <= 0):
+        raise MeasurementError("the crossing needs two or more offsets in rising order")
+    slopes = np.diff(charges) / np.diff(offsets)
+    if not np.all(slopes > 0):
+        raise MeasurementError(f"the net charge falls as FB lags ({slopes.min():.3g} C/s): check UP and DN")
+    if slopes.max() > ratio * slopes.min():
+        raise MeasurementError(f"the segments' slopes run from {slopes.min():.3g} to {slopes.max():.3g} C/s, "
+                               f"more than {ratio:g} to 1")
+    segment = int(np.clip(np.searchsorted(charges, 0.0) - 1, 0, slopes.size - 1))
+    slope = slopes[segment]
+    return float(offsets[segment] - charges[segment] / slope), float(slope)
 
 
 def last_of_each(charges, each=CYCLES_EACH):

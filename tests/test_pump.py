@@ -31,10 +31,32 @@ def test_crossing_refuses_a_falling_line():
         pump.zero_crossing(offsets, -50e-6 * (offsets - 20e-12))
 
 
+@pytest.mark.parametrize("crossing, source, sink", [(-30e-12, 38e-6, 53e-6), (30e-12, 38e-6, 53e-6),
+                                                     (-30e-12, 53e-6, 38e-6), (30e-12, 53e-6, 38e-6)])
+def test_crossing_of_two_currents(crossing, source, sink):
+    """Net charge of a pump whose source and sink differ, the kink at zero offset."""
+    offsets = np.array([-100e-12, 0.0, 100e-12])
+    at_zero = -crossing * (sink if crossing < 0 else source)
+    charges = np.where(offsets > 0, at_zero + source * offsets, at_zero + sink * offsets)
+    offset, slope = pump.zero_crossing(offsets, charges)
+    assert offset == pytest.approx(crossing, abs=1e-15)
+    assert slope == pytest.approx(sink if crossing < 0 else source, rel=1e-9)
+
+
+@pytest.mark.parametrize("shift", [-150e-12, 150e-12])
+def test_crossing_beyond_the_offsets(shift):
+    offsets = np.array([-100e-12, 0.0, 100e-12])
+    source, sink = 40e-6, 60e-6
+    at_zero = -shift * (sink if shift < 0 else source)
+    charges = np.where(offsets > 0, at_zero + source * offsets, at_zero + sink * offsets)
+    offset, _ = pump.zero_crossing(offsets, charges)
+    assert offset == pytest.approx(shift, abs=1e-15)
+
+
 def test_crossing_refuses_a_bent_line():
     offsets = np.array([-100e-12, 0.0, 100e-12])
     with pytest.raises(MeasurementError):
-        pump.zero_crossing(offsets, 50e-6 * offsets + np.array([0.0, 1e-15, 0.0]))
+        pump.zero_crossing(offsets, 50e-6 * offsets + np.array([0.0, 3e-15, 0.0]))
 
 
 def test_crossing_needs_two_offsets():

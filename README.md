@@ -14,7 +14,8 @@ counter clocked directly by a three-stage current-starved ring.
           └──── pscnt ◄──┴───┼──PO── presc45 (E-TSPC 4/5) ◄── CK
                  (÷4, S)  MOD┘   vforce (buffered tap onto VCTRL and VC1)
  bias ──► NBIAS, PBIAS to vco, vforce and cp ──► NPUMP (k·VDD over a replica of R1) to cp
- caylock_ctrl (REF domain) ◄── FB; ──► EN, RSTB, VCO_EN, CP_EN, FORCE, FSEL, BAND, ICP, S; host bus
+ pfd ──ACT (UP or DN)──► pwchk ──WIDE (last pulse longer than its delay)──► caylock_ctrl
+ caylock_ctrl (REF domain) ◄── FB, WIDE; ──► EN, RSTB, VCO_EN, CP_EN, FORCE, FSEL, BAND, ICP, S; host bus
 ```
 
 Each block is one hand-written SPICE subcircuit in circuits/, and circuits/caylock.spice joins them.
@@ -285,7 +286,7 @@ cells netlist that signoff hands them, share no results and cache nothing.
 | vforce | bias, vforce, lpf, cp, vco | start_cycles, settle_cycles, error_mv, release_mv | 36 to 46 s |
 | pwchk | bias, pfd, cp, pwchk | ref_lead_ns, fb_lead_ns, lead_min_ns, lead_max_ns (smallest REF-to-FB offset that gives WIDE), act_threshold_ns, reset_delay_ps, toggle_errors | 54 to 58 s |
 | buf | bias, vco, presc45, buf | duty_pct, edge_ps, with the ring's own duty cycle | 69 to 79 s |
-| noise | all but pwchk | rj_ps, share_*_pct and rj_*_ps of each source, pn_1mhz_dbc, pn_10mhz_dbc, isf_mismatch_pct | 321 s |
+| noise | all | rj_ps, share_*_pct and rj_*_ps of each source, pn_1mhz_dbc, pn_10mhz_dbc, isf_mismatch_pct | 321 s |
 | flow | rtl/ | setup_slack_ns, hold_slack_ns (the worse of the slow and fast corners), route_violations, derate_pct, with area_um2, power_mw, cells and each corner's slack beside them | 340 s |
 | presc45 (signoff/presc45.toml) | presc45 | miscounts, periods, miscounts_2g0 | about 20 s |
 
