@@ -405,9 +405,9 @@ A window whose count passes 1023 sets OVERFLOW, reads 1023 and is judged as outs
 that wraps is never taken for lock.
 
 With these rules the cold start of the model, from START to STATUS.LOCKED at the worst N, is
-34.45 µs at tt and 35.81 µs at ss, within the 40 µs stretch row. These figures come from tb_cold_start run
-through the model bench's own code at e0a4211, on the parameter files of the CI run at 7b3c030 with
-a width threshold of 0.85 ns at tt and 1.3 ns at ss in place of a measured one.
+33.17 µs at tt, ff and ff_hot and 35.81 µs at ss, within the 40 µs stretch row (model bench in the
+CI run of section 2, with the width threshold that the bench measures at each corner). At tt the
+first phase-good window is the third of ACQUIRE, and lock comes at the fifth.
 
 The state after lock follows the events in the table below. STATUS.LOCKED is set in LOCKED alone,
 so it falls in the cycle in which the sequence leaves LOCKED.
@@ -508,8 +508,8 @@ loop model at parameters that its bench measures on those circuits at the same c
 
 .. begin generated run
 
-The figures of this datasheet come from `bash .ci/run` at commit 7b3c030, finished 2026-12-23 10:08
-UTC (signoff 1.6c, verdict SIGNOFF PASS, 27.1 minutes of checks), unless a table names another run.
+The figures of this datasheet come from `bash .ci/run` at commit a532a89, finished 2026-12-23 15:35
+UTC (signoff 1.6c, verdict SIGNOFF PASS, 29.5 minutes of checks), unless a table names another run.
 A value at a corner where its row is not held is read from the bench's own log at that corner, and
 is information only.
 
@@ -573,7 +573,7 @@ Every sign-off row is given at each corner in the table below.
    * - Model after trim, loop bandwidth (open-loop unity-gain frequency) at each N (model_bw)
      - 1.5 to 3 MHz
      - 1.8946 to 2.4492
-     - 1.9966 to 2.4024
+     - 1.9967 to 2.4025
      - 2.1239 to 2.2933
      - 1.9985 to 2.4539
      - met
@@ -588,11 +588,11 @@ Every sign-off row is given at each corner in the table below.
      - model bench, model, parameters from the schematic with extracted presc45
    * - Model, cold start with band search and trim (cold_start)
      - ≤ 40 µs (stretch)
-     - 48.53
-     - 51.17
-     - 48.53
-     - 48.53
-     - missed (stretch)
+     - 33.17
+     - 35.81
+     - 33.17
+     - 33.17
+     - met (stretch)
      - model bench, model, parameters from the schematic with extracted presc45
    * - Transistor loop, REF cycles to 10 consecutive cycles within 250 ps, typical corner (loop_lock_tt)
      - ≤ 40
@@ -612,23 +612,23 @@ Every sign-off row is given at each corner in the table below.
      - loop bench, schematic with extracted presc45
    * - Model against transistors, largest phase-error difference over 40 cycles, share of the 2 ns step (model_agreement)
      - ≤ 20 %
-     - 2.99
-     - 2.9
-     - 5.74
-     - 4.51
+     - 3.13
+     - 3.03
+     - 5.7
+     - 4.64
      - met
      - loop bench, model against the schematic with extracted presc45
    * - Power at 1.0 GHz in lock, buffer and 0.5 pF pad included (power)
      - ≤ 20 mW
-     - 5.724
-     - 5.129
-     - 6.278
-     - 6.054
+     - 5.75
+     - 5.153
+     - 6.306
+     - 6.08
      - met
      - loop bench, schematic with extracted presc45 (row at tt)
    * - Random jitter estimate from ISF and .noise, 10 kHz to 25 MHz, 1.0 GHz (rj)
      - ≤ 12 ps
-     - 6.076
+     - 6.073
      - not run
      - not run
      - not run
@@ -636,25 +636,25 @@ Every sign-off row is given at each corner in the table below.
      - noise bench, schematic with extracted presc45 (row at tt)
    * - Reference spur from the pump's ripple and the oscillator's gain (spur)
      - ≤ −30 dBc
-     - −78.48
-     - −84.16
-     - −72.62
-     - −87.17
+     - −78.04
+     - −82.49
+     - −72.41
+     - −85.18
      - met
      - spur bench, schematic with extracted presc45
    * - Reference spur, stretch (spur_stretch)
      - ≤ −35 dBc (stretch)
-     - −78.48
-     - −84.16
-     - −72.62
-     - −87.17
+     - −78.04
+     - −82.49
+     - −72.41
+     - −85.18
      - met (stretch)
      - spur bench, schematic with extracted presc45
    * - Static phase error with mismatch before trim, absolute, each control voltage (spe)
      - ≤ 150 ps
-     - 60.85
-     - 58.24
-     - 60.5
+     - 70.57
+     - 79.71
+     - 62.6
      - not measured
      - met
      - pump bench, schematic with extracted presc45 (row at tt, ss, ff)
@@ -668,7 +668,7 @@ Every sign-off row is given at each corner in the table below.
      - logic bench, rtl/ around the model (row at tt)
    * - Logic bench cases run, a calibration failure among them (logic_cases)
      - ≥ 8
-     - 38
+     - 44
      - no corner
      - no corner
      - no corner
@@ -684,7 +684,7 @@ Every sign-off row is given at each corner in the table below.
      - logic bench, rtl/ around the model (row at tt)
    * - Logic after the stock flow, worst setup slack (flow_setup)
      - ≥ 0 ns
-     - 2.7904
+     - 2.6781
      - no corner
      - no corner
      - no corner
@@ -692,7 +692,7 @@ Every sign-off row is given at each corner in the table below.
      - flow bench, rtl/ around the model (row at tt)
    * - Logic after the stock flow, worst hold slack (flow_hold)
      - ≥ 0 ns
-     - 0.1473
+     - 0.1285
      - no corner
      - no corner
      - no corner
@@ -794,12 +794,44 @@ Every sign-off row is given at each corner in the table below.
      - not run
      - met
      - chain bench, schematic with extracted presc45 (row at tt)
+   * - Width check on the detector, smaller of the REF-to-FB offsets that give WIDE, REF leading and FB leading (pwchk_lead_min)
+     - ≥ 0.4 ns
+     - 0.725
+     - 0.985
+     - 0.555
+     - 0.615
+     - met
+     - pwchk bench, schematic
+   * - Width check on the detector, larger of the REF-to-FB offsets that give WIDE, REF leading and FB leading (pwchk_lead_max)
+     - ≤ 1.4 ns
+     - 0.745
+     - 1.005
+     - 0.565
+     - 0.625
+     - met
+     - pwchk bench, schematic
+   * - Width check, WIDE falls after a narrow pulse that follows a wide one and rises after a wide one that follows a narrow one (pwchk_toggle)
+     - ≤ 0 checks
+     - 0
+     - 0
+     - 0
+     - 0
+     - met
+     - pwchk bench, schematic
+   * - Transistor loop after the 2 ns step, REF cycles judged locked (within 250 ps) at which WIDE reads high at the next REF edge (loop_wide)
+     - ≤ 0 cycles
+     - 0
+     - 0
+     - 0
+     - 0
+     - met
+     - loop bench, schematic with extracted presc45
    * - Static phase error without mismatch, absolute, each control voltage and trimmed code (spe_systematic)
      - ≤ 100 ps
-     - 36.62
-     - 34.25
-     - 35.52
-     - 23.19
+     - 37.1
+     - 38.84
+     - 37.26
+     - 27.45
      - met
      - pump bench, schematic with extracted presc45
 
@@ -886,10 +918,10 @@ The loop at each N, as the model sets it after band search and trim, is given in
      - 5
      - no
      - 1.0452
-     - 373.91
+     - 373.92
      - 50.451
      - 2.2051
-     - 67.027
+     - 67.026
      - 3.5861
      - 0.63
    * - ss
@@ -898,21 +930,21 @@ The loop at each N, as the model sets it after band search and trim, is given in
      - 8
      - no
      - 1.1039
-     - 176.62
+     - 176.63
      - 65.427
-     - 1.9966
-     - 67.096
-     - 3.2562
+     - 1.9967
+     - 67.095
+     - 3.2563
      - 0.531
    * - ss
      - 17
      - 1
      - 8
      - no
-     - 0.8108
+     - 0.8107
      - 227.76
      - 65.413
-     - 2.4024
+     - 2.4025
      - 64.051
      - 4.2243
      - 0.464
@@ -921,36 +953,36 @@ The loop at each N, as the model sets it after band search and trim, is given in
      - 1
      - 8
      - no
-     - 1.0431
-     - 199.27
+     - 1.043
+     - 199.28
      - 65.459
-     - 2.003
+     - 2.0031
      - 67.049
-     - 3.2709
+     - 3.2712
      - 0.53
    * - ss
      - 19
      - 0
      - 8
      - no
-     - 0.7312
+     - 0.7313
      - 248.14
      - 65.3
      - 2.341
-     - 64.526
-     - 4.0735
+     - 64.525
+     - 4.0736
      - 0.473
    * - ss
      - 20
      - 0
      - 9
      - no
-     - 0.9407
-     - 228.21
+     - 0.9408
+     - 228.2
      - 73.609
-     - 2.3072
+     - 2.3071
      - 64.785
-     - 3.9911
+     - 3.9909
      - 0.478
    * - ff
      - 16
@@ -1085,25 +1117,25 @@ The model's cold start and phase steps are given in the table below.
      - Slowest pump wake (ns)
      - Ring control lag (ns)
    * - tt
-     - 48.53
+     - 33.17
      - 16
      - 16
      - 418.923
      - 1.1732
    * - ss
-     - 51.17
+     - 35.81
      - 16
      - 16
      - 505.026
      - 1.3342
    * - ff
-     - 48.53
+     - 33.17
      - 16
      - 16
      - 365.557
      - 1.1227
    * - ff_hot
-     - 48.53
+     - 33.17
      - 16
      - 15
      - 357.692
@@ -1132,8 +1164,8 @@ The transistor loop at each corner is given in the table below.
      - −0.0493
      - 16
      - 16
-     - 2.99
-     - 5.724
+     - 3.13
+     - 5.75
    * - ss
      - 0
      - 8
@@ -1142,18 +1174,18 @@ The transistor loop at each corner is given in the table below.
      - −0.0584
      - 17
      - 17
-     - 2.9
-     - 5.129
+     - 3.03
+     - 5.153
    * - ff
      - 4
      - 3
      - 0.9689
      - 575.1
-     - −0.0266
+     - −0.0294
      - 17
      - 16
-     - 5.74
-     - 6.278
+     - 5.7
+     - 6.306
    * - ff_hot
      - 3
      - 9
@@ -1162,8 +1194,8 @@ The transistor loop at each corner is given in the table below.
      - −0.0553
      - 16
      - 16
-     - 4.51
-     - 6.054
+     - 4.64
+     - 6.08
 
 The lock point, ripple and reference spur of the pump's cells are given in the table below.
 
@@ -1185,72 +1217,72 @@ The lock point, ripple and reference spur of the pump's cells are given in the t
      - 4
      - 0.9844
      - 334.52
-     - 35.596
-     - −20.87
-     - −78.48
+     - 37.47
+     - −18.94
+     - −78.04
    * - tt
      - 20
      - 2
      - 5
      - 1.054
      - 374.34
-     - 22.864
-     - −22.12
-     - −81.35
+     - 25.506
+     - −20.08
+     - −80.4
    * - ss
      - 16
      - 2
      - 8
      - 1.1
      - 178.02
-     - 17.826
-     - −19.43
-     - −89.97
+     - 11.931
+     - −16.66
+     - −93.46
    * - ss
      - 20
      - 0
      - 8
      - 0.9515
      - 228.88
-     - 27.057
-     - −11.04
-     - −84.16
+     - 32.796
+     - −8.35
+     - −82.49
    * - ff
      - 16
      - 7
      - 3
      - 0.9302
      - 494.13
-     - 45.062
-     - −6.66
-     - −73.05
+     - 45.977
+     - −5.45
+     - −72.87
    * - ff
      - 20
      - 4
      - 3
      - 0.9723
      - 569.81
-     - 41.025
-     - −14.96
-     - −72.62
+     - 42.028
+     - −13.6
+     - −72.41
    * - ff_hot
      - 16
      - 7
      - 9
      - 1.0025
      - 161.38
-     - 16.853
-     - −13.2
-     - −91.31
+     - 11.686
+     - −10.86
+     - −94.49
    * - ff_hot
      - 20
      - 3
      - 9
      - 0.8634
      - 218.96
-     - 19.995
-     - −3.79
-     - −87.17
+     - 25.152
+     - −1.36
+     - −85.18
 
 .. end generated loop
 
@@ -1354,7 +1386,7 @@ its corner and integrated from 10 kHz to 25 MHz, and the sources add in power.
 .. figure:: phase_noise.png
 
    Phase noise estimate at tt by source, from ISF and .noise on the schematic with extracted
-   presc45. Drawn by benches/noise.py --plot from the noise bench of the tables' run at 7b3c030.
+   presc45. Drawn by benches/noise.py --plot from the noise bench of the tables' run at a532a89.
 
 .. begin generated noise
 
@@ -1367,11 +1399,11 @@ The sources of the estimate at tt are given in the table below.
      - Share of the jitter power (%)
      - Alone (ps rms)
    * - Ring devices, through their ISF
-     - 43.8
+     - 43.9
      - 4.02
    * - Pump output noise, weighted by its on-time
-     - 39.1
-     - 3.8
+     - 39
+     - 3.79
    * - Control chain, referred to VCTRL
      - 14.6
      - 2.32
@@ -1382,11 +1414,11 @@ The sources of the estimate at tt are given in the table below.
      - 0.41
      - 0.389
    * - Detector edges
-     - 0.13
-     - 0.218
+     - 0.14
+     - 0.226
    * - All sources in power
      - 100
-     - 6.076
+     - 6.073
 
 The operating point of that estimate is given in the table below.
 
@@ -1424,9 +1456,9 @@ The estimate at each corner where it was run is given in the table below.
      - Chain (%)
      - Run, source
    * - tt
-     - 6.076
-     - 43.8
-     - 39.1
+     - 6.073
+     - 43.9
+     - 39
      - 14.6
      - noise bench of this run, schematic with extracted presc45
    * - ss
@@ -1529,37 +1561,40 @@ schematic with the extracted presc45, is given in the table below.
      - Share of the supply (%)
    * - bias
      - 0.11033
-     - 1.93
+     - 1.92
    * - pfd
-     - 0.043389
-     - 0.758
+     - 0.048282
+     - 0.84
+   * - pwchk
+     - 0.021115
+     - 0.367
    * - cp
      - 0.47391
-     - 8.28
+     - 8.24
    * - vforce
-     - 1.4783×10^−6
-     - 2.58×10^−5
+     - 1.4767×10^−6
+     - 2.57×10^−5
    * - vco
      - 2.4595
-     - 43
+     - 42.8
    * - presc45
-     - 0.18276
-     - 3.19
+     - 0.18275
+     - 3.18
    * - pscnt
      - 0.045252
-     - 0.791
+     - 0.787
    * - buf
-     - 2.4091
-     - 42.1
+     - 2.4092
+     - 41.9
    * - Sum of the blocks
-     - 5.7242
+     - 5.7503
      - 100
    * - Supply (power_mw)
-     - 5.724
+     - 5.75
      - 100
    * - Control logic (flow estimate, not in the supply)
-     - 2.29
-     - 40
+     - 2.44
+     - 42.4
 
 .. end generated power
 
@@ -1582,10 +1617,10 @@ The control logic's figures after the flow are given in the table below.
      - Value
    * - Worst setup slack
      - ns
-     - 2.7904
+     - 2.6781
    * - Worst hold slack
      - ns
-     - 0.1473
+     - 0.1285
    * - Router violations
      - count
      - 0
@@ -1594,10 +1629,10 @@ The control logic's figures after the flow are given in the table below.
      - 5
    * - Cell area
      - µm²
-     - 22884
+     - 23146
    * - Power
      - mW
-     - 2.29
+     - 2.44
 
 .. end generated flow
 
@@ -1611,16 +1646,14 @@ below, as the run reports them.
 
 The open items of the run are listed below.
 
-- logic case slip, a listed miss: with the loop closed the pump's kick while the FB edges are missing wins the three edges back, so the running sum never leaves +-2 and no loss is flagged; slip_held holds the pump off while the edges are dropped
+No row is pending and no logic case is a listed miss.
 
 .. end generated open
 
-The known differences and the stretch row below miss no binding row.
+The known differences below miss no binding row.
 
-- The cold start of the model with rtl/ takes 48.53 µs at tt and 51.17 µs at ss, model bench with the repaired logic, over the 40 µs stretch row, which
-  gates nothing. The first lock needs 16 windows within ±1 (20.5 µs), so that an open loop near
-  the target is never reported locked, and the waits are already shortened to the bench figures
-  with their margins (section 3.2). A width check of UP and DN would lock sooner, but it needs a
-  port on pfd and is not built.
+- The cold start of the model with rtl/ takes 33.17 µs at tt, ff and ff_hot and 35.81 µs at ss,
+  within the 40 µs stretch row, since the first lock needs three windows that the width check
+  finds phase-good (section 3.3). Before the width check it took 48.53 and 51.17 µs.
 - The forwarded clock is not gated during calibration, so the far die sees every search step.
 - The ring has no supply rejection of its own (section 9).
