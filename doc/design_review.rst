@@ -484,7 +484,8 @@ in it and ran no simulation. The findings are in the table below.
        cores (16.8 for the benches, 6.0 for the faults, fault_circuit_model 361 s) before the
        logic's flow was added, and the run at 7b3c030, with the flow bench and the repaired logic
        bench (38 cases, the ring stepped twice a cycle), took 27.5 minutes (20.1 and 7.0), within
-       the 30-minute aim.
+       the 30-minute aim. The run at a532a89, with the width check's bench and its runs in the
+       model and loop benches, took 29.9 minutes (22.9 and 6.6), at the edge of that aim.
      - The CI run's own timing, recorded in the README.
 
 7. Review of the width check

@@ -73,13 +73,17 @@ conditions and the power by block. Its electrical tables are written by `make da
 run folder that `make test` leaves, and each names its run and source.
 
 Every figure in the tables comes from one run, `bash .ci/run` on a clean clone with an empty HOME at
-commit 7b3c030, which runs `signoff run` on signoff/caylock.toml and signoff/presc45.toml. The random
+commit a532a89, which runs `signoff run` on signoff/caylock.toml and signoff/presc45.toml. The random
 jitter at ss and ff_hot comes from `make noise-corners` (section 2.1 names its run). The run took
-27.5 minutes on eight cores, 20.1 for the benches (the logic's flow among them) and 7.0 for the
-faults, within CI's 30-minute aim. The verdict is SIGNOFF PASS for signoff/caylock.toml (32 of 32
-rows met, every fault caught) and for signoff/presc45.toml. The cold start, a stretch row that gates
-nothing, is missed (section 6.1). `signoff run --release` was run once on each configuration outside CI, on the clone of that run, and
-says SIGNOFF PASS for both.
+29.9 minutes on eight cores, 22.9 for the benches (the logic's flow among them) and 6.6 for the
+faults, just within CI's 30-minute aim. The verdict is SIGNOFF PASS for signoff/caylock.toml (36 of
+36 rows met, every fault caught) and for signoff/presc45.toml, and the cold start's stretch row is
+met. The run before it, at 0eeed6c, failed on the static phase error with mismatch at ff, where five
+samples gave no value (doc/failures.rst 4.23). `signoff run --release` was then run once on each
+configuration outside CI, on the clone of the CI run at a532a89, and says SIGNOFF PASS for both
+(signoff/caylock.toml in 27.6 minutes with nothing else on the machine). A first attempt at it,
+made while the crossings and a loop run shared the machine, stopped the loop and spur benches at
+their minutes limits and said SIGNOFF FAIL, so the release run was made again alone.
 
 | Row | Limit | tt | ss | ff | ff_hot | Run, source |
 |---|---|---|---|---|---|---|
@@ -91,18 +95,18 @@ says SIGNOFF PASS for both.
 | Bandwidth after trim, N = 16 to 20 (MHz) | 1.5 to 3 | 1.89 to 2.45 | 2.00 to 2.40 | 2.12 to 2.29 | 2.00 to 2.45 | model bench, model |
 | Phase margin after trim, N = 16 to 20 (°) | ≥ 55 | 65.6 | 64.1 | 67.0 | 65.8 | model bench, model (lowest) |
 | −3 dB frequency (MHz), peaking (dB) | | 2.91 to 4.16, ≤ 0.71 | 3.26 to 4.22, ≤ 0.53 | 3.31 to 3.67, ≤ 0.84 | 3.09 to 4.10, ≤ 0.82 | model bench, model |
-| Cold start to lock, worst N (µs) | ≤ 40 (stretch) | 48.53 | 51.17 | 48.53 | 48.53 | model bench, model with rtl/ (missed, gates nothing) |
+| Cold start to lock, worst N (µs) | ≤ 40 (stretch) | 33.17 | 35.81 | 33.17 | 33.17 | model bench, model with rtl/ (stretch row, met) |
 | Pump code after trim, N = 16 and 20; clamped | | 4, 5; none | 8, 9; none | 3, 3; none | 9, 10; none | model bench, model with parameters from the schematic |
 | Lock after a 2 ns step, N = 20 (REF cycles) | ≤ 40 | 16 | 17 | 17 | 16 | loop bench, schematic |
-| Model against transistors, cycles 1 to 40 (%) | ≤ 20 | 2.99 | 2.90 | 5.74 | 4.51 | loop bench, model and schematic |
-| Power at 1.0 GHz in lock, pad included (mW) | ≤ 20 | 5.724 | 5.129 | 6.277 | 6.054 | loop bench, schematic (row at tt) |
-| Preset frequency error (%) | | −0.049 | −0.058 | −0.027 | −0.055 | loop bench, schematic |
+| Model against transistors, cycles 1 to 40 (%) | ≤ 20 | 3.13 | 3.03 | 5.70 | 4.64 | loop bench, model and schematic |
+| Power at 1.0 GHz in lock, pad included (mW) | ≤ 20 | 5.750 | 5.153 | 6.306 | 6.080 | loop bench, schematic (row at tt) |
+| Preset frequency error (%) | | −0.049 | −0.058 | −0.029 | −0.055 | loop bench, schematic |
 | Band, pump code, clamp at the step (N = 20) | | 2, 5, 0 | 0, 8, 0 | 4, 3, 0 | 3, 9, 0 | loop bench, schematic |
-| Static phase error with mismatch, worst of 10 samples (ps) | ≤ 150 | 60.9 | 58.2 | 60.5 | | pump bench, schematic (row at tt, ss, ff) |
-| Static phase error without mismatch, worst (ps) | ≤ 100 | 36.6 | 34.3 | 35.5 | 23.2 | pump bench, schematic |
+| Static phase error with mismatch, worst of 10 samples (ps) | ≤ 150 | 70.6 | 79.7 | 62.6 | | pump bench, schematic (row at tt, ss, ff) |
+| Static phase error without mismatch, worst (ps) | ≤ 100 | 37.1 | 38.8 | 37.3 | 27.5 | pump bench, schematic |
 | Pump code for N = 16 and 20 on the bench's own trim | | 4, 5 | 8, 8 | 3, 3 | 9, 9 | pump bench, schematic |
-| Reference spur, worse of N = 16 and 20 (dBc) | ≤ −30 (stretch ≤ −35) | −78.48 | −84.16 | −72.62 | −87.17 | spur bench, schematic |
-| VCTRL ripple at fref, N = 16 and 20 (µV) | | 35.6, 22.9 | 17.8, 27.1 | 45.1, 41.0 | 16.9, 20.0 | spur bench, schematic |
+| Reference spur, worse of N = 16 and 20 (dBc) | ≤ −30 (stretch ≤ −35) | −78.04 | −82.49 | −72.41 | −85.18 | spur bench, schematic |
+| VCTRL ripple at fref, N = 16 and 20 (µV) | | 37.5, 25.5 | 11.9, 32.8 | 46.0, 42.0 | 11.7, 25.2 | spur bench, schematic |
 | Local Kvco at lock, N = 16 and 20 (MHz/V) | | 335, 374 | 178, 229 | 494, 570 | 161, 219 | spur bench, schematic |
 | Bias start-up within 1 % (µs) | ≤ 3 | 1.74 | 2.14 | 1.44 | 1.68 | bias bench, schematic |
 | Bias currents against intended (%) | ≤ 5 | 0.95 | 1.17 | 1.12 | 1.05 | bias bench, schematic |
@@ -113,9 +117,11 @@ says SIGNOFF PASS for both.
 | Step on VCTRL at release (mV) | ≤ 1 | 0.36 | 0.37 | 0.39 | 0.51 | vforce bench, schematic |
 | Duty cycle at the pad, 1.0 GHz (%) | 45 to 55 | 50.1 | 49.1 | 53.6 | 52.5 | buf bench, schematic (ring's own CK: 51.4, 50.7, 54.2, 53.4) |
 | Slower pad edge, 20 to 80 % (ps) | ≤ 150 | 78.8 | 91.8 | 67.9 | 75.7 | buf bench, schematic |
-| Logic bench: unlisted failures, cases, unknown outputs | 0, ≥ 8, 0 | 0, 38, 0 | | | | logic bench, rtl/ around the model |
-| Logic after the flow: setup, hold slack (ns), route violations, derate (%) | ≥ 0, ≥ 0, 0, ≥ 5 | 2.790, 0.147, 0, 5 | | | | flow bench, worse of the flow's slow and fast corners, routed with the flow's extraction (row at tt) |
-| Random jitter, estimate from ISF and .noise, 10 kHz to 25 MHz (ps rms) | ≤ 12 | 6.08 | 6.08 | | 4.91 | noise bench, schematic (row at tt; ss and ff_hot by `make noise-corners`) |
+| Logic bench: unlisted failures, cases, unknown outputs | 0, ≥ 8, 0 | 0, 44, 0 | | | | logic bench, rtl/ around the model |
+| Logic after the flow: setup, hold slack (ns), route violations, derate (%) | ≥ 0, ≥ 0, 0, ≥ 5 | 2.678, 0.129, 0, 5 | | | | flow bench, worse of the flow's slow and fast corners, routed with the flow's extraction (row at tt) |
+| Random jitter, estimate from ISF and .noise, 10 kHz to 25 MHz (ps rms) | ≤ 12 | 6.07 | 6.08 | | 4.91 | noise bench, schematic (row at tt; ss and ff_hot by `make noise-corners` at 88b9a7f, before the width check) |
+| Width check, REF-to-FB offset that sets WIDE, REF and FB leading (ns) | 0.4 to 1.4 | 0.725, 0.745 | 0.985, 1.005 | 0.555, 0.565 | 0.615, 0.625 | pwchk bench, schematic |
+| WIDE high in the locked cycles after the 2 ns step; widest ACT pulse there (ps) | 0 | 0; 422.8 | 0; 440.2 | 0; 309.7 | 0; 467.8 | loop bench, schematic |
 | Control chain noise referred to VCTRL at 1 MHz (nV/√Hz) | ≤ 49 | 40.6 | | | | chain bench, schematic (row at tt) |
 | Supply pushing at 1.0 GHz, VCTRL held (MHz/V) | | 232.8 | 431.1 | 33.1 | 404.1 | vco bench, schematic |
 
@@ -135,31 +141,29 @@ The loop bench's pump code is the trim rule applied to its own sweep, and the mo
 code that rtl/'s trim reaches from simulated counts, so the two can differ by one. The lock counts of
 the model bench at N = 20, the step in both signs, are 15 to 17 cycles.
 
-Figures that moved since the CI run at ff2db8d, when every ring deck began to start the ring from
-its nodes held low (doc/failures.rst 1.17), and then with the repaired logic (section 6): the tuning tables read 0.4 to 0.9 % faster, so the band
-nearest 1.0 GHz at tt is band 2 again (local Kvco at lock 374 MHz/V at N = 20, 446 MHz/V in band 1
-before). Power at tt rose from 5.38 to 5.72 mW at the
-higher lock voltage, the reference spur at tt fell from −69.74 to −78.48 dBc, the model's agreement
-with the transistor loop improved from 6.22 to 2.99 % at tt and from 6.77 to 2.90 % at ss, the worst
-band overlap at ss fell from 46.5 to 42.8 %, and the rj estimate at tt fell from 6.73 to 6.08 ps.
-Every lock count is 16 or 17 cycles. With the repaired logic the cold start grew from 31.89 to
-48.53 µs at tt (section 6.1), and the model's lowest bandwidth at tt fell from 1.99 to 1.89 MHz,
-where the search now picks band 3 instead of 2 at N = 18 (the cause was not traced).
+Figures that moved since the CI run at 7b3c030 with the width check (section 6.1): the cold start
+fell from 48.53 to 33.17 µs at tt and from 51.17 to 35.81 µs at ss, within its 40 µs stretch row
+(doc/failures.rst 6.8, 6.9 and 6.12 hold the three attempts). The ACT gate on pfd's inner nodes and
+the new devices moved the spur bench's ripple by a few µV (the reference spur from −84.16 to
+−82.49 dBc at ss and from −87.17 to −85.18 dBc at ff_hot), power at tt by 0.03 mW (pwchk itself draws 21 µW), and the model's agreement with the
+transistor loop by up to 0.2 %. The pump bench now takes the static phase error on the segment of
+the charge curve that holds the crossing (doc/failures.rst 4.23), which reads the systematic error
+up to 9.5 ps higher than the straight line did.
 
 The crossing runs outside the sign-off corners (slow and cold at both supply limits, fast and hot at
 the high supply, and passives against transistors) are in doc/crossings.rst, made by `make
-crossings` (the vco, presc and model benches at five crossings) on a fresh clone at 88b9a7f. Every
-row is met at every crossing. The slowest band's low end is highest at fast devices, 1.89 V and
-125 °C, where it reads 752.0 MHz against the 800 MHz row. The model runs of the crossings ran the
-control logic as it was at 88b9a7f, before the repairs of section 6, which change the sequence and
-its waits but not the trim or the loop. The vforce bench alone was run at ss, −40 °C and 1.71 V with
-six units, and meets its rows there (61.9 cycles, 0.73 mV, doc/failures.rst 3.8).
+crossings` (the vco, presc, model and pwchk benches at five crossings) on a fresh clone at a532a89.
+Every row is met at every crossing. The slowest band's low end is highest at fast devices, 1.89 V
+and 125 °C, where it reads 752.0 MHz against the 800 MHz row. The cold start is longest at −40 °C,
+37.09 µs against its 40 µs stretch row (slow devices at both supplies, and fast devices with high
+passives), and the width check's thresholds run from
+0.545 ns (fast devices, 1.89 V, 125 °C) to 1.045 ns (slow devices, 1.71 V, −40 °C) against 0.4 to
+1.4 ns. The vforce bench alone was run at ss, −40 °C and 1.71 V with six units, and meets its
+rows there (61.9 cycles, 0.73 mV, doc/failures.rst 3.8).
 
-The logic case `slip` is a listed miss (doc/failures.rst 6.3). The cold start of the model with the
-repaired logic is 48.53 µs at tt and 51.17 µs at ss, over its 40 µs stretch row, because the first
-lock needs 16 windows within ±1 (section 6.1). A stretch row gates nothing, so nothing fails
-under it and it has no row in signoff/pending; signoff prints it as missed in every run. The datasheet, doc/datasheet.rst, gives every row at each corner from the same run
-and the power by block (written by `make datasheet`).
+No logic case is a listed miss. The case `slip` (doc/failures.rst 6.3) is flagged through the width
+check since the change of section 6.1 (6.11). The datasheet, doc/datasheet.rst, gives every row at
+each corner from the same run and the power by block (written by `make datasheet`).
 
 ### 2.1 Ring control chain, random jitter and supply pushing
 
@@ -181,17 +185,18 @@ below.
 | Source | Transfer to the output | Share (%) | Alone (ps rms) |
 |---|---|---|---|
 | Ring devices, through their ISF | high-pass, 1 − H | 43.8 | 4.02 |
-| Pump output noise, on for 1.0 % of each cycle | low-pass, N·H | 39.1 | 3.80 |
+| Pump output noise, on for 1.0 % of each cycle | low-pass, N·H | 39.0 | 3.79 |
 | Control chain, referred to VCTRL | Kvco/f and 1 − H | 14.6 | 2.32 |
 | R1 | band-pass, through the filter to VCTRL | 2.0 | 0.86 |
 | Divider edges | low-pass, N·H | 0.4 | 0.39 |
 | Detector edges | low-pass, N·H | 0.1 | 0.22 |
 
 L(f) is −97.2 dBc/Hz at 1 MHz and −111.7 dBc/Hz at 10 MHz. The ISFs from kicks of 1 and 2 fC agree
-within 1.3 % rms. These figures come from the CI run at 88b9a7f (noise bench at tt, band 2, Kvco
-374 MHz/V at lock). The same bench gives 6.08 ps at ss (band 0, where the ring devices take 48.5 % and the chain 7.9 %; it
+within 1.3 % rms. These figures come from the CI run at a532a89 (noise bench at tt, band 2, Kvco
+374 MHz/V at lock, 6.07 ps in all). The same bench gave 6.08 ps at ss (band 0, where the ring devices take 48.5 % and the chain 7.9 %; it
 equals tt's figure only by chance) and 4.91 ps at ff_hot (`make
-noise-corners` on a fresh clone at 88b9a7f, runs/noise-ss.txt and runs/noise-ff_hot.txt).
+noise-corners` on a fresh clone at 88b9a7f, before the width check, runs/noise-ss.txt and
+runs/noise-ff_hot.txt).
 The ISF is sampled at ten kick phases a node. The noise bench at tt with twenty (a copy of the
 project at c6d88f5 with that count changed, not committed) read the ring devices 3.7 % higher
 (4.49 against 4.33 ps) and the whole estimate 1.5 % higher (6.83 against 6.73 ps), so the grid of
@@ -208,7 +213,7 @@ and back. The supply pushing at each corner is given in the table below (informa
 |---|---|---|---|---|
 | Supply pushing at 1.0 GHz (MHz/V) | 232.8 | 431.1 | 33.1 | 404.1 |
 
-These come from the CI run at 88b9a7f. 5 mV of supply ripple at 431 MHz/V (ss) moves the ring by
+These come from the CI run at a532a89. 5 mV of supply ripple at 431 MHz/V (ss) moves the ring by
 2.2 MHz, a sideband near −33 dBc at
 50 MHz, so the supply of the ring must be kept clean. A regulated ring supply is outside the
 specification and is not built.
@@ -342,8 +347,8 @@ third run. The ACT threshold is width_threshold_ns, which the same runs print be
 
 logic: Icarus runs benches/logic/tb_logic.sv, which closes the loops of rtl/ around the model with
 the parameters of tests/cases/model_tt.params (written by `make plant` from the model bench at tt,
-whose first line names the run and commit), the ring stepped twice a cycle. The file's width
-threshold of 0.85 ns is a placeholder until the model bench measures it. Its 44 cases are lock at
+whose first line names the run and commit, with the width threshold that the bench measured at tt),
+the ring stepped twice a cycle. Its 44 cases are lock at
 each N, the first lock within 6 windows of ACQUIRE, every CAL_FAIL reason including FB absent,
 offsets of 1 % and 3 % after lock, the 1 % offset again with WIDE held low by the bench so that the
 running sum alone must flag it, counts above 255 and above 1023, N written in every state that the
@@ -499,9 +504,9 @@ A window whose count passes 1023 sets OVERFLOW, reads 1023 and is judged as outs
 that wraps is never taken for lock.
 
 With these rules the cold start of the model, from START to STATUS.LOCKED at the worst N, is
-34.45 µs at tt and 35.81 µs at ss, within the 40 µs stretch row. These figures come from tb_cold_start run
-through the model bench's own code at e0a4211, on the parameter files of the CI run at 7b3c030 with
-a width threshold of 0.85 ns at tt and 1.3 ns at ss in place of a measured one.
+33.17 µs at tt, ff and ff_hot and 35.81 µs at ss, within the 40 µs stretch row (model bench in the
+CI run of section 2, with the width threshold that the bench measures at each corner). At tt the
+first phase-good window is the third of ACQUIRE, and lock comes at the fifth.
 
 The state after lock follows the events in the table below. STATUS.LOCKED is set in LOCKED alone,
 so it falls in the cycle in which the sequence leaves LOCKED.
@@ -587,9 +592,9 @@ The constraints of flow/caylock_ctrl.sdc and their reasons are given in the tabl
 | FB to REF | 8 ns maximum delay without clock latency, no hold check | The Gray count must reach the two-stage synchroniser within one FB period, so that its first stage sees at most one bit change |
 | REF to FB | 8 ns maximum delay without clock latency, no hold check | The reset release reaches the FB counter within one FB period |
 
-The figures of the flow bench are given in the table below. They come from `signoff sim
-signoff/caylock.toml flow` at e0a4211 (the logic with its WIDE input), on the routed layout with the
-flow's own extraction.
+The figures of the flow bench are given in the table below. They come from the CI run at a532a89
+(the logic with its WIDE input), on the routed layout with the flow's own extraction, and the
+binding paths below were read from that run's final report.
 
 | Figure | slow | fast |
 |---|---|---|
