@@ -1294,19 +1294,24 @@ module tb_logic;
         finish_case();
     endtask
 
-    // WIDE held high by the bench while the loop locks: the first lock must wait for it, up to the
-    // acquisition timeout.
-    task automatic case_wide_stuck;
+    // Power-up, N = 20 and START, up to the first cycle of ACQUIRE
+    task automatic reach_acquire;
         bit reached;
-        int locked_cycles, model_wide, last_wide, judged, run, state, reason;
-        limit = 6000;
-        wide_held  = 1'b1;
-        wide_level = 1'b1;
         power_up();
         write_reg(ADDR_N, 8'd20);
         start_sequence(1'b0);
         wait_state(ACQUIRE, CAL_FAIL, 4000, reached);
         check(reached && state_now() == ACQUIRE, "reaches ACQUIRE");
+    endtask
+
+    // WIDE held high by the bench while the loop locks: the first lock must wait for it, up to the
+    // acquisition timeout.
+    task automatic case_wide_stuck;
+        int locked_cycles, model_wide, last_wide, judged, run, state, reason;
+        limit = 6000;
+        wide_held  = 1'b1;
+        wide_level = 1'b1;
+        reach_acquire();
 
         locked_cycles = 0;
         judged        = 0;
@@ -1339,14 +1344,9 @@ module tb_logic;
 
     // First lock of the tt plant at N = 20, counted in windows from ACQUIRE.
     task automatic case_first_lock;
-        bit reached;
         int judged;
         limit = 6000;
-        power_up();
-        write_reg(ADDR_N, 8'd20);
-        start_sequence(1'b0);
-        wait_state(ACQUIRE, CAL_FAIL, 4000, reached);
-        check(reached && state_now() == ACQUIRE, "reaches ACQUIRE");
+        reach_acquire();
         judged = 0;
         while (state_now() == ACQUIRE) begin
             @(posedge ref_clk);
@@ -1363,16 +1363,12 @@ module tb_logic;
     endtask
 
     // Three FB edges dropped late in the first ACQUIRE window with the pump on: it reads -2, the
-    // loop wins two edges back, and lock must follow a run of 16 windows from the second window.
+    // loop wins two edges back, and lock must follow a first run from the second window.
     task automatic case_pull_in;
         bit reached;
         int judged, first_sum, lock_window;
         limit = 6000;
-        power_up();
-        write_reg(ADDR_N, 8'd20);
-        start_sequence(1'b0);
-        wait_state(ACQUIRE, CAL_FAIL, 4000, reached);
-        check(reached && state_now() == ACQUIRE, "reaches ACQUIRE");
+        reach_acquire();
         while (!(dut.monitor.active && dut.monitor.remaining == 9'd6))
             @(posedge ref_clk);
         plant.drop_feedback(3);
