@@ -1368,8 +1368,8 @@ beside the transistor loop's.
 .. figure:: lock_transient.png
 
    VCTRL and the phase error at tt, N = 20, after a 2 ns step, schematic with extracted presc45
-   and the model at the parameters that the same bench measured. Drawn by `make loop` on a clone
-   on a fresh clone at commit 88b9a7f, whose circuits and loop bench are those of the tables' run.
+   and the model at the parameters that the same bench measured. Drawn by `make loop` on a fresh
+   clone at commit a532a89, the commit of the tables' run.
 
 The model is compared with the transistors on the phase error over cycles 1 to 40, and the
 largest difference is given as a share of the step in section 5.1.

@@ -129,13 +129,15 @@ their minutes limits and said SIGNOFF FAIL, so the release run was made again al
 with the model's beside it](doc/lock_transient.png)
 
 The plot is drawn by `make loop` from the loop bench at tt on the schematic with the extracted
-prescaler (a fresh clone at commit 88b9a7f, the commit of the CI run above), with the model run at
-the parameters that the same bench measured.
+prescaler (a fresh clone at commit a532a89, the commit of the CI run above), with the model run at
+the parameters that the same bench measured. A first attempt at it ran beside the crossings and a
+release run and stopped at the bench's 20-minute limit, and it was made again alone.
 
 ![Tuning curves of the eight bands at tt](doc/tuning_curves.png)
 
 The tuning curves are drawn by `make vco` from the vco bench's sweep at tt on the schematic with the
-extracted prescaler (the same fresh clone).
+extracted prescaler (a fresh clone at 88b9a7f, whose ring, buffer and prescaler are those of the
+CI run above).
 
 The loop bench's pump code is the trim rule applied to its own sweep, and the model bench's is the
 code that rtl/'s trim reaches from simulated counts, so the two can differ by one. The lock counts of
