@@ -51,11 +51,11 @@ def pump_blocks(folder, header, netlist, supply, wake=True):
 
 
 def filter_blocks(folder, header, netlist, supply, force=True, release_delay=None):
-    """Filter, detector, width check and, when asked, the force path and the ring's bias filter and
-    release."""
+    """Filter, detector, the width check's ACT threshold and, when asked, the force path and the
+    ring's bias filter and release."""
     r1, c1, c2 = blocks.filter_values(folder, header, netlist, supply)
     found = {"r1": r1, "c1": c1, "c2": c2, "reset": blocks.detector_reset(folder, header, netlist, supply),
-             "width": width.measure(folder, header, netlist, supply)}
+             "width": width.act_threshold(folder, header, netlist, supply)}
     if force:
         found["taps"] = blocks.force_taps(folder, header, netlist, supply)
         found["force"] = blocks.force_path(folder, header, netlist, supply, c1 + c2 + FORCE_WIRES, found["taps"])
@@ -90,13 +90,12 @@ def write_parameters(folder, supply, tuning, title, found, release_delay=None):
     out.value("loop_c1_f", loop_c1)
     out.value("loop_c2_f", loop_c2)
     out.value("pfd_reset_delay_s", reset)
-    out.comment(f"width check: WIDE from a phase error of {check['ref_lead_s'] * 1e9:.3f} ns with REF leading, "
-                f"{check['fb_lead_s'] * 1e9:.3f} ns with FB leading; below, the ACT pulse width")
-    out.value("pfd_width_threshold_s", check["act_threshold_s"])
+    out.comment("width check: the ACT pulse width that sets WIDE, with ACT from a source")
+    out.value("pfd_width_threshold_s", check)
     out.value("vco_lag_s", lag)
     figures = {"r1_kohm": r1 / 1e3, "c1_pf": c1 * 1e12, "c2_pf": c2 * 1e12, "loop_c1_pf": loop_c1 * 1e12,
                "loop_c2_pf": loop_c2 * 1e12, "reset_delay_ps": reset * 1e12,
-               "width_threshold_ns": check["act_threshold_s"] * 1e9, "ring_lag_ns": lag * 1e9}
+               "width_threshold_ns": check * 1e9, "ring_lag_ns": lag * 1e9}
 
     # force path and bias filter
     if "force" in found:
@@ -208,8 +207,10 @@ def model_bench(folder, header, netlist, supply):
     image = model.compile_bench(folder, "cold_start", [*model.model_sources(), *logic,
                                                        model.MODEL / "tb_cold_start.sv"], "tb_cold_start")
     problems = []
-    for ratio in RATIOS:
-        result = model.cold_start(folder, image, parameter_file, ratio, COLD_LIMIT, COLD_STEPS)
+    results = spice.side_by_side(*[lambda ratio=ratio: model.cold_start(folder, image, parameter_file, ratio,
+                                                                        COLD_LIMIT, COLD_STEPS)
+                                   for ratio in RATIOS])
+    for ratio, result in zip(RATIOS, results):
         tag = f"n{ratio}"
         print(f"band_{tag} = {int(result['band'])}")
         print(f"icp_code_{tag} = {int(result['icp'])}")
@@ -412,10 +413,16 @@ def spur_bench(folder, header, netlist, supply):
     settings = pump.trim(folder, header, netlist, supply)
     print_trim(settings)
     gains = pump.local_gain(folder, header, netlist, supply, settings)
-    for ratio, setting in settings.items():
+
+    # the ratios side by side, each with its two free runs side by side
+    def spur_at(ratio):
+        setting, (volts, gain) = settings[ratio], gains[ratio]
+        return lambda: pump.spur(folder, header, netlist, supply, setting["band"], setting["code"], volts, gain,
+                                 f"n{ratio}")
+
+    results = spice.side_by_side(*[spur_at(ratio) for ratio in settings])
+    for ratio, result in zip(settings, results):
         volts, gain = gains[ratio]
-        result = pump.spur(folder, header, netlist, supply, setting["band"], setting["code"], volts, gain,
-                           f"n{ratio}")
         print(f"vlock_n{ratio}_v = {volts:.4f}")
         print(f"kvco_n{ratio}_mhz_per_v = {gain / 1e6:.2f}")
         print(f"offset_held_n{ratio}_ps = {result['held'] * 1e12:.2f}")

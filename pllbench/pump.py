@@ -370,9 +370,9 @@ def read_offsets(folder, count, offsets=OFFSETS, stem="spe"):
     return results
 
 
-def spur_deck(header, netlist, vdd, band, code, volts, offset, held):
+def spur_deck(header, netlist, vdd, band, code, volts, offset, held, data):
     """The filter's nodes with every block on them: bias, vforce off, detector, pump, filter and
-    the ring with its loads.
+    the ring with its loads, written to the table data.
 
     Held, VCTRL and VC1 sit on sources. Free, they start at volts. The ring is stopped in both,
     because its input draws no DC current. Running free against a REF it is not locked to, its
@@ -407,11 +407,11 @@ def spur_deck(header, netlist, vdd, band, code, volts, offset, held):
     if held:
         lines += [*holds(volts), f".options {SPE_OPTIONS}"]
         commands = [f"tran {SPE_MAX_STEP / 4:g} {stop:.6e} 0 {SPE_MAX_STEP:g}",
-                    "wrdata held_0.txt i(vhold) i(vhold1)"]
+                    f"wrdata {data} i(vhold) i(vhold1)"]
     else:
         lines.append(f".ic v(vctrl) = {volts:.6f} v(vc1) = {volts:.6f} v(xcp.dum) = {volts:.6f}")
         commands = [f"tran {SPUR_MAX_STEP / 2:g} {stop:.6e} 0 {SPUR_MAX_STEP:g}",
-                    "wrdata spur_free.txt v(vctrl)"]
+                    f"wrdata {data} v(vctrl)"]
     return "\n".join(lines + blocks._control(*commands)), ref
 
 
@@ -420,24 +420,27 @@ def spur(folder, header, netlist, vdd, band, code, volts, gain, tag):
     the spur that it gives with the ring's local gain.
 
     The held run's offset leaves the free node drifting by up to 14 uV a cycle at ff_hot, so two
-    free runs DRIFT_PROBE apart give the offset of no drift and the fundamental there.
+    free runs DRIFT_PROBE apart, side by side, give the offset of no drift and the fundamental
+    there. Every table is named by tag, so that spurs of two tags can run side by side.
     """
-    deck, ref = spur_deck(header, netlist, vdd, band, code, volts, 0.0, True)
+    deck, ref = spur_deck(header, netlist, vdd, band, code, volts, 0.0, True, f"held_{tag}_0.txt")
     spice.run(deck, folder, f"spur_held_{tag}")
-    held = read_offsets(folder, 1, stem="held")[0]["offset"]
+    held = read_offsets(folder, 1, stem=f"held_{tag}")[0]["offset"]
 
-    runs = []
-    for index, offset in enumerate((held, held + DRIFT_PROBE)):
-        deck, ref = spur_deck(header, netlist, vdd, band, code, volts, offset, False)
+    def free(index, offset):
+        data = f"spur_free_{tag}_{index}.txt"
+        deck, ref = spur_deck(header, netlist, vdd, band, code, volts, offset, False, data)
         spice.run(deck, folder, f"spur_free_{tag}_{index}")
-        data = spice.read_table(folder / "spur_free.txt")
-        if "v(vctrl)" not in data:
-            raise MeasurementError("spur_free.txt has no column v(vctrl)")
+        table = spice.read_table(folder / data)
+        if "v(vctrl)" not in table:
+            raise MeasurementError(f"{data} has no column v(vctrl)")
         # cycles run from half a period before each REF edge, so a pump pulse sits mid-cycle
-        means, phasors = cycle_fundamentals(data["time"], data["v(vctrl)"], ref[0] - PERIOD / 2, PERIOD,
+        means, phasors = cycle_fundamentals(table["time"], table["v(vctrl)"], ref[0] - PERIOD / 2, PERIOD,
                                             SPUR_CYCLES)
         phasor, drift, settled = settled_ripple(means, phasors)
-        runs.append({"offset": offset, "drift": drift, "phasor": phasor, "settled": settled})
+        return {"offset": offset, "drift": drift, "phasor": phasor, "settled": settled}
+
+    runs = spice.side_by_side(lambda: free(0, held), lambda: free(1, held + DRIFT_PROBE))
     offset, phasor = zero_drift(*[(run["offset"], run["drift"], run["phasor"]) for run in runs])
     amplitude = abs(phasor)
     return {"held": held, "offset": offset, "amplitude": amplitude, "drift": runs[0]["drift"],

@@ -1,11 +1,15 @@
 # ------------------------------------------------------------------------------
 # spice.py    ngspice runs, printed figures and wrdata tables
 # ------------------------------------------------------------------------------
+import fcntl
 import os
 import re
 import subprocess
+import tempfile
 import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
+from contextlib import contextmanager
 from pathlib import Path
 
 import numpy as np
@@ -23,6 +27,13 @@ class Stopped(SimulationError):
 
 # at most this many ngspice processes in one bench
 RUNS = 3
+
+# and at most one a core on the machine, over every bench at once: each run holds one of CORES
+# lock files in POOL while it lasts. More runs than cores cost each run about half as much
+# CPU time again (16 runs of one deck on 8 cores against 8).
+POOL  = Path(tempfile.gettempdir()) / "caylock-ngspice-cores"
+CORES = len(os.sched_getaffinity(0))
+RETRY = 0.05  # s between looks for a free core
 
 FAILURE = re.compile(r"(?im)^.*\b(error|timestep too small|aborted|simulation interrupted)\b.*$")
 FIGURE = re.compile(r"(?m)^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+|nan|-?inf)\s*$")
@@ -61,17 +72,40 @@ def _claim(folder, files):
     return paths
 
 
+@contextmanager
+def _core():
+    """Hold one of the machine's CORES lock files in POOL, waiting until one is free."""
+    POOL.mkdir(parents=True, exist_ok=True)
+    while True:
+        for index in range(CORES):
+            handle = open(POOL / f"core{index}", "a")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            try:
+                yield
+            finally:
+                handle.close()
+            return
+        if _stopping.is_set():
+            raise Stopped("a run was not started, because another run failed")
+        time.sleep(RETRY)
+
+
 def run(deck, folder, name):
     """Write deck as NAME.sp in folder, run ngspice in batch mode, and return the log text.
 
-    Runs can be made from several threads. At most RUNS ngspice processes run at once, and a run
-    that would write a file that another running deck writes fails before it starts.
+    Runs can be made from several threads. At most RUNS ngspice processes of the bench run at
+    once, and no more than CORES on the machine, and a run that would write a file that another
+    running deck writes fails before it starts.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     paths = _claim(folder, outputs(deck, name))
     try:
-        with _slots:
+        with _slots, _core():
             if _stopping.is_set():
                 raise Stopped(f"{name} was not started, because another run failed")
             path = folder / f"{name}.sp"

@@ -188,9 +188,10 @@ def sweep_deck(header, netlist, points, vdd, dwell=DWELL, max_step=MAX_STEP, sup
 
 
 def sweep(folder, header, netlist, points, vdd, name="sweep", dwell=DWELL, settle=SETTLE, max_step=MAX_STEP):
-    """Frequency at each (band, vctrl) point, as a table {band: {vctrl: hz}}."""
-    spice.run(sweep_deck(header, netlist, points, vdd, dwell, max_step), folder, name)
-    data = spice.read_table(folder / "sweep.txt")
+    """Frequency at each (band, vctrl) point, as a table {band: {vctrl: hz}}. The run and its
+    table are named name, so that sweeps of other names can run side by side."""
+    spice.run(sweep_deck(header, netlist, points, vdd, dwell, max_step, data=f"{name}.txt"), folder, name)
+    data = spice.read_table(folder / f"{name}.txt")
     table = {}
     for index, (band, volts) in enumerate(points):
         slot = START + index * dwell

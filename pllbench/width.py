@@ -181,12 +181,37 @@ def _run(folder, header, netlist, vdd, offsets, name):
 
 
 def _pulses(folder, header, netlist, vdd):
-    spice.run(pulse_deck(header, netlist, vdd, PULSES, "width_pulse.txt"), folder, "width_pulse")
-    data = spice.read_table(folder / "width_pulse.txt")
-    if "v(wide)" not in data:
-        raise MeasurementError("the pulse table has no column v(wide)")
-    starts, _, _ = edges(PULSES)
-    return levels(data["time"], data["v(wide)"], vdd, starts + READ_AT)
+    return _source_run(folder, header, netlist, vdd, PULSES, "width_pulse")[0]
+
+
+def source_cycles(data, widths, vdd):
+    """WIDE after each ACT pulse of a source run and the width of each pulse at ACT."""
+    for column in ("time", "v(act)", "v(wide)"):
+        if column not in data:
+            raise MeasurementError(f"the pulse table has no column {column}")
+    time = data["time"]
+    starts, rises, _ = edges(widths)
+    wide = levels(time, data["v(wide)"], vdd, starts + READ_AT)
+    return wide, blocks.pulse_widths(time, data["v(act)"], vdd / 2, rises - 1e-9)
+
+
+def _source_run(folder, header, netlist, vdd, widths, name):
+    data = f"{name}.txt"
+    spice.run(pulse_deck(header, netlist, vdd, widths, data), folder, name)
+    return source_cycles(spice.read_table(folder / data), widths, vdd)
+
+
+def act_threshold(folder, header, netlist, vdd):
+    """ACT width at which WIDE sets, with ACT from a source into pwchk alone.
+
+    A run of pulses from 0.1 to 2 ns in steps of 100 ps brackets the change, and a run in steps
+    of 10 ps across it gives the ACT width at the midpoint. This is the figure that the model's
+    detector reads; the pwchk bench measures the check on the detector's own pulses.
+    """
+    wide, _ = _source_run(folder, header, netlist, vdd, COARSE, "width_source_coarse")
+    widths = fine(*bracket(COARSE, wide))
+    wide, act = _source_run(folder, header, netlist, vdd, widths, "width_source_fine")
+    return threshold(widths, wide, act)[1]
 
 
 def measure(folder, header, netlist, vdd):

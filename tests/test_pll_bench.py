@@ -47,8 +47,7 @@ def test_tuning_points_are_read_after_settling():
 
 def measured(force):
     found = {"r1": 15e3, "c1": 54e-12, "c2": 0.5e-12, "loop_c1": 55e-12, "loop_c2": 1.2e-12, "reset": 250e-12,
-             "width": {"act_threshold_s": 0.85e-9, "ref_lead_s": 0.7e-9, "fb_lead_s": 0.68e-9,
-                       "narrow_after_wide": True, "wide_after_narrow": True},
+             "width": 0.85e-9,
              "lag": 1.3e-9, "pump": {code: (np.array([0.0, 0.9, 1.8]), np.full(3, 1e-5 * code), np.full(3, 1e-5 * code))
                                      for code in range(16)}}
     if force:

@@ -1,7 +1,9 @@
 # ------------------------------------------------------------------------------
-# test_spice_pool.py    ngspice runs side by side in one bench
+# test_spice_pool.py    ngspice runs side by side in one bench, and no more than the machine's cores
 # ------------------------------------------------------------------------------
+import fcntl
 import os
+import threading
 import time
 
 import pytest
@@ -31,6 +33,8 @@ def fake_ngspice(tmp_path, monkeypatch):
     program.chmod(0o755)
     monkeypatch.setenv("PATH", f"{bin_folder}{os.pathsep}{os.environ['PATH']}")
     monkeypatch.setenv("POOL_COUNT", str(tmp_path))
+    monkeypatch.setattr(spice, "POOL", tmp_path / "cores")
+    monkeypatch.setattr(spice, "CORES", 8)
     return tmp_path
 
 
@@ -70,6 +74,28 @@ def test_no_more_than_three_runs_at_once(fake_ngspice):
     counts = [int(line) for line in (fake_ngspice / "counts").read_text().split()]
     assert len(counts) == 6
     assert max(counts) == spice.RUNS
+
+
+def test_no_more_runs_than_cores_over_every_bench(fake_ngspice, monkeypatch):
+    monkeypatch.setattr(spice, "CORES", 2)
+    folder = fake_ngspice / "runs"
+    tasks = [lambda index=index: spice.run(deck(0.4, f"d{index}.txt"), folder, f"d{index}") for index in range(5)]
+    spice.side_by_side(*tasks)
+    counts = [int(line) for line in (fake_ngspice / "counts").read_text().split()]
+    assert len(counts) == 5
+    assert max(counts) == 2
+
+
+def test_a_core_held_elsewhere_keeps_a_run_waiting(fake_ngspice, monkeypatch):
+    monkeypatch.setattr(spice, "CORES", 1)
+    spice.POOL.mkdir(parents=True)
+    with open(spice.POOL / "core0", "a") as held:
+        fcntl.flock(held, fcntl.LOCK_EX)
+        begin = time.monotonic()
+        release = threading.Timer(0.5, held.close)
+        release.start()
+        spice.run(deck(0, "a.txt"), fake_ngspice / "runs", "a")
+        assert time.monotonic() - begin >= 0.5
 
 
 def test_two_runs_must_not_share_a_file(fake_ngspice):

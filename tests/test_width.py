@@ -207,3 +207,59 @@ def test_fine_steps_include_both_ends():
     assert np.allclose(width.fine(0.6e-9, 0.7e-9), np.linspace(0.6e-9, 0.7e-9, 11))
     with pytest.raises(MeasurementError):
         width.fine(0.6e-9, 0.605e-9)
+
+
+# ------------------------------------------------------------------------------
+# ACT threshold from a source, as the model and loop benches read it
+# ------------------------------------------------------------------------------
+def source_table(widths, tau, stretch=0.0, stuck=None):
+    """Columns of a run of the pulse deck: each ACT pulse stretched by stretch at ACT, and a WIDE
+    that reads 1 after a pulse longer than tau at ACT. stuck holds WIDE at that level."""
+    starts, rises, _ = width.edges(widths)
+    time = np.arange(0.0, starts[-1] + width.CYCLE, STEP)
+    act = np.zeros_like(time)
+    wide = np.full_like(time, VDD)
+    for rise, length in zip(rises, widths):
+        act += VDD * ((time >= rise) & (time < rise + length + stretch))
+        level = stuck if stuck is not None else float(length + stretch > tau)
+        wide[time >= rise + length + stretch + 1e-9] = VDD * level
+    return {"time": time, "v(act)": act, "v(wide)": wide}
+
+
+def fake_source_runs(monkeypatch, tau, **options):
+    runs = []
+
+    def run(folder, header, netlist, vdd, widths, name):
+        runs.append(list(widths))
+        return width.source_cycles(source_table(widths, tau, **options), widths, vdd)
+
+    monkeypatch.setattr(width, "_source_run", run)
+    return runs
+
+
+@pytest.mark.parametrize("tau", [0.613e-9, 1.237e-9])
+def test_act_threshold_of_a_source_sweep(monkeypatch, tau):
+    runs = fake_source_runs(monkeypatch, tau)
+    assert width.act_threshold(Path("."), None, None, VDD) == pytest.approx(tau, abs=width.FINE_STEP / 2 + 2 * STEP)
+    assert len(runs) == 2
+    assert np.allclose(runs[1], width.fine(np.floor(tau / 1e-10) * 1e-10, np.ceil(tau / 1e-10) * 1e-10))
+
+
+def test_act_threshold_reads_the_width_at_act_not_at_the_source(monkeypatch):
+    fake_source_runs(monkeypatch, 0.853e-9, stretch=50e-12)
+    assert width.act_threshold(Path("."), None, None, VDD) == pytest.approx(0.853e-9, abs=width.FINE_STEP / 2 + 2 * STEP)
+
+
+@pytest.mark.parametrize("options", [{"tau": 2.5e-9}, {"tau": 0.05e-9}, {"tau": 0.85e-9, "stuck": 1.0}])
+def test_act_threshold_outside_the_sweep_or_stuck_fails(monkeypatch, options):
+    fake_source_runs(monkeypatch, **options)
+    with pytest.raises(MeasurementError):
+        width.act_threshold(Path("."), None, None, VDD)
+
+
+def test_source_table_without_wide_fails():
+    widths = [0.5e-9, 1.0e-9]
+    data = source_table(widths, 0.8e-9)
+    del data["v(wide)"]
+    with pytest.raises(MeasurementError, match="v\\(wide\\)"):
+        width.source_cycles(data, widths, VDD)
