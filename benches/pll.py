@@ -188,10 +188,13 @@ def model_first_edge(folder, image, parameter_file, band, code, preset, name, fr
 def model_bench(folder, header, netlist, supply):
     logic = model.logic_sources()
     release_delay = model.sequencer_delay(folder, logic)
-    tuning, pumped, filtered = spice.side_by_side(
-        lambda: fine_sweep(folder, header, netlist, supply, vco.BANDS, TUNING_VOLTS, "tuning"),
+    # the four faster and the four slower bands in two sweeps, beside the block runs
+    fast, slow, pumped, filtered = spice.side_by_side(
+        lambda: fine_sweep(folder, header, netlist, supply, vco.BANDS[:4], TUNING_VOLTS, "tuning_fast"),
+        lambda: fine_sweep(folder, header, netlist, supply, vco.BANDS[4:], TUNING_VOLTS, "tuning_slow"),
         lambda: pump_blocks(folder, header, netlist, supply),
         lambda: filter_blocks(folder, header, netlist, supply, release_delay=release_delay))
+    tuning = fast | slow
     target = loop.NRATIO * loop.FREF
     band = vco.pick_band(tuning, target)
     kvco = vco.trim_gain(tuning[band])

@@ -543,6 +543,27 @@ fix.
    must agree, and the model and loop benches stopped at ss in CI. The run is back at 40 cycles and
    a 10 ps step.
 
+7.14 More ngspice runs than cores in CI
+   The CI run at 4e5a09f took 34.6 minutes and failed: the spur bench at tt and at ss had not
+   finished within its 8-minute limit. Over the first 12 minutes of the benches, 14 to 16 ngspice
+   runs shared the eight cores, because each of the eight bench slots could run up to three side
+   by side. Sixteen runs of one deck on eight cores each took 65 s of CPU against 40 to 45 s with
+   eight (the loop bench's open-loop deck at tt), so the crowding cost CPU as well as time, and
+   the spur bench ran its six long runs one after another. Every ngspice run now holds one of as
+   many lock files as the machine has cores while it lasts, over every bench at once; the model and
+   loop benches read the width check's ACT threshold from two short source runs into pwchk alone
+   (5.6 s at tt, 0.9145 ns against 0.9176 ns from the detector's pulses) in place of the 54 s
+   detector runs, which the pwchk bench keeps; the spur bench runs N = 16 and 20, and each one's two
+   free runs, side by side (172 s at tt beside two other benches, figures unchanged); and the
+   model bench's five cold starts run side by side. The CI run at a10a5c0 then passed in 31.4
+   minutes (24.7 for the benches, 6.3 for the faults), still over the 30-minute aim: the flow ended
+   the benches alone for 2 minutes on three threads, and fault_circuit_model ran the model bench
+   at four corners on two cores behind its 2-minute tuning sweep. The flow now runs a thread a
+   core, and the model bench sweeps its four faster and four slower bands in two runs side by
+   side. Band 4 is then read first in its run in place of after band 3, which moves its table by
+   a few tenths of a percent (at tt the gain at N = 16 reads 337.12 in place of 335.69 MHz/V, and
+   N = 18 picks band 2 in place of 3, both of which hold 900 MHz).
+
 
 8. Layout
 =========

@@ -18,9 +18,11 @@ done
 : "${FLOW_HOME:?FLOW_HOME is not set}"
 : "${PDK_ROOT:?PDK_ROOT is not set}"
 
-# OpenROAD shares the machine with the benches, so three threads.
+# A thread for each core: in CI the flow is the last bench to end, and its routing runs
+# while most cores are free. signoff sets OMP_NUM_THREADS=1, which nproc would follow.
+cores="$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)"
 make -C "$FLOW_HOME" DESIGN_CONFIG="$here/config.mk" WORK_HOME="$work" \
-    NUM_CORES=3 finish > "$work/flow.log" 2>&1 || {
+    NUM_CORES="$cores" finish > "$work/flow.log" 2>&1 || {
     tail -n 30 "$work/flow.log" >&2
     echo "flow failed; see $work/flow.log" >&2
     exit 1

@@ -26,7 +26,7 @@ class Stopped(SimulationError):
 
 
 # at most this many ngspice processes in one bench
-RUNS = 3
+RUNS = 4
 
 # and at most one a core on the machine, over every bench at once: each run holds one of CORES
 # lock files in POOL while it lasts. More runs than cores cost each run about half as much

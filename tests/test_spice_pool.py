@@ -67,7 +67,7 @@ def test_a_failing_task_fails_the_call(failing):
         spice.side_by_side(*tasks)
 
 
-def test_no_more_than_three_runs_at_once(fake_ngspice):
+def test_no_more_runs_at_once_than_the_bench_allows(fake_ngspice):
     folder = fake_ngspice / "runs"
     tasks = [lambda index=index: spice.run(deck(0.4, f"d{index}.txt"), folder, f"d{index}") for index in range(6)]
     spice.side_by_side(*tasks)

@@ -305,12 +305,17 @@ and noise benches with up to three runs side by side).
 model: the bench measures every block at its corner (the vco sweep of each band, the pump current
 of each code at the lock voltage with its up/down mismatch and its wake after enable, the filter
 values with every block loaded on its nodes, the force path's settling and current limit, the bias
-filter's settling after release, the detector's reset delay, the width check's threshold and the
-ring's control lag), writes them to one parameter file, and runs rtl/ around the model: the band search and the trim on
+filter's settling after release, the detector's reset delay, the ACT width at which the width check
+sets WIDE, from two short runs of pwchk alone with ACT from a source, and the ring's control lag), writes them to one parameter file, and runs rtl/ around the model: the band search and the trim on
 simulated counts, then the loop gain at each N from 16 to 20 and the cold start. Bandwidth is the
 open-loop unity-gain frequency; the phase margin includes the sampling delay and the ring's lag.
-The block runs that do not need the tuning sweep run beside it, and the loaded filter and the lag
-follow it side by side, with at most three ngspice processes in the bench. Every ring deck (the
+The tuning sweep runs as two sweeps side by side (bands 0 to 3 and 4 to 7, each from its own ring
+start), the block runs that do not need it run beside them, and the loaded filter and the lag
+follow side by side, with at most four ngspice processes in the bench; the five cold starts run
+side by side in Icarus. Over every bench at once, no more ngspice runs start than the machine has
+cores: each run holds one of that many lock files while it lasts (pllbench/spice.py), because
+sixteen runs on eight cores each took half as much CPU time again as eight did (doc/failures.rst
+7.14). Every ring deck (the
 sweeps, the lag, the loop, the pad and the noise runs) starts the ring from an operating point with
 VCO_EN high and its three nodes held low, because a node held high leaves the floating plates of its
 off band capacitors to pump up for microseconds once the ring runs (doc/failures.rst 1.17).
@@ -372,8 +377,8 @@ every corner gives spe_systematic_ps.
 
 spur: the same search and trim, the lock voltage and local gain from two ring points 50 mV apart,
 the offset of zero net charge with every block on VCTRL (vforce off included, so its leakage
-counts), and then two free runs 10 ps apart that give the offset of no drift and VCTRL's ripple at
-fref there. spur_dbc is 20·log10(Kvco·V(fref)/(2·fref)), the sideband of narrowband FM.
+counts), and then two free runs 10 ps apart, side by side, that give the offset of no drift and
+VCTRL's ripple at fref there. N = 16 and N = 20 run side by side from the held run on. spur_dbc is 20·log10(Kvco·V(fref)/(2·fref)), the sideband of narrowband FM.
 
 bias, vforce and buf: bias starts from a 1 µs supply ramp and from EN at a settled supply, with the
 blocks it feeds as its load, and reads NBIAS, PBIAS and NPUMP through mirror devices against their
@@ -569,7 +574,7 @@ window edge does not tear.
 
 caylock_ctrl is taken through the stock OpenROAD flow scripts on sky130hd by flow/run.sh, which
 runs synthesis (Yosys with read_slang), floorplan, placement, clock tree, routing and the final
-report into the work folder that it is given, with OpenROAD on three threads. flow/config.mk loads
+report into the work folder that it is given, with OpenROAD on one thread a core. flow/config.mk loads
 two corners from the PDK's Liberty into every step, slow (ss, 100 °C, 1.60 V) and fast (ff,
 −40 °C, 1.95 V), so that each repair and the final report see both. The core is sized from the
 cell area at 30 % utilisation, hold is repaired to a margin of 0.1 ns, and the limits are counts
