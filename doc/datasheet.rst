@@ -508,8 +508,8 @@ loop model at parameters that its bench measures on those circuits at the same c
 
 .. begin generated run
 
-The figures of this datasheet come from `bash .ci/run` at commit a532a89, finished 2026-12-23 15:35
-UTC (signoff 1.6c, verdict SIGNOFF PASS, 29.5 minutes of checks), unless a table names another run.
+The figures of this datasheet come from `bash .ci/run` at commit ad25327, finished 2026-12-23 21:16
+UTC (signoff 1.6c, verdict SIGNOFF PASS, 24.9 minutes of checks), unless a table names another run.
 A value at a corner where its row is not held is read from the bench's own log at that corner, and
 is information only.
 
@@ -572,17 +572,17 @@ Every sign-off row is given at each corner in the table below.
      - presc bench, schematic with extracted presc45 (row at ss)
    * - Model after trim, loop bandwidth (open-loop unity-gain frequency) at each N (model_bw)
      - 1.5 to 3 MHz
-     - 1.8946 to 2.4492
-     - 1.9967 to 2.4025
-     - 2.1239 to 2.2933
-     - 1.9985 to 2.4539
+     - 1.9959 to 2.4492
+     - 1.9968 to 2.4025
+     - 2.1281 to 2.2994
+     - 2.209 to 2.4539
      - met
      - model bench, model, parameters from the schematic with extracted presc45
    * - Model after trim, phase margin at each N (model_pm)
      - ≥ 55 °
      - 65.557
      - 64.051
-     - 66.957
+     - 66.943
      - 65.796
      - met
      - model bench, model, parameters from the schematic with extracted presc45
@@ -869,13 +869,13 @@ The loop at each N, as the model sets it after band search and trim, is given in
      - 4
      - 4
      - no
-     - 0.9904
-     - 335.69
-     - 40.395
-     - 1.9878
-     - 68.237
-     - 3.108
-     - 0.681
+     - 0.9855
+     - 337.12
+     - 40.393
+     - 1.9959
+     - 68.194
+     - 3.1252
+     - 0.678
    * - tt
      - 17
      - 3
@@ -890,16 +890,16 @@ The loop at each N, as the model sets it after band search and trim, is given in
      - 0.649
    * - tt
      - 18
-     - 3
+     - 2
      - 4
      - no
-     - 1.0089
-     - 359.42
-     - 40.396
-     - 1.8946
-     - 68.72
-     - 2.9137
-     - 0.706
+     - 0.7922
+     - 410.8
+     - 40.256
+     - 2.1496
+     - 67.346
+     - 3.4606
+     - 0.642
    * - tt
      - 19
      - 2
@@ -921,7 +921,7 @@ The loop at each N, as the model sets it after band search and trim, is given in
      - 373.92
      - 50.451
      - 2.2051
-     - 67.026
+     - 67.027
      - 3.5861
      - 0.63
    * - ss
@@ -929,12 +929,12 @@ The loop at each N, as the model sets it after band search and trim, is given in
      - 2
      - 8
      - no
-     - 1.1039
-     - 176.63
+     - 1.1038
+     - 176.64
      - 65.427
-     - 1.9967
-     - 67.095
-     - 3.2563
+     - 1.9968
+     - 67.094
+     - 3.2566
      - 0.531
    * - ss
      - 17
@@ -946,19 +946,19 @@ The loop at each N, as the model sets it after band search and trim, is given in
      - 65.413
      - 2.4025
      - 64.051
-     - 4.2243
+     - 4.2244
      - 0.464
    * - ss
      - 18
      - 1
      - 8
      - no
-     - 1.043
-     - 199.28
+     - 1.0429
+     - 199.29
      - 65.459
-     - 2.0031
-     - 67.049
-     - 3.2712
+     - 2.0032
+     - 67.048
+     - 3.2713
      - 0.53
    * - ss
      - 19
@@ -969,7 +969,7 @@ The loop at each N, as the model sets it after band search and trim, is given in
      - 248.14
      - 65.3
      - 2.341
-     - 64.525
+     - 64.526
      - 4.0736
      - 0.473
    * - ss
@@ -982,116 +982,116 @@ The loop at each N, as the model sets it after band search and trim, is given in
      - 73.609
      - 2.3071
      - 64.785
-     - 3.9909
+     - 3.991
      - 0.478
    * - ff
      - 16
      - 7
      - 3
      - no
-     - 0.931
-     - 493.52
-     - 37.587
-     - 2.2933
-     - 66.957
-     - 3.6723
-     - 0.789
+     - 0.9304
+     - 494.87
+     - 37.586
+     - 2.2994
+     - 66.943
+     - 3.6843
+     - 0.788
    * - ff
      - 17
      - 6
      - 3
      - no
-     - 0.9336
-     - 516.22
+     - 0.9337
+     - 514.2
      - 37.589
-     - 2.2589
-     - 67.107
-     - 3.5971
-     - 0.798
+     - 2.2503
+     - 67.156
+     - 3.5772
+     - 0.8
    * - ff
      - 18
      - 5
      - 3
      - no
-     - 0.9087
-     - 550.63
-     - 37.568
-     - 2.2739
-     - 67.042
-     - 3.6298
-     - 0.794
+     - 0.9066
+     - 551.34
+     - 37.566
+     - 2.2766
+     - 67.043
+     - 3.6344
+     - 0.793
    * - ff
      - 19
      - 4
      - 3
      - no
-     - 0.8865
-     - 586.12
-     - 37.543
-     - 2.291
-     - 66.967
-     - 3.6672
-     - 0.79
+     - 0.8829
+     - 587.59
+     - 37.538
+     - 2.2963
+     - 66.957
+     - 3.6774
+     - 0.788
    * - ff
      - 20
      - 4
      - 3
      - no
-     - 0.9729
-     - 569.51
-     - 37.621
-     - 2.1239
-     - 67.663
-     - 3.311
-     - 0.835
+     - 0.9693
+     - 570.71
+     - 37.618
+     - 2.1281
+     - 67.659
+     - 3.3185
+     - 0.833
    * - ff_hot
      - 16
      - 6
      - 9
      - no
      - 0.7731
-     - 192.59
+     - 192.55
      - 95.112
-     - 2.4451
-     - 65.842
-     - 4.0815
+     - 2.4446
+     - 65.844
+     - 4.0803
      - 0.706
    * - ff_hot
      - 17
      - 5
      - 9
      - no
-     - 0.761
-     - 201.97
-     - 95.088
-     - 2.4138
-     - 66.005
-     - 4.0076
-     - 0.712
+     - 0.7575
+     - 202.39
+     - 95.08
+     - 2.4185
+     - 65.981
+     - 4.0186
+     - 0.711
    * - ff_hot
      - 18
      - 4
      - 9
      - no
-     - 0.7594
-     - 213.52
-     - 95.084
-     - 2.4101
-     - 66.025
-     - 3.9988
-     - 0.713
+     - 0.7524
+     - 215.25
+     - 95.07
+     - 2.4286
+     - 65.928
+     - 4.0424
+     - 0.709
    * - ff_hot
      - 19
      - 4
-     - 9
+     - 10
      - no
-     - 1.0098
-     - 185.45
-     - 95.279
-     - 1.9985
-     - 67.97
-     - 3.0941
-     - 0.817
+     - 1.0025
+     - 185.14
+     - 105.81
+     - 2.209
+     - 67.027
+     - 3.541
+     - 0.759
    * - ff_hot
      - 20
      - 3
@@ -1133,7 +1133,7 @@ The model's cold start and phase steps are given in the table below.
      - 16
      - 16
      - 365.557
-     - 1.1227
+     - 1.1044
    * - ff_hot
      - 33.17
      - 16
@@ -1369,7 +1369,7 @@ beside the transistor loop's.
 
    VCTRL and the phase error at tt, N = 20, after a 2 ns step, schematic with extracted presc45
    and the model at the parameters that the same bench measured. Drawn by `make loop` on a fresh
-   clone at commit a532a89, the commit of the tables' run.
+   clone at commit a532a89, whose circuits and loop bench figures are those of the tables' run.
 
 The model is compared with the transistors on the phase error over cycles 1 to 40, and the
 largest difference is given as a share of the step in section 5.1.
@@ -1386,7 +1386,8 @@ its corner and integrated from 10 kHz to 25 MHz, and the sources add in power.
 .. figure:: phase_noise.png
 
    Phase noise estimate at tt by source, from ISF and .noise on the schematic with extracted
-   presc45. Drawn by benches/noise.py --plot from the noise bench of the tables' run at a532a89.
+   presc45. Drawn by benches/noise.py --plot from the noise bench of the CI run at a532a89, whose
+   noise figures equal those of the tables' run.
 
 .. begin generated noise
 

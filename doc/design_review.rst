@@ -485,7 +485,13 @@ in it and ran no simulation. The findings are in the table below.
        logic's flow was added, and the run at 7b3c030, with the flow bench and the repaired logic
        bench (38 cases, the ring stepped twice a cycle), took 27.5 minutes (20.1 and 7.0), within
        the 30-minute aim. The run at a532a89, with the width check's bench and its runs in the
-       model and loop benches, took 29.9 minutes (22.9 and 6.6), at the edge of that aim.
+       model and loop benches, took 29.9 minutes (22.9 and 6.6), at the edge of that aim. The
+       run at 4e5a09f took 34.6 minutes and failed on the spur bench's 8-minute limit, with 14
+       to 16 ngspice runs on the eight cores (doc/failures.rst 7.14). Every ngspice run now
+       holds one of a core count of lock files, the model and loop benches read the width
+       threshold from short source runs, the spur and model benches run more of their runs side
+       by side, and the flow runs a thread a core: the run at ad25327 took 25.3 minutes (20.4
+       and 4.5).
      - The CI run's own timing, recorded in the README.
 
 7. Review of the width check

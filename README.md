@@ -73,17 +73,22 @@ conditions and the power by block. Its electrical tables are written by `make da
 run folder that `make test` leaves, and each names its run and source.
 
 Every figure in the tables comes from one run, `bash .ci/run` on a clean clone with an empty HOME at
-commit a532a89, which runs `signoff run` on signoff/caylock.toml and signoff/presc45.toml. The random
+commit ad25327, which runs `signoff run` on signoff/caylock.toml and signoff/presc45.toml. The random
 jitter at ss and ff_hot comes from `make noise-corners` (section 2.1 names its run). The run took
-29.9 minutes on eight cores, 22.9 for the benches (the logic's flow among them) and 6.6 for the
-faults, just within CI's 30-minute aim. The verdict is SIGNOFF PASS for signoff/caylock.toml (36 of
-36 rows met, every fault caught) and for signoff/presc45.toml, and the cold start's stretch row is
-met. The run before it, at 0eeed6c, failed on the static phase error with mismatch at ff, where five
-samples gave no value (doc/failures.rst 4.23). `signoff run --release` was then run once on each
-configuration outside CI, on the clone of the CI run at a532a89, and says SIGNOFF PASS for both
-(signoff/caylock.toml in 27.6 minutes with nothing else on the machine). A first attempt at it,
-made while the crossings and a loop run shared the machine, stopped the loop and spur benches at
-their minutes limits and said SIGNOFF FAIL, so the release run was made again alone.
+25.3 minutes on eight cores, 20.4 for the benches (the logic's flow among them) and 4.5 for the
+faults. The verdict is SIGNOFF PASS for signoff/caylock.toml (36 of 36 rows met, every fault
+caught) and for signoff/presc45.toml, and the cold start's stretch row is met. Two runs before it
+missed the 30-minute aim (doc/failures.rst 7.14): at 4e5a09f the spur bench at tt and ss ran past
+its 8-minute limit with 14 to 16 ngspice runs on the eight cores, so that run failed after 34.6
+minutes, and at a10a5c0, with the runs held to one a core, it passed in 31.4 minutes. The run at
+ad25327 moved the model bench's figures by its split tuning sweep (the bandwidth at tt from 1.89
+to 2.00 MHz at its low end, since N = 18 now picks band 2); every other figure equals the run at
+a10a5c0, and every row of the transistor benches in the table below equals the run at a532a89.
+`signoff run --release` was run once on each configuration outside CI, on the clone of the CI run
+at a532a89, and says SIGNOFF PASS for both (signoff/caylock.toml in 27.6 minutes with nothing else
+on the machine). A first attempt at it, made while the crossings and a loop run shared the
+machine, stopped the loop and spur benches at their minutes limits and said SIGNOFF FAIL, so the
+release run was made again alone.
 
 | Row | Limit | tt | ss | ff | ff_hot | Run, source |
 |---|---|---|---|---|---|---|
@@ -92,9 +97,9 @@ their minutes limits and said SIGNOFF FAIL, so the release run was made again al
 | Adjacent band overlap, worst pair (% of step) | ≥ 20 | 152.2 | 42.8 | 300.4 | 86.5 | vco bench, schematic |
 | Prescaler miscounts at 1.3 GHz, S = 0 to 4 | 0 | | 0 | | | presc bench, extracted presc45 with schematic pscnt (row at ss) |
 | Prescaler periods judged | ≥ 32 | | 195 | | | presc bench, extracted presc45 with schematic pscnt (row at ss) |
-| Bandwidth after trim, N = 16 to 20 (MHz) | 1.5 to 3 | 1.89 to 2.45 | 2.00 to 2.40 | 2.12 to 2.29 | 2.00 to 2.45 | model bench, model |
-| Phase margin after trim, N = 16 to 20 (°) | ≥ 55 | 65.6 | 64.1 | 67.0 | 65.8 | model bench, model (lowest) |
-| −3 dB frequency (MHz), peaking (dB) | | 2.91 to 4.16, ≤ 0.71 | 3.26 to 4.22, ≤ 0.53 | 3.31 to 3.67, ≤ 0.84 | 3.09 to 4.10, ≤ 0.82 | model bench, model |
+| Bandwidth after trim, N = 16 to 20 (MHz) | 1.5 to 3 | 2.00 to 2.45 | 2.00 to 2.40 | 2.13 to 2.30 | 2.21 to 2.45 | model bench, model |
+| Phase margin after trim, N = 16 to 20 (°) | ≥ 55 | 65.6 | 64.1 | 66.9 | 65.8 | model bench, model (lowest) |
+| −3 dB frequency (MHz), peaking (dB) | | 3.13 to 4.16, ≤ 0.68 | 3.26 to 4.22, ≤ 0.53 | 3.32 to 3.68, ≤ 0.83 | 3.54 to 4.10, ≤ 0.76 | model bench, model |
 | Cold start to lock, worst N (µs) | ≤ 40 (stretch) | 33.17 | 35.81 | 33.17 | 33.17 | model bench, model with rtl/ (stretch row, met) |
 | Pump code after trim, N = 16 and 20; clamped | | 4, 5; none | 8, 9; none | 3, 3; none | 9, 10; none | model bench, model with parameters from the schematic |
 | Lock after a 2 ns step, N = 20 (REF cycles) | ≤ 40 | 16 | 17 | 17 | 16 | loop bench, schematic |
@@ -129,7 +134,8 @@ their minutes limits and said SIGNOFF FAIL, so the release run was made again al
 with the model's beside it](doc/lock_transient.png)
 
 The plot is drawn by `make loop` from the loop bench at tt on the schematic with the extracted
-prescaler (a fresh clone at commit a532a89, the commit of the CI run above), with the model run at
+prescaler (a fresh clone at commit a532a89, whose circuits and loop bench figures are those of the
+CI run above), with the model run at
 the parameters that the same bench measured. A first attempt at it ran beside the crossings and a
 release run and stopped at the bench's 20-minute limit, and it was made again alone.
 
@@ -154,8 +160,9 @@ up to 9.5 ps higher than the straight line did.
 
 The crossing runs outside the sign-off corners (slow and cold at both supply limits, fast and hot at
 the high supply, and passives against transistors) are in doc/crossings.rst, made by `make
-crossings` (the vco, presc, model and pwchk benches at five crossings) on a fresh clone at a532a89.
-Every row is met at every crossing. The slowest band's low end is highest at fast devices, 1.89 V
+crossings` (the vco, presc, model and pwchk benches at five crossings) on a fresh clone at a532a89,
+whose model bench swept the eight bands in one run and read the width threshold on the detector's
+pulses; they were not run again at ad25327. Every row is met at every crossing. The slowest band's low end is highest at fast devices, 1.89 V
 and 125 °C, where it reads 752.0 MHz against the 800 MHz row. The cold start is longest at −40 °C,
 37.09 µs against its 40 µs stretch row (slow devices at both supplies, and fast devices with high
 passives), and the width check's thresholds run from
@@ -194,7 +201,8 @@ below.
 | Detector edges | low-pass, N·H | 0.1 | 0.22 |
 
 L(f) is −97.2 dBc/Hz at 1 MHz and −111.7 dBc/Hz at 10 MHz. The ISFs from kicks of 1 and 2 fC agree
-within 1.3 % rms. These figures come from the CI run at a532a89 (noise bench at tt, band 2, Kvco
+within 1.3 % rms. These figures come from the CI run at ad25327, and equal those of the run at
+a532a89 (noise bench at tt, band 2, Kvco
 374 MHz/V at lock, 6.07 ps in all). The same bench gave 6.08 ps at ss (band 0, where the ring devices take 48.5 % and the chain 7.9 %; it
 equals tt's figure only by chance) and 4.91 ps at ff_hot (`make
 noise-corners` on a fresh clone at 88b9a7f, before the width check, runs/noise-ss.txt and
@@ -215,7 +223,7 @@ and back. The supply pushing at each corner is given in the table below (informa
 |---|---|---|---|---|
 | Supply pushing at 1.0 GHz (MHz/V) | 232.8 | 431.1 | 33.1 | 404.1 |
 
-These come from the CI run at a532a89. 5 mV of supply ripple at 431 MHz/V (ss) moves the ring by
+These come from the CI run at ad25327, and equal those of the run at a532a89. 5 mV of supply ripple at 431 MHz/V (ss) moves the ring by
 2.2 MHz, a sideband near −33 dBc at
 50 MHz, so the supply of the ring must be kept clean. A regulated ring supply is outside the
 specification and is not built.
@@ -281,26 +289,27 @@ cells netlist that signoff hands them, share no results and cache nothing.
 
 | Bench | Cells | Figures | Run time |
 |---|---|---|---|
-| vco | bias, vco, presc45, buf | span_lo_mhz, span_hi_mhz, overlap_pct (BAND 0 to 7 at VCTRL 0.5 to 1.3 V), pushing_mhz_per_v | 138 to 152 s |
-| chain | bias, vco, presc45, buf | chain_nv_1mhz, with 100 kHz and 10 MHz beside it (control chain referred to VCTRL) | 84 s |
-| presc | presc45, pscnt | miscounts, periods (1.3 GHz through a driver, S = 0 to 4) | 159 s |
-| model | all ten | bw_mhz, pm_deg, f3db_mhz, peaking_db, icp_code and icp_clamped for each N, cold_start_us, lock_cycles_lead and lock_cycles_lag, width_threshold_ns | 217 to 236 s |
-| loop | all ten | lock_cycles, power_mw, preset_error_pct, icp_clamped, model_error_pct, wide_locked_cycles, act_locked_ps | 460 to 524 s |
-| logic | rtl/, model/ | failures, cases, x_outputs | 176 s |
-| pump | bias, pfd, cp, lpf, vco, presc45, buf | spe_ps (ten mismatch samples), spe_systematic_ps (nominal run), band and code for N = 16 and 20 | 29 to 63 s a run |
-| spur | the pump's cells and vforce | spur_dbc, with the ripple, lock voltage and local Kvco for N = 16 and 20 | 242 to 320 s |
-| bias | bias, vforce, lpf, cp, vco | settle_us, current_error_pct, off_current_na | 11 to 14 s |
-| vforce | bias, vforce, lpf, cp, vco | start_cycles, settle_cycles, error_mv, release_mv | 36 to 46 s |
-| pwchk | bias, pfd, cp, pwchk | ref_lead_ns, fb_lead_ns, lead_min_ns, lead_max_ns (smallest REF-to-FB offset that gives WIDE), act_threshold_ns, reset_delay_ps, toggle_errors | 54 to 58 s |
-| buf | bias, vco, presc45, buf | duty_pct, edge_ps, with the ring's own duty cycle | 69 to 79 s |
-| noise | all | rj_ps, share_*_pct and rj_*_ps of each source, pn_1mhz_dbc, pn_10mhz_dbc, isf_mismatch_pct | 321 s |
-| flow | rtl/ | setup_slack_ns, hold_slack_ns (the worse of the slow and fast corners), route_violations, derate_pct, with area_um2, power_mw, cells and each corner's slack beside them | 340 s |
+| vco | bias, vco, presc45, buf | span_lo_mhz, span_hi_mhz, overlap_pct (BAND 0 to 7 at VCTRL 0.5 to 1.3 V), pushing_mhz_per_v | 107 to 144 s |
+| chain | bias, vco, presc45, buf | chain_nv_1mhz, with 100 kHz and 10 MHz beside it (control chain referred to VCTRL) | 116 s |
+| presc | presc45, pscnt | miscounts, periods (1.3 GHz through a driver, S = 0 to 4) | 185 s |
+| model | all ten | bw_mhz, pm_deg, f3db_mhz, peaking_db, icp_code and icp_clamped for each N, cold_start_us, lock_cycles_lead and lock_cycles_lag, width_threshold_ns | 189 to 275 s |
+| loop | all ten | lock_cycles, power_mw, preset_error_pct, icp_clamped, model_error_pct, wide_locked_cycles, act_locked_ps | 550 to 853 s |
+| logic | rtl/, model/ | failures, cases, x_outputs | 206 s |
+| pump | bias, pfd, cp, lpf, vco, presc45, buf | spe_ps (ten mismatch samples), spe_systematic_ps (nominal run), band and code for N = 16 and 20 | 35 to 80 s a run |
+| spur | the pump's cells and vforce | spur_dbc, with the ripple, lock voltage and local Kvco for N = 16 and 20 | 201 to 333 s |
+| bias | bias, vforce, lpf, cp, vco | settle_us, current_error_pct, off_current_na | 14 to 27 s |
+| vforce | bias, vforce, lpf, cp, vco | start_cycles, settle_cycles, error_mv, release_mv | 62 to 75 s |
+| pwchk | bias, pfd, cp, pwchk | ref_lead_ns, fb_lead_ns, lead_min_ns, lead_max_ns (smallest REF-to-FB offset that gives WIDE), act_threshold_ns, reset_delay_ps, toggle_errors | 75 to 103 s |
+| buf | bias, vco, presc45, buf | duty_pct, edge_ps, with the ring's own duty cycle | 88 to 121 s |
+| noise | all | rj_ps, share_*_pct and rj_*_ps of each source, pn_1mhz_dbc, pn_10mhz_dbc, isf_mismatch_pct | 463 s |
+| flow | rtl/ | setup_slack_ns, hold_slack_ns (the worse of the slow and fast corners), route_violations, derate_pct, with area_um2, power_mw, cells and each corner's slack beside them | 362 s |
 | presc45 (signoff/presc45.toml) | presc45 | miscounts, periods, miscounts_2g0 | about 20 s |
 
-The run times are the wall-clock times of each bench at each corner in the CI run at 88b9a7f (the
-logic and flow benches in the run at 7b3c030), with
-eight benches sharing the machine's eight cores (each ngspice run single-threaded, the model, loop
-and noise benches with up to three runs side by side).
+The run times are the wall-clock times of each bench at each corner in the CI run at ad25327, with
+eight benches sharing the machine's eight cores (each ngspice run single-threaded, no more ngspice
+runs at once than cores over every bench, the model and spur benches with up to four runs side by
+side and the loop and noise benches with up to three, and the flow on a thread a core). The
+presc45 time is that of the run at 88b9a7f.
 
 model: the bench measures every block at its corner (the vco sweep of each band, the pump current
 of each code at the lock voltage with its up/down mismatch and its wake after enable, the filter
@@ -340,21 +349,27 @@ step's first cycle, whose 2 ns pulse must read 1. The bench fails when WIDE or A
 no cycle is judged locked.
 
 The width figures of the loop bench at each corner are given in the table below, on the schematic
-with the extracted presc45. They come from `signoff sim signoff/caylock.toml loop` at commit c83eb0a
-(tt and ss) and at 097c468 (ff and ff_hot), which differ only in comments and in the width bench's
-third run. The ACT threshold is width_threshold_ns, which the same runs print beside them.
+with the extracted presc45, from the loop and pwchk benches of the CI run at ad25327. The loop
+bench's own figures equal those of `signoff sim signoff/caylock.toml loop` at c83eb0a and 097c468,
+which measured the threshold on the detector's pulses. The model's threshold (width_threshold_ns of
+the model and loop benches) is the ACT width that sets WIDE with ACT from a source into pwchk alone;
+the pwchk bench's act_threshold_ns is the ACT width there on the detector's own pulses, and the two
+differ by 1 to 9 ps.
 
 | Figure | tt | ss | ff | ff_hot |
 |---|---|---|---|---|
 | wide_locked_cycles | 0 | 0 | 0 | 0 |
 | wide_judged_cycles | 33 | 32 | 32 | 33 |
 | act_locked_ps | 422.8 | 440.2 | 309.7 | 467.8 |
-| ACT threshold of the width check (ns) | 0.918 | 1.246 | 0.703 | 0.815 |
+| ACT threshold, from a source (width_threshold_ns) | 0.9145 | 1.2447 | 0.6944 | 0.8145 |
+| ACT threshold, on the detector's pulses (pwchk act_threshold_ns) | 0.918 | 1.246 | 0.703 | 0.815 |
 | wide_at_step | 1 | 1 | 1 | 1 |
 
 logic: Icarus runs benches/logic/tb_logic.sv, which closes the loops of rtl/ around the model with
 the parameters of tests/cases/model_tt.params (written by `make plant` from the model bench at tt,
-whose first line names the run and commit, with the width threshold that the bench measured at tt),
+whose first line names the run and commit, 802b7a5, where the bench still measured the width
+threshold on the detector's pulses: 0.9176 ns against 0.9145 ns from the source runs of the bench at
+ad25327, and its tuning table from one sweep of all eight bands),
 the ring stepped twice a cycle. Its 44 cases are lock at
 each N, the first lock within 6 windows of ACQUIRE, every CAL_FAIL reason including FB absent,
 offsets of 1 % and 3 % after lock, the 1 % offset again with WIDE held low by the bench so that the
@@ -599,9 +614,10 @@ The constraints of flow/caylock_ctrl.sdc and their reasons are given in the tabl
 | FB to REF | 8 ns maximum delay without clock latency, no hold check | The Gray count must reach the two-stage synchroniser within one FB period, so that its first stage sees at most one bit change |
 | REF to FB | 8 ns maximum delay without clock latency, no hold check | The reset release reaches the FB counter within one FB period |
 
-The figures of the flow bench are given in the table below. They come from the CI run at a532a89
-(the logic with its WIDE input), on the routed layout with the flow's own extraction, and the
-binding paths below were read from that run's final report.
+The figures of the flow bench are given in the table below. They come from the CI run at ad25327
+(the logic with its WIDE input, OpenROAD on eight threads), on the routed layout with the flow's
+own extraction, and equal those of the run at a532a89 (three threads). The binding paths below
+were read from the final report of the run at a532a89.
 
 | Figure | slow | fast |
 |---|---|---|
