@@ -84,11 +84,12 @@ minutes, and at a10a5c0, with the runs held to one a core, it passed in 31.4 min
 ad25327 moved the model bench's figures by its split tuning sweep (the bandwidth at tt from 1.89
 to 2.00 MHz at its low end, since N = 18 now picks band 2); every other figure equals the run at
 a10a5c0, and every row of the transistor benches in the table below equals the run at a532a89.
-`signoff run --release` was run once on each configuration outside CI, on the clone of the CI run
-at a532a89, and says SIGNOFF PASS for both (signoff/caylock.toml in 27.6 minutes with nothing else
-on the machine). A first attempt at it, made while the crossings and a loop run shared the
-machine, stopped the loop and spur benches at their minutes limits and said SIGNOFF FAIL, so the
-release run was made again alone.
+`signoff run --release` was run on each configuration outside CI, on the clone of the CI run at
+ad25327, the two side by side with nothing else on the machine, and says SIGNOFF PASS for both
+(signoff/caylock.toml in 26.3 minutes: 36 of 36 rows, 4 of 4 faults). The release runs on the
+clone of the run at a532a89 had also said SIGNOFF PASS for both, after a first attempt there,
+made while the crossings and a loop run shared the machine, stopped the loop and spur benches at
+their minutes limits and said SIGNOFF FAIL.
 
 | Row | Limit | tt | ss | ff | ff_hot | Run, source |
 |---|---|---|---|---|---|---|
