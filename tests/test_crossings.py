@@ -9,6 +9,7 @@ import pytest
 from tools import crossings
 
 CASES = Path(__file__).parent / "cases" / "crossings"
+RECORDED = CASES / "rows"
 COLD = crossings.CROSSINGS[0]
 
 
@@ -24,8 +25,8 @@ def edit(path, old, new):
     path.write_text(text.replace(old, new, 1))
 
 
-def read(folder, bench):
-    return crossings.read_run(folder, COLD, bench)
+def read(folder, bench, root=RECORDED):
+    return crossings.read_run(folder, COLD, bench, root)
 
 
 # known runs
@@ -40,6 +41,15 @@ def test_a_met_run_gives_every_row_with_its_worst_value(tmp_path):
     assert (overlap.value, overlap.unit) == ("142.7", "%")
     assert overlap.spread == "worst of 7, 142.7 to 487.2"
     assert (run.date, run.commit, run.target) == ("2026-12-22", "62cd942589", "crossings")
+
+
+def test_a_recorded_run_is_failed_under_rows_its_bench_never_printed(tmp_path):
+    run = read(copy("vco_met", tmp_path), "vco", crossings.ROOT)
+    assert run.verdict == "failed"
+    assert [row.verdict for row in run.rows] == ["met"] * 3
+    text = crossings.verdict_text(run)
+    for name in ("osc_pushing_1m", "osc_pushing_10m", "osc_wake"):
+        assert f"row {name} was printed 0 times" in text
 
 
 def test_a_crashed_run_is_failed_with_its_reason(tmp_path):
@@ -139,9 +149,9 @@ def test_a_nonzero_exit_with_every_row_met_is_failed(tmp_path):
 # table
 def test_the_document_lists_every_crossing_and_never_calls_a_missing_run_met(tmp_path):
     copy("vco_met", tmp_path)
-    runs = crossings.collect(["vco"], tmp_path)
+    runs = crossings.collect(["vco"], tmp_path, RECORDED)
     assert [run.crossing for run in runs] == [crossing.name for crossing in crossings.CROSSINGS]
-    text = crossings.document(runs)
+    text = crossings.document(runs, RECORDED)
     assert text.count("     - met\n") == 1
     assert text.count("     - failed: no run record") == len(crossings.CROSSINGS) - 1
     assert "make crossings, 2026-12-22, 62cd942589" in text
