@@ -242,7 +242,7 @@ The register map is given in the table below. Only LOSS and ERR are sticky until
    * - 0x0
      - CTRL
      - write, read
-     - 0 START (write 1 to start or restart; reads 0), 1 AUTO (recalibrate after a loss), 2 ICP_OVR (use the ICP register's code). ICP_OVR is refused, and ERR set, while the ICP register holds 0
+     - 0 START (write 1 to start or restart, also to calibrate again after the temperature or supply has moved; reads 0), 1 AUTO (recalibrate after a loss), 2 ICP_OVR (use the ICP register's code). ICP_OVR is refused, and ERR set, while the ICP register holds 0
    * - 0x1
      - N
      - write, read
@@ -844,6 +844,12 @@ The loop bandwidth is the open-loop unity-gain frequency, and the phase margin i
 sampling delay and the ring's control lag. The transistor loop starts at N = 20 from a preset band,
 code and VCTRL, with REF advanced by 2 ns, and its lock count is the number of REF cycles to the
 tenth consecutive cycle within 250 ps.
+
+The bandwidth, phase margin and lock voltage below are those of a band search and trim at the same
+temperature and supply. The band and code are kept while the loop stays locked, so a change of
+temperature across the operating range after the calibration moves the bandwidth outside 1.5 to
+3 MHz, can take the margin below 55° and can put the lock voltage outside 0.5 to 1.3 V. Writing
+START after such a change calibrates again.
 
 .. begin generated loop
 

@@ -309,6 +309,12 @@ Findings that the project's own benches showed after the reviews, with the run t
        pm_deg is 58.9° at ss (model bench at each of the four corners).
      - Model bench (pm_deg_nNN at every corner and N); tests/test_model.py checks the loop gain's
        closed form with the lag.
+   * - B2
+     - A calibration kept from one end of −40 to 125 °C puts the bandwidth outside 1.5 to 3 MHz
+       at the other.
+     - low
+     - Stated in datasheet section 5.1. START calibrates again.
+     - No row (rows follow a trim at their corner).
 
 5. Review of the calibrated loop
 ================================

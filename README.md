@@ -89,7 +89,8 @@ ad25327, the two side by side with nothing else on the machine, and says SIGNOFF
 (signoff/caylock.toml in 26.3 minutes: 36 of 36 rows, 4 of 4 faults). The release runs on the
 clone of the run at a532a89 had also said SIGNOFF PASS for both, after a first attempt there,
 made while the crossings and a loop run shared the machine, stopped the loop and spur benches at
-their minutes limits and said SIGNOFF FAIL.
+their minutes limits and said SIGNOFF FAIL. The bandwidth and margin rows are for a trim at the
+corner's own temperature and supply (datasheet section 5.1).
 
 | Row | Limit | tt | ss | ff | ff_hot | Run, source |
 |---|---|---|---|---|---|---|
