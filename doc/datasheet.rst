@@ -508,8 +508,8 @@ loop model at parameters that its bench measures on those circuits at the same c
 
 .. begin generated run
 
-The figures of this datasheet come from `bash .ci/run` at commit ad25327, finished 2026-12-23 21:16
-UTC (signoff 1.6c, verdict SIGNOFF PASS, 24.9 minutes of checks), unless a table names another run.
+The figures of this datasheet come from `bash .ci/run` at commit e128300, finished 2026-12-25 08:57
+UTC (signoff 1.6c, verdict SIGNOFF OPEN, 24.9 minutes of checks), unless a table names another run.
 A value at a corner where its row is not held is read from the bench's own log at that corner, and
 is information only.
 
@@ -714,6 +714,142 @@ Every sign-off row is given at each corner in the table below.
      - no corner
      - met
      - flow bench, rtl/ around the model (row at tt)
+   * - Oscillator with its regulator, VCTRL held at the lock point, peak frequency deviation per volt of a 20 mV peak supply tone at 1 MHz (osc_pushing_1m)
+     - ≤ 30 MHz/V
+     - not measured
+     - not measured
+     - not measured
+     - not measured
+     - pending
+     - vco bench, schematic with extracted presc45
+   * - Oscillator with its regulator, VCTRL held at the lock point, peak frequency deviation per volt of a 20 mV peak supply tone at 10 MHz (osc_pushing_10m)
+     - ≤ 60 MHz/V
+     - not measured
+     - not measured
+     - not measured
+     - not measured
+     - pending
+     - vco bench, schematic with extracted presc45
+   * - Oscillator from EN, magnitude of the frequency error at the band search's first count window against the settled frequency (osc_wake)
+     - ≤ 0.2 %
+     - not measured
+     - not measured
+     - not measured
+     - not measured
+     - pending
+     - vco bench, schematic with extracted presc45
+   * - Regulator loop with the ring as its load, phase margin at the ring's largest and smallest current (vreg_pm)
+     - ≥ 45 °
+     - not measured
+     - not measured
+     - not measured
+     - not measured
+     - pending
+     - vreg bench, not built
+   * - Model after trim with the oscillator's measured supply transfer, largest CK phase error under a 20 mV peak supply tone, worst frequency from 0.2 to 20 MHz (ripple_pe)
+     - ≤ 100 ps
+     - not measured
+     - not measured
+     - not measured
+     - not measured
+     - pending
+     - model bench, model, parameters from the schematic with extracted presc45
+   * - Model and logic in lock for 100 us under a 20 mV peak supply tone at the worst frequency, entries into LOST (ripple_losses)
+     - ≤ 0
+     - not measured
+     - not measured
+     - not measured
+     - not measured
+     - pending
+     - model bench, model, parameters from the schematic with extracted presc45
+   * - Transistor loop from lock under a 20 mV peak supply tone at 2 MHz, largest phase error at the detector over two periods of the tone (ripple_loop)
+     - ≤ 150 ps
+     - not measured
+     - not measured
+     - not measured
+     - not measured
+     - pending
+     - ripple bench, not built (row at ss)
+   * - Whole IP with every enable low and VCTRL at 1.3 V, supply current (standby)
+     - ≤ 20 uA
+     - not measured
+     - not measured
+     - not measured
+     - not measured
+     - pending
+     - standby bench, not built
+   * - Quadrature line at its shortest delay, delay of the four stages at 1.0 GHz as a share of the period (dll_short)
+     - ≤ 0.85
+     - not measured
+     - not measured
+     - not measured
+     - not measured
+     - pending
+     - dll bench, not built
+   * - Quadrature line at its longest delay, delay of the four stages at 800 MHz as a share of the period (dll_long)
+     - ≥ 1.15
+     - not measured
+     - not measured
+     - not measured
+     - not measured
+     - pending
+     - dll bench, not built
+   * - Transistor DLL from QEN at its shortest delay to a quadrature error within 10 ps, worst of 800 and 1000 MHz (dll_lock)
+     - ≤ 2 µs
+     - not measured
+     - not measured
+     - not measured
+     - not measured
+     - pending
+     - dll bench, not built
+   * - Transistor DLL in lock at 800, 900 and 1000 MHz, largest difference of a rising-edge spacing at the loads from a quarter period (qerr)
+     - ≤ 5 ps
+     - not measured
+     - not measured
+     - not measured
+     - not measured
+     - pending
+     - dll bench, not built
+   * - Transistor DLL with mismatch at 1.0 GHz after it has settled, largest difference of a rising-edge spacing at the loads from a quarter period (qerr_mc)
+     - ≤ 12 ps
+     - not measured
+     - not measured
+     - not measured
+     - not measured
+     - pending
+     - qmc bench, not built (row at tt, ss, ff)
+   * - Quadrature outputs at the loads in lock, duty cycle of each, 800 and 1000 MHz (qduty)
+     - 45 to 55 %
+     - not measured
+     - not measured
+     - not measured
+     - not measured
+     - pending
+     - dll bench, not built
+   * - DLL, quadrature buffers into 50 fF each and their gates at 1.0 GHz in lock (qpower)
+     - ≤ 3 mW
+     - not measured
+     - not measured
+     - not measured
+     - not measured
+     - pending
+     - dll bench, not built (row at tt)
+   * - Clock gates on PAD and the quadrature outputs, enable toggled at every phase of CK at 800 and 1000 MHz, output pulses high or low shorter than 45 % of the period (gate_runts)
+     - ≤ 0
+     - not measured
+     - not measured
+     - not measured
+     - not measured
+     - pending
+     - gate bench, not built
+   * - Clock gates, enable changes judged, both directions, both frequencies (gate_toggles)
+     - ≥ 128
+     - not measured
+     - not measured
+     - not measured
+     - not measured
+     - pending
+     - gate bench, not built
    * - Bias, NBIAS, PBIAS and NPUMP within 1 % of their operating point, from a 1 us supply ramp and from EN (bias_start)
      - ≤ 3 µs
      - 1.741
@@ -1653,7 +1789,23 @@ below, as the run reports them.
 
 The open items of the run are listed below.
 
-No row is pending and no logic case is a listed miss.
+- osc_pushing_1m: not measured: the regulated ring supply is not built yet, and the vco bench has no supply-tone run
+- osc_pushing_10m: not measured: the regulated ring supply is not built yet, and the vco bench has no supply-tone run
+- osc_wake: not measured: the vco bench has no wake run yet; it comes with the regulated ring supply
+- vreg_pm: not measured: the regulator is not built yet
+- ripple_pe: not measured: the model has no supply transfer of the oscillator yet; it comes with the regulated ring supply
+- ripple_losses: not measured: the model has no supply transfer of the oscillator yet; it comes with the regulated ring supply
+- ripple_loop: not measured: the ripple bench is not built yet; it comes with the regulated ring supply
+- standby: not measured: the standby bench is not built yet; it comes with the regulated ring supply
+- dll_short: the quadrature output is not built yet
+- dll_long: the quadrature output is not built yet
+- dll_lock: the quadrature output is not built yet
+- qerr: the quadrature output is not built yet
+- qerr_mc: the quadrature output is not built yet
+- qduty: the quadrature output is not built yet
+- qpower: the quadrature output is not built yet
+- gate_runts: the quadrature output and its clock gates are not built yet
+- gate_toggles: the quadrature output and its clock gates are not built yet
 
 .. end generated open
 

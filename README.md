@@ -76,7 +76,7 @@ Every figure in the tables comes from one run, `bash .ci/run` on a clean clone w
 commit ad25327, which runs `signoff run` on signoff/caylock.toml and signoff/presc45.toml. The random
 jitter at ss and ff_hot comes from `make noise-corners` (section 2.1 names its run). The run took
 25.3 minutes on eight cores, 20.4 for the benches (the logic's flow among them) and 4.5 for the
-faults. The verdict is SIGNOFF PASS for signoff/caylock.toml (36 of 36 rows met, every fault
+faults. The verdict was SIGNOFF PASS for signoff/caylock.toml (36 of 36 rows met, every fault
 caught) and for signoff/presc45.toml, and the cold start's stretch row is met. Two runs before it
 missed the 30-minute aim (doc/failures.rst 7.14): at 4e5a09f the spur bench at tt and ss ran past
 its 8-minute limit with 14 to 16 ngspice runs on the eight cores, so that run failed after 34.6
@@ -89,8 +89,16 @@ ad25327, the two side by side with nothing else on the machine, and says SIGNOFF
 (signoff/caylock.toml in 26.3 minutes: 36 of 36 rows, 4 of 4 faults). The release runs on the
 clone of the run at a532a89 had also said SIGNOFF PASS for both, after a first attempt there,
 made while the crossings and a loop run shared the machine, stopped the loop and spur benches at
-their minutes limits and said SIGNOFF FAIL. The bandwidth and margin rows are for a trim at the
-corner's own temperature and supply (datasheet section 5.1).
+their minutes limits and said SIGNOFF FAIL.
+
+The locked limits have since gained 17 rows, 8 for a regulated ring supply and 9 for the quadrature
+output. Neither part is built, so each of those rows stands in signoff/pending and a release can't
+be cut. `bash .ci/run` on a clean clone with an empty HOME at commit e128300 exited 0 in 29.2
+minutes on eight cores (20.5 for the benches, 4.4 for the faults). It says SIGNOFF OPEN for
+signoff/caylock.toml, with the 36 built rows met, every fault caught and the 17 new rows not
+measured, and SIGNOFF PASS for signoff/presc45.toml. Every figure that the datasheet's tables
+took from the run at ad25327 came out unchanged. The bandwidth and margin rows are for a trim at the corner's own
+temperature and supply (datasheet section 5.1).
 
 | Row | Limit | tt | ss | ff | ff_hot | Run, source |
 |---|---|---|---|---|---|---|
@@ -164,7 +172,9 @@ The crossing runs outside the sign-off corners (slow and cold at both supply lim
 the high supply, and passives against transistors) are in doc/crossings.rst, made by `make
 crossings` (the vco, presc, model and pwchk benches at five crossings) on a fresh clone at a532a89,
 whose model bench swept the eight bands in one run and read the width threshold on the detector's
-pulses; they were not run again at ad25327. Every row is met at every crossing. The slowest band's low end is highest at fast devices, 1.89 V
+pulses; they were not run again at ad25327 or since. Under the present limits a vco or model
+run at a crossing reads failed, because the vco bench prints neither the supply-tone rows nor the
+wake row, and the model bench prints no supply-tone rows. Every row is met at every crossing. The slowest band's low end is highest at fast devices, 1.89 V
 and 125 °C, where it reads 752.0 MHz against the 800 MHz row. The cold start is longest at −40 °C,
 37.09 µs against its 40 µs stretch row (slow devices at both supplies, and fast devices with high
 passives), and the width check's thresholds run from
