@@ -96,9 +96,9 @@ output. Neither part is built, so each of those rows stands in signoff/pending a
 be cut. `bash .ci/run` on a clean clone with an empty HOME at commit e128300 exited 0 in 29.2
 minutes on eight cores (20.5 for the benches, 4.4 for the faults). It says SIGNOFF OPEN for
 signoff/caylock.toml, with the 36 built rows met, every fault caught and the 17 new rows not
-measured, and SIGNOFF PASS for signoff/presc45.toml. Every figure that the datasheet's tables
-took from the run at ad25327 came out unchanged. The bandwidth and margin rows are for a trim at the corner's own
-temperature and supply (datasheet section 5.1).
+measured, and SIGNOFF PASS for signoff/presc45.toml. Every figure that the datasheet's tables took
+from the run at ad25327 came out unchanged. The bandwidth and margin rows are for a trim at the
+corner's own temperature and supply (datasheet section 5.1).
 
 | Row | Limit | tt | ss | ff | ff_hot | Run, source |
 |---|---|---|---|---|---|---|
@@ -172,9 +172,10 @@ The crossing runs outside the sign-off corners (slow and cold at both supply lim
 the high supply, and passives against transistors) are in doc/crossings.rst, made by `make
 crossings` (the vco, presc, model and pwchk benches at five crossings) on a fresh clone at a532a89,
 whose model bench swept the eight bands in one run and read the width threshold on the detector's
-pulses; they were not run again at ad25327 or since. Under the present limits a vco or model
-run at a crossing reads failed, because the vco bench prints neither the supply-tone rows nor the
-wake row, and the model bench prints no supply-tone rows. Every row is met at every crossing. The slowest band's low end is highest at fast devices, 1.89 V
+pulses; they were not run again at ad25327 or since. Every row was met at every crossing in those
+runs. Under the present limits a vco or model run at a crossing reads failed, because the vco bench
+prints neither the supply-tone rows nor the wake row, and the model bench prints no supply-tone
+rows. The slowest band's low end is highest at fast devices, 1.89 V
 and 125 °C, where it reads 752.0 MHz against the 800 MHz row. The cold start is longest at −40 °C,
 37.09 µs against its 40 µs stretch row (slow devices at both supplies, and fast devices with high
 passives), and the width check's thresholds run from
